@@ -1,0 +1,365 @@
+# char.tcl --
+#
+#	Characterisation of one cell in one view at one corner: its logic
+#	(cell.tcl), the capacitance of each input pin, an arc sweep per arc
+#	over a grid of input transitions and loads, the effort fits of each
+#	arc and edge (effort.tcl), and the NLDM tables built from those fits
+#	over the kit's index range for the cell (Zibel specification, 2.5).
+#
+#	Data representation: the result is a dict
+#	    cell view corner area logic
+#	    caps     dict pin -> dict rise fall max (pF)
+#	    kitindex dict index_1 index_2 (the kit's table index of the cell)
+#	    grid     dict slews loads (what the sweep ran; ns, pF)
+#	    arcs     list of dicts: arc (cell.tcl) cin points models lines tables
+#	             lines: dict cell_rise|cell_fall -> effort line
+#	             points: dict table -> list of {s C y} (ns, pF, ns)
+#	             models: dict table -> effort model (h = C / cin)
+#	             tables: dict table -> table (table.tcl)
+#	    runs     how many ngspice transients the sweep made
+#	Tables are named as Liberty names them: cell_rise cell_fall
+#	rise_transition fall_transition.
+
+namespace eval zibel::char {
+    namespace export cell pincap sweep kitindex grid tables arcjobs
+    namespace ensemble create
+
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+    # The sweep grid: slews geometric over the kit's index range; loads
+    # the kit's smallest and a geometric run from 1/60 of its largest.
+    variable gridSize {slews 7 loads 7}
+    # Conditions of the pin-capacitance deck (templates/pincap.sp.tmpl).
+    variable capSlew 0.1
+    variable capLoad 5e-15
+    # Settling time allowed per unit of h in the arc deck, ns.
+    variable settlePerH 0.04
+}
+
+# zibel::char::Thresholds --
+#	Delay and slew thresholds of the kit's Liberty header of a corner.
+# Arguments: corner.
+# Result: dict in out lo hi, fractions of the supply.
+proc zibel::char::Thresholds {corner} {
+    lassign [zibel::liberty cellText [zibel::kit liberty $corner] {}] head
+    set h [zibel::liberty parse $head [zibel::kit liberty $corner]]
+    set d {}
+    foreach {k a} {
+	in_rise input_threshold_pct_rise in_fall input_threshold_pct_fall
+	out_rise output_threshold_pct_rise out_fall output_threshold_pct_fall
+	lo_rise slew_lower_threshold_pct_rise lo_fall slew_lower_threshold_pct_fall
+	hi_rise slew_upper_threshold_pct_rise hi_fall slew_upper_threshold_pct_fall
+    } {
+	dict set d $k [expr {[zibel::liberty attr $h $a] / 100.0}]
+    }
+    foreach k {in out lo hi} {
+	if {[dict get $d ${k}_rise] != [dict get $d ${k}_fall]} {
+	    return -code error -errorcode [list ZIBEL LIBERTY [zibel::kit liberty $corner]] \
+		"kit Liberty [zibel::kit liberty $corner]: rise and fall thresholds\
+		differ ($k); Zibel's decks take one threshold for both"
+	}
+	dict set d $k [dict get $d ${k}_rise]
+    }
+    return $d
+}
+
+# zibel::char::kitindex --
+#	The kit's table index for a cell at a corner: index_1 and index_2 of
+#	the first timing table of its first output.
+# Result: dict index_1 index_2.
+proc zibel::char::kitindex {cell corner} {
+    set file [zibel::kit liberty $corner]
+    lassign [zibel::liberty cellText $file $cell] head text
+    if {$text eq {}} {
+	return -code error -errorcode [list ZIBEL LIBERTY $file $cell] \
+	    "kit Liberty $file has no cell $cell"
+    }
+    set g [zibel::liberty parse "library (x) \{\n$text\n\}" $file]
+    set c [zibel::liberty group $g cell $cell]
+    foreach pin [zibel::liberty groups $c pin] {
+	foreach t [zibel::liberty groups $pin timing] {
+	    set tb [zibel::liberty table [zibel::liberty group $t cell_rise]]
+	    return [dict create index_1 [dict get $tb index_1] index_2 [dict get $tb index_2]]
+	}
+    }
+    return -code error -errorcode [list ZIBEL LIBERTY $file $cell] \
+	"kit Liberty $file: cell $cell has no timing table"
+}
+
+# zibel::char::Geometric --
+#	n values from a to b, evenly spaced in log.
+proc zibel::char::Geometric {a b n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+	lappend out [format %.5g [expr {$a * ($b / $a) ** (double($i) / ($n - 1))}]]
+    }
+    return $out
+}
+
+# zibel::char::grid --
+#	The sweep grid over a kit index.
+# Arguments: kitindex.
+# Result: dict slews loads.
+proc zibel::char::grid {kitindex} {
+    variable gridSize
+    set i1 [dict get $kitindex index_1]
+    set i2 [dict get $kitindex index_2]
+    set slews [Geometric [lindex $i1 0] [lindex $i1 end] [dict get $gridSize slews]]
+    set cmax [lindex $i2 end]
+    set loads [list [lindex $i2 0] {*}[Geometric [expr {$cmax / 60.0}] $cmax \
+	[expr {[dict get $gridSize loads] - 1}]]]
+    dict create slews $slews loads $loads
+}
+
+# zibel::char::Sides --
+#	DC sources holding an arc's side inputs.
+proc zibel::char::Sides {arc vdd} {
+    set out {}
+    dict for {p b} [dict get $arc side] {
+	lappend out "v_[string tolower $p] [string tolower $p] 0 dc [expr {$b * $vdd}]"
+    }
+    if {![llength $out]} {
+	return "* no side inputs"
+    }
+    join $out \n
+}
+
+# zibel::char::Common --
+#	Placeholder values every arc deck shares.
+proc zibel::char::Common {sub arc corner title} {
+    dict create TITLE $title MODELS [zibel::deck models $corner] \
+	SUBCKT [zibel::netlist::text $sub] VDD [dict get $corner vdd] \
+	INNODE [string tolower [dict get $arc in]] \
+	OUTNODE [string tolower [dict get $arc out]] \
+	SIDES [Sides $arc [dict get $corner vdd]] \
+	INST [zibel::deck instance x1 $sub [zibel::cell::connections $sub]]
+}
+
+# zibel::char::pincap --
+#	Rise and fall capacitance of each input pin, by the charge the pin
+#	takes over a full swing (templates/pincap.sp.tmpl), with the side
+#	inputs of the first arc through the pin.
+# Arguments: sub, logic, corner, dir.
+# Result: dict pin -> dict rise fall max (pF).
+proc zibel::char::pincap {sub logic corner dir} {
+    variable capSlew
+    variable capLoad
+    set th [Thresholds $corner]
+    set vdd [dict get $corner vdd]
+    set jobs {}
+    set cell [dict get $sub name]
+    foreach pin [dict get $logic inputs] {
+	set arc {}
+	foreach a [dict get $logic arcs] {
+	    if {[dict get $a in] eq $pin} {
+		set arc $a
+		break
+	    }
+	}
+	if {$arc eq {}} {
+	    return -code error -errorcode [list ZIBEL CHAR $cell $pin] \
+		"$cell: input $pin reaches no output"
+	}
+	set ramp [expr {$capSlew / ([dict get $th hi] - [dict get $th lo])}]
+	set t2 [expr {0.2 + $ramp}]
+	set t3 [expr {$t2 + 3.0}]
+	set t4 [expr {$t3 + $ramp}]
+	set tend [expr {$t4 + 3.0}]
+	set v [Common $sub $arc $corner "$cell pin $pin ([dict get $logic view]) at [dict get $corner name]"]
+	dict set v SLEW $capSlew
+	dict set v CLOAD $capLoad
+	dict set v T2 $t2
+	dict set v T3 $t3
+	dict set v T4 $t4
+	dict set v TEND $tend
+	dict set v TLAST [expr {$tend - 0.01}]
+	dict set v TMAX [expr {$ramp / 40.0}]
+	dict set v VLO [expr {$vdd * [dict get $th lo]}]
+	dict set v VHI [expr {$vdd * [dict get $th hi]}]
+	lappend jobs [dict create name pincap_${cell}_[dict get $logic view]_$pin \
+	    deck [zibel::deck render pincap $v] \
+	    expect {crise cfall vr vf cwr cwf}]
+    }
+    set res [zibel::run batch $jobs -dir $dir -label "pin capacitance $cell"]
+    set caps {}
+    foreach pin [dict get $logic inputs] {
+	set r [dict get $res pincap_${cell}_[dict get $logic view]_$pin]
+	set rise [expr {[dict get $r crise] * 1e12}]
+	set fall [expr {[dict get $r cfall] * 1e12}]
+	dict set caps $pin [dict create rise $rise fall $fall max [expr {max($rise, $fall)}]]
+    }
+    return $caps
+}
+
+# zibel::char::arcjobs --
+#	The arc-sweep jobs of one arc: one deck per input transition, each
+#	looping over the loads.
+# Arguments: sub, logic, arc, corner, slews, loads (ns, pF), cin (pF), tag.
+# Result: list of job dicts.
+proc zibel::char::arcjobs {sub logic arc corner slews loads cin tag} {
+    variable settlePerH
+    set th [Thresholds $corner]
+    set cell [dict get $sub name]
+    set jobs {}
+    set k 0
+    foreach s $slews {
+	set v [Common $sub $arc $corner "$cell [dict get $arc id] ([dict get $logic view]) at [dict get $corner name], input transition $s ns"]
+	dict set v SLEW $s
+	dict set v SLEW_LO [dict get $th lo]
+	dict set v SLEW_HI [dict get $th hi]
+	dict set v IN_TH [dict get $th in]
+	dict set v OUT_TH [dict get $th out]
+	dict set v LOADS [join [lmap c $loads {format %.6ge-12 $c}] " "]
+	dict set v SETTLE_BASE 1.0
+	dict set v SETTLE_PER_F [format %.6g [expr {$settlePerH * 1e-9 / ($cin * 1e-12)}]]
+	set expect {}
+	for {set i 0} {$i < [llength $loads]} {incr i} {
+	    lappend expect d1_$i s1_$i d2_$i s2_$i v0_$i v1_$i v2_$i
+	}
+	lappend jobs [dict create name ${tag}_s$k deck [zibel::deck render arc $v] \
+	    expect $expect slew $s loads $loads]
+	incr k
+    }
+    return $jobs
+}
+
+# zibel::char::Points --
+#	Reads an arc's sweep results into points per table, checking that the
+#	output settled at the rails the arc's sense calls for.
+# Arguments: jobs, res (zibel::run batch result), arc, vdd, dir.
+# Result: dict table -> list of {s C y}.
+proc zibel::char::Points {jobs res arc vdd dir} {
+    set neg [expr {[dict get $arc sense] eq "negative_unate"}]
+    # Output levels before the input rises, after it rises, after it falls.
+    set want [expr {$neg ? [list $vdd 0 $vdd] : [list 0 $vdd 0]}]
+    set pts {}
+    foreach job $jobs {
+	set r [dict get $res [dict get $job name]]
+	set i 0
+	foreach c [dict get $job loads] {
+	    foreach key {v0 v1 v2} w $want {
+		set x [dict get $r ${key}_$i]
+		if {abs($x - $w) > 0.05 * $vdd} {
+		    return -code error -errorcode [list ZIBEL MEASURE [dict get $job name]] \
+			"deck [dict get $job name].sp in $dir: output at $x V where\
+			$w V was due ($key, load $c pF): not settled or wrong sense"
+		}
+	    }
+	    set s [dict get $job slew]
+	    # Event 1: the input rises; event 2: it falls.
+	    set e1 [expr {$neg ? "fall" : "rise"}]
+	    set e2 [expr {$neg ? "rise" : "fall"}]
+	    dict lappend pts cell_$e1 [list $s $c [expr {[dict get $r d1_$i] * 1e9}]]
+	    dict lappend pts ${e1}_transition [list $s $c [expr {[dict get $r s1_$i] * 1e9}]]
+	    dict lappend pts cell_$e2 [list $s $c [expr {[dict get $r d2_$i] * 1e9}]]
+	    dict lappend pts ${e2}_transition [list $s $c [expr {[dict get $r s2_$i] * 1e9}]]
+	    incr i
+	}
+    }
+    return $pts
+}
+
+# zibel::char::sweep --
+#	Runs the arc sweeps of a cell and returns the points of each arc.
+# Arguments: sub, logic, caps, corner, grid, dir.
+# Result: dict arc id -> dict table -> points; and the run count in
+#	the key "runs".
+proc zibel::char::sweep {sub logic caps corner grid dir} {
+    set cell [dict get $sub name]
+    set all {}
+    set byArc {}
+    foreach arc [dict get $logic arcs] {
+	set cin [dict get $caps [dict get $arc in] max]
+	set tag arc_${cell}_[dict get $logic view]_[dict get $arc id]
+	set jobs [arcjobs $sub $logic $arc $corner [dict get $grid slews] \
+	    [dict get $grid loads] $cin $tag]
+	dict set byArc [dict get $arc id] $jobs
+	lappend all {*}$jobs
+    }
+    set res [zibel::run batch $all -dir $dir -label "arc sweep $cell"]
+    set out {}
+    set runs 0
+    foreach arc [dict get $logic arcs] {
+	set jobs [dict get $byArc [dict get $arc id]]
+	dict set out [dict get $arc id] [Points $jobs $res $arc [dict get $corner vdd] $dir]
+	foreach j $jobs {
+	    incr runs [llength [dict get $j loads]]
+	}
+    }
+    dict set out runs $runs
+    return $out
+}
+
+# zibel::char::tables --
+#	Fits each table of an arc and builds the written tables.
+# Arguments: points (dict table -> {s C y}), cin (pF), kitindex.
+# Result: dict models tables.
+proc zibel::char::tables {points cin kitindex} {
+    variable tables
+    set y0 [expr {[zibel::spec limit unseen_worst_abs] / [zibel::spec limit unseen_worst_rel]}]
+    set i1 [zibel::table refine [dict get $kitindex index_1]]
+    set i2 [zibel::table refine [dict get $kitindex index_2]]
+    set models {}
+    set lines {}
+    set out {}
+    foreach t $tables {
+	set pts [lmap p [dict get $points $t] {
+	    lassign $p s c y
+	    list $s [expr {$c / $cin}] $y
+	}]
+	set m [zibel::effort fit $pts $y0]
+	dict set models $t $m
+	if {[string match cell_* $t]} {
+	    set smin [lindex [lsort -real [lmap p $pts {lindex $p 0}]] 0]
+	    set fast [lmap p $pts {
+		if {[lindex $p 0] != $smin} continue
+		set p
+	    }]
+	    dict set lines $t [zibel::effort line $fast]
+	}
+	set tb [zibel::table build $i1 $i2 [list zibel::char::Value $m $cin]]
+	foreach row [dict get $tb values] {
+	    foreach v $row {
+		if {$v <= 0} {
+		    return -code error -errorcode [list ZIBEL EFFORT NEGATIVE $t] \
+			"$t: the fitted model gives $v ns inside the index range"
+		}
+	    }
+	}
+	dict set out $t $tb
+    }
+    dict create models $models lines $lines tables $out
+}
+
+# zibel::char::Value --
+#	A model's value at an index pair, rounded for writing.
+proc zibel::char::Value {m cin s c} {
+    format %.6g [zibel::effort eval $m $s [expr {$c / $cin}]]
+}
+
+# zibel::char::cell --
+#	Characterises one cell.
+# Arguments: cell, view, corner (a dict), dir (a run folder).
+# Result: the dict of the file header.
+proc zibel::char::cell {cell view corner dir} {
+    set sub [zibel::cell netlist $cell $view $dir]
+    set logic [zibel::cell logic $sub $view $corner $dir]
+    set caps [pincap $sub $logic $corner $dir]
+    set kidx [kitindex $cell $corner]
+    set grid [grid $kidx]
+    set sw [sweep $sub $logic $caps $corner $grid $dir]
+    set arcs {}
+    foreach arc [dict get $logic arcs] {
+	set cin [dict get $caps [dict get $arc in] max]
+	set pts [dict get $sw [dict get $arc id]]
+	set ft [tables $pts $cin $kidx]
+	lappend arcs [dict create arc $arc cin $cin points $pts \
+	    models [dict get $ft models] lines [dict get $ft lines] \
+	    tables [dict get $ft tables]]
+    }
+    dict create cell $cell view $view corner [dict get $corner name] \
+	area [zibel::kit area $cell] logic $logic caps $caps kitindex $kidx \
+	grid $grid arcs $arcs runs [dict get $sw runs] \
+	netlist [dict get $sub file]
+}
+
+package provide zibel::char 0.1

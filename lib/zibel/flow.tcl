@@ -1,0 +1,175 @@
+# flow.tcl --
+#
+#	The main job: characterise the cells of a corner in their views,
+#	write one Liberty file per cell and view, and a short report.  What
+#	runs now is the spine of the project: three kit cells at typ, the
+#	plain view of each and the extracted view of sg13g2_inv_1.
+#
+#	Data representation: the output folder OUT holds, per corner,
+#	    OUT/CORNER/VIEW/CELL.lib        written Liberty
+#	    OUT/CORNER/data/CELL_VIEW.dict  the char result (char.tcl)
+#	    OUT/CORNER/runs/...             run folders of the workers
+#	    OUT/CORNER/report.md            effort numbers and fit figures
+#	    OUT/CORNER/omitted.txt          arcs left out of a Liberty file,
+#	                                    one line "cell view arc error"
+
+namespace eval zibel::flow {
+    namespace export spine views char tau load libfile datafile save omitted
+    namespace ensemble create
+
+    # The cells built now and the views of each.
+    variable spine {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}
+    variable viewTable {
+	sg13g2_inv_1   {plain extracted}
+	sg13g2_buf_8   {plain}
+	sg13g2_nand2_2 {plain}
+    }
+}
+
+# zibel::flow::spine --
+# Result: the cells the main job characterises.
+proc zibel::flow::spine {} {
+    variable spine
+    return $spine
+}
+
+# zibel::flow::views --
+# Result: the views of a cell.
+proc zibel::flow::views {cell} {
+    variable viewTable
+    if {![dict exists $viewTable $cell]} {
+	return -code error -errorcode [list ZIBEL CELL $cell] \
+	    "unknown cell \"$cell\": Zibel builds [join [dict keys $viewTable] {, }]"
+    }
+    dict get $viewTable $cell
+}
+
+# zibel::flow::libfile --
+# Result: path of the Liberty file of a cell and view.
+proc zibel::flow::libfile {out corner cell view} {
+    file join $out $corner $view $cell.lib
+}
+
+# zibel::flow::datafile --
+# Result: path of the char result of a cell and view.
+proc zibel::flow::datafile {out corner cell view} {
+    file join $out $corner data ${cell}_$view.dict
+}
+
+# zibel::flow::save --
+#	Saves a char result.
+proc zibel::flow::save {out r} {
+    set file [datafile $out [dict get $r corner] [dict get $r cell] [dict get $r view]]
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f $r
+    close $f
+    return $file
+}
+
+# zibel::flow::load --
+#	Loads a char result saved by save.
+# Errors: ZIBEL DATA naming the file when it is missing or not a result.
+proc zibel::flow::load {out corner cell view} {
+    set file [datafile $out $corner $cell $view]
+    if {![file readable $file]} {
+	return -code error -errorcode [list ZIBEL DATA $file] \
+	    "characterisation result $file is missing: run \"zibel char\" first"
+    }
+    set f [open $file r]
+    set r [read $f]
+    close $f
+    if {[catch {dict get $r arcs}] || [catch {dict get $r cell} c] || $c ne $cell} {
+	return -code error -errorcode [list ZIBEL DATA $file] \
+	    "characterisation result $file cannot be read"
+    }
+    return $r
+}
+
+# zibel::flow::tau --
+#	The delay unit of a corner: the mean slope of sg13g2_inv_1's rise
+#	and fall effort lines (plain view), so that g = 1 on average.
+# Arguments: r, the char result of sg13g2_inv_1.
+# Result: tau in ns.
+proc zibel::flow::tau {r} {
+    if {[dict get $r cell] ne "sg13g2_inv_1"} {
+	return -code error -errorcode {ZIBEL TAU} "tau comes from sg13g2_inv_1 only"
+    }
+    set a [lindex [dict get $r arcs] 0]
+    expr {0.5 * ([dict get $a lines cell_rise b] + [dict get $a lines cell_fall b])}
+}
+
+# zibel::flow::omitted --
+#	Arcs left out of written Liberty files, read from omitted.txt.
+# Result: list of {cell view arc error}.
+proc zibel::flow::omitted {out corner} {
+    set file [file join $out $corner omitted.txt]
+    if {![file exists $file]} {
+	return {}
+    }
+    set f [open $file r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set res {}
+    foreach l $lines {
+	if {[string trim $l] ne {}} {
+	    lappend res $l
+	}
+    }
+    return $res
+}
+
+# zibel::flow::char --
+#	Characterises the spine at a corner and writes its Liberty files.
+# Arguments: out, the output folder; corner, a corner name; cells, the
+#	cells (default: the spine); omit, list of {cell view arcid error}
+#	of arcs to leave out of the files.
+# Result: list of Liberty files written.
+proc zibel::flow::char {out corner {cells {}} {omit {}}} {
+    set c [zibel::spec corner $corner]
+    if {$cells eq {}} {
+	set cells [spine]
+    }
+    zibel::kit check
+    set head [zibel::liberty header [zibel::kit liberty $c]]
+    set written {}
+    foreach cell $cells {
+	foreach view [views $cell] {
+	    puts stderr "zibel: characterising $cell ($view) at $corner"
+	    set dir [file join $out $corner runs ${cell}_$view]
+	    file delete -force $dir
+	    set r [zibel::char cell $cell $view $c $dir]
+	    save $out $r
+	    lappend written [write $out $corner $r $head $omit]
+	}
+    }
+    return $written
+}
+
+# zibel::flow::write --
+#	Writes the Liberty file of one char result, leaving out the arcs
+#	named in omit.
+proc zibel::flow::write {out corner r head omit} {
+    set cell [dict get $r cell]
+    set view [dict get $r view]
+    set keep {}
+    foreach a [dict get $r arcs] {
+	set id [dict get $a arc id]
+	set left 0
+	foreach o $omit {
+	    if {[lrange $o 0 2] eq [list $cell $view $id]} {
+		set left 1
+	    }
+	}
+	if {!$left} {
+	    lappend keep $a
+	}
+    }
+    dict set r arcs $keep
+    set name zibel_${cell}_${view}_$corner
+    set file [libfile $out $corner $cell $view]
+    zibel::liberty write $file [zibel::liberty text $name $head \
+	[zibel::spec corner $corner] [list $r]]
+}
+
+package provide zibel::flow 0.1
