@@ -31,6 +31,9 @@ namespace eval zibel::char {
     # Conditions of the pin-capacitance deck (templates/pincap.sp.tmpl).
     variable capSlew 0.1
     variable capLoad 5e-15
+    # Share of the unseen-point allowance that table look-up may spend
+    # between the written index values (the rest is the model's).
+    variable lookupBudget 0.25
     # Settling time allowed per unit of h in the arc deck, ns.
     variable settlePerH 0.04
 }
@@ -295,9 +298,10 @@ proc zibel::char::sweep {sub logic caps corner grid dir} {
 # Result: dict models tables.
 proc zibel::char::tables {points cin kitindex} {
     variable tables
+    variable lookupBudget
     set y0 [expr {[zibel::spec limit unseen_worst_abs] / [zibel::spec limit unseen_worst_rel]}]
-    set i1 [zibel::table refine [dict get $kitindex index_1]]
-    set i2 [zibel::table refine [dict get $kitindex index_2]]
+    set rel [zibel::spec limit unseen_worst_rel]
+    set abs [zibel::spec limit unseen_worst_abs]
     set models {}
     set lines {}
     set out {}
@@ -316,10 +320,16 @@ proc zibel::char::tables {points cin kitindex} {
 	    }]
 	    dict set lines $t [zibel::effort line $fast]
 	}
-	set tb [zibel::table build $i1 $i2 [list zibel::char::Value $m $cin]]
+	# The written index: the kit's, with points added where bilinear
+	# look-up would miss the model by more than lookupBudget of the
+	# unseen-point allowance.
+	set cmd [list zibel::char::Value $m $cin]
+	lassign [zibel::table adapt [dict get $kitindex index_1] \
+	    [dict get $kitindex index_2] $cmd $lookupBudget $rel $abs] i1 i2
+	set tb [zibel::table build $i1 $i2 $cmd]
 	foreach row [dict get $tb values] {
 	    foreach v $row {
-		if {$v <= 0} {
+		if {[string match *_transition $t] && $v <= 0} {
 		    return -code error -errorcode [list ZIBEL EFFORT NEGATIVE $t] \
 			"$t: the fitted model gives $v ns inside the index range"
 		}

@@ -16,7 +16,7 @@
 #	    u = ln(s / S0),  v = ln((h + H0) / H1)
 #
 #	The same form is fitted to delays and to output transitions.  Fits
-#	are weighted least squares with weight 1 / max(y, Y0), where
+#	are weighted least squares with weight 1 / max(|y|, Y0), where
 #	Y0 = unseen_worst_abs / unseen_worst_rel: relative error above Y0,
 #	absolute below, as the limits of the Zibel specification, section
 #	4.1, judge a model.  The form and its constants were chosen on
@@ -87,13 +87,15 @@ proc zibel::effort::fit {points y0} {
     set ws {}
     foreach p $points {
 	lassign $p s h y
-	if {$y <= 0} {
+	if {![string is double -strict $y]} {
 	    return -code error -errorcode [list ZIBEL EFFORT DATA $p] \
-		"effort fit: a measured value is not positive ($p)"
+		"effort fit: a measured value is not a number ($p)"
 	}
+	# A delay may be negative: at a slow input a skewed cell's output
+	# can cross its threshold before the input does.
 	lappend A [basis $s $h $settings]
 	lappend ys $y
-	lappend ws [expr {1.0 / max($y, $y0)}]
+	lappend ws [expr {1.0 / max(abs($y), $y0)}]
     }
     set x [zibel::fit lsq $A $ys $ws]
     set m $settings
@@ -102,7 +104,7 @@ proc zibel::effort::fit {points y0} {
     set worst 0.0
     foreach p $points {
 	lassign $p s h y
-	set r [expr {([eval $m $s $h] - $y) / max($y, $y0)}]
+	set r [expr {([eval $m $s $h] - $y) / max(abs($y), $y0)}]
 	set sum [expr {$sum + $r * $r}]
 	set worst [expr {max($worst, abs($r))}]
     }

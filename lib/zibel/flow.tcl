@@ -14,7 +14,7 @@
 #	                                    one line "cell view arc error"
 
 namespace eval zibel::flow {
-    namespace export spine views char tau load libfile datafile save omitted
+    namespace export spine views char tau load libfile datafile save omitted write
     namespace ensemble create
 
     # The cells built now and the views of each.
@@ -138,7 +138,9 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 	    puts stderr "zibel: characterising $cell ($view) at $corner"
 	    set dir [file join $out $corner runs ${cell}_$view]
 	    file delete -force $dir
+	    set t0 [clock milliseconds]
 	    set r [zibel::char cell $cell $view $c $dir]
+	    dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 	    save $out $r
 	    lappend written [write $out $corner $r $head $omit]
 	}
@@ -149,7 +151,10 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 # zibel::flow::write --
 #	Writes the Liberty file of one char result, leaving out the arcs
 #	named in omit.
-proc zibel::flow::write {out corner r head omit} {
+proc zibel::flow::write {out corner r {head {}} {omit {}}} {
+    if {$head eq {}} {
+	set head [zibel::liberty header [zibel::kit liberty [zibel::spec corner $corner]]]
+    }
     set cell [dict get $r cell]
     set view [dict get $r view]
     set keep {}

@@ -40,13 +40,18 @@ proc zibel::run::cores {} {
 # Errors: ZIBEL MEASURE naming the deck when a key is missing or its
 #	value is not a number.
 proc zibel::run::parse {deck text expect} {
+    # ngspice prints .measure names in lower case.
+    set lower {}
+    foreach k $expect {
+	dict set lower [string tolower $k] $k
+    }
     set res {}
     foreach line [split $text \n] {
 	if {[regexp {^ZIBEL\s+(\S+)\s*(.*)$} $line -> k v]} {
 	    dict set res $k [string trim $v]
 	} elseif {[regexp {^(\w+)\s+=\s+(\S+)} $line -> k v]} {
-	    if {$k in $expect} {
-		dict set res $k $v
+	    if {[dict exists $lower [string tolower $k]]} {
+		dict set res [dict get $lower [string tolower $k]] $v
 	    }
 	}
     }

@@ -9,7 +9,7 @@
 #	columns index_2 (load, pF), as Liberty writes it.
 
 namespace eval zibel::table {
-    namespace export lookup refine build interval
+    namespace export lookup refine build interval adapt
     namespace ensemble create
 }
 
@@ -83,6 +83,84 @@ proc zibel::table::build {i1 i2 cmd} {
 	lappend rows $row
     }
     dict create index_1 $i1 index_2 $i2 values $rows
+}
+
+# zibel::table::adapt --
+#	Index values for a table of a smooth function such that bilinear
+#	look-up between them stays within a budget.  Starting from a given
+#	index, the arithmetic midpoint of an interval is inserted wherever
+#	look-up there, along a value of the other index, misses the function
+#	by more than half the budget times max(rel |f|, abs); then wherever
+#	look-up at the centre of a cell misses by more than the whole budget,
+#	both midpoints of that cell are inserted; until nothing misses or an
+#	axis would hold more than maxn values.
+# Arguments: i1, i2, the starting indices; cmd, a command prefix called
+#	with x1 x2; budget, rel, abs; maxn, most values an axis may hold.
+# Result: {i1 i2}.
+proc zibel::table::adapt {i1 i2 cmd budget rel abs {maxn 64}} {
+    set half [expr {0.5 * $budget}]
+    while 1 {
+	set t [build $i1 $i2 $cmd]
+	set add1 {}
+	set add2 {}
+	foreach a [lrange $i1 0 end-1] b [lrange $i1 1 end] {
+	    set m [expr {0.5 * ($a + $b)}]
+	    foreach x2 $i2 {
+		if {[Miss $t $cmd $m $x2 $half $rel $abs]} {
+		    lappend add1 [format %.5g $m]
+		    break
+		}
+	    }
+	}
+	foreach a [lrange $i2 0 end-1] b [lrange $i2 1 end] {
+	    set m [expr {0.5 * ($a + $b)}]
+	    foreach x1 $i1 {
+		if {[Miss $t $cmd $x1 $m $half $rel $abs]} {
+		    lappend add2 [format %.5g $m]
+		    break
+		}
+	    }
+	}
+	if {![llength $add1] && ![llength $add2]} {
+	    foreach a [lrange $i1 0 end-1] b [lrange $i1 1 end] {
+		set m1 [expr {0.5 * ($a + $b)}]
+		foreach c [lrange $i2 0 end-1] d [lrange $i2 1 end] {
+		    set m2 [expr {0.5 * ($c + $d)}]
+		    if {[Miss $t $cmd $m1 $m2 $budget $rel $abs]} {
+			lappend add1 [format %.5g $m1]
+			lappend add2 [format %.5g $m2]
+		    }
+		}
+	    }
+	}
+	set n1 [lsort -real -unique [concat $i1 $add1]]
+	set n2 [lsort -real -unique [concat $i2 $add2]]
+	if {[llength $n1] > $maxn || [llength $n2] > $maxn} {
+	    return -code error -errorcode {ZIBEL TABLE ADAPT} \
+		"a table index would need more than $maxn values to keep\
+		look-up within $budget of the allowance"
+	}
+	if {$n1 eq $i1 && $n2 eq $i2} {
+	    return [list $i1 $i2]
+	}
+	set i1 $n1
+	set i2 $n2
+    }
+}
+
+# zibel::table::Mids --
+#	Arithmetic midpoints of neighbouring index values.
+proc zibel::table::Mids {idx} {
+    lmap a [lrange $idx 0 end-1] b [lrange $idx 1 end] {expr {0.5 * ($a + $b)}}
+}
+
+# zibel::table::Miss --
+#	Whether look-up in t at (x1, x2) misses the function by more than
+#	the budget.
+proc zibel::table::Miss {t cmd x1 x2 budget rel abs} {
+    set f [{*}$cmd $x1 $x2]
+    set y [lookup $t $x1 $x2]
+    expr {abs($y - $f) > $budget * max($rel * abs($f), $abs)}
 }
 
 package provide zibel::table 0.1

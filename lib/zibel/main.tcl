@@ -1,0 +1,211 @@
+# main.tcl --
+#
+#	The jobs of the command line: run (characterise, write, sign off),
+#	check (sign off the files written), unmet (the list of unmet
+#	figures) and bench (runs and time against a brute-force sweep).
+#
+#	Data representation: check rows as in check.tcl; OUT/CORNER/checks.txt
+#	holds one row a line (a Tcl dict), the last line "end".
+
+namespace eval zibel::main {
+    namespace export run signoff report figures
+}
+
+# zibel::main --
+#	Dispatches a job.
+# Arguments: cmd, out, corner.
+# Result: exit status (0 when every gate passed).
+proc zibel::main {cmd out corner} {
+    switch -- $cmd {
+	run {
+	    zibel::flow char $out $corner
+	    return [zibel::main::signoff $out $corner 1]
+	}
+	check {
+	    return [zibel::main::signoff $out $corner 0]
+	}
+	unmet {
+	    zibel::unmet print $out
+	    return 0
+	}
+	bench {
+	    package require zibel::bench
+	    zibel::bench run $out $corner
+	    return 0
+	}
+    }
+    return -code error -errorcode [list ZIBEL USAGE $cmd] "unknown job $cmd"
+}
+
+# zibel::main::signoff --
+#	Runs every check on the written files of a corner.  With omit set, an
+#	arc that misses the unseen-point limits is left out of its Liberty
+#	file and put on the unmet list with its error (omitted.txt), and the
+#	checks run on the files as rewritten.
+# Arguments: out, corner, omit (0 or 1).
+# Result: 0 when every gate row passed, 1 otherwise.
+proc zibel::main::signoff {out corner omit} {
+    set rows [zibel::check unseen $out $corner]
+    set ofile [file join $out $corner omitted.txt]
+    if {$omit} {
+	file delete -force $ofile
+	set misses {}
+	foreach row $rows {
+	    if {![dict get $row pass]} {
+		set key [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
+		dict lappend misses $key "[dict get $row item] worst [format %.2f [dict get $row value]] of the allowance: [dict get $row detail]"
+	    }
+	}
+	if {[dict size $misses]} {
+	    set f [open $ofile w]
+	    set omitList {}
+	    dict for {key errs} $misses {
+		puts $f [list {*}$key [join $errs "; "]]
+		lappend omitList [list {*}$key [join $errs "; "]]
+	    }
+	    close $f
+	    foreach key [dict keys $misses] {
+		lassign $key cell view
+		set r [zibel::flow load $out $corner $cell $view]
+		zibel::flow write $out $corner $r {} $omitList
+	    }
+	    # What stays written is judged again.
+	    set rows [zibel::check unseen $out $corner]
+	}
+    }
+    lappend rows {*}[zibel::check kitmedian $out $corner]
+    lappend rows {*}[zibel::check entries $out $corner]
+    lappend rows {*}[zibel::check path $out $corner]
+    lappend rows {*}[Readers $out $corner]
+    set file [file join $out $corner checks.txt]
+    set f [open $file w]
+    foreach row $rows {
+	puts $f $row
+    }
+    puts $f end
+    close $f
+    report $out $corner $rows
+    figures $rows
+    set failed 0
+    foreach row $rows {
+	if {![dict get $row pass]} {
+	    incr failed
+	}
+    }
+    puts "checks: [expr {[llength $rows] - $failed}] passed, $failed failed"
+    expr {$failed ? 1 : 0}
+}
+
+# zibel::main::Readers --
+#	OpenSTA reads each written file with no error or warning (every line
+#	of its log understood); Yosys maps a small design with the written
+#	libraries of the plain view and uses only written cells.
+proc zibel::main::Readers {out corner} {
+    set rows {}
+    set plain {}
+    foreach cell [zibel::flow spine] {
+	foreach view [zibel::flow views $cell] {
+	    set f [zibel::flow libfile $out $corner $cell $view]
+	    set r [zibel::sta readcheck $f]
+	    set bad [dict get $r lines]
+	    lappend rows [dict create check opensta cell $cell view $view arc - \
+		item read_liberty value [llength $bad] limit 0 pass [dict get $r ok] \
+		detail "lines not understood: [join $bad { | }]"]
+	    if {$view eq "plain"} {
+		lappend plain $f
+	    }
+	}
+    }
+    set root $::zibel::check::root
+    set y [zibel::yosys map $plain [file join $root tests cases synth small.v] small \
+	[file join $out $corner runs yosys]]
+    lappend rows [dict create check yosys cell spine view plain arc - item "abc -liberty" \
+	value [llength [dict get $y unknown]] limit 0 pass [dict get $y ok] \
+	detail "mapped cells: [dict get $y cells]; not written: [dict get $y unknown]"]
+    return $rows
+}
+
+# zibel::main::figures --
+#	Prints every row with its limit.
+proc zibel::main::figures {rows} {
+    puts [format "%-11s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
+    foreach r $rows {
+	set v [dict get $r value]
+	if {[string is double -strict $v] && ![string is integer -strict $v]} {
+	    set v [format %.4f $v]
+	}
+	puts [format "%-11s %-15s %-9s %-8s %-17s %10s %8s  %s" [dict get $r check] \
+	    [dict get $r cell] [dict get $r view] [dict get $r arc] [dict get $r item] \
+	    $v [dict get $r limit] [expr {[dict get $r pass] ? "pass" : "FAIL"}]]
+    }
+}
+
+# zibel::main::report --
+#	Writes OUT/CORNER/report.md: tau, the effort numbers g and p of each
+#	arc and edge, the fits, the runs, and every check row.
+proc zibel::main::report {out corner rows} {
+    set inv [zibel::flow load $out $corner sg13g2_inv_1 plain]
+    set tau [zibel::flow tau $inv]
+    set t "# Zibel spine at $corner\n\n"
+    append t "Made by `bin/zibel run -corner $corner`; every figure below comes from\n"
+    append t "that run's own ngspice runs.\n\n"
+    append t [format "tau = %.3f ps (mean slope of sg13g2_inv_1's rise and fall effort lines,\n" [expr {$tau * 1000}]]
+    append t "plain netlist, fastest input transition of the sweep).\n\n"
+    append t "## Effort numbers, d = tau (g h + p), fastest input transition\n\n"
+    append t "| cell | view | arc | edge | g | p | line worst | C_in fF | sweep runs | seconds |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach cell [zibel::flow spine] {
+	foreach view [zibel::flow views $cell] {
+	    set r [zibel::flow load $out $corner $cell $view]
+	    foreach a [dict get $r arcs] {
+		foreach edge {rise fall} {
+		    set l [dict get $a lines cell_$edge]
+		    lassign [zibel::effort gp $l $tau] g p
+		    append t [format "| %s | %s | %s | %s | %.3f | %.3f | %.1f %% | %.3f | %d | %.1f |\n" \
+			$cell $view [dict get $a arc id] $edge $g $p [expr {100 * [dict get $l worst]}] \
+			[expr {1000 * [dict get $a cin]}] [dict get $r runs] [dict get $r seconds]]
+		}
+	    }
+	}
+    }
+    append t "\n## Table models over the sweep (weighted residual, relative above 40 ps)\n\n"
+    append t "| cell | view | arc | table | rms | worst |\n|---|---|---|---|---|---|\n"
+    foreach cell [zibel::flow spine] {
+	foreach view [zibel::flow views $cell] {
+	    set r [zibel::flow load $out $corner $cell $view]
+	    foreach a [dict get $r arcs] {
+		dict for {type m} [dict get $a models] {
+		    append t [format "| %s | %s | %s | %s | %.2f %% | %.2f %% |\n" $cell $view \
+			[dict get $a arc id] $type [expr {100 * [dict get $m rms]}] [expr {100 * [dict get $m worst]}]]
+		}
+	    }
+	}
+    }
+    append t "\n## Checks\n\n"
+    append t "unseen and table: value is the worst error over its allowance\n"
+    append t "max(unseen_worst_rel x value, unseen_worst_abs), at most 1 passes;\n"
+    append t "capacitance: the same with cap_rel and cap_abs; kitmedian and path:\n"
+    append t "relative error.\n\n"
+    append t "| check | cell | view | arc | item | value | limit | verdict | detail |\n"
+    append t "|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+	set v [dict get $r value]
+	if {[string is double -strict $v] && ![string is integer -strict $v]} {
+	    set v [format %.4f $v]
+	}
+	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [expr {[dict get $r pass] ? "pass" : "FAIL"}] | [dict get $r detail] |\n"
+    }
+    set omitted [zibel::flow omitted $out $corner]
+    append t "\n## Arcs left out of the written files\n\n"
+    if {![llength $omitted]} {
+	append t "None.\n"
+    }
+    foreach o $omitted {
+	append t "- [lrange $o 0 2]: [lindex $o 3]\n"
+    }
+    set f [open [file join $out $corner report.md] w]
+    puts -nonewline $f $t
+    close $f
+}
+
+package provide zibel::main 0.1
