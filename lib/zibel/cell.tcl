@@ -266,8 +266,17 @@ proc zibel::cell::evaluate {func v} {
 	    "cannot read function \"$func\""
     }
     set e [string map {* & + |} $e]
+    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^()]} $e]
+    if {[join $toks {}] ne [string map {" " ""} $e]} {
+	return -code error -errorcode [list ZIBEL FUNCTION $func] \
+	    "cannot read function \"$func\""
+    }
     set out {}
-    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]} $e] {
+    foreach tok $toks {
+	if {[string is digit $tok] && $tok ni {0 1}} {
+	    return -code error -errorcode [list ZIBEL FUNCTION $func] \
+		"cannot read function \"$func\": $tok is not a constant 0 or 1"
+	}
 	switch -regexp -- $tok {
 	    {^[A-Za-z_]} {
 		if {![dict exists $v $tok]} {

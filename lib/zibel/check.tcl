@@ -773,12 +773,13 @@ proc zibel::check::path {out corner {verilog {}}} {
 	set detail [format "OpenSTA %.5f ns, ngspice %.5f ns (%+.2f %%); stages:" $y $ref [expr {100.0 * ($y - $ref) / $ref}]]
 	set nets [dict get $sp nets]
 	set i 0
-	foreach st [dict get $sta stages $edge] {
+	foreach st [dict get $sta stages] {
 	    set a [lindex [dict get $sp cross [lindex $nets $i]] $k]
 	    set b [lindex [dict get $sp cross [lindex $nets [expr {$i + 1}]]] $k]
 	    set d [expr {$b - $a}]
+	    set ds [dict get $st $edge]
 	    append detail [format " %s %.5f/%.5f (%+.1f %%)" [dict get $st inst] \
-		[dict get $st delay] $d [expr {100.0 * ([dict get $st delay] - $d) / $d}]]
+		$ds $d [expr {100.0 * ($ds - $d) / $d}]]
 	    incr i
 	}
 	lappend rows [Row path chain4 plain "in->out" "input $edge" $e $limit [expr {$e <= $limit}] $detail]

@@ -6,7 +6,10 @@
 #	plain view of each and the extracted view of sg13g2_inv_1.
 #
 #	Data representation: the output folder OUT holds, per corner,
-#	    OUT/CORNER/VIEW/CELL.lib        written Liberty
+#	    OUT/CORNER/VIEW/CELL.lib        written Liberty, one cell a file
+#	    OUT/CORNER/VIEW/zibel_VIEW_CORNER.lib  the same cells in one
+#	                                    library, for synthesis: Yosys's
+#	                                    abc cannot merge one-cell files
 #	    OUT/CORNER/data/CELL_VIEW.dict  the char result (char.tcl)
 #	    OUT/CORNER/runs/...             run folders of the workers
 #	    OUT/CORNER/report.md            effort numbers and fit figures
@@ -14,7 +17,7 @@
 #	                                    one line "cell view arc error"
 
 namespace eval zibel::flow {
-    namespace export spine views char tau load libfile datafile save omitted write
+    namespace export spine views char tau load libfile datafile save omitted write library libraryfile
     namespace ensemble create
 
     # The cells built now and the views of each.
@@ -145,7 +148,67 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 	    lappend written [write $out $corner $r $head $omit]
 	}
     }
+    foreach view {plain extracted} {
+	if {[llength [Cells $cells $view]]} {
+	    lappend written [library $out $corner $view $omit]
+	}
+    }
     return $written
+}
+
+# zibel::flow::Cells --
+#	The cells of a list that have a view.
+proc zibel::flow::Cells {cells view} {
+    set res {}
+    foreach cell $cells {
+	if {$view in [views $cell]} {
+	    lappend res $cell
+	}
+    }
+    return $res
+}
+
+# zibel::flow::libraryfile --
+# Result: path of the one-library file of a view.
+proc zibel::flow::libraryfile {out corner view} {
+    file join $out $corner $view zibel_${view}_$corner.lib
+}
+
+# zibel::flow::library --
+#	Writes the cells of a view characterised at a corner into one
+#	Liberty library, leaving out the arcs named in omit.  Yosys's abc
+#	reads it; it refuses a library of fewer than three cell classes, and
+#	its merge of several files (abc -liberty F -liberty G) fails in the
+#	installed Yosys with "Current library is not available".
+# Result: the file's path.
+proc zibel::flow::library {out corner view {omit {}}} {
+    set head [zibel::liberty header [zibel::kit liberty [zibel::spec corner $corner]]]
+    set rs {}
+    foreach cell [Cells [spine] $view] {
+	lappend rs [Kept [load $out $corner $cell $view] $omit]
+    }
+    zibel::liberty write [libraryfile $out $corner $view] \
+	[zibel::liberty text zibel_${view}_$corner $head [zibel::spec corner $corner] $rs]
+}
+
+# zibel::flow::Kept --
+#	A char result without the arcs named in omit.
+proc zibel::flow::Kept {r omit} {
+    set keep {}
+    foreach a [dict get $r arcs] {
+	set key [list [dict get $r cell] [dict get $r view] [dict get $a arc id]]
+	set left 0
+	foreach o $omit {
+	    if {[lrange $o 0 2] eq $key} {
+		set left 1
+	    }
+	}
+	if {!$left} {
+	    lappend keep $a
+	}
+    }
+    dict set r arcs $keep
+    return $r
 }
 
 # zibel::flow::write --
@@ -157,20 +220,7 @@ proc zibel::flow::write {out corner r {head {}} {omit {}}} {
     }
     set cell [dict get $r cell]
     set view [dict get $r view]
-    set keep {}
-    foreach a [dict get $r arcs] {
-	set id [dict get $a arc id]
-	set left 0
-	foreach o $omit {
-	    if {[lrange $o 0 2] eq [list $cell $view $id]} {
-		set left 1
-	    }
-	}
-	if {!$left} {
-	    lappend keep $a
-	}
-    }
-    dict set r arcs $keep
+    set r [Kept $r $omit]
     set name zibel_${cell}_${view}_$corner
     set file [libfile $out $corner $cell $view]
     zibel::liberty write $file [zibel::liberty text $name $head \

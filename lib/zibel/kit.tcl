@@ -116,8 +116,9 @@ proc zibel::kit::area {cell} {
     if {[regexp -indices -line "^MACRO\\s+$cell\\s*\$" $text m]} {
 	set at [lindex $m 1]
     }
-    if {$at < 0
-	|| ![regexp -start $at {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> w h]
+    set end [string first "\nEND $cell" $text [expr {max($at, 0)}]]
+    if {$at < 0 || $end < 0
+	|| ![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $at $end] -> w h]
 	|| ![string is double -strict $w] || ![string is double -strict $h]} {
 	return -code error -errorcode [list ZIBEL KIT LEF $lef $cell] \
 	    "LEF file $lef has no SIZE for MACRO $cell"

@@ -65,6 +65,7 @@ proc zibel::liberty::Tokens {text file} {
 	}
 	if {$c eq "\""} {
 	    set j [expr {$i + 1}]
+	    set opened $line
 	    set s {}
 	    while {$j < $n} {
 		set d [string index $text $j]
@@ -83,10 +84,10 @@ proc zibel::liberty::Tokens {text file} {
 		incr j
 	    }
 	    if {$j >= $n} {
-		return -code error -errorcode [list ZIBEL LIBERTY $file $line] \
-		    "Liberty file $file, line $line: string is not closed"
+		return -code error -errorcode [list ZIBEL LIBERTY $file $opened] \
+		    "Liberty file $file, line $opened: string is not closed"
 	    }
-	    lappend toks [list string $s $line]
+	    lappend toks [list string $s $opened]
 	    set i [expr {$j + 1}]
 	    continue
 	}
@@ -128,6 +129,7 @@ proc zibel::liberty::parse {text {file <text>}} {
 	Fail "expected a group at the top"
     }
     if {$pos < [llength $toks]} {
+	Next
 	Fail "text after the end of the top group"
     }
     set toks {}
@@ -140,7 +142,8 @@ proc zibel::liberty::Fail {msg} {
     variable toks
     variable pos
     variable fname
-    set line [lindex $toks [expr {min($pos, [llength $toks] - 1)}] 2]
+    # The line of the token read last: the one the message is about.
+    set line [lindex $toks [expr {max(0, min($pos - 1, [llength $toks] - 1))}] 2]
     return -code error -level 2 -errorcode [list ZIBEL LIBERTY $fname $line] \
 	"Liberty file $fname, line $line: $msg"
 }
@@ -498,14 +501,20 @@ proc zibel::liberty::text {name head corner cells} {
 	foreach a [dict get $c arcs] {
 	    dict for {type t} [dict get $a tables] {
 		set tn zibel_[llength [dict get $t index_1]]x[llength [dict get $t index_2]]
-		dict set templates $tn 1
+		if {![dict exists $templates $tn]} {
+		    dict set templates $tn $t
+		}
 	    }
 	}
     }
-    foreach tn [dict keys $templates] {
+    # A template of each table size, with the index of its first table;
+    # every table writes its own index too.
+    dict for {tn t} $templates {
 	append out "  lu_table_template ($tn) \{\n"
 	append out "    variable_1 : input_net_transition;\n"
 	append out "    variable_2 : total_output_net_capacitance;\n"
+	append out "    index_1 (\"[join [dict get $t index_1] {, }]\");\n"
+	append out "    index_2 (\"[join [dict get $t index_2] {, }]\");\n"
 	append out "  \}\n"
     }
     foreach c $cells {
@@ -572,6 +581,10 @@ proc zibel::liberty::Cell {c} {
 # Result: the file's path.
 proc zibel::liberty::write {file text} {
     set tmp $file.tmp[pid]
+    if {[file isdirectory $file]} {
+	return -code error -errorcode [list ZIBEL LIBERTY $file WRITE] \
+	    "cannot write Liberty file $file: it is a folder"
+    }
     if {[catch {
 	file mkdir [file dirname $file]
 	set f [open $tmp w]
@@ -580,7 +593,7 @@ proc zibel::liberty::write {file text} {
 	file rename -force $tmp $file
     } err opt]} {
 	catch {close $f}
-	file delete -force $tmp
+	catch {file delete -force $tmp}
 	return -code error -errorcode [list ZIBEL LIBERTY $file WRITE] \
 	    "cannot write Liberty file $file: $err"
     }

@@ -64,13 +64,29 @@ proc zibel::main::signoff {out corner omit} {
 		lappend omitList [list {*}$key [join $errs "; "]]
 	    }
 	    close $f
+	    set views {}
 	    foreach key [dict keys $misses] {
 		lassign $key cell view
 		set r [zibel::flow load $out $corner $cell $view]
 		zibel::flow write $out $corner $r {} $omitList
+		dict set views $view 1
+	    }
+	    foreach view [dict keys $views] {
+		zibel::flow library $out $corner $view $omitList
+	    }
+	    # The rows of the arcs left out stay as evidence, marked so; the
+	    # arcs are on the unmet list, not in the gate.
+	    set kept {}
+	    foreach row $rows {
+		set key [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
+		if {[dict exists $misses $key]} {
+		    dict set row omitted 1
+		    dict set row check unseen-omitted
+		    lappend kept $row
+		}
 	    }
 	    # What stays written is judged again.
-	    set rows [zibel::check unseen $out $corner]
+	    set rows [concat $kept [zibel::check unseen $out $corner]]
 	}
     }
     lappend rows {*}[zibel::check kitmedian $out $corner]
@@ -87,12 +103,16 @@ proc zibel::main::signoff {out corner omit} {
     report $out $corner $rows
     figures $rows
     set failed 0
+    set left 0
     foreach row $rows {
-	if {![dict get $row pass]} {
+	if {[dict exists $row omitted]} {
+	    incr left
+	} elseif {![dict get $row pass]} {
 	    incr failed
 	}
     }
-    puts "checks: [expr {[llength $rows] - $failed}] passed, $failed failed"
+    puts "checks: [expr {[llength $rows] - $failed - $left}] passed, $failed failed,\
+	$left of arcs left out of the written files (on the unmet list)"
     expr {$failed ? 1 : 0}
 }
 
@@ -102,27 +122,40 @@ proc zibel::main::signoff {out corner omit} {
 #	libraries of the plain view and uses only written cells.
 proc zibel::main::Readers {out corner} {
     set rows {}
-    set plain {}
+    set files {}
     foreach cell [zibel::flow spine] {
 	foreach view [zibel::flow views $cell] {
-	    set f [zibel::flow libfile $out $corner $cell $view]
-	    set r [zibel::sta readcheck $f]
-	    set bad [dict get $r lines]
-	    lappend rows [dict create check opensta cell $cell view $view arc - \
-		item read_liberty value [llength $bad] limit 0 pass [dict get $r ok] \
-		detail "lines not understood: [join $bad { | }]"]
-	    if {$view eq "plain"} {
-		lappend plain $f
-	    }
+	    lappend files [list $cell $view [zibel::flow libfile $out $corner $cell $view]]
 	}
     }
-    set root $::zibel::check::root
-    set y [zibel::yosys map $plain [file join $root tests cases synth small.v] small \
+    foreach view {plain extracted} {
+	lappend files [list library $view [zibel::flow libraryfile $out $corner $view]]
+    }
+    foreach fv $files {
+	lassign $fv cell view f
+	set r [zibel::sta readcheck $f [file join $out $corner runs sta_read_${cell}_$view]]
+	set bad [dict get $r lines]
+	lappend rows [dict create check opensta cell $cell view $view arc - \
+	    item read_liberty value [llength $bad] limit 0 pass [dict get $r ok] \
+	    detail "lines not understood: [join $bad { | }]"]
+    }
+    set y [zibel::yosys map [list [zibel::flow libraryfile $out $corner plain]] \
+	[file join $::zibel::check::root synth small.v] small \
 	[file join $out $corner runs yosys]]
-    lappend rows [dict create check yosys cell spine view plain arc - item "abc -liberty" \
+    lappend rows [dict create check yosys cell library view plain arc - item "abc -liberty" \
 	value [llength [dict get $y unknown]] limit 0 pass [dict get $y ok] \
 	detail "mapped cells: [dict get $y cells]; not written: [dict get $y unknown]"]
     return $rows
+}
+
+# zibel::main::Verdict --
+#	A row's verdict as printed: pass, FAIL, or "left out" for an arc
+#	that missed and is not in the written file.
+proc zibel::main::Verdict {r} {
+    if {[dict exists $r omitted]} {
+	return "left out"
+    }
+    expr {[dict get $r pass] ? "pass" : "FAIL"}
 }
 
 # zibel::main::figures --
@@ -136,7 +169,7 @@ proc zibel::main::figures {rows} {
 	}
 	puts [format "%-11s %-15s %-9s %-8s %-17s %10s %8s  %s" [dict get $r check] \
 	    [dict get $r cell] [dict get $r view] [dict get $r arc] [dict get $r item] \
-	    $v [dict get $r limit] [expr {[dict get $r pass] ? "pass" : "FAIL"}]]
+	    $v [dict get $r limit] [Verdict $r]]
     }
 }
 
@@ -193,7 +226,7 @@ proc zibel::main::report {out corner rows} {
 	if {[string is double -strict $v] && ![string is integer -strict $v]} {
 	    set v [format %.4f $v]
 	}
-	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [expr {[dict get $r pass] ? "pass" : "FAIL"}] | [dict get $r detail] |\n"
+	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [Verdict $r] | [dict get $r detail] |\n"
     }
     set omitted [zibel::flow omitted $out $corner]
     append t "\n## Arcs left out of the written files\n\n"

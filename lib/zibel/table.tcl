@@ -24,17 +24,19 @@ proc zibel::table::interval {idx x} {
 	return -code error -errorcode {ZIBEL TABLE INDEX} \
 	    "a table index needs two values or more, has $n"
     }
+    foreach a [lrange $idx 0 end-1] b [lrange $idx 1 end] {
+	if {!($b > $a)} {
+	    return -code error -errorcode {ZIBEL TABLE INDEX} \
+		"a table index must increase: $idx"
+	}
+    }
     set k 0
     while {$k < $n - 2 && $x > [lindex $idx [expr {$k + 1}]]} {
 	incr k
     }
     set x0 [lindex $idx $k]
     set x1 [lindex $idx [expr {$k + 1}]]
-    if {$x1 <= $x0} {
-	return -code error -errorcode {ZIBEL TABLE INDEX} \
-	    "a table index must increase: $idx"
-    }
-    list $k [expr {($x - $x0) / ($x1 - $x0)}]
+    list $k [expr {double($x - $x0) / ($x1 - $x0)}]
 }
 
 # zibel::table::lookup --

@@ -1,0 +1,4 @@
+library (broken) {
+  time_unit : "1ns";
+  nom_voltage : ;
+}

@@ -1,0 +1,5 @@
+* Zibel test input: a MOS line with three nodes before its model.
+.subckt zt_inv Y A VDD VSS
+XN0 Y A VSS sg13_lv_nmos w=740.00n l=130.00n
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n
+.ends

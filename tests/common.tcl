@@ -1,0 +1,91 @@
+# common.tcl --
+#
+#	Shared by the test files that need the main job's results: runs
+#	"bin/zibel run" once per test session into the project's out/ folder
+#	(the folder that "bin/zibel unmet" reads afterwards) and hands its
+#	exit status and output to every file that asks.  A session is named
+#	by ZIBEL_TEST_SESSION, which tests/all.tcl sets; a file run on its
+#	own gets a session of its own.
+
+namespace eval zibeltest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# zibeltest::spine --
+#	The main job's results, run now when this session has not run it.
+# Result: dict out status output.
+proc zibeltest::spine {} {
+    variable root
+    variable spineResult
+    if {[info exists spineResult]} {
+	return $spineResult
+    }
+    if {![info exists ::env(ZIBEL_TEST_SESSION)]} {
+	set ::env(ZIBEL_TEST_SESSION) [pid]-[clock microseconds]
+    }
+    set out [file join $root out]
+    set marker [file join $out typ session.txt]
+    set log [file join $out run-output.txt]
+    set session $::env(ZIBEL_TEST_SESSION)
+    set have {}
+    if {[file exists $marker]} {
+	set f [open $marker r]
+	set have [string trim [read $f]]
+	close $f
+    }
+    if {[lindex $have 0] ne $session} {
+	file delete -force $out
+	file mkdir [file join $out typ]
+	set status [catch {exec [info nameofexecutable] [file join $root bin zibel] run \
+	    -out $out >& $log} err opt]
+	set code 0
+	if {$status} {
+	    set ec [dict get $opt -errorcode]
+	    set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+	}
+	set f [open $marker w]
+	puts $f [list $session $code]
+	close $f
+	set have [list $session $code]
+    }
+    set f [open $log r]
+    set output [read $f]
+    close $f
+    set spineResult [dict create out $out status [lindex $have 1] output $output]
+}
+
+# zibeltest::rows --
+#	The check rows that the main job wrote.
+# Arguments: out.
+# Result: list of row dicts; an error when checks.txt is missing or
+#	does not end with "end".
+proc zibeltest::rows {out} {
+    set file [file join $out typ checks.txt]
+    set f [open $file r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[lindex $lines end] ne "end"} {
+	error "$file does not end with \"end\""
+    }
+    lrange $lines 0 end-1
+}
+
+# zibeltest::copy --
+#	A copy of the project's tracked files (as they are in the work tree)
+#	in a fresh folder.
+# Result: the folder.
+proc zibeltest::copy {} {
+    variable root
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+	zibel-copy-[pid]-[clock microseconds]]
+    file mkdir $dir
+    set files [split [string trim [exec git -C $root ls-files]] \n]
+    foreach f $files {
+	if {![file exists [file join $root $f]]} {
+	    continue
+	}
+	file mkdir [file join $dir [file dirname $f]]
+	file copy [file join $root $f] [file join $dir $f]
+    }
+    return $dir
+}

@@ -1,0 +1,377 @@
+# liberty.test --
+#
+#	Tests of zibel::liberty: the reader on small Liberty texts in
+#	tests/cases/liberty/ (groups, simple and complex attributes, comments,
+#	line continuations, quoted strings), its errors on garbled texts
+#	(which name the file and the line of the fault), tables, the header of
+#	the kit's typ Liberty (Zibel specification, section 2.1), and the
+#	writer, which writes a file whole or not at all.
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zibel::spec
+package require zibel::kit
+package require zibel::liberty
+
+namespace eval libertytest {
+    variable cases [file join [file dirname [file normalize [info script]]] cases liberty]
+    variable tmp [file join /tmp zibel-liberty-test-[pid]]
+    file delete -force $tmp
+    file mkdir $tmp
+}
+
+# libertytest::Case --
+# Result: the path of a test input in tests/cases/liberty/.
+proc libertytest::Case {name} {
+    variable cases
+    file join $cases $name
+}
+
+# libertytest::Failure --
+#	Runs a script that should fail.
+# Result: {errorcode message}, or {{} "no error: result"}.
+proc libertytest::Failure {script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [list [dict get $opt -errorcode] $msg]
+    }
+    return [list {} "no error: $msg"]
+}
+
+# libertytest::Garbled --
+#	Reads a garbled case.
+# Result: {errorcode-head names-file line}: the first two words of the
+#	error code, whether the message names the file, and the line
+#	number that the message names.
+proc libertytest::Garbled {name} {
+    set file [Case $name]
+    lassign [Failure {zibel::liberty read $file}] code msg
+    set line {}
+    regexp {, line (\d+):} $msg -> line
+    list [lrange $code 0 1] [expr {[string first $file $msg] >= 0}] $line
+}
+
+# libertytest::Slurp --
+# Result: the text of a file.
+proc libertytest::Slurp {file} {
+    set f [open $file r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# libertytest::Close --
+#	customMatch "close": lists of numbers within a relative 1e-12.
+proc libertytest::Close {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+	return 0
+    }
+    foreach e $expected a $actual {
+	if {![string is double -strict $a]
+	    || abs($e - $a) > 1e-12 * max(abs($e), abs($a))} {
+	    return 0
+	}
+    }
+    return 1
+}
+customMatch close libertytest::Close
+
+# --- parse: the constructs --------------------------------------------------
+
+test liberty-1.1 {the top group's type and argument} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    list [lindex $g 0] [lindex $g 1]
+} -result {library zibel_small}
+
+test liberty-1.2 {simple attributes, bare and quoted} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    list [zibel::liberty attr $g delay_model] [zibel::liberty attr $g time_unit] \
+	[zibel::liberty attr $g nom_voltage]
+} -result {table_lookup 1ns 1.2}
+
+test liberty-1.3 {a complex attribute holds its arguments as a list} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    list [zibel::liberty attr $g capacitive_load_unit] \
+	[lsearch -inline -index 0 [zibel::liberty attrs $g] capacitive_load_unit]
+} -result {{1 pf} {capacitive_load_unit complex {1 pf}}}
+
+test liberty-1.4 {a quoted string keeps ; { } and : inside} -body {
+    zibel::liberty attr [zibel::liberty read [libertytest::Case small.lib]] comment
+} -result {a string with ; and { and } and : inside}
+
+test liberty-1.5 {comments are dropped: the attributes in order} -body {
+    lmap a [zibel::liberty attrs [zibel::liberty read [libertytest::Case small.lib]]] {
+	lindex $a 0
+    }
+} -result {delay_model time_unit capacitive_load_unit nom_voltage comment}
+
+test liberty-1.6 {child groups by type and by name, quoted or not} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    set c [zibel::liberty group $g cell inv_test]
+    list [llength [zibel::liberty groups $g lu_table_template]] \
+	[lmap p [zibel::liberty groups $c pin] {lindex $p 1}] \
+	[zibel::liberty attr [zibel::liberty group $c pin Y] function] \
+	[zibel::liberty attr [zibel::liberty group $c pin A] capacitance]
+} -result {1 {A Y} !A 0.0021}
+
+test liberty-1.7 {a group with no arguments} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    set t [zibel::liberty group [zibel::liberty group [zibel::liberty group $g cell] pin Y] timing]
+    list [lindex $t 0] [lindex $t 1] [zibel::liberty attr $t timing_sense]
+} -result {timing {} negative_unate}
+
+test liberty-1.8 {line continuations, inside a string and between arguments} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    set t [zibel::liberty group [zibel::liberty group [zibel::liberty group \
+	[zibel::liberty group $g cell] pin Y] timing] cell_rise]
+    list [zibel::liberty attr $t index_2] [zibel::liberty attr $t values]
+} -result {{{0.001, 0.01, 0.1}} {{0.011, 0.022, 0.033} {0.044, 0.055, 0.066}}}
+
+test liberty-1.9 {an absent attribute: its default, or an error} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    list [zibel::liberty attr $g nothing 7] \
+	[lindex [libertytest::Failure {zibel::liberty attr $g nothing}] 0]
+} -result {7 {ZIBEL LIBERTY ATTR nothing}}
+
+test liberty-1.10 {an absent group is an error} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    lindex [libertytest::Failure {zibel::liberty group $g cell nocell}] 0
+} -result {ZIBEL LIBERTY GROUP cell nocell}
+
+test liberty-1.11 {parse of a text names <text> in errors when no file is given} -body {
+    lindex [libertytest::Failure {zibel::liberty parse "library (x) \{ a : ; \}"}] 1
+} -match glob -result {Liberty file <text>, line 1: *}
+
+test liberty-1.12 {line numbers count comment and continuation lines} -body {
+    set text "/* one\n two\n three */\nlibrary (x) \{\n  a (\"1, \\\n 2\");\n  b : 1; // c\n\}\n\njunk : 1;\n"
+    lindex [libertytest::Failure {zibel::liberty parse $text counted.lib}] 1
+} -result {Liberty file counted.lib, line 10: text after the end of the top group}
+
+test liberty-1.13 {an expression value of several words} -body {
+    zibel::liberty attr [zibel::liberty parse "library (x) \{ v : 1.2 * 0.5 ; \}"] v
+} -result {1.2 * 0.5}
+
+test liberty-1.14 {a file that cannot be read is an error naming it} -body {
+    set f [file join $libertytest::tmp nofile.lib]
+    lassign [libertytest::Failure {zibel::liberty read $f}] code msg
+    list [lrange $code 0 1] [expr {[string first $f $msg] >= 0}]
+} -result {{ZIBEL LIBERTY} 1}
+
+# --- parse: garbled texts ---------------------------------------------------
+
+test liberty-2.1 {an unclosed group names the file and a line} -body {
+    lassign [libertytest::Garbled unclosed_group.lib] code named line
+    list $code $named [expr {$line in {1 5}}]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.2 {an unclosed group's message names the group} -body {
+    lindex [libertytest::Failure {zibel::liberty read [libertytest::Case unclosed_group.lib]}] 1
+} -match glob -result {*group library (broken) is not closed}
+
+test liberty-2.3 {a missing value names the file and a line} -body {
+    lassign [libertytest::Garbled missing_value.lib] code named line
+    list $code $named [string is digit -strict $line]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.4 {a stray ";" names the file and a line} -body {
+    lassign [libertytest::Garbled stray_char.lib] code named line
+    list $code $named [string is digit -strict $line]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.5 {an unclosed comment names the file and a line} -body {
+    lassign [libertytest::Garbled unclosed_comment.lib] code named line
+    list $code $named [string is digit -strict $line]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.6 {an unclosed string names the file and a line} -body {
+    lassign [libertytest::Garbled unclosed_string.lib] code named line
+    list $code $named [string is digit -strict $line]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.7 {a stray "\}" after the top group names the file and a line} -body {
+    lassign [libertytest::Garbled extra_close.lib] code named line
+    list $code $named [string is digit -strict $line]
+} -result {{ZIBEL LIBERTY} 1 1}
+
+test liberty-2.8 {an empty text is an error} -body {
+    lrange [lindex [libertytest::Failure {zibel::liberty parse "  /* only a comment */ " empty.lib}] 0] 0 2
+} -result {ZIBEL LIBERTY empty.lib}
+
+test liberty-2.9 {an attribute at the top, not a group, is an error} -body {
+    lindex [libertytest::Failure {zibel::liberty parse "a : 1;" top.lib}] 1
+} -result {Liberty file top.lib, line 1: expected a group at the top}
+
+test liberty-2.10 {a name followed by neither ":" nor "(" is an error} -body {
+    lindex [libertytest::Failure {zibel::liberty parse "library (x) \{\n  a ; \n\}" semi.lib}] 1
+} -match glob -result {Liberty file semi.lib, line *: after a expected ":" or "(", found ";"}
+
+test liberty-2.11 {a missing value: the line of the attribute} -body {
+    lindex [libertytest::Garbled missing_value.lib] 2
+} -result 3
+
+test liberty-2.12 {a stray ";": the line it stands on} -body {
+    lindex [libertytest::Garbled stray_char.lib] 2
+} -result 4
+
+test liberty-2.13 {an unclosed comment: the line where it opens} -body {
+    lindex [libertytest::Garbled unclosed_comment.lib] 2
+} -result 3
+
+test liberty-2.14 {an unclosed string: the line where it opens} -body {
+    lindex [libertytest::Garbled unclosed_string.lib] 2
+} -result 3
+
+test liberty-2.15 {a stray "\}" after the top group: the line it stands on} -body {
+    lindex [libertytest::Garbled extra_close.lib] 2
+} -result 4
+
+# --- tables -----------------------------------------------------------------
+
+test liberty-3.1 {table reads index_1, index_2 and rows following index_1} -body {
+    set g [zibel::liberty read [libertytest::Case small.lib]]
+    set t [zibel::liberty table [zibel::liberty group [zibel::liberty group \
+	[zibel::liberty group [zibel::liberty group $g cell] pin Y] timing] cell_rise]]
+    list [dict get $t index_1] [dict get $t index_2] [dict get $t values]
+} -result {{0.01 0.1} {0.001 0.01 0.1} {{0.011 0.022 0.033} {0.044 0.055 0.066}}}
+
+test liberty-3.2 {fewer rows than index_1 values is an error} -body {
+    lindex [libertytest::Failure {
+	zibel::liberty table [zibel::liberty read [libertytest::Case table_rows.lib]]
+    }] 0
+} -result {ZIBEL LIBERTY TABLE cell_rise}
+
+test liberty-3.3 {a row shorter than index_2 is an error} -body {
+    lindex [libertytest::Failure {
+	zibel::liberty table [zibel::liberty read [libertytest::Case table_columns.lib]]
+    }] 0
+} -result {ZIBEL LIBERTY TABLE cell_rise}
+
+test liberty-3.4 {a word where a number belongs is an error} -body {
+    lindex [libertytest::Failure {
+	zibel::liberty table [zibel::liberty read [libertytest::Case table_number.lib]]
+    }] 0
+} -result {ZIBEL LIBERTY NUMBER x4}
+
+test liberty-3.5 {numbers of a string and of a list of strings} -body {
+    list [zibel::liberty numbers "0.1, 0.2,0.3"] [zibel::liberty numbers {{1, 2} {3e-3}}]
+} -result {{0.1 0.2 0.3} {1.0 2.0 0.003}}
+
+# --- the kit's header -------------------------------------------------------
+
+test liberty-4.1 {header of the kit's typ Liberty: thresholds 50/50/20/80} -body {
+    set h [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
+    set a {}
+    foreach x [dict get $h attrs] {
+	dict set a [lindex $x 0] [lindex $x 2]
+    }
+    lmap n {input_threshold_pct_rise input_threshold_pct_fall
+	output_threshold_pct_rise output_threshold_pct_fall
+	slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+	slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
+	dict get $a $n
+    }
+} -match close -result {50 50 50 50 20 20 80 80}
+
+test liberty-4.2 {header: slew derate, time unit and load unit} -body {
+    set h [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
+    set out {}
+    foreach n {slew_derate_from_library time_unit capacitive_load_unit} {
+	lappend out [lsearch -inline -index 0 [dict get $h attrs] $n]
+    }
+    set out
+} -result {{slew_derate_from_library simple 1} {time_unit simple 1ns} {capacitive_load_unit complex {1 pf}}}
+
+test liberty-4.3 {header: the default operating conditions of the corner} -body {
+    set h [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
+    lassign [dict get $h opcond] name attrs
+    set a {}
+    foreach x $attrs {
+	dict set a [lindex $x 0] [lindex $x 2]
+    }
+    list $name [dict get $a temperature] [dict get $a voltage]
+} -result {sg13g2_stdcell_typ_1p20V_25C 25 1.2}
+
+test liberty-4.4 {header holds no table, capacitance or area of the kit} -body {
+    set h [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
+    lmap a [dict get $h attrs] {
+	if {![regexp {area|capacitance|index|values|default_} [lindex $a 0]]} continue
+	lindex $a 0
+    }
+} -result {}
+
+test liberty-4.5 {header of a file with no cell is an error naming it} -body {
+    lassign [libertytest::Failure {zibel::liberty header [libertytest::Case table_rows.lib]}] code msg
+    list [lrange $code 0 1] [expr {[string first table_rows.lib $msg] >= 0}]
+} -result {{ZIBEL LIBERTY} 1}
+
+# --- write --------------------------------------------------------------------
+
+test liberty-5.1 {write makes the folder and the file, and leaves no temporary} -body {
+    set dir [file join $libertytest::tmp w1 sub]
+    set f [file join $dir a.lib]
+    set text [libertytest::Slurp [libertytest::Case small.lib]]
+    zibel::liberty write $f $text
+    list [expr {[libertytest::Slurp $f] eq $text}] [lmap x [glob -directory $dir *] {file tail $x}]
+} -result {1 a.lib}
+
+test liberty-5.2 {what write wrote reads back as what was parsed} -body {
+    set f [file join $libertytest::tmp w2 a.lib]
+    zibel::liberty write $f [libertytest::Slurp [libertytest::Case small.lib]]
+    expr {[zibel::liberty read $f] eq [zibel::liberty read [libertytest::Case small.lib]]}
+} -result 1
+
+test liberty-5.3 {an existing file is replaced on success} -body {
+    set f [file join $libertytest::tmp w3 a.lib]
+    zibel::liberty write $f "library (old) \{ \}\n"
+    zibel::liberty write $f "library (new) \{ \}\n"
+    list [libertytest::Slurp $f] [llength [glob -directory [file dirname $f] *]]
+} -result {{library (new) { }
+} 1}
+
+# libertytest::UnderFile --
+#	A target path under a regular file, in a fresh folder.
+# Result: {base target}.
+proc libertytest::UnderFile {name} {
+    variable tmp
+    set base [file join $tmp $name]
+    file mkdir $base
+    set plain [file join $base plain]
+    set f [open $plain w]
+    puts $f "a regular file"
+    close $f
+    list $base [file join $plain sub a.lib]
+}
+
+test liberty-5.4 {a folder that cannot be made: an error, and no file at all} -body {
+    lassign [libertytest::UnderFile w4] base target
+    set failed [catch {zibel::liberty write $target "library (x) \{ \}\n"}]
+    list $failed [lsort [lmap x [glob -directory $base *] {file tail $x}]] [file exists $target]
+} -result {1 plain 0}
+
+test liberty-5.5 {a write that fails leaves an existing file as it was} -body {
+    set dir [file join $libertytest::tmp w5]
+    set f [file join $dir a.lib]
+    zibel::liberty write $f "library (old) \{ \}\n"
+    # A folder where the temporary file would go makes the write fail.
+    file mkdir $f.tmp[pid]
+    lassign [libertytest::Failure {zibel::liberty write $f "library (new) \{ \}\n"}] code msg
+    list [lrange $code 0 1] [libertytest::Slurp $f] \
+	[lmap x [glob -directory $dir *] {file tail $x}]
+} -result {{ZIBEL LIBERTY} {library (old) { }
+} a.lib}
+
+test liberty-5.6 {writing onto a path that is a folder is an error and leaves nothing in it} -body {
+    set dir [file join $libertytest::tmp w6 a.lib]
+    file mkdir $dir
+    lassign [libertytest::Failure {zibel::liberty write $dir "library (x) \{ \}\n"}] code msg
+    list [lrange $code 0 1] [glob -nocomplain -directory $dir *]
+} -result {{ZIBEL LIBERTY} {}}
+
+test liberty-5.7 {a folder that cannot be made: the error is ZIBEL LIBERTY naming the file} -body {
+    lassign [libertytest::UnderFile w7] base target
+    lassign [libertytest::Failure {zibel::liberty write $target "library (x) \{ \}\n"}] code msg
+    list [lrange $code 0 1] [string match "cannot write Liberty file $target: *" $msg]
+} -result {{ZIBEL LIBERTY} 1}
+
+file delete -force $libertytest::tmp
+cleanupTests

@@ -1,0 +1,237 @@
+# run.test --
+#
+#	Tests of zibel::run: reading result lines (both the "ZIBEL key value"
+#	form and ngspice's own ".measure" form "key = value"), and batches of
+#	real ngspice runs of the small RC decks in tests/cases/decks/: results
+#	of three jobs on two workers, a deck that ngspice refuses, a deck
+#	whose .measure fails, and the option errors.  No value is ever filled
+#	in: every failure is an error that names the deck.
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zibel::kit
+package require zibel::run
+
+namespace eval runtest {
+    variable decks [file join [file dirname [file normalize [info script]]] cases decks]
+    variable tmp [file join /tmp zibel-run-test-[pid]]
+    file delete -force $tmp
+    file mkdir $tmp
+    variable count 0
+}
+
+# runtest::Deck --
+#	The text of a test deck, with the resistor's value replaced.
+# Arguments: name, a deck in tests/cases/decks/; r, the resistance.
+proc runtest::Deck {name {r 1k}} {
+    variable decks
+    set f [open [file join $decks $name] r]
+    set text [read $f]
+    close $f
+    string map [list "r1 in out 1k" "r1 in out $r"] $text
+}
+
+# runtest::Dir --
+# Result: a fresh run folder under the test's temporary folder.
+proc runtest::Dir {} {
+    variable tmp
+    variable count
+    set d [file join $tmp b[incr count]]
+    file mkdir $d
+    return $d
+}
+
+# runtest::Failure --
+#	Runs a script that should fail.
+# Result: {errorcode message}, or {{} "no error: result"}.
+proc runtest::Failure {script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [list [dict get $opt -errorcode] $msg]
+    }
+    return [list {} "no error: $msg"]
+}
+
+# runtest::Within --
+#	Dicts key -> number whose keys agree and whose numbers agree within
+#	1 % of the expected.
+proc runtest::Within {expected actual} {
+    if {[lsort [dict keys $expected]] ne [lsort [dict keys $actual]]} {
+	return 0
+    }
+    dict for {k e} $expected {
+	set a [dict get $actual $k]
+	if {![string is double -strict $a] || abs($a - $e) > 0.01 * abs($e)} {
+	    return 0
+	}
+    }
+    return 1
+}
+
+# runtest::Results --
+#	customMatch "within1pct": a list whose first element (job names)
+#	matches exactly and whose other elements are result dicts that
+#	agree by runtest::Within.
+proc runtest::Results {expected actual} {
+    if {[llength $expected] != [llength $actual]
+	|| [lindex $expected 0] ne [lindex $actual 0]} {
+	return 0
+    }
+    foreach e [lrange $expected 1 end] a [lrange $actual 1 end] {
+	if {![Within $e $a]} {
+	    return 0
+	}
+    }
+    return 1
+}
+customMatch within1pct runtest::Results
+
+# runtest::Rc --
+#	What the RC deck prints for a resistance R (ohm) into 1 pF: the 50 %
+#	delay R C ln 2 and the value 1 - exp(-5 ns / R C) at the stop time.
+proc runtest::Rc {r} {
+    set tau [expr {$r * 1e-12}]
+    dict create tdel [expr {$tau * log(2.0)}] vend [expr {1.0 - exp(-5e-9 / $tau)}]
+}
+
+# --- parse ----------------------------------------------------------------------
+
+test run-1.1 {parse reads "ZIBEL key value" lines} -body {
+    zibel::run parse d.sp "noise\nZIBEL a 1.5e-9\nZIBEL b   2 \nZIBEL c 7\n" {a b}
+} -result {a 1.5e-9 b 2.0}
+
+test run-1.2 {parse reads ngspice's ".measure" lines "key = value"} -body {
+    set text "No. of Data Rows : 516\ntdel                =  6.931531e-10 targ=  6.936531e-10 trig=  5.000000e-13\n"
+    zibel::run parse d.sp $text {tdel}
+} -result {tdel 6.931531e-10}
+
+test run-1.3 {parse reads both forms in one output} -body {
+    zibel::run parse d.sp "tdel = 1e-10 targ= 2e-10\nZIBEL vend 0.99\n" {vend tdel}
+} -result {vend 0.99 tdel 1e-10}
+
+test run-1.4 {a ".measure" line of a key not expected is ignored} -body {
+    zibel::run parse d.sp "other = failed\nZIBEL a 1\n" {a}
+} -result {a 1.0}
+
+test run-1.5 {a missing key is an error ZIBEL MEASURE naming the deck and key} -body {
+    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a 1\n" {a b}}
+} -result {{ZIBEL MEASURE /x/d.sp b} {deck /x/d.sp: measurement b failed (not printed)}}
+
+test run-1.6 {an empty value is an error} -body {
+    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a \n" {a}}
+} -result {{ZIBEL MEASURE /x/d.sp a} {deck /x/d.sp: measurement a failed (value "")}}
+
+test run-1.7 {a value that is not a number is an error} -body {
+    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a 1.2V\n" {a}}
+} -result {{ZIBEL MEASURE /x/d.sp a} {deck /x/d.sp: measurement a failed (value "1.2V")}}
+
+test run-1.8 {a ".measure" that printed "failed" is an error} -body {
+    lindex [runtest::Failure {zibel::run parse /x/d.sp "tdel = failed\n" {tdel}}] 0
+} -result {ZIBEL MEASURE /x/d.sp tdel}
+
+test run-1.9 {no key expected, no result} -body {
+    zibel::run parse d.sp "ZIBEL a 1\n" {}
+} -result {}
+
+test run-1.10 {a ".measure" key comes back as it was asked for, in any case} -body {
+    zibel::run parse d.sp "tdel_a = 1e-10 targ= 2e-10\n" {TDel_A}
+} -result {TDel_A 1e-10}
+
+# --- batch on real ngspice runs ------------------------------------------------------
+
+test run-2.1 {three jobs on two workers: each job's results} -body {
+    set jobs {}
+    foreach r {1k 2k 3k} {
+	lappend jobs [dict create name rc_$r deck [runtest::Deck rc.sp $r] expect {tdel vend}]
+    }
+    set res [zibel::run batch $jobs -dir [runtest::Dir] -workers 2 -progress 0]
+    list [lsort [dict keys $res]] [dict get $res rc_1k] [dict get $res rc_2k] [dict get $res rc_3k]
+} -match within1pct -result [list {rc_1k rc_2k rc_3k} [runtest::Rc 1000] [runtest::Rc 2000] [runtest::Rc 3000]]
+
+test run-2.2 {two workers' folders, each with the kit's .spiceinit, decks and logs} -body {
+    set d [runtest::Dir]
+    set jobs {}
+    foreach r {1k 2k 3k} {
+	lappend jobs [dict create name rc_$r deck [runtest::Deck rc.sp $r] expect {vend}]
+    }
+    zibel::run batch $jobs -dir $d -workers 2 -progress 0
+    set spiceinit [zibel::kit path spiceinit]
+    list [lsort [lmap w [glob -directory $d -types d *] {file tail $w}]] \
+	[lmap w {w1 w2} {file exists [file join $d $w .spiceinit]}] \
+	[lsort [lmap f [glob -directory $d */*.sp] {file tail $f}]] \
+	[lsort [lmap f [glob -directory $d */*.log] {file tail $f}]]
+} -result {{w1 w2} {1 1} {rc_1k.sp rc_2k.sp rc_3k.sp} {rc_1k.log rc_2k.log rc_3k.log}}
+
+test run-2.3 {one job on one worker reads the ".measure" line of a real run} -body {
+    set res [zibel::run batch [list [dict create name one deck [runtest::Deck rc.sp] expect {tdel}]] \
+	-dir [runtest::Dir] -workers 1 -progress 0]
+    list [dict keys $res] [dict keys [dict get $res one]] \
+	[runtest::Within [dict create tdel [dict get [runtest::Rc 1000] tdel]] [dict get $res one]]
+} -result {one tdel 1}
+
+test run-2.4 {a deck that ngspice refuses: ZIBEL RUN naming the deck} -body {
+    set d [runtest::Dir]
+    lassign [runtest::Failure {
+	zibel::run batch [list [dict create name bad deck [runtest::Deck rc_syntax.sp] expect {vend}]] \
+	    -dir $d -workers 1 -progress 0
+    }] code msg
+    set deck [file join $d w1 bad.sp]
+    list [expr {$code eq [list ZIBEL RUN $deck]}] [string match "deck $deck: ngspice failed*" $msg]
+} -result {1 1}
+
+test run-2.5 {a deck whose .measure fails: ZIBEL MEASURE naming the deck, no value} -body {
+    set d [runtest::Dir]
+    lassign [runtest::Failure {
+	zibel::run batch [list [dict create name meas deck [runtest::Deck rc_measure.sp] expect {vend tdel}]] \
+	    -dir $d -workers 1 -progress 0
+    }] code msg
+    set deck [file join $d w1 meas.sp]
+    list [expr {$code eq [list ZIBEL MEASURE $deck tdel]}] [string match "deck $deck: measurement tdel failed*" $msg]
+} -result {1 1}
+
+test run-2.6 {one failed job among good ones fails the batch, naming the failed deck} -body {
+    set d [runtest::Dir]
+    set jobs [list \
+	[dict create name good1 deck [runtest::Deck rc.sp] expect {vend}] \
+	[dict create name bad deck [runtest::Deck rc_syntax.sp] expect {vend}] \
+	[dict create name good2 deck [runtest::Deck rc.sp 2k] expect {vend}]]
+    lassign [runtest::Failure {zibel::run batch $jobs -dir $d -workers 2 -progress 0}] code msg
+    list [lrange $code 0 1] [file tail [lindex $code 2]] [string match *bad.sp* $msg] \
+	[llength [glob -directory $d */*.log]]
+} -result {{ZIBEL RUN} bad.sp 1 3}
+
+test run-2.7 {an empty batch gives no results} -body {
+    zibel::run batch {} -dir [runtest::Dir] -workers 2 -progress 0
+} -result {}
+
+# --- options ----------------------------------------------------------------------
+
+test run-3.1 {an odd option list is an error} -body {
+    lindex [runtest::Failure {zibel::run batch {} -dir}] 0
+} -result {ZIBEL USAGE}
+
+test run-3.2 {an unknown option is an error listing the known ones} -body {
+    runtest::Failure {zibel::run batch {} -dir /tmp -speed 2}
+} -result {{ZIBEL USAGE} {unknown option -speed: known options are -dir, -workers, -label, -progress}}
+
+test run-3.3 {no -dir is an error} -body {
+    lindex [runtest::Failure {zibel::run batch {} -workers 1}] 0
+} -result {ZIBEL USAGE}
+
+test run-3.4 {a worker count that is not 1 or more is an error} -body {
+    list [lindex [runtest::Failure {zibel::run batch {} -dir [runtest::Dir] -workers 0}] 0] \
+	[lindex [runtest::Failure {zibel::run batch {} -dir [runtest::Dir] -workers two}] 0]
+} -result {{ZIBEL USAGE} {ZIBEL USAGE}}
+
+test run-3.5 {two jobs of one name are an error} -body {
+    set j [dict create name same deck [runtest::Deck rc.sp] expect {vend}]
+    lindex [runtest::Failure {zibel::run batch [list $j $j] -dir [runtest::Dir] -progress 0}] 0
+} -result {ZIBEL RUN same}
+
+test run-3.6 {cores is a count of 1 or more} -body {
+    set n [zibel::run cores]
+    expr {[string is integer -strict $n] && $n >= 1}
+} -result 1
+
+file delete -force $runtest::tmp
+cleanupTests

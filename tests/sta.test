@@ -1,0 +1,547 @@
+# sta.test --
+#
+#	Tests of zibel::sta on Liberty files written afresh by Zibel (the
+#	spine at typ: sg13g2_inv_1, sg13g2_buf_8 and sg13g2_nand2_2 plain,
+#	sg13g2_inv_1 extracted), with OpenSTA itself:
+#	    readcheck  every written file is read with every log line
+#	               understood; garbled copies give ok 0 and the lines
+#	               OpenSTA printed about them, or an error; a missing
+#	               file, a missing, failing or crashing sta are errors
+#	    lookup     the delay calculator's values equal the table's at a
+#	               grid point and a bilinear interpolation of the table,
+#	               computed here, between grid points; a value that the
+#	               log lacks is an error, never a default
+#	    path       the chain tests/cases/sta/chain4.v with sta/chain.sdc:
+#	               stage delays add up to the path delay, edges alternate
+#	               through inverting stages, the first stage is the
+#	               inverter's table at the SDC's input transition
+#	Tables: index_1 input transition (ns), index_2 load (pF).
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zibel::liberty
+package require zibel
+package require zibel::sta
+
+namespace eval statest {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable tmp [file join /tmp zibel-sta-test-[pid]]
+    file delete -force $tmp
+    file mkdir $tmp
+    variable out [file join $tmp out]
+    variable written [zibel::flow char $out typ {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}]
+    variable plain [file join $out typ plain]
+    variable inv [file join $plain sg13g2_inv_1.lib]
+    variable buf [file join $plain sg13g2_buf_8.lib]
+    variable nand [file join $plain sg13g2_nand2_2.lib]
+    variable chain [file join $here cases sta chain4.v]
+    variable sdc [file join $root sta chain.sdc]
+    variable runs 0
+}
+
+# statest::Run --
+# Result: a fresh run folder under the test's folder.
+proc statest::Run {} {
+    variable tmp
+    variable runs
+    file join $tmp run[incr runs]
+}
+
+# statest::Slurp --
+# Result: the text of a file.
+proc statest::Slurp {file} {
+    set f [open $file r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# statest::Garble --
+#	Writes a copy of a file with one change.
+# Arguments: src; name, the copy's file name; from, to, the text
+#	replaced (once) and its replacement.
+# Result: {path line}: the copy and the line number of the change.
+proc statest::Garble {src name from to} {
+    variable tmp
+    set text [Slurp $src]
+    set i [string first $from $text]
+    if {$i < 0} {
+	error "\"$from\" is not in $src"
+    }
+    set line [expr {[regexp -all \n [string range $text 0 $i]] + 1}]
+    set text [string replace $text $i [expr {$i + [string length $from] - 1}] $to]
+    set file [file join $tmp $name]
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+    list $file $line
+}
+
+# statest::Failure --
+#	Runs a script that should fail.
+# Result: {errorcode message}, or {{} "no error: result"}.
+proc statest::Failure {script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [list [dict get $opt -errorcode] $msg]
+    }
+    return [list {} "no error: $msg"]
+}
+
+# statest::WithPath --
+#	Runs a script with PATH set to a value, then puts PATH back.
+#	auto_execok's cache is cleared before and after.
+proc statest::WithPath {path script} {
+    set old $::env(PATH)
+    set ::env(PATH) $path
+    array unset ::auto_execs
+    set rc [catch {uplevel 1 $script} res opt]
+    set ::env(PATH) $old
+    array unset ::auto_execs
+    return -options $opt $res
+}
+
+# statest::FakeSta --
+#	A folder holding a shell script named sta.
+# Arguments: name, the folder's name; body, the script's shell text.
+# Result: the folder.
+proc statest::FakeSta {name body} {
+    variable tmp
+    set dir [file join $tmp $name]
+    file mkdir $dir
+    set f [open [file join $dir sta] w]
+    puts $f "#!/bin/sh\n$body"
+    close $f
+    file attributes [file join $dir sta] -permissions 0755
+    return $dir
+}
+
+# statest::Table --
+#	A table of a written Liberty file.
+# Arguments: file; cell; from, to, the arc's pins; type, e.g. cell_rise.
+# Result: a table dict (zibel::liberty table).
+proc statest::Table {file cell from to type} {
+    set c [zibel::liberty group [zibel::liberty read $file] cell $cell]
+    foreach t [zibel::liberty groups [zibel::liberty group $c pin $to] timing] {
+	if {[zibel::liberty attr $t related_pin] eq $from} {
+	    return [zibel::liberty table [zibel::liberty group $t $type]]
+	}
+    }
+    error "$file: no timing $from->$to"
+}
+
+# statest::Bilinear --
+#	Bilinear interpolation of a table at a point inside its grid,
+#	computed here from the four neighbouring values.
+proc statest::Bilinear {t x1 x2} {
+    set i1 [dict get $t index_1]
+    set i2 [dict get $t index_2]
+    if {$x1 < [lindex $i1 0] || $x1 > [lindex $i1 end]
+	|| $x2 < [lindex $i2 0] || $x2 > [lindex $i2 end]} {
+	error "point $x1 $x2 is outside the table's grid"
+    }
+    set i 0
+    while {$i < [llength $i1] - 2 && [lindex $i1 [expr {$i + 1}]] < $x1} {
+	incr i
+    }
+    set j 0
+    while {$j < [llength $i2] - 2 && [lindex $i2 [expr {$j + 1}]] < $x2} {
+	incr j
+    }
+    set a0 [lindex $i1 $i]
+    set a1 [lindex $i1 [expr {$i + 1}]]
+    set b0 [lindex $i2 $j]
+    set b1 [lindex $i2 [expr {$j + 1}]]
+    set v [dict get $t values]
+    set q00 [lindex $v $i $j]
+    set q01 [lindex $v $i [expr {$j + 1}]]
+    set q10 [lindex $v [expr {$i + 1}] $j]
+    set q11 [lindex $v [expr {$i + 1}] [expr {$j + 1}]]
+    expr {($q00 * ($a1 - $x1) * ($b1 - $x2) + $q10 * ($x1 - $a0) * ($b1 - $x2)
+	   + $q01 * ($a1 - $x1) * ($x2 - $b0) + $q11 * ($x1 - $a0) * ($x2 - $b0))
+	  / (($a1 - $a0) * ($b1 - $b0))}
+}
+
+# statest::OffGrid --
+#	Points between the grid lines of a table: in the first, a middle
+#	and the last interval of each index, and two mixed.
+# Arguments: t, a table.
+# Result: list of {slew load}, six significant digits.
+proc statest::OffGrid {t} {
+    set i1 [dict get $t index_1]
+    set i2 [dict get $t index_2]
+    set n1 [expr {[llength $i1] - 2}]
+    set n2 [expr {[llength $i2] - 2}]
+    set pts {}
+    foreach {k1 k2} [list 0 0 [expr {$n1 / 2}] [expr {$n2 / 2}] $n1 $n2 0 $n2 $n1 0] {
+	set a [lindex $i1 $k1]
+	set b [lindex $i2 $k2]
+	set x1 [format %.6g [expr {$a + 0.37 * ([lindex $i1 [expr {$k1 + 1}]] - $a)}]]
+	set x2 [format %.6g [expr {$b + 0.61 * ([lindex $i2 [expr {$k2 + 1}]] - $b)}]]
+	lappend pts [list $x1 $x2]
+    }
+    return $pts
+}
+
+# statest::Worst --
+#	The largest difference between OpenSTA's values of an arc and the
+#	values computed here, at points between the grid lines.
+# Arguments: file; cell; from; to.
+# Result: the largest absolute difference (ns) over the four tables.
+proc statest::Worst {file cell from to} {
+    set points [OffGrid [Table $file $cell $from $to cell_rise]]
+    set sta [zibel::sta lookup [list $file] $cell $from $to $points [Run]]
+    set worst 0.0
+    foreach type {cell_rise rise_transition cell_fall fall_transition} {
+	set t [Table $file $cell $from $to $type]
+	foreach p $points y [dict get $sta $type] {
+	    set worst [expr {max($worst, abs($y - [Bilinear $t {*}$p]))}]
+	}
+    }
+    return $worst
+}
+
+# readcheck ---------------------------------------------------------------
+
+test sta-1.1 {every written Liberty file is read with every line understood} -body {
+    set res {}
+    foreach f $statest::written {
+	set r [zibel::sta readcheck $f [statest::Run]]
+	lappend res [file tail [file dirname $f]]/[file tail $f] \
+	    [dict get $r ok] [dict get $r lines] [dict get $r cells]
+    }
+    set res
+} -result {plain/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 extracted/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 plain/sg13g2_buf_8.lib 1 {} sg13g2_buf_8 plain/sg13g2_nand2_2.lib 1 {} sg13g2_nand2_2}
+
+test sta-1.2 {the log goes to sta.log in the run folder and starts with the banner} -body {
+    set dir [statest::Run]
+    set r [zibel::sta readcheck $statest::inv $dir]
+    set log [split [statest::Slurp [file join $dir sta.log]] \n]
+    list [dict get $r library] [string match "OpenSTA *" [lindex $log 0]] \
+	[lsearch -inline $log "ZIBEL cell *"] [lindex $log end-1]
+} -result {zibel_sg13g2_inv_1_plain_typ 1 {ZIBEL cell sg13g2_inv_1} {ZIBEL done}}
+
+test sta-1.3 {a truncated copy: ok 0 and the reader's error naming the file} -body {
+    set text [statest::Slurp $statest::nand]
+    set f [file join $statest::tmp truncated.lib]
+    set fd [open $f w]
+    puts -nonewline $fd [string range $text 0 [expr {[string length $text] / 2}]]
+    close $fd
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [llength [dict get $r lines]] \
+	[string match "Error*$f*" [lindex [dict get $r lines] 0]]
+} -result {0 1 1}
+
+test sta-1.4 {a wrong capacitive load unit: ok 0 and the warning on its line} -body {
+    lassign [statest::Garble $statest::inv capunit.lib {capacitive_load_unit (1, "pf")} \
+	{capacitive_load_unit (1, "xf")}] f line
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [llength [dict get $r lines]] \
+	[string match "Warning*$f line $line,*capacitive_load_units*" [lindex [dict get $r lines] 0]]
+} -result {0 1 1}
+
+test sta-1.5 {a time unit of unknown scale: ok 0 and the warning on its line} -body {
+    lassign [statest::Garble $statest::inv timeunit.lib {time_unit : "1ns"} {time_unit : "1xs"}] f line
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [llength [dict get $r lines]] \
+	[string match "Warning*$f line $line,*unit*" [lindex [dict get $r lines] 0]]
+} -result {0 1 1}
+
+test sta-1.6 {an unknown timing_sense: ok 0, one warning per timing group} -body {
+    set text [statest::Slurp $statest::nand]
+    set f [file join $statest::tmp sense.lib]
+    set fd [open $f w]
+    puts -nonewline $fd [string map {negative_unate negativ_unate} $text]
+    close $fd
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [llength [dict get $r lines]] \
+	[llength [lsearch -all [dict get $r lines] "Warning*timing_sense negativ_unate*"]]
+} -result {0 2 2}
+
+test sta-1.7 {a table index short of a value: ok 0 and the table's warning} -body {
+    lassign [statest::Garble $statest::buf rows.lib {index_1 ("0.0186, } {index_1 ("}] f line
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] \
+	[string match "Warning*$f line*cell_rise has * rows but axis has *" [lindex [dict get $r lines] 0]]
+} -result {0 1}
+
+test sta-1.8 {a pin with an unknown direction: ok 0} -body {
+    lassign [statest::Garble $statest::inv direction.lib {direction : input;} {direction : inptu;}] f line
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [string match "Warning*$f line $line,*direction*" [lindex [dict get $r lines] 0]]
+} -result {0 1}
+
+test sta-1.9 {recorded fact: OpenSTA reads a valid but wrong time unit (1ps) without a word} -body {
+    # A unit off by 1000 (Zibel specification, 4.4, F2) is for the
+    # value checks to catch, not for the reader.
+    lassign [statest::Garble $statest::inv ps.lib {time_unit : "1ns"} {time_unit : "1ps"}] f line
+    set r [zibel::sta readcheck $f [statest::Run]]
+    list [dict get $r ok] [dict get $r lines]
+} -result {1 {}}
+
+test sta-1.10 {a missing Liberty file is an error naming it} -body {
+    set f [file join $statest::tmp nofile.lib]
+    lassign [statest::Failure {zibel::sta readcheck $f}] code msg
+    list $code [string first $f $msg]
+} -match glob -result {{ZIBEL STA /tmp/zibel-sta-test-*/nofile.lib} [0-9]*}
+
+test sta-1.11 {sta not on PATH is an error ZIBEL TOOL sta} -body {
+    set empty [file join $statest::tmp emptybin]
+    file mkdir $empty
+    statest::WithPath $empty {
+	lindex [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] 0
+    }
+} -result {ZIBEL TOOL sta}
+
+test sta-1.12 {sta that exits non-zero is an error naming the Liberty file} -body {
+    set bin [statest::FakeSta exit3 {exit 3}]
+    statest::WithPath $bin:$::env(PATH) {
+	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    }
+    list $code [string match "*exited with status 3*" $msg]
+} -result [list [list ZIBEL STA $statest::inv] 1]
+
+test sta-1.13 {sta that crashes is an error naming the Liberty file} -body {
+    set bin [statest::FakeSta crash {kill -SEGV $$}]
+    statest::WithPath $bin:$::env(PATH) {
+	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    }
+    list $code [string match "*was killed by SIGSEGV*" $msg]
+} -result [list [list ZIBEL STA $statest::inv] 1]
+
+test sta-1.14 {a log without OpenSTA's banner is an error} -body {
+    set bin [statest::FakeSta quiet {echo "ZIBEL done"}]
+    statest::WithPath $bin:$::env(PATH) {
+	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    }
+    list [lrange $code 0 1] [string match "*banner*" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-1.15 {a log that ends before the script's end is an error} -body {
+    set dir [statest::Run]
+    zibel::sta readcheck $statest::inv $dir
+    set banner [lrange [split [statest::Slurp [file join $dir sta.log]] \n] 0 5]
+    set bin [statest::FakeSta cut "cat <<'EOF'\n[join $banner \n]\nEOF"]
+    statest::WithPath $bin:$::env(PATH) {
+	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    }
+    list $code [string match "*ended before the end of its script*" $msg]
+} -result [list [list ZIBEL STA $statest::inv] 1]
+
+# lookup ------------------------------------------------------------------
+
+test sta-2.1 {at a grid point the values are the table's} -body {
+    # Each table has an index of its own: one grid point of each, in
+    # one run.
+    set types {cell_rise rise_transition cell_fall fall_transition}
+    set points {}
+    foreach type $types {
+	set t [statest::Table $statest::nand sg13g2_nand2_2 A Y $type]
+	lappend points [list [lindex [dict get $t index_1] 2] [lindex [dict get $t index_2] 3]]
+    }
+    set sta [zibel::sta lookup [list $statest::nand] sg13g2_nand2_2 A Y $points [statest::Run]]
+    set res {}
+    foreach type $types k {0 1 2 3} {
+	set want [lindex [dict get [statest::Table $statest::nand sg13g2_nand2_2 A Y $type] values] 2 3]
+	lappend res $type [expr {abs([lindex [dict get $sta $type] $k] - $want) < 1e-6}]
+    }
+    set res
+} -result {cell_rise 1 rise_transition 1 cell_fall 1 fall_transition 1}
+
+test sta-2.2 {between grid points: bilinear interpolation, inv_1 A->Y (negative unate)} -body {
+    expr {[statest::Worst $statest::inv sg13g2_inv_1 A Y] < 1e-6}
+} -result 1
+
+test sta-2.3 {between grid points: bilinear interpolation, buf_8 A->X (positive unate)} -body {
+    expr {[statest::Worst $statest::buf sg13g2_buf_8 A X] < 1e-6}
+} -result 1
+
+test sta-2.4 {between grid points: bilinear interpolation, nand2_2 A->Y and B->Y} -body {
+    list [expr {[statest::Worst $statest::nand sg13g2_nand2_2 A Y] < 1e-6}] \
+	[expr {[statest::Worst $statest::nand sg13g2_nand2_2 B Y] < 1e-6}]
+} -result {1 1}
+
+test sta-2.5 {rise and fall are told apart: a swap would miss by far more than 1e-6} -body {
+    set p {0.1 0.05}
+    set sta [zibel::sta lookup [list $statest::nand] sg13g2_nand2_2 A Y [list $p] [statest::Run]]
+    set fall [statest::Bilinear [statest::Table $statest::nand sg13g2_nand2_2 A Y cell_fall] {*}$p]
+    set rise [statest::Bilinear [statest::Table $statest::nand sg13g2_nand2_2 A Y cell_rise] {*}$p]
+    list [expr {abs([dict get $sta cell_fall] - $fall) < 1e-6}] [expr {abs($rise - $fall) > 1e-3}]
+} -result {1 1}
+
+test sta-2.6 {values come in the order of the points} -body {
+    set pts [statest::OffGrid [statest::Table $statest::inv sg13g2_inv_1 A Y cell_rise]]
+    set a [zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts [statest::Run]]
+    set b [zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y [lreverse $pts] [statest::Run]]
+    set res {}
+    foreach type {cell_rise rise_transition cell_fall fall_transition} {
+	lappend res [expr {[dict get $a $type] eq [lreverse [dict get $b $type]]}] \
+	    [llength [dict get $a $type]]
+    }
+    set res
+} -result {1 5 1 5 1 5 1 5}
+
+test sta-2.7 {several Liberty files: the cell is found in its own} -body {
+    set sta [zibel::sta lookup [list $statest::inv $statest::buf $statest::nand] \
+	sg13g2_buf_8 A X {{0.1 0.05}} [statest::Run]]
+    set t [statest::Table $statest::buf sg13g2_buf_8 A X cell_rise]
+    expr {abs([dict get $sta cell_rise] - [statest::Bilinear $t 0.1 0.05]) < 1e-6}
+} -result 1
+
+test sta-2.8 {the run folder holds the netlist, the points and the log} -body {
+    set dir [statest::Run]
+    zibel::sta lookup [list $statest::nand] sg13g2_nand2_2 B Y {{0.1 0.05} {0.2 0.1}} $dir
+    list [lsort [glob -tails -directory $dir *]] [statest::Slurp [file join $dir points.txt]] \
+	[regexp {sg13g2_nand2_2 u1 \(\.A\(A\), \.B\(B\), \.Y\(Y\)\);} [statest::Slurp [file join $dir lookup.v]]]
+} -result {{command.txt lookup.v points.txt sta.log} {0.1 0.05
+0.2 0.1
+} 1}
+
+test sta-2.9 {an arc that the cell lacks is an error} -body {
+    lrange [lindex [statest::Failure {
+	zibel::sta lookup [list $statest::inv] sg13g2_inv_1 B Y {{0.1 0.05}}
+    }] 0] 0 1
+} -result {ZIBEL STA}
+
+test sta-2.10 {a cell in none of the files is an error naming it} -body {
+    statest::Failure {zibel::sta lookup [list $statest::inv] sg13g2_nor3_1 A Y {{0.1 0.05}}}
+} -match glob -result {{ZIBEL STA sg13g2_nor3_1} {cell sg13g2_nor3_1 is in none of the Liberty files *}}
+
+test sta-2.11 {a point that is not {slew load} is an error} -body {
+    lindex [statest::Failure {
+	zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y {{0.1 0.05} {0.1}}
+    }] 0
+} -result {ZIBEL STA sg13g2_inv_1}
+
+test sta-2.12 {a value missing from the log is an error naming the log and the point} -body {
+    set dir [statest::Run]
+    set pts {{0.1 0.05} {0.2 0.1}}
+    zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
+    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
+    # Drop the last "Slew =" line: the falling or rising transition of
+    # the second point.
+    set i [lindex [lsearch -all -regexp $lines {^Slew = }] end]
+    set lines [lreplace $lines $i $i]
+    set log [file join $dir sta.log]
+    lassign [statest::Failure {zibel::sta::ParseDcalc $lines $log A Y $pts}] code msg
+    list $code [string match "*no *_transition at point 1*" $msg]
+} -match glob -result {{ZIBEL STA /tmp/zibel-sta-test-*/sta.log} 1}
+
+test sta-2.13 {a value that is not a number is an error} -body {
+    set dir [statest::Run]
+    set pts {{0.1 0.05}}
+    zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
+    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
+    set i [lsearch -regexp $lines {^Delay = }]
+    set lines [lreplace $lines $i $i "Delay = nan"]
+    lindex [statest::Failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y $pts}] 1
+} -match glob -result {*is "nan", not a number}
+
+test sta-2.14 {an echoed index value that is not the point's is an error} -body {
+    set dir [statest::Run]
+    set pts {{0.1 0.05}}
+    zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
+    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
+    lindex [statest::Failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y {{0.1 0.06}}}] 1
+} -match glob -result {*total_output_net_capacitance is 0.05, the point's is 0.06}
+
+# path --------------------------------------------------------------------
+
+namespace eval statest {
+    variable libs [list $inv $nand $buf]
+    variable chainRes [zibel::sta path $libs $chain chain4 $sdc [file join $tmp path]]
+}
+
+test sta-3.1 {the chain's stages, in order, with their arcs} -body {
+    lmap st [dict get $statest::chainRes stages] {
+	list [dict get $st inst] [dict get $st cell] [dict get $st from] [dict get $st to]
+    }
+} -result {{u1 sg13g2_inv_1 A Y} {u2 sg13g2_nand2_2 A Y} {u3 sg13g2_buf_8 A X} {u4 sg13g2_inv_1 A Y}}
+
+test sta-3.2 {stage delays add up to the path delay within 1e-4 ns, both edges} -body {
+    set res {}
+    foreach edge {rise fall} {
+	set sum 0.0
+	foreach st [dict get $statest::chainRes stages] {
+	    set sum [expr {$sum + [dict get $st $edge]}]
+	}
+	set d [dict get $statest::chainRes $edge]
+	lappend res $edge [expr {$d > 0.05 && $d < 1.0}] [expr {abs($sum - $d) < 1e-4}]
+    }
+    set res
+} -result {rise 1 1 fall 1 1}
+
+test sta-3.3 {output edges alternate through the inverting stages} -body {
+    lmap st [dict get $statest::chainRes stages] {
+	list [dict get $st rise_out] [dict get $st fall_out]
+    }
+} -result {{fall rise} {rise fall} {rise fall} {fall rise}}
+
+test sta-3.4 {the first stage is the inverter's table at the SDC's 0.05 ns and u2/A's capacitance} -body {
+    # A rising input makes u1/Y fall, so u2/A falls: its fall capacitance
+    # is u1's load; a falling input, its rise capacitance.
+    set pin [zibel::liberty group [zibel::liberty group [zibel::liberty read $statest::nand] \
+	cell sg13g2_nand2_2] pin A]
+    set cf [zibel::liberty attr $pin fall_capacitance]
+    set cr [zibel::liberty attr $pin rise_capacitance]
+    set u1 [lindex [dict get $statest::chainRes stages] 0]
+    set wantRise [statest::Bilinear [statest::Table $statest::inv sg13g2_inv_1 A Y cell_fall] 0.05 $cf]
+    set wantFall [statest::Bilinear [statest::Table $statest::inv sg13g2_inv_1 A Y cell_rise] 0.05 $cr]
+    list [expr {abs([dict get $u1 rise] - $wantRise) < 1e-6}] \
+	[expr {abs([dict get $u1 fall] - $wantFall) < 1e-6}]
+} -result {1 1}
+
+test sta-3.5 {the SDC file given is the one applied} -body {
+    set f [file join $statest::tmp slow.sdc]
+    set fd [open $f w]
+    puts $fd "set_input_transition 0.5 \[get_ports in\]"
+    puts $fd "set_load 0.02 \[get_ports out\]"
+    close $fd
+    set slow [zibel::sta path $statest::libs $statest::chain chain4 $f [statest::Run]]
+    list [expr {[dict get $slow rise] > [dict get $statest::chainRes rise] + 0.01}] \
+	[expr {[dict get $slow fall] > [dict get $statest::chainRes fall] + 0.01}]
+} -result {1 1}
+
+test sta-3.6 {the run folder holds the log; the reports were made with -digits 6} -body {
+    set text [statest::Slurp [file join $statest::tmp path sta.log]]
+    list [regexp -all {ZIBEL path (rise|fall)} $text] \
+	[regexp {\m0\.\d{6} +0\.\d{6} [\^v] u4/Y \(sg13g2_inv_1\)} $text]
+} -result {2 1}
+
+test sta-3.7 {a netlist cell that no file holds is an error (OpenSTA's warning)} -body {
+    set f [file join $statest::tmp unknown4.v]
+    set fd [open $f w]
+    puts -nonewline $fd [string map {"sg13g2_buf_8   u3" "sg13g2_buf_9   u3"} [statest::Slurp $statest::chain]]
+    close $fd
+    lassign [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] code msg
+    list [lrange $code 0 1] [string match "*sg13g2_buf_9 not found*" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.8 {a netlist that does not parse: OpenSTA exits non-zero, an error naming the log} -body {
+    set f [file join $statest::tmp broken4.v]
+    set fd [open $f w]
+    puts -nonewline $fd [string map {endmodule {}} [statest::Slurp $statest::chain]]
+    close $fd
+    set dir [statest::Run]
+    lassign [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc $dir}] code msg
+    list [expr {$code eq [list ZIBEL STA [file join $dir sta.log]]}] [string match "*exited with status*" $msg]
+} -result {1 1}
+
+test sta-3.9 {a missing SDC file is an error naming it} -body {
+    set f [file join $statest::tmp nofile.sdc]
+    lindex [statest::Failure {zibel::sta path $statest::libs $statest::chain chain4 $f}] 0
+} -match glob -result {ZIBEL STA /tmp/zibel-sta-test-*/nofile.sdc}
+
+test sta-3.10 {a path whose netlist lacks the port "out" is an error} -body {
+    set f [file join $statest::tmp noout.v]
+    set fd [open $f w]
+    puts -nonewline $fd [string map {out y} [statest::Slurp $statest::chain]]
+    close $fd
+    lrange [lindex [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] 0] 0 1
+} -result {ZIBEL STA}
+
+namespace eval statest {
+    file delete -force $tmp
+}
+cleanupTests

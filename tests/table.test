@@ -1,0 +1,271 @@
+# table.test --
+#
+#	Tests of zibel::table: bilinear look-up on a 3x4 table whose corners
+#	all differ, on and off the grid, in the last interval of each axis
+#	and beyond the range (linear in the edge interval, as a static timer
+#	extrapolates); the geometric refinement of an index; index errors.
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zibel::table
+
+namespace eval tabletest {
+    # index_1: input transition (ns), index_2: load (pF).
+    variable i1 {0.1 0.3 0.7}
+    variable i2 {0.01 0.02 0.05 0.1}
+}
+
+# tabletest::Close --
+#	customMatch "close": lists of numbers equal within a relative 1e-9
+#	plus an absolute 1e-12.
+proc tabletest::Close {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+	return 0
+    }
+    foreach e $expected a $actual {
+	if {![string is double -strict $a]
+	    || abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-12} {
+	    return 0
+	}
+    }
+    return 1
+}
+customMatch close tabletest::Close
+
+# tabletest::Near4 --
+#	customMatch "near4": lists of numbers equal within a relative 1e-4
+#	(an index written with five significant digits).
+proc tabletest::Near4 {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+	return 0
+    }
+    foreach e $expected a $actual {
+	if {![string is double -strict $a] || abs($e - $a) > 1e-4 * abs($e)} {
+	    return 0
+	}
+    }
+    return 1
+}
+customMatch near4 tabletest::Near4
+
+# tabletest::Errorcode --
+#	The error code of a script that should fail, or "no error: result".
+proc tabletest::Errorcode {script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [dict get $opt -errorcode]
+    }
+    return "no error: $msg"
+}
+
+# tabletest::Bilinear --
+#	v = 1 + 2 x1 + 3 x2 + 5 x1 x2: bilinear everywhere, so a bilinear
+#	look-up and its linear extrapolation return it exactly.
+proc tabletest::Bilinear {x1 x2} {
+    expr {1.0 + 2.0 * $x1 + 3.0 * $x2 + 5.0 * $x1 * $x2}
+}
+
+# tabletest::Curved --
+#	A value that is not bilinear in any cell.
+proc tabletest::Curved {x1 x2} {
+    expr {$x1 * $x1 + 40.0 * $x2 * $x2 + 7.0 * $x1 * $x2 * $x2 + 0.3 * sqrt($x2)}
+}
+
+# tabletest::Table --
+#	A 3x4 table of a function over the test's indices; rows follow
+#	index_1, as Liberty writes them.
+proc tabletest::Table {f} {
+    variable i1
+    variable i2
+    set rows {}
+    foreach a $i1 {
+	set row {}
+	foreach b $i2 {
+	    lappend row [$f $a $b]
+	}
+	lappend rows $row
+    }
+    dict create index_1 $i1 index_2 $i2 values $rows
+}
+
+# tabletest::Cell --
+#	The bilinear formula on the cell (i, j) named by the test, for a
+#	point that lies in it or beyond it across the table's edge.
+proc tabletest::Cell {t i j x1 x2} {
+    set a0 [lindex [dict get $t index_1] $i]
+    set a1 [lindex [dict get $t index_1] [expr {$i + 1}]]
+    set b0 [lindex [dict get $t index_2] $j]
+    set b1 [lindex [dict get $t index_2] [expr {$j + 1}]]
+    set v [dict get $t values]
+    set v00 [lindex $v $i $j]
+    set v01 [lindex $v $i [expr {$j + 1}]]
+    set v10 [lindex $v [expr {$i + 1}] $j]
+    set v11 [lindex $v [expr {$i + 1}] [expr {$j + 1}]]
+    set p [expr {($x1 - $a0) / ($a1 - $a0)}]
+    set q [expr {($x2 - $b0) / ($b1 - $b0)}]
+    expr {$v00 + $p * ($v10 - $v00) + $q * ($v01 - $v00)
+	  + $p * $q * ($v11 - $v10 - $v01 + $v00)}
+}
+
+# --- the test tables themselves -------------------------------------------
+
+test table-1.1 {the bilinear table's twelve values all differ} -body {
+    set t [tabletest::Table tabletest::Bilinear]
+    set all [concat {*}[dict get $t values]]
+    list [llength $all] [llength [lsort -unique -real $all]]
+} -result {12 12}
+
+# --- look-up on the bilinear table: exact everywhere ------------------------
+
+test table-2.1 {on every grid point the table's own value} -body {
+    set t [tabletest::Table tabletest::Bilinear]
+    set out {}
+    foreach a $tabletest::i1 {
+	foreach b $tabletest::i2 {
+	    lappend out [zibel::table lookup $t $a $b]
+	}
+    }
+    set out
+} -match close -result [concat {*}[dict get [tabletest::Table tabletest::Bilinear] values]]
+
+test table-2.2 {off the grid in both axes, first cells} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 0.2 0.013
+} -match close -result [tabletest::Bilinear 0.2 0.013]
+
+test table-2.3 {inside the last interval of both axes} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 0.55 0.08
+} -match close -result [tabletest::Bilinear 0.55 0.08]
+
+test table-2.4 {last interval of index_1, first of index_2} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 0.6 0.015
+} -match close -result [tabletest::Bilinear 0.6 0.015]
+
+test table-2.5 {on a grid line of index_1, between index_2 values} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 0.3 0.07
+} -match close -result [tabletest::Bilinear 0.3 0.07]
+
+test table-2.6 {beyond the range above in both axes: linear extrapolation} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 1.5 0.3
+} -match close -result [tabletest::Bilinear 1.5 0.3]
+
+test table-2.7 {beyond the range below in both axes} -body {
+    zibel::table lookup [tabletest::Table tabletest::Bilinear] 0.02 0.001
+} -match close -result [tabletest::Bilinear 0.02 0.001]
+
+test table-2.8 {beyond one axis, inside the other} -body {
+    set t [tabletest::Table tabletest::Bilinear]
+    list [zibel::table lookup $t 0.9 0.03] [zibel::table lookup $t 0.4 0.0]
+} -match close -result [list [tabletest::Bilinear 0.9 0.03] [tabletest::Bilinear 0.4 0.0]]
+
+# --- look-up on a table that is not bilinear ---------------------------------
+
+test table-3.1 {on the grid: the table's values} -body {
+    set t [tabletest::Table tabletest::Curved]
+    list [zibel::table lookup $t 0.1 0.01] [zibel::table lookup $t 0.7 0.1] \
+	[zibel::table lookup $t 0.3 0.05] [zibel::table lookup $t 0.7 0.01]
+} -match close -result [list [tabletest::Curved 0.1 0.01] [tabletest::Curved 0.7 0.1] \
+			    [tabletest::Curved 0.3 0.05] [tabletest::Curved 0.7 0.01]]
+
+test table-3.2 {off the grid: the bilinear formula on cell (0, 1)} -body {
+    zibel::table lookup [tabletest::Table tabletest::Curved] 0.17 0.031
+} -match close -result [tabletest::Cell [tabletest::Table tabletest::Curved] 0 1 0.17 0.031]
+
+test table-3.3 {in the last interval of both axes: cell (1, 2)} -body {
+    zibel::table lookup [tabletest::Table tabletest::Curved] 0.62 0.09
+} -match close -result [tabletest::Cell [tabletest::Table tabletest::Curved] 1 2 0.62 0.09]
+
+test table-3.4 {the off-grid value is not that of the curve itself} -body {
+    # The table is not bilinear: a look-up that returned the function's
+    # own value would not be interpolating.
+    set v [zibel::table lookup [tabletest::Table tabletest::Curved] 0.62 0.09]
+    expr {abs($v - [tabletest::Curved 0.62 0.09]) > 1e-4}
+} -result 1
+
+test table-3.5 {above the range: extrapolated on the last cell (1, 2)} -body {
+    zibel::table lookup [tabletest::Table tabletest::Curved] 1.1 0.25
+} -match close -result [tabletest::Cell [tabletest::Table tabletest::Curved] 1 2 1.1 0.25]
+
+test table-3.6 {below the range: extrapolated on the first cell (0, 0)} -body {
+    zibel::table lookup [tabletest::Table tabletest::Curved] 0.05 0.004
+} -match close -result [tabletest::Cell [tabletest::Table tabletest::Curved] 0 0 0.05 0.004]
+
+test table-3.7 {below in index_1, above in index_2: cell (0, 2)} -body {
+    zibel::table lookup [tabletest::Table tabletest::Curved] 0.0 0.2
+} -match close -result [tabletest::Cell [tabletest::Table tabletest::Curved] 0 2 0.0 0.2]
+
+test table-3.8 {rows follow index_1: a transposed reading would differ} -body {
+    set t [tabletest::Table tabletest::Curved]
+    set v [zibel::table lookup $t 0.5 0.03]
+    list [tabletest::Close [tabletest::Cell $t 1 1 0.5 0.03] $v]
+} -result 1
+
+# --- interval ---------------------------------------------------------------
+
+test table-4.1 {interval of a point inside, on a value, and outside} -body {
+    set idx {1.0 2.0 4.0}
+    concat [zibel::table interval $idx 3.0] [zibel::table interval $idx 2.0] \
+	[zibel::table interval $idx 5.0] [zibel::table interval $idx 0.0]
+} -match close -result {1 0.5 0 1.0 1 1.5 0 -1.0}
+
+test table-4.2 {a decreasing index is an error} -body {
+    tabletest::Errorcode {zibel::table interval {3 2 1} 2.5}
+} -result {ZIBEL TABLE INDEX}
+
+test table-4.3 {an index with two equal values is an error} -body {
+    tabletest::Errorcode {zibel::table interval {1 1 2} 0.5}
+} -result {ZIBEL TABLE INDEX}
+
+test table-4.4 {an index that falls away from the point looked up is an error} -body {
+    tabletest::Errorcode {zibel::table interval {1 3 2 4} 0.5}
+} -result {ZIBEL TABLE INDEX}
+
+test table-4.5 {an index of one value is an error} -body {
+    tabletest::Errorcode {zibel::table interval {1} 1}
+} -result {ZIBEL TABLE INDEX}
+
+test table-4.6 {a table look-up on an index that does not increase is an error} -body {
+    set t [dict create index_1 {0.1 0.1 0.7} index_2 {0.01 0.02} \
+	       values {{1 2} {3 4} {5 6}}]
+    tabletest::Errorcode {zibel::table lookup $t 0.5 0.015}
+} -result {ZIBEL TABLE INDEX}
+
+test table-4.7 {interval on an index and a point written as integers} -body {
+    # refine writes a mean such as sqrt(1 * 4) as "2": the fraction must
+    # still be a real division.
+    concat [zibel::table interval {1 2 4} 3] [zibel::table interval {1 2 4} 0]
+} -match close -result {1 0.5 0 -1.0}
+
+test table-4.8 {look-up on a table whose index and point are integers} -body {
+    set t [dict create index_1 [zibel::table refine {1 4}] index_2 {0 10} \
+	       values {{0 0} {20 20} {40 40}}]
+    zibel::table lookup $t 3 5
+} -match close -result 30.0
+
+# --- refine and build -------------------------------------------------------
+
+test table-5.1 {refine inserts the geometric mean between neighbours} -body {
+    zibel::table refine {0.01 0.04 0.16}
+} -match near4 -result {0.01 0.02 0.04 0.08 0.16}
+
+test table-5.2 {refine twice} -body {
+    zibel::table refine {1 16} 2
+} -match near4 -result {1 2 4 8 16}
+
+test table-5.3 {refine of an irrational mean, to five digits} -body {
+    zibel::table refine {0.0186 2.5074}
+} -match near4 -result [list 0.0186 [expr {sqrt(0.0186 * 2.5074)}] 2.5074]
+
+test table-5.4 {refine keeps the end values unchanged} -body {
+    set r [zibel::table refine {0.0186 0.1 2.5074} 3]
+    list [llength $r] [lindex $r 0] [lindex $r end]
+} -result {17 0.0186 2.5074}
+
+test table-5.5 {refine zero times gives the index back} -body {
+    zibel::table refine {1 2 3} 0
+} -result {1 2 3}
+
+test table-5.6 {build fills rows along index_1} -body {
+    zibel::table build {1 2} {10 20 30} {apply {{a b} {expr {$a * 100 + $b}}}}
+} -result {index_1 {1 2} index_2 {10 20 30} values {{110 120 130} {210 220 230}}}
+
+cleanupTests
