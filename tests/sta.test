@@ -11,7 +11,7 @@
 #	               grid point and a bilinear interpolation of the table,
 #	               computed here, between grid points; a value that the
 #	               log lacks is an error, never a default
-#	    path       the chain tests/cases/sta/chain4.v with sta/chain.sdc:
+#	    path       the chain sta/chain4.v with sta/chain.sdc:
 #	               stage delays add up to the path delay, edges alternate
 #	               through inverting stages, the first stage is the
 #	               inverter's table at the SDC's input transition
@@ -36,7 +36,7 @@ namespace eval statest {
     variable inv [file join $plain sg13g2_inv_1.lib]
     variable buf [file join $plain sg13g2_buf_8.lib]
     variable nand [file join $plain sg13g2_nand2_2.lib]
-    variable chain [file join $here cases sta chain4.v]
+    variable chain [file join [file dirname $here] sta chain4.v]
     variable sdc [file join $root sta chain.sdc]
     variable runs 0
 }
