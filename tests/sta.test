@@ -212,7 +212,7 @@ test sta-1.1 {every written Liberty file is read with every line understood} -bo
 	    [dict get $r ok] [dict get $r lines] [dict get $r cells]
     }
     set res
-} -result {plain/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 extracted/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 plain/sg13g2_buf_8.lib 1 {} sg13g2_buf_8 plain/sg13g2_nand2_2.lib 1 {} sg13g2_nand2_2}
+} -result {plain/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 extracted/sg13g2_inv_1.lib 1 {} sg13g2_inv_1 plain/sg13g2_buf_8.lib 1 {} sg13g2_buf_8 plain/sg13g2_nand2_2.lib 1 {} sg13g2_nand2_2 plain/zibel_plain_typ.lib 1 {} {sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_2} extracted/zibel_extracted_typ.lib 1 {} sg13g2_inv_1}
 
 test sta-1.2 {the log goes to sta.log in the run folder and starts with the banner} -body {
     set dir [statest::Run]
@@ -260,7 +260,7 @@ test sta-1.6 {an unknown timing_sense: ok 0, one warning per timing group} -body
 } -result {0 2 2}
 
 test sta-1.7 {a table index short of a value: ok 0 and the table's warning} -body {
-    lassign [statest::Garble $statest::buf rows.lib {index_1 ("0.0186, } {index_1 ("}] f line
+    lassign [statest::Garble $statest::buf rows.lib {          index_1 ("0.0186, } {          index_1 ("}] f line
     set r [zibel::sta readcheck $f [statest::Run]]
     list [dict get $r ok] \
 	[string match "Warning*$f line*cell_rise has * rows but axis has *" [lindex [dict get $r lines] 0]]
