@@ -137,6 +137,15 @@ proc zibel::char::Common {sub arc corner title} {
 	INST [zibel::deck instance x1 $sub [zibel::cell::connections $sub]]
 }
 
+# zibel::char::capacities --
+#	The capacitances of one input pin as a char result holds them; the
+#	one written as the pin's capacitance is the greater of rise and fall.
+# Arguments: rise, fall (pF).
+# Result: dict rise fall max (pF).
+proc zibel::char::capacities {rise fall} {
+    dict create rise $rise fall $fall max [expr {max($rise, $fall)}]
+}
+
 # zibel::char::pincap --
 #	Rise and fall capacitance of each input pin, by the charge the pin
 #	takes over a full swing (templates/pincap.sp.tmpl), with the side
@@ -188,7 +197,7 @@ proc zibel::char::pincap {sub logic corner dir} {
 	set r [dict get $res pincap_${cell}_[dict get $logic view]_$pin]
 	set rise [expr {[dict get $r crise] * 1e12}]
 	set fall [expr {[dict get $r cfall] * 1e12}]
-	dict set caps $pin [dict create rise $rise fall $fall max [expr {max($rise, $fall)}]]
+	dict set caps $pin [capacities $rise $fall]
     }
     return $caps
 }

@@ -45,6 +45,7 @@ proc zibel::main {cmd out corner} {
 # Arguments: out, corner, omit (0 or 1).
 # Result: 0 when every gate row passed, 1 otherwise.
 proc zibel::main::signoff {out corner omit} {
+    # The unseen-point check decides what is written: it must run.
     set rows [zibel::check unseen $out $corner]
     set ofile [file join $out $corner omitted.txt]
     if {$omit} {
@@ -89,10 +90,21 @@ proc zibel::main::signoff {out corner omit} {
 	    set rows [concat $kept [zibel::check unseen $out $corner]]
 	}
     }
-    lappend rows {*}[zibel::check kitmedian $out $corner]
-    lappend rows {*}[zibel::check entries $out $corner]
-    lappend rows {*}[zibel::check path $out $corner]
-    lappend rows {*}[Readers $out $corner]
+    foreach {name script} {
+	kitmedian {zibel::check kitmedian $out $corner}
+	entries   {zibel::check entries $out $corner}
+	path      {zibel::check path $out $corner}
+	readers   {Readers $out $corner}
+    } {
+	# A check that cannot run fails: its row says why.
+	if {[catch $script res opt]} {
+	    puts stderr "zibel: the $name check could not run: $res"
+	    lappend rows [dict create check $name cell - view - arc - item "could not run" \
+		value error limit - pass 0 detail $res]
+	} else {
+	    lappend rows {*}$res
+	}
+    }
     set file [file join $out $corner checks.txt]
     set f [open $file w]
     foreach row $rows {
@@ -161,13 +173,16 @@ proc zibel::main::Verdict {r} {
 # zibel::main::figures --
 #	Prints every row with its limit.
 proc zibel::main::figures {rows} {
-    puts [format "%-11s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
+    puts "unseen, table: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
+    puts "capacitance:   value = error / max(cap_rel x AC, cap_abs); at most 1 passes"
+    puts "kitmedian, path: value = relative error; function, sense, readers: count of misses"
+    puts [format "%-14s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
     foreach r $rows {
 	set v [dict get $r value]
 	if {[string is double -strict $v] && ![string is integer -strict $v]} {
 	    set v [format %.4f $v]
 	}
-	puts [format "%-11s %-15s %-9s %-8s %-17s %10s %8s  %s" [dict get $r check] \
+	puts [format "%-14s %-15s %-9s %-8s %-17s %10s %8s  %s" [dict get $r check] \
 	    [dict get $r cell] [dict get $r view] [dict get $r arc] [dict get $r item] \
 	    $v [dict get $r limit] [Verdict $r]]
     }
