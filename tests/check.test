@@ -791,7 +791,7 @@ test check-5.10 {path: a chain whose last stage names nocell is an error naming 
 } -body {
     set v [checktest::Garbled nocell4 "sg13g2_inv_1   u4" "nocell u4"]
     list [catch {zibel::check path $paOut typ $v} msg opt] [lindex [dict get $opt -errorcode] 0] \
-	[expr {[string first "$v line 11" $msg] >= 0}]
+	[expr {[string first "$v, line 11" $msg] >= 0}]
 } -result {1 ZIBEL 1}
 
 test check-5.11 {path: a missing Liberty file of the path is an error that names it} -setup {

@@ -44,11 +44,19 @@ test flow-1.3 {the four Liberty files are written afresh} -body {
 set rows [zibeltest::rows $out]
 
 test flow-2.1 {every check has its rows: 5 arcs x 4 tables, 5 pins x 3 capacitances, ...} -body {
-    set omitted [llength [zibel::flow omitted $out typ]]
-    list [expr {[Count $rows unseen] + 4 * $omitted}] [Count $rows kitmedian] \
-	[Count $rows capacitance] [Count $rows function] [Count $rows sense] \
-	[Count $rows table] [Count $rows path] [Count $rows opensta] [Count $rows yosys]
-} -result {20 20 15 4 5 20 2 6 1}
+    # An arc that missed is left out of its file (and on the unmet list):
+    # the checks of written files have 4 rows fewer for it.
+    set left [expr {4 * [llength [zibel::flow omitted $out typ]]}]
+    list [expr {[Count $rows unseen] + [Count $rows unseen-omitted]}] \
+	[expr {[Count $rows kitmedian] + $left}] \
+	[Count $rows capacitance] [Count $rows function] \
+	[expr {[Count $rows sense] + $left / 4}] [expr {[Count $rows table] + $left}] [Count $rows effort] [Count $rows path] \
+	[Count $rows opensta] [Count $rows yosys]
+} -result {20 20 15 4 5 20 10 2 6 1}
+
+test flow-2.4 {the effort fits are drawn: one picture per arc and edge} -body {
+    llength [glob -nocomplain -directory [file join $out typ plots] *.png]
+} -result 10
 
 test flow-2.2 {every gate row passed (rows of arcs left out excepted)} -body {
     set bad {}

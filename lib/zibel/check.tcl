@@ -25,7 +25,7 @@
 
 namespace eval zibel::check {
     namespace export within score libcell kitmedian unseen unseenpoints \
-	path entries rows verdict
+	path entries effort
     namespace ensemble create
 
     variable tables {cell_rise cell_fall rise_transition fall_transition}
@@ -634,10 +634,14 @@ proc zibel::check::Conn {sub} {
 
 # zibel::check::Chain --
 #	The stages of a structural Verilog netlist of kit cells with named
-#	port connections; 1'b1 and 1'b0 become the supply nodes.
+#	port connections; 1'b1 and 1'b0 become the supply nodes.  Every
+#	statement of the module must be a port or wire declaration or such
+#	an instance.
 # Arguments: file.
-# Result: dict ports {in out} stages {{inst cell conn} ...}, conn a dict
-#	pin -> net.
+# Result: dict top (the module's name) stages {{inst cell conn} ...},
+#	conn a dict pin -> net.
+# Errors: ZIBEL CHECK VERILOG naming the file (and line) for anything
+#	else.
 proc zibel::check::Chain {file} {
     if {![file readable $file]} {
 	return -code error -errorcode [list ZIBEL CHECK VERILOG $file] \
@@ -647,8 +651,26 @@ proc zibel::check::Chain {file} {
     set text [read $f]
     close $f
     regsub -all {//[^\n]*} $text {} text
+    if {![regexp {\mmodule\s+(\w+)} $text -> top]} {
+	return -code error -errorcode [list ZIBEL CHECK VERILOG $file] \
+	    "Verilog file $file holds no module"
+    }
     set stages {}
-    foreach {all cell inst body} [regexp -all -inline {(sg13g2_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;} $text] {
+    set at 0
+    foreach stmt [split $text ";"] {
+	set line [expr {1 + [regexp -all \n [string range $text 0 [expr {$at - 1}]]]}]
+	incr at [expr {[string length $stmt] + 1}]
+	set st [string trim $stmt]
+	if {$st eq {} || [regexp {^(module|input|output|wire|endmodule)\M} $st]} {
+	    continue
+	}
+	if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $st -> cell inst body]
+	    || ![string match sg13g2_* $cell]} {
+	    incr line [regexp -all \n [string range $stmt 0 [expr {[string length $stmt] - [string length [string trimleft $stmt]]}]]]
+	    return -code error -errorcode [list ZIBEL CHECK VERILOG $file $line] \
+		"Verilog file $file, line $line: cannot read \"[regsub -all {\s+} $st { }]\"\
+		as an instance of a kit cell"
+	}
 	set conn {}
 	foreach {m pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^)\s]+)\s*\)} $body] {
 	    switch -- $net {
@@ -663,7 +685,7 @@ proc zibel::check::Chain {file} {
 	return -code error -errorcode [list ZIBEL CHECK VERILOG $file] \
 	    "Verilog file $file holds no kit cell instance"
     }
-    return $stages
+    dict create top $top stages $stages
 }
 
 # zibel::check::PathSpice --
@@ -746,7 +768,8 @@ proc zibel::check::path {out corner {verilog {}}} {
     }
     set c [zibel::spec corner $corner]
     set limit [zibel::spec limit path_worst_rel]
-    set stages [Chain $verilog]
+    set chain [Chain $verilog]
+    set stages [dict get $chain stages]
     set libs {}
     set outputs {}
     foreach st $stages {
@@ -763,7 +786,7 @@ proc zibel::check::path {out corner {verilog {}}} {
     set dir [file join $out $corner runs check_path]
     file delete -force $dir
     set sp [PathSpice $stages $outputs $c $dir]
-    set sta [zibel::sta path $libs $verilog [file rootname [file tail $verilog]] \
+    set sta [zibel::sta path $libs $verilog [dict get $chain top] \
 	[file join $::zibel::check::root sta chain.sdc] [file join $dir sta]]
     set rows {}
     foreach edge {rise fall} k {0 1} {
@@ -783,6 +806,59 @@ proc zibel::check::path {out corner {verilog {}}} {
 	    incr i
 	}
 	lappend rows [Row path chain4 plain "in->out" "input $edge" $e $limit [expr {$e <= $limit}] $detail]
+    }
+    return $rows
+}
+
+# zibel::check::effort --
+#	The reported effort numbers against independent runs: for each arc
+#	and edge, the effort line tau (g h + p) at the fastest input
+#	transition of the sweep is judged at three loads the sweep never ran
+#	(geometric means of neighbouring sweep loads in its upper half,
+#	where a straight line in h holds), simulated by the arc-check deck,
+#	against unseen_worst_rel.  That catches a factor of 2 in g or p, a
+#	swapped edge where rise and fall differ by more than 5 %, or a wrong
+#	tau.
+# Arguments: out, corner.
+# Result: rows, one per arc and edge, value the worst relative error.
+proc zibel::check::effort {out corner} {
+    set c [zibel::spec corner $corner]
+    set limit [zibel::spec limit unseen_worst_rel]
+    set tau [zibel::flow tau [zibel::flow load $out $corner sg13g2_inv_1 plain]]
+    set rows {}
+    foreach w [Written $out $corner] {
+	lassign $w cell view file
+	set r [zibel::flow load $out $corner $cell $view]
+	set sub [Sub [dict get $r netlist] $cell]
+	set dir [file join $out $corner runs check_effort_${cell}_$view]
+	file delete -force $dir
+	set smin [lindex [dict get $r grid slews] 0]
+	set loads [dict get $r grid loads]
+	set n [llength $loads]
+	set pts {}
+	for {set i [expr {$n - 4}]} {$i < $n - 1} {incr i} {
+	    set cl [format %.5g [expr {sqrt([lindex $loads $i] * [lindex $loads [expr {$i + 1}]])}]]
+	    lappend pts [list $smin $cl]
+	}
+	foreach a [dict get $r arcs] {
+	    set arc [dict get $a arc]
+	    set jobs [CheckJobs $sub $r $arc $c $pts effort_[dict get $arc id]]
+	    set res [zibel::run batch $jobs -dir $dir -label "effort check $cell [dict get $arc id]"]
+	    set sim [Measured $jobs $res [dict get $c vdd]]
+	    foreach edge {rise fall} {
+		lassign [zibel::effort gp [dict get $a lines cell_$edge] $tau] g p
+		set errs {}
+		foreach pt $pts ref [dict get $sim cell_$edge] {
+		    set h [expr {[lindex $pt 1] / [dict get $a cin]}]
+		    lappend errs [expr {abs($tau * ($g * $h + $p) - $ref) / abs($ref)}]
+		}
+		lassign [zibel::fit worst $errs] worst i
+		lappend rows [Row effort $cell $view [dict get $arc id] "g, p $edge" $worst $limit \
+		    [expr {$worst <= $limit}] [format "tau %.3f ps, g %.3f, p %.3f; worst at %s pF: line %.5f ns, ngspice %.5f ns" \
+		    [expr {1000 * $tau}] $g $p [lindex $pts $i 1] \
+		    [expr {$tau * ($g * [lindex $pts $i 1] / [dict get $a cin] + $p)}] [lindex [dict get $sim cell_$edge] $i]]]
+	    }
+	}
     }
     return $rows
 }

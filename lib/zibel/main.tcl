@@ -93,6 +93,7 @@ proc zibel::main::signoff {out corner omit} {
     foreach {name script} {
 	kitmedian {zibel::check kitmedian $out $corner}
 	entries   {zibel::check entries $out $corner}
+	effort    {zibel::check effort $out $corner}
 	path      {zibel::check path $out $corner}
 	readers   {Readers $out $corner}
     } {
@@ -175,7 +176,7 @@ proc zibel::main::Verdict {r} {
 proc zibel::main::figures {rows} {
     puts "unseen, table: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
     puts "capacitance:   value = error / max(cap_rel x AC, cap_abs); at most 1 passes"
-    puts "kitmedian, path: value = relative error; function, sense, readers: count of misses"
+    puts "kitmedian, path, effort: value = relative error; function, sense, readers: count of misses"
     puts [format "%-14s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
     foreach r $rows {
 	set v [dict get $r value]
@@ -242,6 +243,17 @@ proc zibel::main::report {out corner rows} {
 	    set v [format %.4f $v]
 	}
 	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [Verdict $r] | [dict get $r detail] |\n"
+    }
+    append t "\n## Pictures\n\n"
+    append t "Delay against h per input transition, the table model and the effort line\n"
+    append t "(gnuplot):\n\n"
+    foreach cell [zibel::flow spine] {
+	foreach view [zibel::flow views $cell] {
+	    foreach png [zibel::plot effort [zibel::flow load $out $corner $cell $view] \
+		[file join $out $corner plots]] {
+		append t "- plots/[file tail $png]\n"
+	    }
+	}
     }
     set omitted [zibel::flow omitted $out $corner]
     append t "\n## Arcs left out of the written files\n\n"
