@@ -72,7 +72,11 @@ proc zibel::bench::run {out corner} {
     set mine [lindex $rows 0]
     set t "# Zibel benchmark at $corner\n\n"
     append t "Made by `bin/zibel bench -corner $corner` after `bin/zibel run -corner $corner`,\n"
-    append t "on [zibel::run cores] workers; wall times are of this one run.\n\n"
+    append t "on [zibel::run cores] workers; wall times are of this one run.  A cell's wall time\n"
+    append t "is its whole characterisation: truth table, pin capacitance, extraction (extracted\n"
+    append t "view), the arc sweep (one ngspice process per input transition, looping over\n"
+    append t "the loads), the fits and the written tables; the brute force's is its truth\n"
+    append t "table, pin capacitance and sweep, with no fit.\n\n"
     append t "| cell | view | arcs | sweep transients | wall s |\n|---|---|---|---|---|\n"
     foreach row $rows {
 	append t [format "| %s | %s | %d | %d | %.1f |\n" {*}$row]

@@ -39,6 +39,42 @@ patch, git, coreutils). ngspice, OpenSTA (`sta`), Yosys, Magic and the kit
 under `$PDK_ROOT/ihp-sg13g2` come with the machine image; `.ci/run` checks
 that they are there and prints their versions.
 
+## What a run shows
+
+`bin/zibel run` prints every figure of the sign-off with its limit and
+verdict, and writes `out/typ/report.md`: tau, the logical effort g and
+parasitic delay p of every arc and edge, the fit residuals, every check row,
+and gnuplot pictures of the fits under `out/typ/plots/`. `bin/zibel bench`
+(after a run) prints the ngspice runs and wall time per cell beside a
+brute-force sweep of sg13g2_inv_1 on the kit's 7 x 7 grid, and how each
+table fares at the unseen points.
+
+Copies from one run, with the command that made them, are in
+`docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures) and a
+written Liberty file in `docs/liberty/`. They are samples of a run, not
+figures that a later run must repeat.
+
+## How the models are made and judged
+
+- Each arc is swept over a 7 x 7 grid of input transition and load within
+  the kit's index range for the cell; the effort line d = tau (g h + p) is
+  fitted at the fastest input transition, and each table (delays and output
+  transitions) is fitted by the effort line plus an input-slope term.
+- The written index starts from the kit's and gets points where bilinear
+  look-up would miss the model by more than a quarter of the unseen-point
+  allowance; tables therefore hold 11 to 20 values an axis.
+- Sign-off (each failing CI on a miss): OpenSTA reads every file with every
+  log line understood; Yosys maps `synth/small.v` with `abc -liberty` on the
+  one-library file of the plain view (`out/typ/plain/zibel_plain_typ.lib`;
+  ABC refuses one-cell libraries and the installed Yosys fails to merge
+  several files); kit median against the kit's shipped tables; 20 unseen
+  points per arc and edge simulated by an independent deck and read back as
+  OpenSTA interpolates the written table; the four-stage path of
+  `sta/chain4.v` against ngspice; capacitance, tables, timing_sense,
+  function and the effort numbers against independent decks.
+- An arc that misses the unseen-point limits is left out of the written file
+  and stands on the list of unmet figures with its error.
+
 ## Layout
 
 ```
