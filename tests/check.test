@@ -990,5 +990,149 @@ test check-8.6 {with checks.txt removed the spine stands on the list as not meas
 	[string match "*[file join $umOut typ checks.txt] is missing*" [lindex $hits 0 1]]
 } -result {1 {spine at typ} 1}
 
+# ---- 9. The effort check: g and p of each arc and edge, and tau ----------
+
+# checktest::EffortRefs --
+#	The arc-check deck's delays at the effort check's points of one arc
+#	and edge, and the effort line's values there.
+# Result: dict hs ys refs.
+proc checktest::EffortRefs {out cell view id edge} {
+    set c [zibel::spec corner typ]
+    set r [zibel::flow load $out typ $cell $view]
+    set a [lindex [dict get $r arcs] [ArcIndex $r $id]]
+    set pts [zibel::check::EffortPoints $r]
+    set sub [zibel::check::Sub [dict get $r netlist] $cell]
+    set jobs [zibel::check::CheckJobs $sub $r [dict get $a arc] $c $pts effrefs_$id]
+    set res [zibel::run batch $jobs -dir [file join $out typ runs effrefs_$id] -progress 0]
+    set sim [zibel::check::Measured $jobs $res [dict get $c vdd]]
+    set l [dict get $a lines cell_$edge]
+    set hs [lmap p $pts {expr {[lindex $p 1] / [dict get $a cin]}}]
+    dict create hs $hs refs [dict get $sim cell_$edge] \
+	ys [lmap h $hs {expr {[dict get $l a] + [dict get $l b] * $h}}]
+}
+
+# checktest::ScaleLine --
+#	Scales the effort line (a and b) of one arc and edge of a char
+#	result in a copy, and saves it.
+proc checktest::ScaleLine {out cell view id edge k} {
+    set r [zibel::flow load $out typ $cell $view]
+    set i [ArcIndex $r $id]
+    set a [lindex [dict get $r arcs] $i]
+    foreach key {a b} {
+	dict set a lines cell_$edge $key [expr {$k * [dict get $a lines cell_$edge $key]}]
+    }
+    dict set r arcs [lreplace [dict get $r arcs] $i $i $a]
+    zibel::flow save $out $r
+}
+
+set efOut [checktest::Copy effort]
+set efRows [zibel::check effort $efOut typ]
+set efLimit [zibel::spec limit unseen_worst_rel]
+
+test check-9.1 {effort on the untouched copy: 10 rows of g and p and one of tau, all pass} -body {
+    list [llength $efRows] [checktest::Failing $efRows]
+} -result {11 {}}
+
+set efRefs [checktest::EffortRefs $efOut sg13g2_nand2_2 plain B_Y fall]
+set efHi 0.0
+set efLo 1e9
+foreach y [dict get $efRefs ys] ref [dict get $efRefs refs] {
+    set efHi [expr {max($efHi, $y / $ref)}]
+    set efLo [expr {min($efLo, $y / $ref)}]
+}
+
+# checktest::EffortCase --
+#	The effort check after scaling nand2_2 B_Y's fall line by k.
+proc checktest::EffortCase {out k} {
+    set c [Copy effort_case]
+    ScaleLine $c sg13g2_nand2_2 plain B_Y fall $k
+    set rows [zibel::check effort $c typ]
+    list [Failing $rows] [dict get [Row $rows {effort sg13g2_nand2_2 plain B_Y {g, p fall}}] value]
+}
+
+test check-9.2 {effort: nand2_2 B_Y's fall line scaled to a worst error of L + 0.002 above fails alone} -body {
+    lassign [checktest::EffortCase $efOut [expr {(1 + $efLimit + 0.002) / $efHi}]] bad v
+    list $bad [checktest::Near $v [expr {$efLimit + 0.002}] 1e-6]
+} -result {{{effort sg13g2_nand2_2 plain B_Y {g, p fall}}} 1}
+
+test check-9.3 {effort: scaled to L - 0.002 above passes} -body {
+    lassign [checktest::EffortCase $efOut [expr {(1 + $efLimit - 0.002) / $efHi}]] bad v
+    list $bad [checktest::Near $v [expr {$efLimit - 0.002}] 1e-6]
+} -result {{} 1}
+
+test check-9.4 {effort: scaled to L + 0.002 below fails alone (other side)} -body {
+    lassign [checktest::EffortCase $efOut [expr {(1 - $efLimit - 0.002) / $efLo}]] bad v
+    list $bad [checktest::Near $v [expr {$efLimit + 0.002}] 1e-6]
+} -result {{{effort sg13g2_nand2_2 plain B_Y {g, p fall}}} 1}
+
+test check-9.5 {effort: scaled to L - 0.002 below passes} -body {
+    lassign [checktest::EffortCase $efOut [expr {(1 - $efLimit + 0.002) / $efLo}]] bad v
+    list $bad [checktest::Near $v [expr {$efLimit - 0.002}] 1e-6]
+} -result {{} 1}
+
+test check-9.6 {effort: a rise line written for the fall line (a swapped edge) fails} -body {
+    set c [checktest::Copy effort_swap]
+    set r [zibel::flow load $c typ sg13g2_nand2_2 plain]
+    set i [checktest::ArcIndex $r A_Y]
+    set a [lindex [dict get $r arcs] $i]
+    dict set a lines cell_fall [dict get $a lines cell_rise]
+    dict set r arcs [lreplace [dict get $r arcs] $i $i $a]
+    zibel::flow save $c $r
+    checktest::Failing [zibel::check effort $c typ]
+} -result {{effort sg13g2_nand2_2 plain A_Y {g, p fall}}}
+
+# tau is judged against the mean slope of sg13g2_inv_1's two largest
+# effort-check loads in the independent runs; the plant scales the slope
+# b of both of its lines so that tau lands just past or just inside.
+set tauR [zibel::flow load $efOut typ sg13g2_inv_1 plain]
+set tau0 [zibel::flow tau $tauR]
+set slopes {}
+foreach edge {rise fall} {
+    set rf [checktest::EffortRefs $efOut sg13g2_inv_1 plain A_Y $edge]
+    lassign [lrange [dict get $rf hs] end-1 end] h1 h2
+    lassign [lrange [dict get $rf refs] end-1 end] d1 d2
+    lappend slopes [expr {($d2 - $d1) / ($h2 - $h1)}]
+}
+set tauInd [expr {0.5 * ([lindex $slopes 0] + [lindex $slopes 1])}]
+
+# checktest::TauCase --
+#	The tau row after scaling the slopes of sg13g2_inv_1's lines by k.
+proc checktest::TauCase {out k} {
+    set c [Copy tau_case]
+    set r [zibel::flow load $c typ sg13g2_inv_1 plain]
+    set a [lindex [dict get $r arcs] 0]
+    foreach edge {rise fall} {
+	dict set a lines cell_$edge b [expr {$k * [dict get $a lines cell_$edge b]}]
+    }
+    dict set r arcs [list $a]
+    zibel::flow save $c $r
+    set row [Row [zibel::check effort $c typ] {effort sg13g2_inv_1 plain A_Y tau}]
+    list [dict get $row pass] [dict get $row value]
+}
+
+test check-9.7 {tau: the written tau agrees with the independent slopes} -body {
+    expr {abs($tau0 - $tauInd) / $tauInd <= $efLimit}
+} -result 1
+
+test check-9.8 {tau just past the limit above fails, just inside passes} -body {
+    set up [checktest::TauCase $efOut [expr {$tauInd * (1 + $efLimit + 0.002) / $tau0}]]
+    set in [checktest::TauCase $efOut [expr {$tauInd * (1 + $efLimit - 0.002) / $tau0}]]
+    list [lindex $up 0] [checktest::Near [lindex $up 1] [expr {$efLimit + 0.002}] 1e-6] \
+	[lindex $in 0] [checktest::Near [lindex $in 1] [expr {$efLimit - 0.002}] 1e-6]
+} -result {0 1 1 1}
+
+test check-9.9 {tau just past the limit below fails, just inside passes} -body {
+    set dn [checktest::TauCase $efOut [expr {$tauInd * (1 - $efLimit - 0.002) / $tau0}]]
+    set in [checktest::TauCase $efOut [expr {$tauInd * (1 - $efLimit + 0.002) / $tau0}]]
+    list [lindex $dn 0] [checktest::Near [lindex $dn 1] [expr {$efLimit + 0.002}] 1e-6] \
+	[lindex $in 0] [checktest::Near [lindex $in 1] [expr {$efLimit - 0.002}] 1e-6]
+} -result {0 1 1 1}
+
+test check-9.10 {effort: a char result without sg13g2_inv_1 (plain) cannot give tau: an error} -body {
+    set c [checktest::Copy effort_notau]
+    file delete [zibel::flow datafile $c typ sg13g2_inv_1 plain]
+    list [catch {zibel::check effort $c typ} msg] [regexp {sg13g2_inv_1_plain\.dict is missing} $msg]
+} -result {1 1}
+
 file delete -force $checktest::tmp
 cleanupTests

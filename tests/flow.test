@@ -52,7 +52,7 @@ test flow-2.1 {every check has its rows: 5 arcs x 4 tables, 5 pins x 3 capacitan
 	[Count $rows capacitance] [Count $rows function] \
 	[expr {[Count $rows sense] + $left / 4}] [expr {[Count $rows table] + $left}] [Count $rows effort] [Count $rows path] \
 	[Count $rows opensta] [Count $rows yosys]
-} -result {20 20 15 4 5 20 10 2 6 1}
+} -result {20 20 15 4 5 20 11 2 6 1}
 
 test flow-2.4 {the effort fits are drawn: one picture per arc and edge} -body {
     llength [glob -nocomplain -directory [file join $out typ plots] *.png]

@@ -147,6 +147,19 @@ proc zibel::check::libcell {file} {
     dict create cell [lindex $c 1 0] inputs $ins outputs $outs arcs $arcs
 }
 
+# zibel::check::Context --
+#	What a check of one written file works with: the char result it was
+#	written from, the file as read back, the netlist as the check decks
+#	take it, and a fresh run folder for the check's decks.
+# Arguments: out, corner, cell, view, file; kind, the check's name.
+# Result: dict r mine sub dir.
+proc zibel::check::Context {out corner cell view file kind} {
+    set r [zibel::flow load $out $corner $cell $view]
+    set dir [file join $out $corner runs check_${kind}_${cell}_$view]
+    file delete -force $dir
+    dict create r $r mine [libcell $file] sub [Sub [dict get $r netlist] $cell] dir $dir
+}
+
 # zibel::check::ArcOf --
 #	The arc of a char result that a Liberty arc stands for.
 proc zibel::check::ArcOf {r la} {
@@ -346,11 +359,8 @@ proc zibel::check::unseen {out corner} {
     set rows {}
     foreach w [Written $out $corner] {
 	lassign $w cell view file
-	set r [zibel::flow load $out $corner $cell $view]
-	set mine [libcell $file]
-	set sub [Sub [dict get $r netlist] $cell]
-	set dir [file join $out $corner runs check_unseen_${cell}_$view]
-	file delete -force $dir
+	set ctx [Context $out $corner $cell $view $file unseen]
+	dict with ctx {}
 	foreach la [dict get $mine arcs] {
 	    set a [ArcOf $r $la]
 	    set arc [dict get $a arc]
@@ -543,11 +553,8 @@ proc zibel::check::entries {out corner} {
     set rows {}
     foreach w [Written $out $corner] {
 	lassign $w cell view file
-	set r [zibel::flow load $out $corner $cell $view]
-	set mine [libcell $file]
-	set sub [Sub [dict get $r netlist] $cell]
-	set dir [file join $out $corner runs check_entries_${cell}_$view]
-	file delete -force $dir
+	set ctx [Context $out $corner $cell $view $file entries]
+	dict with ctx {}
 	set ins [dict keys [dict get $mine inputs]]
 	set outs [dict keys [dict get $mine outputs]]
 	set ports [lsort [dict get $sub ports]]
@@ -810,36 +817,48 @@ proc zibel::check::path {out corner {verilog {}}} {
     return $rows
 }
 
+# zibel::check::EffortPoints --
+#	Where the effort check judges a cell's effort lines: the fastest
+#	input transition of the sweep, at the geometric means of the
+#	neighbouring sweep loads of its upper half.
+# Arguments: r, a char result.
+# Result: list of {s c} (ns, pF).
+proc zibel::check::EffortPoints {r} {
+    set smin [lindex [dict get $r grid slews] 0]
+    set loads [dict get $r grid loads]
+    set n [llength $loads]
+    set pts {}
+    for {set i [expr {$n - 4}]} {$i < $n - 1} {incr i} {
+	set cl [format %.5g [expr {sqrt([lindex $loads $i] * [lindex $loads [expr {$i + 1}]])}]]
+	lappend pts [list $smin $cl]
+    }
+    return $pts
+}
+
 # zibel::check::effort --
 #	The reported effort numbers against independent runs: for each arc
 #	and edge, the effort line tau (g h + p) at the fastest input
 #	transition of the sweep is judged at three loads the sweep never ran
 #	(geometric means of neighbouring sweep loads in its upper half,
 #	where a straight line in h holds), simulated by the arc-check deck,
-#	against unseen_worst_rel.  That catches a factor of 2 in g or p, a
-#	swapped edge where rise and fall differ by more than 5 %, or a wrong
-#	tau.
+#	against unseen_worst_rel.  That catches a factor of 2 in g or p, or a
+#	swapped edge where rise and fall differ by more than 5 %.  tau itself
+#	is judged against the mean of sg13g2_inv_1's rise and fall slopes
+#	between the two largest of those loads.
 # Arguments: out, corner.
-# Result: rows, one per arc and edge, value the worst relative error.
+# Result: rows, one per arc and edge and one for tau, value the worst
+#	relative error.
 proc zibel::check::effort {out corner} {
     set c [zibel::spec corner $corner]
     set limit [zibel::spec limit unseen_worst_rel]
     set tau [zibel::flow tau [zibel::flow load $out $corner sg13g2_inv_1 plain]]
     set rows {}
+    set slopes {}
     foreach w [Written $out $corner] {
 	lassign $w cell view file
-	set r [zibel::flow load $out $corner $cell $view]
-	set sub [Sub [dict get $r netlist] $cell]
-	set dir [file join $out $corner runs check_effort_${cell}_$view]
-	file delete -force $dir
-	set smin [lindex [dict get $r grid slews] 0]
-	set loads [dict get $r grid loads]
-	set n [llength $loads]
-	set pts {}
-	for {set i [expr {$n - 4}]} {$i < $n - 1} {incr i} {
-	    set cl [format %.5g [expr {sqrt([lindex $loads $i] * [lindex $loads [expr {$i + 1}]])}]]
-	    lappend pts [list $smin $cl]
-	}
+	set ctx [Context $out $corner $cell $view $file effort]
+	dict with ctx {}
+	set pts [EffortPoints $r]
 	foreach a [dict get $r arcs] {
 	    set arc [dict get $a arc]
 	    set jobs [CheckJobs $sub $r $arc $c $pts effort_[dict get $arc id]]
@@ -852,6 +871,12 @@ proc zibel::check::effort {out corner} {
 		    set h [expr {[lindex $pt 1] / [dict get $a cin]}]
 		    lappend errs [expr {abs($tau * ($g * $h + $p) - $ref) / abs($ref)}]
 		}
+		if {$cell eq "sg13g2_inv_1" && $view eq "plain"} {
+		    # The slope of the two largest loads, for tau.
+		    lassign [lrange $pts end-1 end] p1 p2
+		    lassign [lrange [dict get $sim cell_$edge] end-1 end] d1 d2
+		    lappend slopes [expr {($d2 - $d1) * [dict get $a cin] / ([lindex $p2 1] - [lindex $p1 1])}]
+		}
 		lassign [zibel::fit worst $errs] worst i
 		lappend rows [Row effort $cell $view [dict get $arc id] "g, p $edge" $worst $limit \
 		    [expr {$worst <= $limit}] [format "tau %.3f ps, g %.3f, p %.3f; worst at %s pF: line %.5f ns, ngspice %.5f ns" \
@@ -860,6 +885,17 @@ proc zibel::check::effort {out corner} {
 	    }
 	}
     }
+    # tau: the mean of sg13g2_inv_1's rise and fall slopes from the
+    # independent runs, against the tau reported.
+    if {[llength $slopes] != 2} {
+	return -code error -errorcode {ZIBEL CHECK TAU} \
+	    "the effort check found [llength $slopes] slopes of sg13g2_inv_1 (plain), not 2"
+    }
+    set t2 [expr {0.5 * ([lindex $slopes 0] + [lindex $slopes 1])}]
+    set e [expr {abs($tau - $t2) / $t2}]
+    lappend rows [Row effort sg13g2_inv_1 plain A_Y tau $e $limit [expr {$e <= $limit}] \
+	[format "tau %.3f ps written, %.3f ps from the slopes of independent runs" \
+	[expr {1000 * $tau}] [expr {1000 * $t2}]]]
     return $rows
 }
 

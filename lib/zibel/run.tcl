@@ -17,7 +17,7 @@
 #	as ngspice's own ".measure" line "key = value".
 
 namespace eval zibel::run {
-    namespace export batch cores parse
+    namespace export batch cores parse ended
     namespace ensemble create
 
     variable state
@@ -227,6 +227,26 @@ proc zibel::run::Read {id chan job w deck} {
     lappend state($id,free) $w
     Fill $id
     incr state($id,running) -1
+}
+
+# zibel::run::ended --
+#	How a program run by exec ended, from the options dict of the catch
+#	around it, in words for an error message.
+# Arguments: opt, the options of catch; err, its message.
+# Result: e.g. "exited with status 1", "was killed by SIGSEGV".
+proc zibel::run::ended {opt err} {
+    set code [dict get $opt -errorcode]
+    switch -- [lindex $code 0] {
+	CHILDSTATUS {
+	    return "exited with status [lindex $code 2]"
+	}
+	CHILDKILLED {
+	    return "was killed by [lindex $code 2]"
+	}
+	default {
+	    return "could not run: $err"
+	}
+    }
 }
 
 package provide zibel::run 0.1

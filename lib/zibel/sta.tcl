@@ -27,6 +27,7 @@
 #	-digits 6.
 
 package require zibel::liberty
+package require zibel::run
 
 namespace eval zibel::sta {
     namespace export readcheck lookup path
@@ -98,18 +99,7 @@ proc zibel::sta::Run {script dir vars what} {
     puts $f $cmd
     close $f
     if {[catch {exec {*}$cmd >& $log} err opt]} {
-	set code [dict get $opt -errorcode]
-	switch -- [lindex $code 0] {
-	    CHILDSTATUS {
-		set how "exited with status [lindex $code 2]"
-	    }
-	    CHILDKILLED {
-		set how "was killed by [lindex $code 2]"
-	    }
-	    default {
-		set how "could not run: $err"
-	    }
-	}
+	set how [zibel::run ended $opt $err]
 	set for [expr {$what eq $log ? {} : " for $what"}]
 	set first [lsearch -inline -regexp [split [Slurp $log] \n] {^\s*Error}]
 	return -code error -errorcode [list ZIBEL STA $what] \

@@ -18,6 +18,7 @@
 #	    netlist  path of the mapped netlist
 
 package require zibel::liberty
+package require zibel::run
 
 namespace eval zibel::yosys {
     namespace export map
@@ -132,18 +133,7 @@ proc zibel::yosys::map {libfiles verilog top {dir {}}} {
     puts $f $cmd
     close $f
     if {[catch {exec {*}$cmd >& $log} err opt]} {
-	set code [dict get $opt -errorcode]
-	switch -- [lindex $code 0] {
-	    CHILDSTATUS {
-		set how "exited with status [lindex $code 2]"
-	    }
-	    CHILDKILLED {
-		set how "was killed by [lindex $code 2]"
-	    }
-	    default {
-		set how "could not run: $err"
-	    }
-	}
+	set how [zibel::run ended $opt $err]
 	set first [lsearch -inline -regexp [Lines $log] {^ERROR}]
 	return -code error -errorcode [list ZIBEL YOSYS $log] \
 	    "Yosys on $script $how (log $log): $first"
