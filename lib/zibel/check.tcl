@@ -345,17 +345,42 @@ proc zibel::check::Measured {jobs res vdd} {
     return $out
 }
 
+# zibel::check::TableRows --
+#	Rows of the four tables of one arc judged at points against the
+#	check decks' values, with the unseen-point limits: the value of a
+#	row is the worst error over its allowance (at most 1 passes).
+# Arguments: check, cell, view, arc (names for the rows); pts, list of
+#	{s c}; written, sim: dicts table -> values in the order of pts.
+# Result: four rows.
+proc zibel::check::TableRows {check cell view arc pts written sim} {
+    variable tables
+    set rel [zibel::spec limit unseen_worst_rel]
+    set abs [zibel::spec limit unseen_worst_abs]
+    set rows {}
+    foreach type $tables {
+	set scores {}
+	foreach y [dict get $written $type] ref [dict get $sim $type] {
+	    lappend scores [score $y $ref $rel $abs]
+	}
+	lassign [zibel::fit worst $scores] worst i
+	set y [lindex [dict get $written $type] $i]
+	set ref [lindex [dict get $sim $type] $i]
+	lappend rows [Row $check $cell $view $arc $type $worst 1 [expr {$worst <= 1}] \
+	    [format "worst at %s ns, %s pF: written %.5f ns, ngspice %.5f ns (%+.2f %%, %+.2f ps) over %d points" \
+	    {*}[lindex $pts $i] $y $ref [expr {100.0 * ($y - $ref) / $ref}] \
+	    [expr {1000.0 * ($y - $ref)}] [llength $pts]]]
+    }
+    return $rows
+}
+
 # zibel::check::unseen --
 #	The unseen-point check of every written arc and edge.
 # Arguments: out, corner.
 # Result: list of rows, value the worst score (error over allowance,
 #	pass at most 1), detail the worst point's error.
 proc zibel::check::unseen {out corner} {
-    variable tables
     variable unseenSeed
     set c [zibel::spec corner $corner]
-    set rel [zibel::spec limit unseen_worst_rel]
-    set abs [zibel::spec limit unseen_worst_abs]
     set rows {}
     foreach w [Written $out $corner] {
 	lassign $w cell view file
@@ -371,19 +396,7 @@ proc zibel::check::unseen {out corner} {
 	    set res [zibel::run batch $jobs -dir $dir -label "unseen points $cell [dict get $arc id]"]
 	    set sim [Measured $jobs $res [dict get $c vdd]]
 	    set sta [zibel::sta lookup [list $file] $cell [dict get $la from] [dict get $la to] $pts]
-	    foreach type $tables {
-		set scores {}
-		foreach p $pts y [dict get $sta $type] ref [dict get $sim $type] {
-		    lappend scores [score $y $ref $rel $abs]
-		}
-		lassign [zibel::fit worst $scores] worst i
-		set p [lindex $pts $i]
-		set y [lindex [dict get $sta $type] $i]
-		set ref [lindex [dict get $sim $type] $i]
-		lappend rows [Row unseen $cell $view [dict get $arc id] $type $worst 1 \
-		    [expr {$worst <= 1}] [format "worst at %s ns, %s pF: table %.5f ns, ngspice %.5f ns (%+.2f %%, %+.2f ps) over %d points" \
-		    {*}$p $y $ref [expr {100.0 * ($y - $ref) / $ref}] [expr {1000.0 * ($y - $ref)}] [llength $pts]]]
-	    }
+	    lappend rows {*}[TableRows unseen $cell $view [dict get $arc id] $pts $sta $sim]
 	}
     }
     return $rows
@@ -548,8 +561,6 @@ proc zibel::check::entries {out corner} {
     set c [zibel::spec corner $corner]
     set crel [zibel::spec limit cap_rel]
     set cabs [zibel::spec limit cap_abs]
-    set rel [zibel::spec limit unseen_worst_rel]
-    set abs [zibel::spec limit unseen_worst_abs]
     set rows {}
     foreach w [Written $out $corner] {
 	lassign $w cell view file
@@ -609,20 +620,13 @@ proc zibel::check::entries {out corner} {
 	    set jobs [CheckJobs $sub $r $arc $c $pts grid_[dict get $arc id]]
 	    set res [zibel::run batch $jobs -dir $dir -label "table check $cell [dict get $arc id]"]
 	    set sim [Measured $jobs $res [dict get $c vdd]]
+	    set written {}
 	    foreach type $tables {
-		set t [dict get $la tables $type]
-		set scores {}
-		set ys {}
-		foreach p $pts ref [dict get $sim $type] {
-		    set y [zibel::table lookup $t {*}$p]
-		    lappend ys $y
-		    lappend scores [score $y $ref $rel $abs]
-		}
-		lassign [zibel::fit worst $scores] worst i
-		lappend rows [Row table $cell $view [dict get $arc id] $type $worst 1 \
-		    [expr {$worst <= 1}] [format "worst at %s ns, %s pF: written %.5f ns, ngspice %.5f ns" \
-		    {*}[lindex $pts $i] [lindex $ys $i] [lindex [dict get $sim $type] $i]]]
+		dict set written $type [lmap p $pts {
+		    zibel::table lookup [dict get $la tables $type] {*}$p
+		}]
 	    }
+	    lappend rows {*}[TableRows table $cell $view [dict get $arc id] $pts $written $sim]
 	}
     }
     return $rows
