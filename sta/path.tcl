@@ -3,8 +3,10 @@
 #	OpenSTA script of zibel::sta path (lib/zibel/sta.tcl): times the path
 #	from one input port to one output port for a rising and a falling
 #	edge at the input, with the constraints of an SDC file (Zibel
-#	specification, section 4.6: sta/chain.sdc).  No parasitics are read
-#	and no derate is set.  Run as
+#	specification, section 4.6: sta/chain.sdc), then prints the delay
+#	calculation of every stage of each path: report_checks for the path,
+#	report_dcalc per stage.  No parasitics are read and no derate is
+#	set.  Run as
 #	    sta -no_init -exit path.tcl
 #	with these environment variables:
 #	    ZIBEL_LIBS     Tcl list of Liberty files
@@ -14,7 +16,11 @@
 #	    ZIBEL_IN       the path's input port
 #	    ZIBEL_OUT      the path's output port
 #	It prints "ZIBEL path rise" and "ZIBEL path fall", each followed by
-#	the full path report (input pins shown), and at the end "ZIBEL done".
+#	the full path report (input pins shown); then, for each edge at the
+#	input and each stage of that path in order (an input pin of an
+#	instance followed by an output pin of the same instance),
+#	"ZIBEL dcalc EDGE INST FROM TO" followed by the report of
+#	report_dcalc from INST/FROM to INST/TO; at the end "ZIBEL done".
 
 foreach lib $::env(ZIBEL_LIBS) {
     read_liberty $lib
@@ -29,5 +35,39 @@ foreach edge {rise fall} {
     puts "ZIBEL path $edge"
     report_checks -unconstrained -${edge}_from $in -to $out \
 	-format full -fields {input_pins} -digits 6 -no_line_splits
+}
+
+# The stages of the path of one edge: {inst from to fromPin toPin}
+# for each input pin followed by an output pin of the same instance.
+proc ZibelStages {edge in out} {
+    set stages {}
+    foreach pe [find_timing_paths -unconstrained -${edge}_from $in -to $out] {
+	set pending {}
+	foreach point [get_property $pe points] {
+	    set pin [get_property $point pin]
+	    if {[get_property $pin is_port]} {
+		continue
+	    }
+	    set name [get_full_name $pin]
+	    set slash [string last / $name]
+	    set inst [string range $name 0 [expr {$slash - 1}]]
+	    set port [string range $name [expr {$slash + 1}] end]
+	    if {[get_property $pin direction] eq "input"} {
+		set pending [list $inst $port $pin]
+	    } elseif {$pending ne {} && [lindex $pending 0] eq $inst} {
+		lappend stages [list $inst [lindex $pending 1] $port [lindex $pending 2] $pin]
+		set pending {}
+	    }
+	}
+    }
+    return $stages
+}
+
+foreach edge {rise fall} {
+    foreach st [ZibelStages $edge $in $out] {
+	lassign $st inst from to fromPin toPin
+	puts "ZIBEL dcalc $edge $inst $from $to"
+	report_dcalc -from $fromPin -to $toPin -digits 6
+    }
 }
 puts "ZIBEL done"

@@ -4,8 +4,10 @@
 #	tests/cases/liberty/ (groups, simple and complex attributes, comments,
 #	line continuations, quoted strings), its errors on garbled texts
 #	(which name the file and the line of the fault), tables, the header of
-#	the kit's typ Liberty (Zibel specification, section 2.1), and the
-#	writer, which writes a file whole or not at all.
+#	the kit's typ Liberty (Zibel specification, section 2.1), the
+#	writer, which writes a file whole or not at all, and the text of a
+#	library written from char results made for the test (tests/cases/liberty/
+#	char_*.dict) as it parses back.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -13,6 +15,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require zibel::spec
 package require zibel::kit
 package require zibel::liberty
+package require zibel
 
 namespace eval libertytest {
     variable cases [file join [file dirname [file normalize [info script]]] cases liberty]
@@ -372,6 +375,181 @@ test liberty-5.7 {a folder that cannot be made: the error is ZIBEL LIBERTY namin
     lassign [libertytest::Failure {zibel::liberty write $target "library (x) \{ \}\n"}] code msg
     list [lrange $code 0 1] [string match "cannot write Liberty file $target: *" $msg]
 } -result {{ZIBEL LIBERTY} 1}
+
+
+# --- text: a library written from char results and read back ----------------
+
+# libertytest::Char --
+#	A char result made for the test, in tests/cases/liberty/ (char.tcl's keys):
+#	char_inv.dict, an inverter with one arc and 3x4 tables whose
+#	corners all differ; char_xnor2.dict, two arcs of A, one per state
+#	of B (multi 1).
+proc libertytest::Char {name} {
+    Slurp [Case $name]
+}
+
+# libertytest::Head --
+# Result: the header of the kit's typ Liberty, as Zibel writes it.
+proc libertytest::Head {} {
+    zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]
+}
+
+# libertytest::Written --
+#	Writes a library of char results and parses it back.
+# Arguments: names, case files of char results.
+# Result: the library group.
+proc libertytest::Written {names} {
+    set cells [lmap n $names {Char $n}]
+    zibel::liberty parse [zibel::liberty text zibel_test [Head] \
+	[zibel::spec corner typ] $cells] written.lib
+}
+
+# libertytest::Timing --
+#	The timing groups of an output pin of a written cell.
+proc libertytest::Timing {lib cell pin} {
+    zibel::liberty groups [zibel::liberty group [zibel::liberty group $lib cell $cell] pin $pin] timing
+}
+
+test liberty-6.1 {the test's tables have 3 x 4 values whose four corners all differ} -body {
+    set r [libertytest::Char char_inv.dict]
+    set a [lindex [dict get $r arcs] 0]
+    set res {}
+    foreach type {cell_rise rise_transition cell_fall fall_transition} {
+	set v [dict get $a tables $type values]
+	set corners [list [lindex $v 0 0] [lindex $v 0 end] [lindex $v end 0] [lindex $v end end]]
+	lappend res [llength $v] [llength [lindex $v 0]] [llength [lsort -unique -real $corners]]
+    }
+    set res
+} -result {3 4 4 3 4 4 3 4 4 3 4 4}
+
+test liberty-6.2 {text: one library of the given name holding the cell, its area} -body {
+    set lib [libertytest::Written char_inv.dict]
+    set c [zibel::liberty group $lib cell]
+    list [lindex $lib 0] [lindex $lib 1] [lmap g [zibel::liberty groups $lib cell] {lindex $g 1}] \
+	[zibel::liberty attr $c area]
+} -result {library zibel_test sg13g2_inv_1 5.4432}
+
+test liberty-6.3 {text: pg_pin VDD and VSS, primary power and ground} -body {
+    set c [zibel::liberty group [libertytest::Written char_inv.dict] cell sg13g2_inv_1]
+    lmap g [zibel::liberty groups $c pg_pin] {
+	list [lindex $g 1] [zibel::liberty attr $g voltage_name] [zibel::liberty attr $g pg_type]
+    }
+} -result {{VDD VDD primary_power} {VSS VSS primary_ground}}
+
+test liberty-6.4 {text: voltage_map of VDD at the corner's supply and of VSS at 0} -body {
+    set lib [libertytest::Written char_inv.dict]
+    set maps [lmap a [zibel::liberty attrs $lib] {
+	if {[lindex $a 0] ne "voltage_map"} continue
+	lindex $a 2
+    }]
+    list [llength $maps] [lindex $maps 0 0] [expr {[lindex $maps 0 1] == 1.2}] \
+	[lindex $maps 1 0] [expr {[lindex $maps 1 1] == 0}]
+} -result {2 VDD 1 VSS 1}
+
+test liberty-6.5 {text: the input pin's direction, capacitances and supply pins} -body {
+    set p [zibel::liberty group [zibel::liberty group [libertytest::Written char_inv.dict] \
+	cell sg13g2_inv_1] pin A]
+    lmap n {direction capacitance rise_capacitance fall_capacitance related_power_pin related_ground_pin} {
+	zibel::liberty attr $p $n
+    }
+} -result {input 0.00374999 0.00374999 0.00361234 VDD VSS}
+
+test liberty-6.6 {text: the output pin's function and its one timing arc} -body {
+    set lib [libertytest::Written char_inv.dict]
+    set p [zibel::liberty group [zibel::liberty group $lib cell sg13g2_inv_1] pin Y]
+    set ts [libertytest::Timing $lib sg13g2_inv_1 Y]
+    set t [lindex $ts 0]
+    list [zibel::liberty attr $p direction] [zibel::liberty attr $p function] [llength $ts] \
+	[zibel::liberty attr $t related_pin] [zibel::liberty attr $t timing_sense] \
+	[zibel::liberty attr $t timing_type] [zibel::liberty attr $t when {}] \
+	[zibel::liberty attr $t sdf_cond {}]
+} -result {output !A 1 A negative_unate combinational {} {}}
+
+test liberty-6.7 {text: the four tables read back with the index and values given} -body {
+    set lib [libertytest::Written char_inv.dict]
+    set t [lindex [libertytest::Timing $lib sg13g2_inv_1 Y] 0]
+    set want [lindex [dict get [libertytest::Char char_inv.dict] arcs] 0]
+    set res {}
+    foreach type {cell_rise rise_transition cell_fall fall_transition} {
+	set got [zibel::liberty table [zibel::liberty group $t $type]]
+	set ok 1
+	foreach k {index_1 index_2} {
+	    set ok [expr {$ok && [libertytest::Close [dict get $want tables $type $k] [dict get $got $k]]}]
+	}
+	set ok [expr {$ok && [llength [dict get $got values]] == 3
+		      && [libertytest::Close [concat {*}[dict get $want tables $type values]] \
+			      [concat {*}[dict get $got values]]]}]
+	lappend res $type $ok
+    }
+    set res
+} -result {cell_rise 1 rise_transition 1 cell_fall 1 fall_transition 1}
+
+test liberty-6.8 {text: every table names a lu_table_template that has an index of its size} -body {
+    # ABC (Yosys) crashes on a template without index_1 and index_2.
+    set lib [libertytest::Written char_inv.dict]
+    set t [lindex [libertytest::Timing $lib sg13g2_inv_1 Y] 0]
+    set rows {}
+    foreach type {cell_rise rise_transition cell_fall fall_transition} {
+	set name [lindex [zibel::liberty group $t $type] 1 0]
+	set tpl [zibel::liberty group $lib lu_table_template $name]
+	lappend rows [list $name [zibel::liberty attr $tpl variable_1] [zibel::liberty attr $tpl variable_2] \
+	    [llength [zibel::liberty numbers [zibel::liberty attr $tpl index_1]]] \
+	    [llength [zibel::liberty numbers [zibel::liberty attr $tpl index_2]]]]
+    }
+    list [llength [zibel::liberty groups $lib lu_table_template]] [lsort -unique $rows]
+} -result {1 {{zibel_3x4 input_net_transition total_output_net_capacitance 3 4}}}
+
+test liberty-6.9 {text: the header attributes are the kit header's, in its order} -body {
+    set lib [libertytest::Written char_inv.dict]
+    set head [libertytest::Head]
+    set names [lmap a [dict get $head attrs] {lindex $a 0}]
+    set got [lmap a [zibel::liberty attrs $lib] {
+	if {[lindex $a 0] ni $names} continue
+	set a
+    }]
+    list [llength $got] [expr {$got eq [dict get $head attrs]}]
+} -result {19 1}
+
+test liberty-6.10 {text: the kit's default operating conditions} -body {
+    set lib [libertytest::Written char_inv.dict]
+    lassign [dict get [libertytest::Head] opcond] name attrs
+    set oc [zibel::liberty group $lib operating_conditions]
+    list [expr {[lindex $oc 1] eq [list $name]}] [expr {[zibel::liberty attrs $oc] eq $attrs}] \
+	[expr {[zibel::liberty attr $lib default_operating_conditions] eq $name}]
+} -result {1 1 1}
+
+test liberty-6.11 {text: a library of two cells holds both, in the order given} -body {
+    set lib [libertytest::Written {char_inv.dict char_xnor2.dict}]
+    list [lmap g [zibel::liberty groups $lib cell] {lindex $g 1 0}] \
+	[lmap g [zibel::liberty groups [zibel::liberty group $lib cell sg13g2_xnor2_1] pin] {lindex $g 1 0}] \
+	[llength [libertytest::Timing $lib sg13g2_inv_1 Y]] \
+	[llength [libertytest::Timing $lib sg13g2_xnor2_1 Y]]
+} -result {{sg13g2_inv_1 sg13g2_xnor2_1} {A B Y} 1 2}
+
+test liberty-6.12 {text: a multi-state arc writes when and sdf_cond of its side state} -body {
+    set lib [libertytest::Written {char_inv.dict char_xnor2.dict}]
+    lmap t [libertytest::Timing $lib sg13g2_xnor2_1 Y] {
+	list [zibel::liberty attr $t related_pin] [zibel::liberty attr $t timing_sense] \
+	    [zibel::liberty attr $t when] [zibel::liberty attr $t sdf_cond]
+    }
+} -result {{A negative_unate !B !B} {A positive_unate B B}}
+
+test liberty-6.13 {text: each state's tables are its own} -body {
+    set lib [libertytest::Written {char_xnor2.dict}]
+    set arcs [dict get [libertytest::Char char_xnor2.dict] arcs]
+    lmap t [libertytest::Timing $lib sg13g2_xnor2_1 Y] a $arcs {
+	libertytest::Close [concat {*}[dict get $a tables cell_rise values]] \
+	    [concat {*}[dict get [zibel::liberty table [zibel::liberty group $t cell_rise]] values]]
+    }
+} -result {1 1}
+
+test liberty-6.14 {text: the written library is read by OpenSTA with every line understood} -body {
+    set f [zibel::liberty write [file join $libertytest::tmp text two.lib] \
+	[zibel::liberty text zibel_test [libertytest::Head] [zibel::spec corner typ] \
+	     [list [libertytest::Char char_inv.dict] [libertytest::Char char_xnor2.dict]]]]
+    set r [zibel::sta readcheck $f [file join $libertytest::tmp text sta]]
+    list [dict get $r ok] [dict get $r lines] [dict get $r library] [dict get $r cells]
+} -result {1 {} zibel_test {sg13g2_inv_1 sg13g2_xnor2_1}}
 
 file delete -force $libertytest::tmp
 cleanupTests

@@ -137,6 +137,19 @@ test run-1.10 {a ".measure" key comes back as it was asked for, in any case} -bo
     zibel::run parse d.sp "tdel_a = 1e-10 targ= 2e-10\n" {TDel_A}
 } -result {TDel_A 1e-10}
 
+test run-1.11 {a value of nan or inf is an error that names the deck} -body {
+    lmap v {nan NaN inf -inf} {
+	runtest::Failure [list zibel::run parse /x/d.sp "ZIBEL a $v\n" {a}]
+    }
+} -result [lmap v {nan NaN inf -inf} {
+    list {ZIBEL MEASURE /x/d.sp a} "deck /x/d.sp: measurement a failed (value \"$v\")"
+}]
+
+test run-1.12 {number: finite numbers as ngspice prints them, nothing else} -body {
+    list [lmap v {0 -1 1.5 .5 7.71813E-11 -3.2e+02 1e9} {zibel::run number $v}] \
+	[lmap v {nan inf -inf 1.2V {} 1e 0x10 {1 2}} {zibel::run number $v}]
+} -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0}}
+
 # --- batch on real ngspice runs ------------------------------------------------------
 
 test run-2.1 {three jobs on two workers: each job's results} -body {

@@ -15,6 +15,10 @@
 #	               stage delays add up to the path delay, edges alternate
 #	               through inverting stages, the first stage is the
 #	               inverter's table at the SDC's input transition
+#	               report_dcalc of every stage and edge agrees with
+#	               report_checks; an edited report_dcalc (a delay
+#	               removed, garbled or changed, a stage missing) is an
+#	               error naming the log
 #	Tables: index_1 input transition (ns), index_2 load (pF).
 
 package require tcltest
@@ -540,6 +544,176 @@ test sta-3.10 {a path whose netlist lacks the port "out" is an error} -body {
     close $fd
     lrange [lindex [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] 0] 0 1
 } -result {ZIBEL STA}
+
+# statest::PathLines --
+#	The lines after the banner of the chain's path log.
+proc statest::PathLines {} {
+    variable tmp
+    set log [file join $tmp path sta.log]
+    zibel::sta::Banner [split [Slurp $log] \n] $log
+}
+
+# statest::DelayLine --
+#	Where the delay of one arc stands in the report_dcalc of a stage.
+# Arguments: lines, the log's lines; marker, the stage's line
+#	"ZIBEL dcalc EDGE INST FROM TO"; arc, the arc line, e.g. "A v -> Y ^".
+# Result: the index of the "Delay = " line that follows the arc line
+#	within the stage's report.
+proc statest::DelayLine {lines marker arc} {
+    set i [lsearch -exact $lines $marker]
+    if {$i < 0} {
+	error "no line \"$marker\""
+    }
+    set inArc 0
+    for {incr i} {$i < [llength $lines]} {incr i} {
+	set line [lindex $lines $i]
+	if {[string match "ZIBEL *" $line]} {
+	    break
+	}
+	if {$line eq $arc} {
+	    set inArc 1
+	} elseif {$inArc && [string match "Delay = *" $line]} {
+	    return $i
+	}
+    }
+    error "no delay of the arc \"$arc\" after \"$marker\""
+}
+
+# statest::PathLog --
+#	The path dict read from edited lines of the chain's log.
+proc statest::PathLog {lines} {
+    variable tmp
+    zibel::sta::ParsePathLog $lines [file join $tmp path sta.log]
+}
+
+test sta-3.11 {each stage's report_dcalc delay equals its report_checks delay; they sum to the path delay} -body {
+    set res {}
+    foreach edge {rise fall} {
+	set sum 0.0
+	set same 1
+	foreach st [dict get $statest::chainRes stages] {
+	    set d [dict get $st dcalc_$edge]
+	    set sum [expr {$sum + $d}]
+	    set same [expr {$same && abs($d - [dict get $st $edge]) <= 1e-5}]
+	}
+	lappend res $edge $same [expr {abs($sum - [dict get $statest::chainRes $edge]) < 1e-4}]
+    }
+    set res
+} -result {rise 1 1 fall 1 1}
+
+test sta-3.12 {report_dcalc of all 4 stages, for both edges at the input, both arcs each} -body {
+    set lines [statest::PathLines]
+    set res {}
+    foreach st [dict get $statest::chainRes stages] {
+	set row [list [dict get $st inst] [string is double -strict [dict get $st dcalc_rise]] \
+	    [string is double -strict [dict get $st dcalc_fall]]]
+	foreach edge {rise fall} {
+	    set i [lsearch -exact $lines "ZIBEL dcalc $edge [dict get $st inst] [dict get $st from] [dict get $st to]"]
+	    set j [lsearch -start [expr {$i + 1}] -glob $lines "ZIBEL *"]
+	    set arcs [lsearch -all -inline -regexp [lrange $lines $i $j] {^\S+ [\^v] -> \S+ [\^v]$}]
+	    lappend row [llength [lsearch -all -glob [lrange $lines $i $j] "Delay = *"]] [lsort $arcs]
+	}
+	lappend res $row
+    }
+    set res
+} -result {{u1 1 1 2 {{A ^ -> Y v} {A v -> Y ^}} 2 {{A ^ -> Y v} {A v -> Y ^}}} {u2 1 1 2 {{A ^ -> Y v} {A v -> Y ^}} 2 {{A ^ -> Y v} {A v -> Y ^}}} {u3 1 1 2 {{A ^ -> X ^} {A v -> X v}} 2 {{A ^ -> X ^} {A v -> X v}}} {u4 1 1 2 {{A ^ -> Y v} {A v -> Y ^}} 2 {{A ^ -> Y v} {A v -> Y ^}}}}
+
+test sta-3.13 {the arc read is the one of the stage's input edge: the other arc's delay is not used} -body {
+    # In the rising path u2/A falls: its arc is A v -> Y ^.  A changed
+    # delay of the arc not taken (A ^ -> Y v) changes nothing; the same
+    # change on the arc taken is an error.
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A ^ -> Y v"]
+    set other [statest::PathLog [lreplace $lines $i $i "Delay = 9.999999"]]
+    set j [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A v -> Y ^"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "Delay = 9.999999"]}] code msg
+    list [expr {$other eq $statest::chainRes}] [lrange $code 0 1] \
+	[string match "*stage u2 (sg13g2_nand2_2 A fall -> Y rise) of the rise path:*9.999999*" $msg]
+} -result {1 {ZIBEL STA} 1}
+
+test sta-3.14 {a report_dcalc delay off report_checks by 2e-5 ns is an error naming the log and the stage} -body {
+    set lines [statest::PathLines]
+    set st [lindex [dict get $statest::chainRes stages] 2]
+    set i [statest::DelayLine $lines "ZIBEL dcalc fall u3 A X" "A v -> X v"]
+    set d [format %.6f [expr {[dict get $st fall] + 2e-5}]]
+    set log [file join $statest::tmp path sta.log]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i "Delay = $d"]}] code msg
+    list [expr {$code eq [list ZIBEL STA $log]}] [string first $log $msg] \
+	[string match "*stage u3 (sg13g2_buf_8 A fall -> X fall) of the fall path*" $msg]
+} -match glob -result {1 [0-9]* 1}
+
+test sta-3.15 {a log with the delay line of the arc taken removed is an error} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc rise u1 A Y" "A ^ -> Y v"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    list [expr {$code eq [list ZIBEL STA [file join $statest::tmp path sta.log]]}] \
+	[string match "*report_dcalc of u1 A->Y in the rise path has no Delay for the arc A rise -> Y fall" $msg]
+} -result {1 1}
+
+test sta-3.16 {a log with the delay line of the other arc removed is an error too} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc fall u4 A Y" "A ^ -> Y v"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    list [lrange $code 0 1] [string match "*report_dcalc of u4 A->Y in the fall path has no Delay*" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.17 {a garbled delay is an error, not a default} -body {
+    set lines [statest::PathLines]
+    set res {}
+    foreach bad {"Delay = 0.05x057" "Delay = nan" "Delay = " "Delay = 0.05 ns"} {
+	set i [statest::DelayLine $lines "ZIBEL dcalc rise u3 A X" "A ^ -> X ^"]
+	lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
+	lappend res [lrange $code 0 1] [string match "*the delay of report_dcalc of u3 A->X in the rise path is *not a number" $msg]
+    }
+    set res
+} -result {{ZIBEL STA} 1 {ZIBEL STA} 1 {ZIBEL STA} 1 {ZIBEL STA} 1}
+
+test sta-3.18 {a stage without its report_dcalc is an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc fall u2 A Y"]
+    set j [lsearch -exact $lines "ZIBEL dcalc fall u3 A X"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
+    list [lrange $code 0 1] [string match "*3 report_dcalc reports for the 4 stages of the fall path" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.19 {a log without any report_dcalc (the script's dcalc part missing) is an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -glob $lines "ZIBEL dcalc *"]
+    set j [lsearch -exact $lines "ZIBEL done"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
+    list [lrange $code 0 1] [string match "*0 report_dcalc reports for the 4 stages of the rise path" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.20 {report_dcalc reports out of the path's order are an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc rise u1 A Y"]
+    set j [lsearch -exact $lines "ZIBEL dcalc rise u2 A Y"]
+    set k [lsearch -exact $lines "ZIBEL dcalc rise u3 A X"]
+    set swapped [concat [lrange $lines 0 [expr {$i - 1}]] [lrange $lines $j [expr {$k - 1}]] \
+	[lrange $lines $i [expr {$j - 1}]] [lrange $lines $k end]]
+    lassign [statest::Failure {statest::PathLog $swapped}] code msg
+    list [lrange $code 0 1] [string match "*report_dcalc 0 of the rise path is of u2 A Y, the path's stage 0 is u1 A Y" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.21 {a report_dcalc of another cell than the path's stage is an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc fall u3 A X"]
+    set j [lsearch -start $i -exact $lines "Cell: sg13g2_buf_8"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "Cell: sg13g2_buf_9"]}] code msg
+    list [lrange $code 0 1] [string match "*report_dcalc of u3 A->X in the fall path is of cell \"sg13g2_buf_9\"*" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.22 {an arc line of other pins in a stage's report_dcalc is an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc rise u4 A Y"]
+    set j [lsearch -start $i -exact $lines "A v -> Y ^"]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "B v -> Y ^"]}] code msg
+    list [lrange $code 0 1] [string match "*report_dcalc of u4 A->Y in the rise path prints the arc B->Y" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.23 {the unedited log reads back as the result of zibel::sta path} -body {
+    expr {[statest::PathLog [statest::PathLines]] eq $statest::chainRes}
+} -result 1
 
 namespace eval statest {
     file delete -force $tmp

@@ -3,7 +3,9 @@
 #	Tests of zibel::table: bilinear look-up on a 3x4 table whose corners
 #	all differ, on and off the grid, in the last interval of each axis
 #	and beyond the range (linear in the edge interval, as a static timer
-#	extrapolates); the geometric refinement of an index; index errors.
+#	extrapolates); the geometric refinement of an index; index errors;
+#	adapt, whose indices keep bilinear look-up of a smooth function
+#	within its allowance at dense off-grid points.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -267,5 +269,144 @@ test table-5.5 {refine zero times gives the index back} -body {
 test table-5.6 {build fills rows along index_1} -body {
     zibel::table build {1 2} {10 20 30} {apply {{a b} {expr {$a * 100 + $b}}}}
 } -result {index_1 {1 2} index_2 {10 20 30} values {{110 120 130} {210 220 230}}}
+
+
+# --- adapt --------------------------------------------------------------------
+
+namespace eval tabletest {
+    # The allowance of adapt as zibel::char calls it: a quarter of
+    # max(unseen_worst_rel |f|, unseen_worst_abs).
+    variable budget 0.25
+    variable rel 0.05
+    variable abs 0.002
+    # Starting indices over the kit's range: input transition (ns) and
+    # load (pF).
+    variable start1 {0.0186 0.5 2.5}
+    variable start2 {0.001 0.1 0.3}
+}
+
+# tabletest::Smooth --
+#	A delay-like function, curved in both axes: sqrt in index_1, a
+#	square in index_2.
+proc tabletest::Smooth {x1 x2} {
+    expr {0.02 + 0.3 * sqrt($x1) + 2.0 * $x2 + 0.5 * $x1 * $x2 + 3.0 * $x2 * $x2}
+}
+
+# tabletest::Dense --
+#	40 x 40 points spread over the starting range, none on a line of
+#	the given indices: index_1 at the log-midpoints of 40 equal steps
+#	in log, index_2 at the midpoints of 40 equal steps.
+# Result: list of {x1 x2}.
+proc tabletest::Dense {i1 i2} {
+    variable start1
+    variable start2
+    set a [lindex $start1 0]
+    set b [lindex $start1 end]
+    set c [lindex $start2 0]
+    set d [lindex $start2 end]
+    set pts {}
+    for {set k 0} {$k < 40} {incr k} {
+	set x1 [expr {$a * ($b / $a) ** (($k + 0.5) / 40.0)}]
+	for {set l 0} {$l < 40} {incr l} {
+	    set x2 [expr {$c + ($d - $c) * ($l + 0.5) / 40.0}]
+	    if {$x1 in $i1 || $x2 in $i2} {
+		error "dense point $x1 $x2 lies on a grid line"
+	    }
+	    lappend pts [list $x1 $x2]
+	}
+    }
+    return $pts
+}
+
+# tabletest::WorstShare --
+#	The greatest miss of bilinear look-up in a table of f built on two
+#	indices, over the dense points, as a share of
+#	budget * max(rel |f|, abs): at most 1 is within the budget.
+# Arguments: f; i1, i2; rel, abs (default: the test's).
+proc tabletest::WorstShare {f i1 i2 {rel {}} {abs {}}} {
+    variable budget
+    if {$rel eq {}} {
+	set rel $tabletest::rel
+    }
+    if {$abs eq {}} {
+	set abs $tabletest::abs
+    }
+    set t [zibel::table build $i1 $i2 $f]
+    set worst 0.0
+    foreach p [Dense $i1 $i2] {
+	lassign $p x1 x2
+	set v [$f $x1 $x2]
+	set miss [expr {abs([zibel::table lookup $t $x1 $x2] - $v)}]
+	set worst [expr {max($worst, $miss / ($budget * max($rel * abs($v), $abs)))}]
+    }
+    return $worst
+}
+
+# tabletest::Increasing --
+# Result: 1 when a list of numbers increases strictly.
+proc tabletest::Increasing {idx} {
+    foreach a [lrange $idx 0 end-1] b [lrange $idx 1 end] {
+	if {!($b > $a)} {
+	    return 0
+	}
+    }
+    return 1
+}
+
+test table-6.1 {adapt keeps the starting values, adds to both axes, and increases} -body {
+    lassign [zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	$tabletest::budget $tabletest::rel $tabletest::abs] i1 i2
+    list [expr {[llength [lmap x $tabletest::start1 {if {$x in $i1} {set x} continue}]] == 3}] \
+	[expr {[llength [lmap x $tabletest::start2 {if {$x in $i2} {set x} continue}]] == 3}] \
+	[expr {[llength $i1] > 3}] [expr {[llength $i2] > 3}] \
+	[tabletest::Increasing $i1] [tabletest::Increasing $i2]
+} -result {1 1 1 1 1 1}
+
+test table-6.2 {the starting indices alone miss the budget: adapt has work to do} -body {
+    expr {[tabletest::WorstShare tabletest::Smooth $tabletest::start1 $tabletest::start2] > 1}
+} -result 1
+
+test table-6.3 {look-up on the adapted indices stays within the budget at 40 x 40 off-grid points} -body {
+    lassign [zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	$tabletest::budget $tabletest::rel $tabletest::abs] i1 i2
+    expr {[tabletest::WorstShare tabletest::Smooth $i1 $i2] <= 1}
+} -result 1
+
+test table-6.4 {the dense points reach inside the first and the last interval of each axis} -body {
+    lassign [zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	$tabletest::budget $tabletest::rel $tabletest::abs] i1 i2
+    set pts [tabletest::Dense $i1 $i2]
+    set x1s [lsort -real -unique [lmap p $pts {lindex $p 0}]]
+    set x2s [lsort -real -unique [lmap p $pts {lindex $p 1}]]
+    list [expr {[lindex $x1s 0] > [lindex $i1 0] && [lindex $x1s 0] < [lindex $i1 1]}] \
+	[expr {[lindex $x1s end] > [lindex $i1 end-1] && [lindex $x1s end] < [lindex $i1 end]}] \
+	[expr {[lindex $x2s 0] > [lindex $i2 0] && [lindex $x2s 0] < [lindex $i2 1]}] \
+	[expr {[lindex $x2s end] > [lindex $i2 end-1] && [lindex $x2s end] < [lindex $i2 end]}]
+} -result {1 1 1 1}
+
+test table-6.5 {a tighter allowance: still within it, with more values} -body {
+    set loose [zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	$tabletest::budget $tabletest::rel $tabletest::abs]
+    lassign [zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	$tabletest::budget 0.01 0.0005] i1 i2
+    set share [tabletest::WorstShare tabletest::Smooth $i1 $i2 0.01 0.0005]
+    list [expr {$share <= 1}] [expr {[llength $i1] > [llength [lindex $loose 0]]}] \
+	[expr {[llength $i2] > [llength [lindex $loose 1]]}]
+} -result {1 1 1}
+
+test table-6.6 {a bilinear function adds no point} -body {
+    zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Bilinear \
+	$tabletest::budget $tabletest::rel $tabletest::abs
+} -result [list $tabletest::start1 $tabletest::start2]
+
+test table-6.7 {a function that needs more than maxn values is ZIBEL TABLE ADAPT} -body {
+    # The same call with the default maxn (64) ends with more than 8
+    # values on index_1.
+    list [tabletest::Errorcode {
+	zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
+	    $tabletest::budget $tabletest::rel $tabletest::abs 8
+    }] [expr {[llength [lindex [zibel::table adapt $tabletest::start1 $tabletest::start2 \
+	tabletest::Smooth $tabletest::budget $tabletest::rel $tabletest::abs] 0]] > 8}]
+} -result {{ZIBEL TABLE ADAPT} 1}
 
 cleanupTests

@@ -395,7 +395,8 @@ proc zibel::check::unseen {out corner} {
 	    set jobs [CheckJobs $sub $r $arc $c $pts unseen_[dict get $arc id]]
 	    set res [zibel::run batch $jobs -dir $dir -label "unseen points $cell [dict get $arc id]"]
 	    set sim [Measured $jobs $res [dict get $c vdd]]
-	    set sta [zibel::sta lookup [list $file] $cell [dict get $la from] [dict get $la to] $pts]
+	    set sta [zibel::sta lookup [list $file] $cell [dict get $la from] [dict get $la to] $pts \
+		[file join $dir sta_[dict get $arc id]]]
 	    lappend rows {*}[TableRows unseen $cell $view [dict get $arc id] $pts $sta $sim]
 	}
     }

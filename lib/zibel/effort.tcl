@@ -27,6 +27,9 @@
 #	dict a b worst; a model is a dict deg s0 h0 h1 x rms worst, x the
 #	coefficients in the order of basis.
 
+package require zibel::fit
+package require zibel::run
+
 namespace eval zibel::effort {
     namespace export fit eval basis settings gp line
     namespace ensemble create
@@ -87,7 +90,7 @@ proc zibel::effort::fit {points y0} {
     set ws {}
     foreach p $points {
 	lassign $p s h y
-	if {![string is double -strict $y]} {
+	if {![zibel::run number $y]} {
 	    return -code error -errorcode [list ZIBEL EFFORT DATA $p] \
 		"effort fit: a measured value is not a number ($p)"
 	}
@@ -135,7 +138,7 @@ proc zibel::effort::line {points} {
     lassign [zibel::fit line $hs $ys] a b
     set worst 0.0
     foreach h $hs y $ys {
-	set worst [expr {max($worst, abs($a + $b * $h - $y) / $y)}]
+	set worst [expr {max($worst, abs($a + $b * $h - $y) / abs($y))}]
     }
     dict create a $a b $b worst $worst
 }

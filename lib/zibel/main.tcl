@@ -217,6 +217,24 @@ proc zibel::main::report {out corner rows} {
 	    }
 	}
     }
+    append t "\n## Why the input-slope term\n\n"
+    append t "A straight line in h fitted per input transition of the sweep (sg13g2_inv_1,\n"
+    append t "plain view): its worst relative miss on the sweep's own points.\n\n"
+    append t "| input transition ns | cell_rise | cell_fall |\n|---|---|---|\n"
+    set a [lindex [dict get $inv arcs] 0]
+    foreach s [dict get $inv grid slews] {
+	set row [format "| %s |" $s]
+	foreach type {cell_rise cell_fall} {
+	    set pts {}
+	    foreach p [dict get $a points $type] {
+		if {[lindex $p 0] == $s} {
+		    lappend pts [list $s [expr {[lindex $p 1] / [dict get $a cin]}] [lindex $p 2]]
+		}
+	    }
+	    append row [format " %.1f %% |" [expr {100 * [dict get [zibel::effort line $pts] worst]}]]
+	}
+	append t $row\n
+    }
     append t "\n## Table models over the sweep (weighted residual, relative above 40 ps)\n\n"
     append t "| cell | view | arc | table | rms | worst |\n|---|---|---|---|---|---|\n"
     foreach cell [zibel::flow spine] {

@@ -17,7 +17,7 @@
 #	as ngspice's own ".measure" line "key = value".
 
 namespace eval zibel::run {
-    namespace export batch cores parse ended
+    namespace export batch cores parse ended number
     namespace ensemble create
 
     variable state
@@ -62,7 +62,7 @@ proc zibel::run::parse {deck text expect} {
 		"deck $deck: measurement $k failed (not printed)"
 	}
 	set v [dict get $res $k]
-	if {![string is double -strict $v]} {
+	if {![number $v]} {
 	    return -code error -errorcode [list ZIBEL MEASURE $deck $k] \
 		"deck $deck: measurement $k failed (value \"$v\")"
 	}
@@ -227,6 +227,15 @@ proc zibel::run::Read {id chan job w deck} {
     lappend state($id,free) $w
     Fill $id
     incr state($id,running) -1
+}
+
+# zibel::run::number --
+#	Whether a string is a finite number as ngspice prints one (not nan,
+#	not inf).
+# Arguments: v.
+# Result: 1 or 0.
+proc zibel::run::number {v} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
 }
 
 # zibel::run::ended --

@@ -1,0 +1,434 @@
+# effort.test --
+#
+#	Tests of zibel::effort on numbers made here, with no ngspice run:
+#	    basis  its length with the default settings (5 + 15 slope terms),
+#	           its first values, its domain (s > 0, h >= 0)
+#	    fit    recovers a model exactly from its own values on a 7x7
+#	           grid of input transition and electrical effort; weighs
+#	           each point by 1 / max(|y|, y0), shown on pairs of values
+#	           whose weighted mean lies on a known model; accepts negative
+#	           delays; rejects a value that is not a number
+#	    line   a and b of a two-variable least squares computed here;
+#	           worst, the greatest relative residual, in either order of
+#	           the points
+#	    gp     g = b / tau and p = a / tau
+#	Units: s and y in ns, h dimensionless.
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require zibel
+
+namespace eval efforttest {
+    # The weight floor that zibel::char uses: unseen_worst_abs /
+    # unseen_worst_rel = 0.002 ns / 0.05.
+    variable y0 0.04
+    # The 7x7 grid: input transitions geometric over the kit's index
+    # range, electrical efforts from 0 to 80.
+    variable slews {}
+    for {set i 0} {$i < 7} {incr i} {
+	lappend slews [expr {0.0186 * (2.5 / 0.0186) ** ($i / 6.0)}]
+    }
+    variable efforts {0 1 3 7 15 35 80}
+}
+
+# efforttest::Close --
+#	customMatch "close": lists of numbers equal within a relative 1e-9
+#	plus an absolute 1e-12.
+proc efforttest::Close {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+	return 0
+    }
+    foreach e $expected a $actual {
+	if {![string is double -strict $a]
+	    || abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-12} {
+	    return 0
+	}
+    }
+    return 1
+}
+customMatch close efforttest::Close
+
+# efforttest::Failure --
+#	Runs a script that should fail.
+# Result: {errorcode message}, or {{} "no error: result"}.
+proc efforttest::Failure {script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [list [dict get $opt -errorcode] $msg]
+    }
+    return [list {} "no error: $msg"]
+}
+
+# efforttest::Model --
+#	A known model: the default settings with a coefficient vector made
+#	here, every coefficient non-zero and no two alike.
+# Arguments: shift, added to the constant coefficient (ns).
+# Result: a model dict (zibel::effort eval takes it).
+proc efforttest::Model {{shift 0.0}} {
+    set m [zibel::effort settings]
+    # 1, h, v, h u, h u^2.
+    set x [list [expr {0.001 + $shift}] 0.004 0.002 0.0005 0.0001]
+    # s u^i v^j, in the order of the basis: i outer, j inner, i + j <= 4.
+    set k 0
+    for {set i 0} {$i <= 4} {incr i} {
+	for {set j 0} {$j <= 4 - $i} {incr j} {
+	    if {$k == 0} {
+		lappend x 0.5
+	    } else {
+		lappend x [expr {(($i + $j) % 2 ? -0.02 : 0.02) / (1.0 + $i + 2 * $j)}]
+	    }
+	    incr k
+	}
+    }
+    dict set m x $x
+    return $m
+}
+
+# efforttest::Points --
+#	A model's values on the 7x7 grid.
+# Result: list of {s h y}.
+proc efforttest::Points {m} {
+    variable slews
+    variable efforts
+    set pts {}
+    foreach s $slews {
+	foreach h $efforts {
+	    lappend pts [list $s $h [zibel::effort eval $m $s $h]]
+	}
+    }
+    return $pts
+}
+
+# efforttest::OffGrid --
+#	Points between the grid's lines, inside its range: geometric means
+#	of neighbouring input transitions, midpoints of neighbouring efforts.
+# Result: list of {s h}.
+proc efforttest::OffGrid {} {
+    variable slews
+    variable efforts
+    set pts {}
+    foreach a [lrange $slews 0 end-1] b [lrange $slews 1 end] {
+	foreach c [lrange $efforts 0 end-1] d [lrange $efforts 1 end] {
+	    lappend pts [list [expr {sqrt($a * $b)}] [expr {0.5 * ($c + $d)}]]
+	}
+    }
+    return $pts
+}
+
+# efforttest::Pair --
+#	Two values whose mean, weighted as zibel::effort fit weighs them
+#	(residual weight 1 / max(|y|, y0), so squared weights
+#	1 / max(|y|, y0)^2), is g.  The upper value is q = 2 g; the lower
+#	value p solves
+#	    (p / W(p) + q / W(q)) / (1 / W(p) + 1 / W(q)) = g,
+#	    W(y) = max(|y|, y0)^2,
+#	which has three cases:
+#	    q < y0           both absolute: equal weights, p = 2 g - q = 0
+#	    p < y0 <= q      p absolute, q relative: p = g - y0^2 / (4 g)
+#	    y0 <= p          both relative: p = 2 (sqrt(2) - 1) g
+# Arguments: g (> 0); y0.
+# Result: {p q case}, case one of absolute mixed relative.
+proc efforttest::Pair {g y0} {
+    set q [expr {2.0 * $g}]
+    if {$q < $y0} {
+	return [list 0.0 $q absolute]
+    }
+    set p [expr {$g - $y0 * $y0 / (4.0 * $g)}]
+    if {$p < $y0} {
+	return [list $p $q mixed]
+    }
+    list [expr {2.0 * (sqrt(2.0) - 1.0) * $g}] $q relative
+}
+
+# efforttest::PairPoints --
+#	The points of the weight test: at each point of the grid the two
+#	values of efforttest::Pair around the known model's value.
+# Result: list of {s h y}.
+proc efforttest::PairPoints {} {
+    variable y0
+    set pts {}
+    foreach p [Points [Model]] {
+	lassign $p s h g
+	lassign [Pair $g $y0] lo hi
+	lappend pts [list $s $h $lo] [list $s $h $hi]
+    }
+    return $pts
+}
+
+# efforttest::PairFigures --
+#	rms and worst of the known model on the pair points, computed
+#	here: residuals (g - y) / max(|y|, y0).
+# Result: {rms worst}.
+proc efforttest::PairFigures {} {
+    variable y0
+    set sum 0.0
+    set worst 0.0
+    set n 0
+    foreach p [PairPoints] {
+	lassign $p s h y
+	set g [zibel::effort eval [Model] $s $h]
+	set r [expr {($g - $y) / max(abs($y), $y0)}]
+	set sum [expr {$sum + $r * $r}]
+	set worst [expr {max($worst, abs($r))}]
+	incr n
+    }
+    list [expr {sqrt($sum / $n)}] $worst
+}
+
+# --- basis --------------------------------------------------------------------
+
+test effort-1.1 {the default settings: degree 4 and the centres of u and v} -body {
+    zibel::effort settings
+} -result {deg 4 s0 0.2 h0 2.0 h1 10.0}
+
+test effort-1.2 {basis has 5 + 15 = 20 values with the default settings} -body {
+    llength [zibel::effort basis 0.1 5 [zibel::effort settings]]
+} -result 20
+
+test effort-1.3 {basis: 1, h, v, h u, h u^2, then s u^i v^j (i outer, j inner)} -body {
+    # u = ln(s / 0.2), v = ln((h + 2) / 10); at s = 0.4, h = 8: u = ln 2,
+    # v = 0.
+    set r [zibel::effort basis 0.4 8 [zibel::effort settings]]
+    concat [lrange $r 0 4] [lrange $r 5 7] [lindex $r 10]
+} -match close -result [list 1.0 8 0.0 [expr {8 * log(2)}] [expr {8 * log(2) ** 2}] \
+			    0.4 0.0 0.0 [expr {0.4 * log(2)}]]
+
+test effort-1.4 {basis: the length follows the degree: 5 + (deg+1)(deg+2)/2} -body {
+    lmap d {0 1 2 3} {
+	llength [zibel::effort basis 0.1 5 [list deg $d s0 0.2 h0 2.0 h1 10.0]]
+    }
+} -result {6 8 11 15}
+
+test effort-1.5 {basis outside its domain: s = 0, s < 0, h < 0 are ZIBEL EFFORT DOMAIN} -body {
+    set m [zibel::effort settings]
+    list [lindex [efforttest::Failure {zibel::effort basis 0 1 $m}] 0] \
+	[lindex [efforttest::Failure {zibel::effort basis -0.1 1 $m}] 0] \
+	[lindex [efforttest::Failure {zibel::effort basis 0.1 -0.5 $m}] 0]
+} -result {{ZIBEL EFFORT DOMAIN 0 1} {ZIBEL EFFORT DOMAIN -0.1 1} {ZIBEL EFFORT DOMAIN 0.1 -0.5}}
+
+test effort-1.6 {basis at h = 0 is inside the domain} -body {
+    llength [zibel::effort basis 0.0186 0 [zibel::effort settings]]
+} -result 20
+
+test effort-1.7 {eval outside the domain is the same error} -body {
+    lrange [lindex [efforttest::Failure {zibel::effort eval [efforttest::Model] 0.0 5}] 0] 0 2
+} -result {ZIBEL EFFORT DOMAIN}
+
+# --- fit --------------------------------------------------------------------
+
+test effort-2.1 {the known model's values span both regimes of the weight} -body {
+    # Below y0 the weight is absolute, above it relative: the grid's
+    # values lie on both sides.
+    set ys [lmap p [efforttest::Points [efforttest::Model]] {lindex $p 2}]
+    set ys [lsort -real $ys]
+    list [expr {[lindex $ys 0] > 0 && [lindex $ys 0] < $efforttest::y0}] [expr {[lindex $ys end] > 1.0}]
+} -result {1 1}
+
+test effort-2.2 {fit recovers the model from its values on the 7x7 grid} -body {
+    set m [efforttest::Model]
+    set f [zibel::effort fit [efforttest::Points $m] $efforttest::y0]
+    set res {}
+    foreach p [concat [efforttest::Points $m] [efforttest::OffGrid]] {
+	lassign $p s h
+	lappend res [zibel::effort eval $f $s $h]
+    }
+    set res
+} -match close -result [lmap p [concat [efforttest::Points [efforttest::Model]] [efforttest::OffGrid]] {
+    zibel::effort eval [efforttest::Model] {*}[lrange $p 0 1]
+}]
+
+test effort-2.3 {fit of exact values: rms and worst near 0, the settings kept} -body {
+    set f [zibel::effort fit [efforttest::Points [efforttest::Model]] $efforttest::y0]
+    list [expr {[dict get $f rms] < 1e-9}] [expr {[dict get $f worst] < 1e-9}] \
+	[dict get $f deg] [dict get $f s0] [dict get $f h0] [dict get $f h1] [llength [dict get $f x]]
+} -result {1 1 4 0.2 2.0 10.0 20}
+
+test effort-2.4 {fit recovers the coefficients themselves} -body {
+    dict get [zibel::effort fit [efforttest::Points [efforttest::Model]] $efforttest::y0] x
+} -match close -result [dict get [efforttest::Model] x]
+
+test effort-2.5 {the pairs of the weight test: all three cases occur, and their plain means are off the model} -body {
+    set cases {}
+    set off 0.0
+    foreach p [efforttest::Points [efforttest::Model]] {
+	lassign $p s h g
+	lassign [efforttest::Pair $g $efforttest::y0] lo hi case
+	dict incr cases $case
+	set off [expr {max($off, abs(0.5 * ($lo + $hi) - $g) / $g)}]
+    }
+    list [lsort [dict keys $cases]] [expr {$off > 0.4}]
+} -result {{absolute mixed relative} 1}
+
+test effort-2.6 {fit weighs a point by 1 / max(|y|, y0): pairs around a known model} -body {
+    # At each point of the grid two values are given, q = 2 g and a lower
+    # p (efforttest::Pair), g the known model's value there.  Least
+    # squares puts the model at each point where the weighted mean of
+    # the pair is; the pairs are made so that this mean is g when the
+    # weights are 1 / max(|y|, y0), so the fit must return the known
+    # model.  The large deviations at small y show the absolute regime:
+    # where g = 0.03 ns, p = 0.0167 ns misses g by 44 % but by 0.013 ns,
+    # and q = 0.06 ns misses by 100 % and 0.03 ns; p counts with the
+    # weight 1 / y0, not 1 / p, and the two balance at g.  An unweighted
+    # fit would put the model at the plain means (p + q) / 2, up to 41 %
+    # above g (effort-2.5), and weights 1 / |y| would put it far below
+    # at small y (and divide by zero at p = 0).
+    set f [zibel::effort fit [efforttest::PairPoints] $efforttest::y0]
+    lmap p [efforttest::Points [efforttest::Model]] {
+	zibel::effort eval $f {*}[lrange $p 0 1]
+    }
+} -match close -result [lmap p [efforttest::Points [efforttest::Model]] {lindex $p 2}]
+
+test effort-2.7 {rms and worst are of the residuals over max(|y|, y0)} -body {
+    # The fit of the pairs is the known model (effort-2.6), so its
+    # residuals are known here.
+    set f [zibel::effort fit [efforttest::PairPoints] $efforttest::y0]
+    list [dict get $f rms] [dict get $f worst]
+} -match close -result [efforttest::PairFigures]
+
+test effort-2.8 {negative delays are accepted: a model below zero at small h is recovered} -body {
+    # A skewed cell's output can cross its threshold before a slow input
+    # does: delay values below zero are data, not errors.
+    set m [efforttest::Model -0.06]
+    set pts [efforttest::Points $m]
+    set neg [llength [lmap p $pts {if {[lindex $p 2] >= 0} continue; set p}]]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set worst 0.0
+    foreach p $pts {
+	lassign $p s h y
+	set worst [expr {max($worst, abs([zibel::effort eval $f $s $h] - $y))}]
+    }
+    list [expr {$neg > 0}] [expr {$worst < 1e-12}] [expr {[dict get $f worst] < 1e-9}]
+} -result {1 1 1}
+
+test effort-2.9 {a value that is not a number is ZIBEL EFFORT DATA naming the point} -body {
+    set pts [efforttest::Points [efforttest::Model]]
+    lset pts 10 2 0.05x
+    lassign [efforttest::Failure {zibel::effort fit $pts $efforttest::y0}] code msg
+    list [lrange $code 0 2] [string match "*not a number (* 0.05x)" $msg]
+} -result {{ZIBEL EFFORT DATA} 1}
+
+test effort-2.10 {an empty value is not a number either} -body {
+    set pts [efforttest::Points [efforttest::Model]]
+    lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 3 3 {0.1 2 {}}] 0.04}] 0] 0 2
+} -result {ZIBEL EFFORT DATA}
+
+test effort-2.11 {fewer points than the basis has values is an error of the least squares} -body {
+    lrange [lindex [efforttest::Failure {
+	zibel::effort fit [lrange [efforttest::Points [efforttest::Model]] 0 18] 0.04
+    }] 0] 0 2
+} -result {ZIBEL FIT UNDER}
+
+test effort-2.12 {a point outside the domain is ZIBEL EFFORT DOMAIN} -body {
+    set pts [efforttest::Points [efforttest::Model]]
+    lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 0 0 {0.1 -1 0.02}] 0.04}] 0] 0 2
+} -result {ZIBEL EFFORT DOMAIN}
+
+test effort-2.13 {nan and inf values are ZIBEL EFFORT DATA naming the point} -body {
+    # Bug documented here: the check of zibel::effort fit is
+    # "string is double -strict", which takes nan and inf; the fit then
+    # fails inside expr with TCL VALUE DOUBLE NAN or ARITH DOMAIN, an
+    # error that names no point.
+    set pts [efforttest::Points [efforttest::Model]]
+    lmap bad {nan inf} {
+	lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 3 3 [list 0.1 2 $bad]] 0.04}] 0] 0 2
+    }
+} -result {{ZIBEL EFFORT DATA} {ZIBEL EFFORT DATA}}
+
+# --- line -------------------------------------------------------------------
+
+# efforttest::Line --
+#	The least-squares line y = a + b h computed here: b = Sxy / Sxx,
+#	a = mean(y) - b mean(h), and the greatest relative residual
+#	|a + b h - y| / |y|.
+# Arguments: points, list of {s h y}.
+# Result: {a b worst}.
+proc efforttest::Line {points} {
+    set n [llength $points]
+    set mh 0.0
+    set my 0.0
+    foreach p $points {
+	set mh [expr {$mh + [lindex $p 1] / double($n)}]
+	set my [expr {$my + [lindex $p 2] / double($n)}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach p $points {
+	lassign $p s h y
+	set sxx [expr {$sxx + ($h - $mh) ** 2}]
+	set sxy [expr {$sxy + ($h - $mh) * ($y - $my)}]
+    }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$my - $b * $mh}]
+    set worst 0.0
+    foreach p $points {
+	lassign $p s h y
+	set worst [expr {max($worst, abs($a + $b * $h - $y) / abs($y))}]
+    }
+    list $a $b $worst
+}
+
+namespace eval efforttest {
+    # Off the line 0.01 + 0.005 h by residuals of unequal size; the
+    # greatest relative one is at h = 2 (y = 0.0189).
+    variable linePoints {
+	{0.0186 1 0.0154}
+	{0.0186 2 0.0189}
+	{0.0186 4 0.0302}
+	{0.0186 8 0.0509}
+	{0.0186 16 0.0897}
+    }
+}
+
+test effort-3.1 {line: a and b of a two-variable least squares} -body {
+    set l [zibel::effort line $efforttest::linePoints]
+    list [dict get $l a] [dict get $l b]
+} -match close -result [lrange [efforttest::Line $efforttest::linePoints] 0 1]
+
+test effort-3.2 {line: worst is the greatest relative residual} -body {
+    dict get [zibel::effort line $efforttest::linePoints] worst
+} -match close -result [lindex [efforttest::Line $efforttest::linePoints] 2]
+
+test effort-3.3 {line: the same worst, a and b with the points in reverse order} -body {
+    set l [zibel::effort line [lreverse $efforttest::linePoints]]
+    list [dict get $l a] [dict get $l b] [dict get $l worst]
+} -match close -result [efforttest::Line $efforttest::linePoints]
+
+test effort-3.4 {line: the residuals differ, so the least and the greatest are told apart} -body {
+    # Were worst the least residual, or the first or last point's, it
+    # would differ from the greatest in one order or the other.
+    lassign [efforttest::Line $efforttest::linePoints] a b
+    set rs [lmap p $efforttest::linePoints {
+	lassign $p s h y
+	expr {abs($a + $b * $h - $y) / $y}
+    }]
+    set sorted [lsort -real $rs]
+    list [expr {[lindex $sorted end] > 2 * [lindex $sorted 0]}] \
+	[expr {[lindex $sorted end] != [lindex $rs 0] && [lindex $sorted end] != [lindex $rs end]}]
+} -result {1 1}
+
+test effort-3.5 {line through exact points: worst 0} -body {
+    set l [zibel::effort line {{0.0186 1 0.015} {0.0186 3 0.025} {0.0186 9 0.055}}]
+    list [dict get $l a] [dict get $l b] [expr {[dict get $l worst] < 1e-12}]
+} -match close -result {0.01 0.005 1}
+
+test effort-3.6 {line: a negative delay's residual counts in worst, over |y|} -body {
+    # Bug documented here: zibel::effort line divides the residual by y,
+    # not |y|, so at a negative delay the relative residual is negative
+    # and max() passes over it.  Here the point at h = 1 (y = -0.004)
+    # misses by far the most, relatively.
+    set pts {{0.0186 1 -0.004} {0.0186 2 0.006} {0.0186 4 0.0142} {0.0186 8 0.0301}}
+    dict get [zibel::effort line $pts] worst
+} -match close -result [lindex [efforttest::Line {{0.0186 1 -0.004} {0.0186 2 0.006} {0.0186 4 0.0142} {0.0186 8 0.0301}}] 2]
+
+# --- gp ---------------------------------------------------------------------
+
+test effort-4.1 {gp: g = b / tau, p = a / tau} -body {
+    zibel::effort gp {a 0.02 b 0.0075 worst 0.01} 0.005
+} -match close -result {1.5 4.0}
+
+test effort-4.2 {gp of a line from line: in units of tau} -body {
+    set l [zibel::effort line {{0.0186 1 0.015} {0.0186 3 0.025} {0.0186 9 0.055}}]
+    zibel::effort gp $l 0.0025
+} -match close -result {2.0 4.0}
+
+cleanupTests
