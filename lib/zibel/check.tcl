@@ -805,14 +805,14 @@ proc zibel::check::path {out corner {verilog {}}} {
 	set y [dict get $sta $edge]
 	set ref [dict get $sp $edge]
 	set e [expr {abs($y - $ref) / $ref}]
-	set detail [format "OpenSTA %.5f ns, ngspice %.5f ns (%+.2f %%); stages:" $y $ref [expr {100.0 * ($y - $ref) / $ref}]]
+	set detail [format "OpenSTA %.5f ns, ngspice %.5f ns (%+.2f %%); stages, report_dcalc/ngspice:" $y $ref [expr {100.0 * ($y - $ref) / $ref}]]
 	set nets [dict get $sp nets]
 	set i 0
 	foreach st [dict get $sta stages] {
 	    set a [lindex [dict get $sp cross [lindex $nets $i]] $k]
 	    set b [lindex [dict get $sp cross [lindex $nets [expr {$i + 1}]]] $k]
 	    set d [expr {$b - $a}]
-	    set ds [dict get $st $edge]
+	    set ds [dict get $st dcalc_$edge]
 	    append detail [format " %s %.5f/%.5f (%+.1f %%)" [dict get $st inst] \
 		$ds $d [expr {100.0 * ($ds - $d) / $d}]]
 	    incr i
