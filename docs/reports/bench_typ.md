@@ -1,4 +1,4 @@
-<!-- Copied from out/typ/bench.md of `bin/zibel run -out /tmp/docrun` and `bin/zibel bench -out /tmp/docrun`, run on 2026-12-17 on six cores of an eight-core machine while another CI run used the other two; wall times are of that run only. -->
+<!-- Copied from out/typ/bench.md of `bin/zibel run -out /tmp/docrun` and `bin/zibel bench -out /tmp/docrun`, run on 2026-12-17 on six cores of an eight-core machine while a CI run used the other two; wall times are of that run only. -->
 
 # Zibel benchmark at typ
 
@@ -11,14 +11,14 @@ table, pin capacitance and sweep, with no fit.
 
 | cell | view | arcs | sweep transients | wall s |
 |---|---|---|---|---|
-| sg13g2_inv_1 | plain | 1 | 49 | 3.0 |
-| sg13g2_inv_1 | extracted | 1 | 49 | 2.9 |
-| sg13g2_buf_8 | plain | 1 | 49 | 4.4 |
-| sg13g2_nand2_2 | plain | 2 | 98 | 5.4 |
-| sg13g2_inv_1 brute force, kit 7 x 7 grid | plain | 1 | 49 | 1.8 |
+| sg13g2_inv_1 | plain | 1 | 49 | 2.4 |
+| sg13g2_inv_1 | extracted | 1 | 49 | 2.8 |
+| sg13g2_buf_8 | plain | 1 | 49 | 4.7 |
+| sg13g2_nand2_2 | plain | 2 | 98 | 4.3 |
+| sg13g2_inv_1 brute force, kit 7 x 7 grid | plain | 1 | 49 | 3.0 |
 
 Ratios, Zibel's sg13g2_inv_1 (plain) over brute force:
-transients 1.00, wall time 1.66.
+transients 1.00, wall time 0.80.
 
 Worst error at the 20 unseen points of the unseen check, as a
 fraction of max(unseen_worst_rel x value, unseen_worst_abs) (at most 1 passes),
