@@ -3,7 +3,7 @@
 #	Tests of zibel::table: bilinear look-up on a 3x4 table whose corners
 #	all differ, on and off the grid, in the last interval of each axis
 #	and beyond the range (linear in the edge interval, as a static timer
-#	extrapolates); the geometric refinement of an index; index errors;
+#	extrapolates); index errors;
 #	adapt, whose indices keep bilinear look-up of a smooth function
 #	within its allowance at dense off-grid points.
 
@@ -232,39 +232,18 @@ test table-4.6 {a table look-up on an index that does not increase is an error} 
 } -result {ZIBEL TABLE INDEX}
 
 test table-4.7 {interval on an index and a point written as integers} -body {
-    # refine writes a mean such as sqrt(1 * 4) as "2": the fraction must
-    # still be a real division.
+    # An index written with integers ("1 2 4"): the fraction must still be
+    # a real division.
     concat [zibel::table interval {1 2 4} 3] [zibel::table interval {1 2 4} 0]
 } -match close -result {1 0.5 0 -1.0}
 
 test table-4.8 {look-up on a table whose index and point are integers} -body {
-    set t [dict create index_1 [zibel::table refine {1 4}] index_2 {0 10} \
+    set t [dict create index_1 {1 2 4} index_2 {0 10} \
 	       values {{0 0} {20 20} {40 40}}]
     zibel::table lookup $t 3 5
 } -match close -result 30.0
 
-# --- refine and build -------------------------------------------------------
-
-test table-5.1 {refine inserts the geometric mean between neighbours} -body {
-    zibel::table refine {0.01 0.04 0.16}
-} -match near4 -result {0.01 0.02 0.04 0.08 0.16}
-
-test table-5.2 {refine twice} -body {
-    zibel::table refine {1 16} 2
-} -match near4 -result {1 2 4 8 16}
-
-test table-5.3 {refine of an irrational mean, to five digits} -body {
-    zibel::table refine {0.0186 2.5074}
-} -match near4 -result [list 0.0186 [expr {sqrt(0.0186 * 2.5074)}] 2.5074]
-
-test table-5.4 {refine keeps the end values unchanged} -body {
-    set r [zibel::table refine {0.0186 0.1 2.5074} 3]
-    list [llength $r] [lindex $r 0] [lindex $r end]
-} -result {17 0.0186 2.5074}
-
-test table-5.5 {refine zero times gives the index back} -body {
-    zibel::table refine {1 2 3} 0
-} -result {1 2 3}
+# --- build ---------------------------------------------------------------
 
 test table-5.6 {build fills rows along index_1} -body {
     zibel::table build {1 2} {10 20 30} {apply {{a b} {expr {$a * 100 + $b}}}}

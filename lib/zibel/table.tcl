@@ -9,7 +9,7 @@
 #	columns index_2 (load, pF), as Liberty writes it.
 
 namespace eval zibel::table {
-    namespace export lookup refine build interval adapt
+    namespace export lookup build interval adapt
     namespace ensemble create
 }
 
@@ -53,22 +53,6 @@ proc zibel::table::lookup {t x1 x2} {
     set v11 [lindex $v [expr {$i + 1}] [expr {$j + 1}]]
     expr {(1 - $fi) * (1 - $fj) * $v00 + (1 - $fi) * $fj * $v01
 	  + $fi * (1 - $fj) * $v10 + $fi * $fj * $v11}
-}
-
-# zibel::table::refine --
-#	An index with the geometric mean inserted between each pair of
-#	neighbouring values, k times over.
-# Arguments: idx, an increasing list of positive numbers; k, rounds.
-# Result: the longer index.
-proc zibel::table::refine {idx {k 1}} {
-    for {set r 0} {$r < $k} {incr r} {
-	set out [list [lindex $idx 0]]
-	foreach a [lrange $idx 0 end-1] b [lrange $idx 1 end] {
-	    lappend out [format %.5g [expr {sqrt($a * $b)}]] $b
-	}
-	set idx $out
-    }
-    return $idx
 }
 
 # zibel::table::build --
