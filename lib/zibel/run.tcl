@@ -17,7 +17,7 @@
 #	as ngspice's own ".measure" line "key = value".
 
 namespace eval zibel::run {
-    namespace export batch cores parse ended number
+    namespace export batch cores parse ended number rundir
     namespace ensemble create
 
     variable state
@@ -236,6 +236,20 @@ proc zibel::run::Read {id chan job w deck} {
 # Result: 1 or 0.
 proc zibel::run::number {v} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
+}
+
+# zibel::run::rundir --
+#	The run folder of one tool command.
+# Arguments: dir, a folder, or empty for a fresh one under /tmp named
+#	with prefix.
+# Result: the folder's normalized path (made if needed).
+proc zibel::run::rundir {dir prefix} {
+    if {$dir eq {}} {
+	close [file tempfile dir [file join /tmp $prefix]]
+	file delete $dir
+    }
+    file mkdir $dir
+    file normalize $dir
 }
 
 # zibel::run::ended --

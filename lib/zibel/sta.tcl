@@ -55,23 +55,6 @@ namespace eval zibel::sta {
 
     # The instance of the one-cell netlist of lookup.
     variable lookupInst u1
-
-    # A decimal number as OpenSTA prints one and as a point is given
-    # (no nan, no inf).
-    variable numberPattern {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
-}
-
-# zibel::sta::Rundir --
-#	The run folder of one command.
-# Arguments: dir, a folder, or empty for a fresh one under /tmp.
-# Result: the folder's normalized path (made if needed).
-proc zibel::sta::Rundir {dir} {
-    if {$dir eq {}} {
-	close [file tempfile dir [file join /tmp zibel-sta-]]
-	file delete $dir
-    }
-    file mkdir $dir
-    file normalize $dir
 }
 
 # zibel::sta::Script --
@@ -178,7 +161,7 @@ proc zibel::sta::readcheck {libfile {dir {}}} {
 	    "Liberty file $libfile cannot be read"
     }
     set libfile [file normalize $libfile]
-    set dir [Rundir $dir]
+    set dir [zibel::run rundir $dir zibel-sta-]
     set text [Run [Script read.tcl] $dir [dict create ZIBEL_LIBERTY $libfile] $libfile]
     set log [file join $dir sta.log]
     set bad {}
@@ -263,8 +246,7 @@ proc zibel::sta::OneCell {file top cell inst inputs outputs} {
 # Arguments: v, the text; log; what, for the message.
 # Result: the value as a double.
 proc zibel::sta::Number {v log what} {
-    variable numberPattern
-    if {![regexp $numberPattern $v]} {
+    if {![zibel::run number $v]} {
 	return -code error -level 2 -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: $what is \"$v\", not a number"
     }
@@ -286,7 +268,6 @@ proc zibel::sta::Number {v log what} {
 #	the arc is not one of the cell's; ZIBEL TOOL sta.
 proc zibel::sta::lookup {libfiles cell from to points {dir {}}} {
     variable lookupInst
-    variable numberPattern
     foreach file $libfiles {
 	if {![file isfile $file] || ![file readable $file]} {
 	    return -code error -errorcode [list ZIBEL STA $file] \
@@ -298,8 +279,8 @@ proc zibel::sta::lookup {libfiles cell from to points {dir {}}} {
 	    "zibel::sta lookup of $cell $from->$to: no points"
     }
     foreach p $points {
-	if {[llength $p] != 2 || ![regexp $numberPattern [lindex $p 0]]
-	    || ![regexp $numberPattern [lindex $p 1]]} {
+	if {[llength $p] != 2 || ![zibel::run number [lindex $p 0]]
+	    || ![zibel::run number [lindex $p 1]]} {
 	    return -code error -errorcode [list ZIBEL STA $cell] \
 		"zibel::sta lookup of $cell $from->$to: point \"$p\" is not {slew load}"
 	}
@@ -309,7 +290,7 @@ proc zibel::sta::lookup {libfiles cell from to points {dir {}}} {
 	return -code error -errorcode [list ZIBEL STA $cell $from $to] \
 	    "cell $cell has no arc $from->$to (inputs [join $inputs {, }]; outputs [join $outputs {, }])"
     }
-    set dir [Rundir $dir]
+    set dir [zibel::run rundir $dir zibel-sta-]
     set top zibel_lookup
     set verilog [OneCell [file join $dir lookup.v] $top $cell $lookupInst $inputs $outputs]
     set pfile [file join $dir points.txt]
@@ -448,7 +429,7 @@ proc zibel::sta::path {libfiles verilog top sdc {dir {}}} {
 		"input file $file of the timed path cannot be read"
 	}
     }
-    set dir [Rundir $dir]
+    set dir [zibel::run rundir $dir zibel-sta-]
     set vars [dict create ZIBEL_LIBS [lmap l $libfiles {file normalize $l}] \
 	ZIBEL_VERILOG [file normalize $verilog] ZIBEL_TOP $top \
 	ZIBEL_SDC [file normalize $sdc] ZIBEL_IN $pathIn ZIBEL_OUT $pathOut]

@@ -27,19 +27,6 @@ namespace eval zibel::yosys {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# zibel::yosys::Rundir --
-#	The run folder of one command.
-# Arguments: dir, a folder, or empty for a fresh one under /tmp.
-# Result: the folder's normalized path (made if needed).
-proc zibel::yosys::Rundir {dir} {
-    if {$dir eq {}} {
-	close [file tempfile dir [file join /tmp zibel-yosys-]]
-	file delete $dir
-    }
-    file mkdir $dir
-    file normalize $dir
-}
-
 # zibel::yosys::Cells --
 #	The cell names of Liberty files.
 # Arguments: libfiles.
@@ -119,7 +106,7 @@ proc zibel::yosys::map {libfiles verilog top {dir {}}} {
 		"input file $file of the Yosys mapping cannot be read"
 	}
     }
-    set dir [Rundir $dir]
+    set dir [zibel::run rundir $dir zibel-yosys-]
     set log [file join $dir yosys.log]
     set netlist [file join $dir mapped.v]
     file delete $netlist
