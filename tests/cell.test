@@ -240,4 +240,8 @@ test cell-4.7 {evaluate: a digit other than the constants 0 and 1 is garbled} -b
     }
 } -result {{ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION}}
 
+test cell-6.1 {level: a rail within 10 % of the supply, else none} -body {
+    lmap x {1.2 1.09 1.07 0.6 0.13 0.11 0 -0.01} {zibel::cell level $x 1.2}
+} -result {1 1 {} {} {} 0 0 0}
+
 cleanupTests

@@ -16,7 +16,7 @@
 #	  logic    dict cell view inputs outputs truth functions arcs
 
 namespace eval zibel::cell {
-    namespace export netlist logic function arcs vectors evaluate when
+    namespace export netlist logic function arcs vectors evaluate when level
     namespace ensemble create
 }
 
@@ -130,15 +130,13 @@ proc zibel::cell::logic {sub view corner dir} {
 	set o {}
 	foreach p $outs {
 	    set x [dict get $res ${p}_$k]
-	    if {$x > 0.9 * $vdd} {
-		dict set o $p 1
-	    } elseif {$x < 0.1 * $vdd} {
-		dict set o $p 0
-	    } else {
+	    set b [level $x $vdd]
+	    if {$b eq {}} {
 		return -code error -errorcode [list ZIBEL LOGIC $dir/$name.sp] \
 		    "deck [file join $dir w1 $name.sp]: output $p of $cell is at\
 		    $x V, not at a rail, for inputs $v"
 	    }
+	    dict set o $p $b
 	}
 	lappend truth [list $v $o]
 	incr k
@@ -149,6 +147,21 @@ proc zibel::cell::logic {sub view corner dir} {
     }
     dict create cell $cell view $view inputs $ins outputs $outs \
 	truth $truth functions $functions arcs [arcs $ins $outs $truth]
+}
+
+# zibel::cell::level --
+#	The logic level of an output voltage: within 10 % of the supply of
+#	a rail, or none.
+# Arguments: x, the voltage; vdd, the supply.
+# Result: 1, 0, or empty when it is at neither rail.
+proc zibel::cell::level {x vdd} {
+    if {$x > 0.9 * $vdd} {
+	return 1
+    }
+    if {$x < 0.1 * $vdd} {
+	return 0
+    }
+    return {}
 }
 
 # zibel::cell::Term --

@@ -499,14 +499,12 @@ proc zibel::check::Walk {sub ins outs corner dir} {
 	set o {}
 	foreach p $outs {
 	    set x [dict get $res y_${p}_$k]
-	    if {$x > 0.9 * $vdd} {
-		dict set o $p 1
-	    } elseif {$x < 0.1 * $vdd} {
-		dict set o $p 0
-	    } else {
+	    set b [zibel::cell level $x $vdd]
+	    if {$b eq {}} {
 		return -code error -errorcode [list ZIBEL MEASURE $dir/$name.sp] \
 		    "deck $name.sp in $dir: output $p at $x V for inputs $v"
 	    }
+	    dict set o $p $b
 	}
 	lappend truth [list $v $o]
 	incr k
