@@ -30,6 +30,11 @@ itself:
   own, and ends with the line `N passed, N failed`; a glob picks a subset
   (`tclsh tests/all.tcl kit*`). A skipped test counts as failed. The tests
   read the Zibel specification from `shared/` beside the clone.
+- `bin/zibel char` characterises and writes the Liberty files only;
+  `bin/zibel check` runs the sign-off on files already written; both take
+  `-corner` (only typ is built) and `-out` (default `out/`).
+- `bin/zibel bench` (after a run) prints runs and wall time per cell beside a
+  brute-force sweep, and their ratios.
 - `bin/zibel unmet` prints the list of unmet figures (Zibel specification,
   section 4.7).
 - `bin/zibel spec` refreshes the copy of the specification in `docs/`.
