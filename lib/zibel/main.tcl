@@ -195,25 +195,31 @@ proc zibel::main::figures {rows} {
 proc zibel::main::report {out corner rows} {
     set inv [zibel::flow load $out $corner sg13g2_inv_1 plain]
     set tau [zibel::flow tau $inv]
+    # The char results of every cell and view, loaded once.
+    set results {}
+    foreach cell [zibel::flow spine] {
+	foreach view [zibel::flow views $cell] {
+	    lappend results [zibel::flow load $out $corner $cell $view]
+	}
+    }
     set t "# Zibel spine at $corner\n\n"
-    append t "Made by `bin/zibel run -corner $corner`; every figure below comes from\n"
-    append t "that run's own ngspice runs.\n\n"
+    append t "Made by `bin/zibel run -corner $corner` (or `bin/zibel check` on its files);\n"
+    append t "every figure below comes from that run's own ngspice runs.\n\n"
     append t [format "tau = %.3f ps (mean slope of sg13g2_inv_1's rise and fall effort lines,\n" [expr {$tau * 1000}]]
     append t "plain netlist, fastest input transition of the sweep).\n\n"
     append t "## Effort numbers, d = tau (g h + p), fastest input transition\n\n"
     append t "| cell | view | arc | edge | g | p | line worst | C_in fF | sweep runs | seconds |\n"
     append t "|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach cell [zibel::flow spine] {
-	foreach view [zibel::flow views $cell] {
-	    set r [zibel::flow load $out $corner $cell $view]
-	    foreach a [dict get $r arcs] {
-		foreach edge {rise fall} {
-		    set l [dict get $a lines cell_$edge]
-		    lassign [zibel::effort gp $l $tau] g p
-		    append t [format "| %s | %s | %s | %s | %.3f | %.3f | %.1f %% | %.3f | %d | %.1f |\n" \
-			$cell $view [dict get $a arc id] $edge $g $p [expr {100 * [dict get $l worst]}] \
-			[expr {1000 * [dict get $a cin]}] [dict get $r runs] [dict get $r seconds]]
-		}
+    foreach r $results {
+	set cell [dict get $r cell]
+	set view [dict get $r view]
+	foreach a [dict get $r arcs] {
+	    foreach edge {rise fall} {
+		set l [dict get $a lines cell_$edge]
+		lassign [zibel::effort gp $l $tau] g p
+		append t [format "| %s | %s | %s | %s | %.3f | %.3f | %.1f %% | %.3f | %d | %.1f |\n" \
+		    $cell $view [dict get $a arc id] $edge $g $p [expr {100 * [dict get $l worst]}] \
+		    [expr {1000 * [dict get $a cin]}] [dict get $r runs] [dict get $r seconds]]
 	    }
 	}
     }
@@ -237,22 +243,21 @@ proc zibel::main::report {out corner rows} {
     }
     append t "\n## Table models over the sweep (weighted residual, relative above 40 ps)\n\n"
     append t "| cell | view | arc | table | rms | worst |\n|---|---|---|---|---|---|\n"
-    foreach cell [zibel::flow spine] {
-	foreach view [zibel::flow views $cell] {
-	    set r [zibel::flow load $out $corner $cell $view]
-	    foreach a [dict get $r arcs] {
-		dict for {type m} [dict get $a models] {
-		    append t [format "| %s | %s | %s | %s | %.2f %% | %.2f %% |\n" $cell $view \
-			[dict get $a arc id] $type [expr {100 * [dict get $m rms]}] [expr {100 * [dict get $m worst]}]]
-		}
+    foreach r $results {
+	set cell [dict get $r cell]
+	set view [dict get $r view]
+	foreach a [dict get $r arcs] {
+	    dict for {type m} [dict get $a models] {
+		append t [format "| %s | %s | %s | %s | %.2f %% | %.2f %% |\n" $cell $view \
+		    [dict get $a arc id] $type [expr {100 * [dict get $m rms]}] [expr {100 * [dict get $m worst]}]]
 	    }
 	}
     }
     append t "\n## Checks\n\n"
     append t "unseen and table: value is the worst error over its allowance\n"
     append t "max(unseen_worst_rel x value, unseen_worst_abs), at most 1 passes;\n"
-    append t "capacitance: the same with cap_rel and cap_abs; kitmedian and path:\n"
-    append t "relative error.\n\n"
+    append t "capacitance: the same with cap_rel and cap_abs; kitmedian, path and\n"
+    append t "effort: relative error; function, sense and readers: count of misses.\n\n"
     append t "| check | cell | view | arc | item | value | limit | verdict | detail |\n"
     append t "|---|---|---|---|---|---|---|---|---|\n"
     foreach r $rows {
@@ -265,12 +270,9 @@ proc zibel::main::report {out corner rows} {
     append t "\n## Pictures\n\n"
     append t "Delay against h per input transition, the table model and the effort line\n"
     append t "(gnuplot):\n\n"
-    foreach cell [zibel::flow spine] {
-	foreach view [zibel::flow views $cell] {
-	    foreach png [zibel::plot effort [zibel::flow load $out $corner $cell $view] \
-		[file join $out $corner plots]] {
-		append t "- plots/[file tail $png]\n"
-	    }
+    foreach r $results {
+	foreach png [zibel::plot effort $r [file join $out $corner plots]] {
+	    append t "- plots/[file tail $png]\n"
 	}
     }
     set omitted [zibel::flow omitted $out $corner]
