@@ -89,3 +89,44 @@ proc zibeltest::copy {} {
     }
     return $dir
 }
+
+# zibeltest::entry --
+#	Multiplies one entry of one table of one arc in a written Liberty
+#	file by f: the row and column picked by position (first, last, or
+#	mid for the middle).
+# Arguments: file; cell; from, the arc's related pin; type; pos, {row
+#	column}; factor.
+# Result: the entry's old value; an error when the table is not found.
+proc zibeltest::entry {file cell from type pos factor} {
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    # The table group's text: the cell's group, the timing group of the
+    # arc by its related_pin, then the table by its name.
+    set at [string first "cell ($cell)" $text]
+    foreach key [list "related_pin : \"$from\";" "$type (" "values ("] {
+	if {$at < 0} {
+	    break
+	}
+	set at [string first $key $text $at]
+    }
+    if {$at < 0} {
+	error "$file: no $type table of $cell $from"
+    }
+    set v0 $at
+    set v1 [string first ");" $text $v0]
+    set body [string range $text [expr {$v0 + 8}] [expr {$v1 - 1}]]
+    set rows [lmap r [regexp -all -inline {"[^"]*"} $body] {split [string trim $r {"}] ,}]
+    lassign $pos pr pc
+    set i [expr {$pr eq "first" ? 0 : $pr eq "last" ? [llength $rows] - 1 : [llength $rows] / 2}]
+    set n [llength [lindex $rows 0]]
+    set k [expr {$pc eq "first" ? 0 : $pc eq "last" ? $n - 1 : $n / 2}]
+    set old [string trim [lindex $rows $i $k]]
+    lset rows $i $k " [format %.6g [expr {$old * $factor}]]"
+    set new [join [lmap r $rows {string cat "\"" [string trim [join $r ,]] "\""}] ", \\\n          "]
+    set f [open $file w]
+    puts -nonewline $f "[string range $text 0 [expr {$v0 + 7}]]$new[string range $text $v1 end]"
+    close $f
+    return $old
+}
+

@@ -1,11 +1,14 @@
 # faults.test --
 #
 #	The planted faults of the Zibel specification, section 4.4, that are
-#	built (F1 to F4; F5 to F7 stand on the list of unmet figures).  Each
-#	is a patch under tests/faults/ that says in its first lines that it is
-#	a deliberate test bug; a test applies it to a copy of the project,
-#	runs the main job there, and asks that a value check caught it
-#	outside its tolerance on the arc or pin the fault touches.
+#	built (F1 to F4, F8 and F9; F5 to F7 stand on the list of unmet
+#	figures).  Each is a patch under tests/faults/ that says in its first
+#	lines that it is a deliberate test bug; a test applies it to a copy of
+#	the project, runs the main job there, and asks that the job failed
+#	(exit status 1) and that a value check caught the fault outside its
+#	tolerance on the arc or pin the fault touches.  F4, F8 and F9 are
+#	planted in the characterisation only (netlist reader, corner loader,
+#	threshold reader); the sign-off shares none of that code.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -48,38 +51,70 @@ proc Caught {rows check cell arc item} {
     lsort $hits
 }
 
+set faults {F1 F2 F3 F4 F8 F9}
+
 test faults-0.1 {each patch says in its first line that it is a deliberate test bug} -body {
-    lmap id {F1 F2 F3 F4} {
+    lmap id $faults {
 	set f [open [file join $root tests faults $id.patch] r]
 	gets $f line
 	close $f
 	string match "Deliberate test bug: planted fault $id *" $line
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-test faults-1.1 {F1, rise and fall swapped: unseen points catch it on sg13g2_inv_1 A_Y} -body {
+test faults-0.2 {every built fault of the specification has its patch, and no other patch is there} -body {
+    list [lsort [lmap f [glob -directory [file join $root tests faults] *.patch] {file rootname [file tail $f]}]] \
+	[expr {[llength [lmap id $faults {dict exists [zibel::spec faults] $id}]] == 6}]
+} -result {{F1 F2 F3 F4 F8 F9} 1}
+
+test faults-1.1 {F1, rise and fall swapped on sg13g2_nand2_2 A->Y: the job fails; unseen points catch it on that arc alone} -body {
     set r [Planted F1]
-    list [Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A_Y cell_rise] \
-	[Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A_Y cell_fall] \
-	[expr {[lsearch -index 0 [dict get $r omitted] sg13g2_inv_1] >= 0}]
-} -result {{extracted plain} {extracted plain} 1}
+    set arcs {}
+    foreach row [dict get $r rows] {
+	if {[dict exists $row omitted]} {
+	    lappend arcs [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
+	}
+    }
+    list [dict get $r status] \
+	[Caught [dict get $r rows] unseen-omitted sg13g2_nand2_2 A->Y cell_rise] \
+	[Caught [dict get $r rows] unseen-omitted sg13g2_nand2_2 A->Y cell_fall] \
+	[lsort -unique $arcs]
+} -result {1 plain plain {{sg13g2_nand2_2 plain A->Y}}}
 
-test faults-2.1 {F2, a unit off by 1000: the capacitance check catches it on every pin} -body {
+test faults-2.1 {F2, a unit off by 1000: the job fails; the capacitance check catches it on every pin} -body {
     set r [Planted F2]
     list [dict get $r status] [Caught [dict get $r rows] capacitance sg13g2_inv_1 A capacitance] \
 	[Caught [dict get $r rows] capacitance sg13g2_nand2_2 B capacitance]
 } -result {1 {extracted plain} plain}
 
-test faults-3.1 {F3, a wrong timing sense: the sense check catches it on every arc} -body {
+test faults-3.1 {F3, a wrong timing sense: the job fails; the sense check catches it on every arc} -body {
     set r [Planted F3]
     list [dict get $r status] [Caught [dict get $r rows] sense sg13g2_buf_8 A->X timing_sense] \
 	[Caught [dict get $r rows] sense sg13g2_nand2_2 B->Y timing_sense]
 } -result {1 plain plain}
 
-test faults-4.1 {F4, a transistor's length doubled: unseen points catch it on sg13g2_inv_1 A_Y} -body {
+test faults-4.1 {F4, a transistor's length doubled: the job fails; unseen points catch it on sg13g2_inv_1 A->Y} -body {
     set r [Planted F4]
-    list [Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A_Y cell_fall] \
+    list [dict get $r status] [Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A->Y cell_fall] \
 	[expr {[lsearch -index 0 [dict get $r omitted] sg13g2_inv_1] >= 0}]
-} -result {{extracted plain} 1}
+} -result {1 {extracted plain} 1}
+
+test faults-8.1 {F8, mos_ss loaded at typ by the characterisation: the job fails; unseen points catch it on every arc} -body {
+    set r [Planted F8]
+    set hit {}
+    foreach {cell arc} {sg13g2_inv_1 A->Y sg13g2_buf_8 A->X sg13g2_nand2_2 A->Y sg13g2_nand2_2 B->Y} {
+	lappend hit [Caught [dict get $r rows] unseen-omitted $cell $arc cell_rise]
+    }
+    list [dict get $r status] $hit
+} -result {1 {{extracted plain} plain plain plain}}
+
+test faults-9.1 {F9, slew thresholds read as 25/75 by the characterisation: the job fails; unseen points catch it on the transition tables of every arc} -body {
+    set r [Planted F9]
+    set hit {}
+    foreach {cell arc} {sg13g2_inv_1 A->Y sg13g2_buf_8 A->X sg13g2_nand2_2 A->Y sg13g2_nand2_2 B->Y} {
+	lappend hit [Caught [dict get $r rows] unseen-omitted $cell $arc rise_transition]
+    }
+    list [dict get $r status] $hit
+} -result {1 {{extracted plain} plain plain plain}}
 
 cleanupTests

@@ -35,6 +35,11 @@ test flow-1.2 {it prints every figure with its limit and the closing count} -bod
 	[regexp {checks: \d+ passed, 0 failed} $o]
 } -result {1 1}
 
+test flow-1.4 {it prints one line per stage of the timed path, delay and transition, both input edges} -body {
+    set o [dict get $run output]
+    list [regexp -all -line {^path u[1-4] sg13g2_\w+ \S+->\S+ (cell_rise|cell_fall|rise_transition|fall_transition): sta [0-9.]+ ns, ngspice [0-9.]+ ns, error [-+][0-9.]+ %, limit 10 %$} $o]
+} -result 16
+
 test flow-1.3 {the four Liberty files are written afresh} -body {
     lmap {cell view} {sg13g2_inv_1 plain sg13g2_inv_1 extracted sg13g2_buf_8 plain sg13g2_nand2_2 plain} {
 	file exists [zibel::flow libfile $out typ $cell $view]
@@ -47,12 +52,12 @@ test flow-2.1 {every check has its rows: 5 arcs x 4 tables, 5 pins x 3 capacitan
     # An arc that missed is left out of its file (and on the unmet list):
     # the checks of written files have 4 rows fewer for it.
     set left [expr {4 * [llength [zibel::flow omitted $out typ]]}]
-    list [expr {[Count $rows unseen] + [Count $rows unseen-omitted]}] \
+    list [expr {[Count $rows unseen] + $left}] [expr {[Count $rows grid] + $left}] \
 	[expr {[Count $rows kitmedian] + $left}] \
 	[Count $rows capacitance] [Count $rows function] \
-	[expr {[Count $rows sense] + $left / 4}] [expr {[Count $rows table] + $left}] [Count $rows effort] [Count $rows path] \
-	[Count $rows opensta] [Count $rows yosys]
-} -result {20 20 15 4 5 20 11 2 6 1}
+	[expr {[Count $rows sense] + $left / 4}] [Count $rows effort] [Count $rows path] \
+	[Count $rows library] [Count $rows opensta] [Count $rows yosys]
+} -result {20 20 20 15 4 5 11 18 4 6 1}
 
 test flow-2.4 {the effort fits are drawn: one picture per arc and edge} -body {
     llength [glob -nocomplain -directory [file join $out typ plots] *.png]
@@ -98,25 +103,16 @@ test flow-3.2 {every cell has pg_pin VDD and VSS and voltage_map} -body {
 } -result {{2 2} {2 2} {2 2} {2 2}}
 
 # The extraction runs in every test session; its netlist is committed so
-# that a change in it shows in review.  Device lines are compared without
-# their names and in sorted order (Magic numbers them as it goes).
-proc Devices {file} {
-    set f [open $file r]
-    set lines {}
-    foreach l [split [read $f] \n] {
-	if {[regexp {^[XCRxcr]\S*\s+(.*)$} $l -> rest]} {
-	    lappend lines $rest
-	}
-    }
-    close $f
-    lsort $lines
-}
-
+# that a change in it shows in review.  The two are compared as sets by
+# zibel::extract compare (Magic numbers its devices as it goes and lists
+# the coupling capacitors in an order that changes from run to run).
 test flow-4.1 {Magic's extraction of sg13g2_inv_1 equals the committed one} -body {
     set fresh [file join $out typ runs sg13g2_inv_1_extracted extract sg13g2_inv_1.spice]
     set committed [file join $root tests cases extracted sg13g2_inv_1.spice]
-    expr {[Devices $fresh] eq [Devices $committed] && [llength [Devices $fresh]] > 2}
-} -result 1
+    set n [zibel::extract read $fresh sg13g2_inv_1]
+    list [zibel::extract compare $committed $fresh sg13g2_inv_1] \
+	[dict size [dict get $n mos]] [expr {[dict size [dict get $n rc]] > 2}]
+} -result {{} 2 1}
 
 test flow-5.1 {a check whose Liberty file is missing fails and names it} -setup {
     set copy [file join [zibeltest::copy] out]
@@ -159,5 +155,71 @@ test flow-5.4 {a missing characterisation result is an error that names it} -bod
     file delete -force [file dirname $copy]
     regexp {sg13g2_inv_1_plain\.dict is missing} $msg
 } -result 1
+
+# One entry of a written table times 10, or times 0.1, fails "bin/zibel
+# check".  In each run one entry in each of three cell files (the same
+# entry in the cell's copy in its view's library file, so that the
+# library file still equals the cell files), at two corners of a table
+# and inside it; the cell file left untouched passes every row.
+# tests/check.test plants every corner and the inside of each file, one
+# file at a time, in the grid check itself.
+
+# Plant --
+#	A copy of the main job's results with entries planted, checked by
+#	"bin/zibel check".
+# Arguments: plants, list of {cell view from type pos factor}.
+# Result: dict status rows.
+proc Plant {plants} {
+    global out root
+    set copy [file join [zibeltest::copy] out]
+    file copy $out $copy
+    foreach p $plants {
+	lassign $p cell view from type pos f
+	zibeltest::entry [zibel::flow libfile $copy typ $cell $view] $cell $from $type $pos $f
+	zibeltest::entry [zibel::flow libraryfile $copy typ $view] $cell $from $type $pos $f
+    }
+    set status [catch {exec [info nameofexecutable] [file join $root bin zibel] check -out $copy 2>@1} msg]
+    set rows [zibeltest::rows $copy]
+    file delete -force [file dirname $copy]
+    dict create status $status rows $rows
+}
+
+# Verdicts --
+#	The failing grid rows, and the failing rows of cells and views that
+#	hold no plant.
+proc Verdicts {rows planted} {
+    set bad {}
+    set others {}
+    foreach r $rows {
+	if {[dict get $r pass]} {
+	    continue
+	}
+	if {[dict get $r check] eq "grid"} {
+	    lappend bad [list [dict get $r cell] [dict get $r view] [dict get $r arc] [dict get $r item]]
+	}
+	if {[list [dict get $r cell] [dict get $r view]] ni $planted} {
+	    lappend others [list [dict get $r check] [dict get $r cell] [dict get $r view] [dict get $r arc]]
+	}
+    }
+    list [lsort $bad] $others
+}
+
+test flow-6.1 {bin/zibel check fails when one entry is times 10 (corners first/first and last/last, and inside): the planted tables fail, sg13g2_inv_1 extracted passes} -body {
+    set r [Plant {
+	{sg13g2_inv_1 plain A cell_rise {first first} 10}
+	{sg13g2_buf_8 plain A fall_transition {last last} 10}
+	{sg13g2_nand2_2 plain B cell_fall {mid mid} 10}
+    }]
+    list [dict get $r status] [Verdicts [dict get $r rows] {{sg13g2_inv_1 plain} {sg13g2_buf_8 plain} {sg13g2_nand2_2 plain}}]
+} -result {1 {{{sg13g2_buf_8 plain A->X fall_transition} {sg13g2_inv_1 plain A->Y cell_rise} {sg13g2_nand2_2 plain B->Y cell_fall}} {}}}
+
+test flow-6.2 {bin/zibel check fails when one entry is times 0.1 (corners first/last and last/first, and inside): the planted tables fail, sg13g2_inv_1 plain passes} -body {
+    set r [Plant {
+	{sg13g2_inv_1 extracted A rise_transition {first last} 0.1}
+	{sg13g2_nand2_2 plain A fall_transition {last first} 0.1}
+	{sg13g2_buf_8 plain A cell_rise {mid mid} 0.1}
+    }]
+    list [dict get $r status] [Verdicts [dict get $r rows] {{sg13g2_inv_1 extracted} {sg13g2_buf_8 plain} {sg13g2_nand2_2 plain}}]
+} -result {1 {{{sg13g2_buf_8 plain A->X cell_rise} {sg13g2_inv_1 extracted A->Y rise_transition} {sg13g2_nand2_2 plain A->Y fall_transition}} {}}}
 
 cleanupTests

@@ -5,7 +5,9 @@
 #	real ngspice runs of the small RC decks in tests/cases/decks/: results
 #	of three jobs on two workers, a deck that ngspice refuses, a deck
 #	whose .measure fails, and the option errors.  No value is ever filled
-#	in: every failure is an error that names the deck.
+#	in: every failure is an error that names the deck.  The run folder
+#	and exit-status helpers (rundir, ended) are the sign-off's now
+#	(zibel::sim, tests/sim.test): zibel::run has none.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -245,6 +247,11 @@ test run-3.6 {cores is a count of 1 or more} -body {
     set n [zibel::run cores]
     expr {[string is integer -strict $n] && $n >= 1}
 } -result 1
+
+test run-3.7 {zibel::run's commands: rundir and ended are not among them} -body {
+    list [lsort [namespace eval ::zibel::run {namespace export}]] \
+	[info commands ::zibel::run::rundir] [info commands ::zibel::run::ended]
+} -result {{batch cores number parse} {} {}}
 
 file delete -force $runtest::tmp
 cleanupTests

@@ -1,11 +1,13 @@
 # spec.test --
 #
 #	Compares the figures that zibel::spec holds with the tables of the
-#	Zibel specification itself, as kept in shared/ beside the repository:
-#	the corner table (section 1.2), the limits (section 4.1), the planted
-#	faults (section 4.4) and the timed-path constraints and derates
-#	(section 4.6).  Every row is compared both ways: none missing from the
-#	project, none extra in it.
+#	Zibel specification itself, as the repository keeps it in
+#	docs/SPECIFICATION.md (.ci/run checks that copy against the one in
+#	shared/ beside the repository): the corner table (section 1.2), the
+#	limits (section 4.1), the planted faults (section 4.4) and the
+#	timed-path constraints, SPEF wire figures and derates (section 4.6).
+#	Every row is compared both ways: none missing from the project, none
+#	extra in it.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -14,7 +16,7 @@ package require zibel::spec
 
 namespace eval spectest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable specFile [file join [file dirname $root] shared SPECIFICATION.md]
+    variable specFile [file join $root docs SPECIFICATION.md]
     variable text {}
     if {[file readable $specFile]} {
 	set f [open $specFile r]
@@ -131,9 +133,41 @@ proc spectest::Corners {} {
     return $out
 }
 
+# spectest::Sdc --
+#	The figures of section 4.6 read from its text, with zibel::spec's
+#	keys and in its units: input_transition (ns), load (pF),
+#	wire_parasitics ("none" when the text has none without a SPEF),
+#	spef_wire_res (ohm/um), spef_wire_cap (pF/um, from fF/um) and
+#	spef_rc_corners ("all" when one RC set is paired with every corner
+#	of 1.2).
+# Result: dict; a key whose figure the text lacks is left out.
+proc spectest::Sdc {} {
+    set s [regsub -all {\s+} [Section 4.6] " "]
+    set out {}
+    if {[regexp {`set_input_transition ([0-9.]+)` \(ns\)} $s -> v]} {
+	dict set out input_transition $v
+    }
+    if {[regexp {`set_load ([0-9.]+)` \(pF\)} $s -> v]} {
+	dict set out load $v
+    }
+    if {[regexp {no wire parasitics unless a SPEF is written for the path} $s]} {
+	dict set out wire_parasitics none
+    }
+    if {[regexp {a resistance of ([0-9.]+) \u03a9/\u00b5m} $s -> v]} {
+	dict set out spef_wire_res $v
+    }
+    if {[regexp {a capacitance of ([0-9.]+) fF/\u00b5m} $s -> v]} {
+	dict set out spef_wire_cap [Quantity "$v fF"]
+    }
+    if {[regexp {paired with every corner of 1\.2: one RC set for all} $s]} {
+	dict set out spef_rc_corners all
+    }
+    return $out
+}
+
 # --- reading the specification -------------------------------------------
 
-test spec-1.1 {the specification is beside the repository} -body {
+test spec-1.1 {the repository holds its copy of the specification} -body {
     file readable $spectest::specFile
 } -result 1
 
@@ -239,7 +273,7 @@ test spec-3.5 {an unknown limit is an error ZIBEL LIMIT naming it} -body {
 
 # --- planted faults, section 4.4 ------------------------------------------
 
-test spec-4.1 {the faults F1..F7 of the specification, word for word, both ways} -body {
+test spec-4.1 {the faults F1..F9 of the specification, word for word, both ways} -body {
     set want {}
     foreach r [lrange [spectest::Table [spectest::Section 4.4]] 1 end] {
 	dict set want [lindex $r 0] [lindex $r 1]
@@ -252,7 +286,7 @@ test spec-4.1 {the faults F1..F7 of the specification, word for word, both ways}
 	}
     }
     list [dict keys $want] $same
-} -result {{F1 F2 F3 F4 F5 F6 F7} 1}
+} -result {{F1 F2 F3 F4 F5 F6 F7 F8 F9} 1}
 
 # --- timed paths, section 4.6 ---------------------------------------------
 
@@ -266,11 +300,45 @@ test spec-5.1 {input transition and load as the specification states them} -body
 	[expr {[dict get $sdc load] == $load}]
 } -result {1 1 1 1}
 
-test spec-5.2 {no wire parasitics, and the constraints hold nothing else} -body {
+test spec-5.2 {no wire parasitics without a SPEF, and the constraints hold nothing else} -body {
     set s [spectest::Section 4.6]
-    list [regexp {no wire parasitics} $s] [lsort [dict keys [zibel::spec sdc]]] \
+    list [regexp {no wire parasitics\s+unless a SPEF is written for the path} $s] \
+	[lsort [dict keys [zibel::spec sdc]]] \
 	[dict get [zibel::spec sdc] wire_parasitics]
-} -result {1 {input_transition load wire_parasitics} none}
+} -result {1 {input_transition load spef_rc_corners spef_wire_cap spef_wire_res wire_parasitics} none}
+
+test spec-5.4 {the SPEF wire figures as the specification states them} -body {
+    set w [spectest::Sdc]
+    list [dict get $w spef_wire_res] [dict get $w spef_wire_cap] \
+	[dict get $w spef_rc_corners]
+} -match close -result {2.07259 0.000173072 all}
+
+test spec-5.5 {every figure of section 4.6 is in the project, value for value, both ways} -body {
+    set want [spectest::Sdc]
+    set have [zibel::spec sdc]
+    set bad {}
+    dict for {k v} $want {
+	if {![dict exists $have $k]} {
+	    lappend bad "$k missing"
+	} elseif {![spectest::Close [list $v] [list [dict get $have $k]]]} {
+	    lappend bad "$k: [dict get $have $k] != $v"
+	}
+    }
+    dict for {k v} $have {
+	if {![dict exists $want $k]} {
+	    lappend bad "$k not in the specification"
+	}
+    }
+    set bad
+} -result {}
+
+test spec-5.6 {one RC set serves every corner of section 1.2} -body {
+    set s [regsub -all {\s+} [spectest::Section 4.6] " "]
+    regexp {paired with every corner of 1\.2: one RC set for all (\w+) rows} $s -> n
+    set words {one 1 two 2 three 3 four 4 five 5 six 6 seven 7 eight 8}
+    list [dict get $words $n] [llength [zibel::spec corners]] \
+	[dict get [zibel::spec sdc] spef_rc_corners]
+} -result {6 6 all}
 
 test spec-5.3 {every derate is 1.0, and there are no others} -body {
     set s [spectest::Section 4.6]

@@ -16,9 +16,12 @@
 #	               through inverting stages, the first stage is the
 #	               inverter's table at the SDC's input transition
 #	               report_dcalc of every stage and edge agrees with
-#	               report_checks; an edited report_dcalc (a delay
-#	               removed, garbled or changed, a stage missing) is an
-#	               error naming the log
+#	               report_checks; each stage's output slew (report_dcalc's
+#	               "Slew = ") comes back as slew_rise and slew_fall, is
+#	               the next stage's input transition and, for the first
+#	               stage, the inverter's transition table; an edited
+#	               report_dcalc (a delay or slew removed, garbled or
+#	               changed, a stage missing) is an error naming the log
 #	Tables: index_1 input transition (ns), index_2 load (pF).
 
 package require tcltest
@@ -35,7 +38,9 @@ namespace eval statest {
     file delete -force $tmp
     file mkdir $tmp
     variable out [file join $tmp out]
-    variable written [zibel::flow char $out typ {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}]
+    # The Liberty files that char wrote (it writes effort.txt too).
+    variable written [lsearch -all -inline -glob \
+	[zibel::flow char $out typ {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}] *.lib]
     variable plain [file join $out typ plain]
     variable inv [file join $plain sg13g2_inv_1.lib]
     variable buf [file join $plain sg13g2_buf_8.lib]
@@ -333,6 +338,21 @@ test sta-1.15 {a log that ends before the script's end is an error} -body {
     list $code [string match "*ended before the end of its script*" $msg]
 } -result [list [list ZIBEL STA $statest::inv] 1]
 
+test sta-1.16 {without a run folder, readcheck runs in a fresh folder /tmp/zibel-sta-*} -body {
+    set before [glob -nocomplain -types d /tmp/zibel-sta-*]
+    zibel::sta readcheck $statest::inv
+    set mine {}
+    foreach d [glob -nocomplain -types d /tmp/zibel-sta-*] {
+	if {$d ni $before && [file exists [file join $d command.txt]]
+	    && [string first $statest::inv [statest::Slurp [file join $d command.txt]]] >= 0} {
+	    lappend mine $d
+	}
+    }
+    set res [list [llength $mine] [lsort [glob -tails -directory [lindex $mine 0] *]]]
+    file delete -force {*}$mine
+    set res
+} -result {1 {command.txt sta.log}}
+
 # lookup ------------------------------------------------------------------
 
 test sta-2.1 {at a grid point the values are the table's} -body {
@@ -554,12 +574,14 @@ proc statest::PathLines {} {
 }
 
 # statest::DelayLine --
-#	Where the delay of one arc stands in the report_dcalc of a stage.
+#	Where the delay (or the slew) of one arc stands in the report_dcalc
+#	of a stage.
 # Arguments: lines, the log's lines; marker, the stage's line
-#	"ZIBEL dcalc EDGE INST FROM TO"; arc, the arc line, e.g. "A v -> Y ^".
-# Result: the index of the "Delay = " line that follows the arc line
-#	within the stage's report.
-proc statest::DelayLine {lines marker arc} {
+#	"ZIBEL dcalc EDGE INST FROM TO"; arc, the arc line, e.g. "A v -> Y ^";
+#	kind, Delay or Slew.
+# Result: the index of the "Delay = " (or "Slew = ") line that follows
+#	the arc line within the stage's report.
+proc statest::DelayLine {lines marker arc {kind Delay}} {
     set i [lsearch -exact $lines $marker]
     if {$i < 0} {
 	error "no line \"$marker\""
@@ -572,11 +594,11 @@ proc statest::DelayLine {lines marker arc} {
 	}
 	if {$line eq $arc} {
 	    set inArc 1
-	} elseif {$inArc && [string match "Delay = *" $line]} {
+	} elseif {$inArc && [string match "$kind = *" $line]} {
 	    return $i
 	}
     }
-    error "no delay of the arc \"$arc\" after \"$marker\""
+    error "no $kind of the arc \"$arc\" after \"$marker\""
 }
 
 # statest::PathLog --
@@ -714,6 +736,126 @@ test sta-3.22 {an arc line of other pins in a stage's report_dcalc is an error} 
 test sta-3.23 {the unedited log reads back as the result of zibel::sta path} -body {
     expr {[statest::PathLog [statest::PathLines]] eq $statest::chainRes}
 } -result 1
+
+# statest::Arc --
+#	The arc line of a stage for given edges, as report_dcalc prints it.
+# Arguments: st, a stage of the path result; in, out, rise or fall.
+proc statest::Arc {st in out} {
+    set mark {rise ^ fall v}
+    string cat [dict get $st from] " " [dict get $mark $in] " -> " \
+	[dict get $st to] " " [dict get $mark $out]
+}
+
+# statest::InputTransition --
+#	The input transition that report_dcalc of a stage prints for one of
+#	its arcs.
+# Arguments: lines; edge, the path's edge; st, the stage; in, out, the
+#	arc's edges.
+# Result: the value.
+proc statest::InputTransition {lines edge st in out} {
+    set marker "ZIBEL dcalc $edge [dict get $st inst] [dict get $st from] [dict get $st to]"
+    set i [lsearch -exact $lines $marker]
+    set j [lsearch -exact -start $i $lines [Arc $st $in $out]]
+    for {incr j} {$j < [llength $lines]} {incr j} {
+	if {[regexp {input_net_transition = (\S+)$} [lindex $lines $j] -> v]} {
+	    return $v
+	}
+    }
+    error "no input transition after \"$marker\""
+}
+
+test sta-3.24 {each stage's output slew comes back, both paths, and is the next stage's input transition} -body {
+    set lines [statest::PathLines]
+    set stages [dict get $statest::chainRes stages]
+    set res {}
+    foreach edge {rise fall} {
+	foreach st $stages next [lrange $stages 1 end] {
+	    set slew [dict get $st slew_$edge]
+	    set out [dict get $st ${edge}_out]
+	    set row [list [dict get $st inst] [expr {$slew > 0.001 && $slew < 1.0}]]
+	    if {$next ne {}} {
+		set t [statest::InputTransition $lines $edge $next $out [dict get $next ${edge}_out]]
+		lappend row [expr {abs($t - $slew) < 1e-6}]
+	    }
+	    lappend res $row
+	}
+    }
+    set res
+} -result {{u1 1 1} {u2 1 1} {u3 1 1} {u4 1} {u1 1 1} {u2 1 1} {u3 1 1} {u4 1}}
+
+test sta-3.25 {the first stage's slew is the inverter's transition table at 0.05 ns and u2/A's capacitance} -body {
+    set pin [zibel::liberty group [zibel::liberty group [zibel::liberty read $statest::nand] \
+	cell sg13g2_nand2_2] pin A]
+    set cf [zibel::liberty attr $pin fall_capacitance]
+    set cr [zibel::liberty attr $pin rise_capacitance]
+    set u1 [lindex [dict get $statest::chainRes stages] 0]
+    set wantRise [statest::Bilinear [statest::Table $statest::inv sg13g2_inv_1 A Y fall_transition] 0.05 $cf]
+    set wantFall [statest::Bilinear [statest::Table $statest::inv sg13g2_inv_1 A Y rise_transition] 0.05 $cr]
+    list [expr {abs([dict get $u1 slew_rise] - $wantRise) < 1e-6}] \
+	[expr {abs([dict get $u1 slew_fall] - $wantFall) < 1e-6}]
+} -result {1 1}
+
+test sta-3.26 {ParseStageDcalc gives the delay and the slew of the arc taken} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc rise u1 A Y"]
+    set j [lsearch -exact $lines "ZIBEL dcalc rise u2 A Y"]
+    set u1 [lindex [dict get $statest::chainRes stages] 0]
+    set st [dict create inst u1 cell sg13g2_inv_1 from A to Y delay [dict get $u1 rise] in rise out fall]
+    set got [zibel::sta::ParseStageDcalc [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] \
+	[file join $statest::tmp path sta.log] rise $st]
+    list [llength $got] [expr {$got eq [list [dict get $u1 dcalc_rise] [dict get $u1 slew_rise]]}]
+} -result {2 1}
+
+test sta-3.27 {the slew is the log's: an edited Slew of the arc taken comes back as it stands} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc fall u3 A X" "A v -> X v" Slew]
+    set r [statest::PathLog [lreplace $lines $i $i "Slew = 0.123456"]]
+    set st [lindex [dict get $r stages] 2]
+    set was [lindex [dict get $statest::chainRes stages] 2]
+    list [dict get $st slew_fall] [expr {[dict get $st slew_rise] == [dict get $was slew_rise]}]
+} -result {0.123456 1}
+
+test sta-3.28 {a log with the Slew line of the arc taken removed is an error naming the log} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A v -> Y ^" Slew]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    set log [file join $statest::tmp path sta.log]
+    list [expr {$code eq [list ZIBEL STA $log]}] [expr {[string first $log $msg] >= 0}] \
+	[string match "*report_dcalc of u2 A->Y in the rise path has no Slew for the arc A fall -> Y rise" $msg]
+} -result {1 1 1}
+
+test sta-3.29 {a log with the Slew line of the other arc removed is an error too} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc fall u4 A Y" "A v -> Y ^" Slew]
+    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    list [expr {$code eq [list ZIBEL STA [file join $statest::tmp path sta.log]]}] \
+	[string match "*report_dcalc of u4 A->Y in the fall path has no Slew for the arc A fall -> Y rise" $msg]
+} -result {1 1}
+
+test sta-3.30 {a garbled slew is an error, not a default} -body {
+    set lines [statest::PathLines]
+    set res {}
+    foreach bad {"Slew = 0.02x3" "Slew = nan" "Slew = " "Slew = 0.02 ns"} {
+	set i [statest::DelayLine $lines "ZIBEL dcalc rise u1 A Y" "A ^ -> Y v" Slew]
+	lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
+	lappend res [lrange $code 0 1] [string match "*the slew of report_dcalc of u1 A->Y in the rise path is *not a number" $msg]
+    }
+    set res
+} -result {{ZIBEL STA} 1 {ZIBEL STA} 1 {ZIBEL STA} 1 {ZIBEL STA} 1}
+
+test sta-3.31 {a second Slew line of one arc is an error} -body {
+    set lines [statest::PathLines]
+    set i [statest::DelayLine $lines "ZIBEL dcalc fall u2 A Y" "A ^ -> Y v" Slew]
+    lassign [statest::Failure {statest::PathLog [linsert $lines $i [lindex $lines $i]]}] code msg
+    list [lrange $code 0 1] [string match "*report_dcalc of u2 A->Y in the fall path: \"Slew = *\" where no arc waits for its slew" $msg]
+} -result {{ZIBEL STA} 1}
+
+test sta-3.32 {a Slew line before any arc line is an error} -body {
+    set lines [statest::PathLines]
+    set i [lsearch -exact $lines "ZIBEL dcalc rise u3 A X"]
+    lassign [statest::Failure {statest::PathLog [linsert $lines [expr {$i + 1}] "Slew = 0.010000"]}] code msg
+    list [lrange $code 0 1] [string match "*where no arc waits for its slew" $msg]
+} -result {{ZIBEL STA} 1}
 
 namespace eval statest {
     file delete -force $tmp

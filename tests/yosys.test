@@ -8,7 +8,9 @@
 #	with the cells' Liberty functions), the area is the cells' Liberty
 #	areas; without the NAND or the inverter library the mapping is not
 #	ok and names the gate left over; a design with no cell is not ok;
-#	missing inputs, a failing, missing or crashing Yosys are errors.
+#	missing inputs, a failing, missing or crashing Yosys are errors; a
+#	mapping without a run folder runs in a fresh /tmp/zibel-yosys-*
+#	(zibel::sim rundir).
 
 package require tcltest
 namespace import ::tcltest::*
@@ -361,6 +363,15 @@ test yosys-1.17 {a netlist without the top module is an error naming it} -body {
     set f [yosystest::Write other.v "module other (a);\n  input a;\nendmodule\n"]
     yosystest::Failure {zibel::yosys::Instances $f top}
 } -match glob -result {{ZIBEL YOSYS /tmp/zibel-yosys-test-*/other.v} {mapped netlist * has no module top}}
+
+test yosys-1.18 {without a run folder, map runs in a fresh folder /tmp/zibel-yosys-*} -body {
+    set r [zibel::yosys map $yosystest::libs $yosystest::small small]
+    set dir [file dirname [dict get $r netlist]]
+    set res [list [dict get $r ok] [string match /tmp/zibel-yosys-* $dir] \
+	[lsort [glob -tails -directory $dir *]]]
+    file delete -force $dir
+    set res
+} -result {1 1 {command.txt mapped.v yosys.log}}
 
 namespace eval yosystest {
     file delete -force $tmp

@@ -46,15 +46,13 @@ proc zibel::bench::run {out corner} {
     set brute [expr {([clock milliseconds] - $t0) / 1000.0}]
     set bruteRuns [expr {[llength [dict get $kidx index_1]] * [llength [dict get $kidx index_2]]}]
     # The brute-force tables and the written ones at the unseen points.
+    # The references are the sign-off's direct runs at its unseen points.
     set file [zibel::flow libfile $out $corner sg13g2_inv_1 plain]
-    set la [lindex [dict get [zibel::check libcell $file] arcs] 0]
-    set written [dict get $la tables cell_rise]
-    set upts [zibel::check unseenpoints [dict get $written index_1] \
-	[dict get $written index_2] [dict get $r grid] $::zibel::check::unseenSeed]
-    set cjobs [zibel::check::CheckJobs [zibel::check::Sub [dict get $r netlist] sg13g2_inv_1] \
-	$r [dict get [lindex [dict get $r arcs] 0] arc] $c $upts bench_unseen]
-    set cres [zibel::run batch $cjobs -dir $dir -label "unseen points sg13g2_inv_1"]
-    set sim [zibel::check::Measured $cjobs $cres [dict get $c vdd]]
+    set j [zibel::check::Prepared [zibel::check judged $out $corner sg13g2_inv_1 plain $file bench]]
+    set la [lindex [dict get $j info arcs] 0]
+    lassign [zibel::check::Indexes $la] i1 i2
+    set upts [zibel::check unseenpoints $i1 $i2 $::zibel::check::unseenSeed]
+    set sim [zibel::check reference $j $la $upts bench_unseen]
     set rel [zibel::spec limit unseen_worst_rel]
     set abs [zibel::spec limit unseen_worst_abs]
     set cmp {}

@@ -28,9 +28,12 @@ namespace eval zibel::char {
     # The sweep grid: slews geometric over the kit's index range; loads
     # the kit's smallest and a geometric run from 1/60 of its largest.
     variable gridSize {slews 7 loads 7}
-    # Conditions of the pin-capacitance deck (templates/pincap.sp.tmpl).
-    variable capSlew 0.1
-    variable capLoad 5e-15
+    # Conditions of the pin-capacitance deck (templates/pincap.sp.tmpl):
+    # the input transition is the smallest of the kit's index for the
+    # cell, so that the pin's own output has hardly moved while the pin
+    # crosses the slew thresholds; the load is this share of the largest
+    # load of that index, so that it follows the cell's drive.
+    variable capLoadShare [expr {1.0 / 60}]
     # Share of the unseen-point allowance that table look-up may spend
     # between the written index values (the rest is the model's).
     variable lookupBudget 0.25
@@ -147,18 +150,25 @@ proc zibel::char::capacities {rise fall} {
 }
 
 # zibel::char::pincap --
-#	Rise and fall capacitance of each input pin, by the charge the pin
-#	takes over a full swing (templates/pincap.sp.tmpl), with the side
-#	inputs of the first arc through the pin.
+#	Rise and fall capacitance of each input pin (templates/pincap.sp.tmpl):
+#	the charge the pin takes while it crosses from one slew threshold of
+#	the kit's header to the other, over the voltage between them, on a
+#	rising and on a falling linear ramp of the smallest input transition
+#	of the kit's index for the cell, with the side inputs of the first arc
+#	through the pin and a load of capLoadShare of the index's largest.
+#	The output must have switched and settled after each edge.
 # Arguments: sub, logic, corner, dir.
 # Result: dict pin -> dict rise fall max (pF).
 proc zibel::char::pincap {sub logic corner dir} {
-    variable capSlew
-    variable capLoad
+    variable capLoadShare
     set th [Thresholds $corner]
     set vdd [dict get $corner vdd]
     set jobs {}
     set cell [dict get $sub name]
+    set kidx [kitindex $cell $corner]
+    set capSlew [lindex [dict get $kidx index_1] 0]
+    set capLoad [format %.6ge-12 [expr {[lindex [dict get $kidx index_2] end] * $capLoadShare}]]
+    set arcs {}
     foreach pin [dict get $logic inputs] {
 	set arc {}
 	foreach a [dict get $logic arcs] {
@@ -171,6 +181,7 @@ proc zibel::char::pincap {sub logic corner dir} {
 	    return -code error -errorcode [list ZIBEL CHAR $cell $pin] \
 		"$cell: input $pin reaches no output"
 	}
+	dict set arcs $pin $arc
 	set ramp [expr {$capSlew / ([dict get $th hi] - [dict get $th lo])}]
 	set t2 [expr {0.2 + $ramp}]
 	set t3 [expr {$t2 + 3.0}]
@@ -189,12 +200,23 @@ proc zibel::char::pincap {sub logic corner dir} {
 	dict set v VHI [expr {$vdd * [dict get $th hi]}]
 	lappend jobs [dict create name pincap_${cell}_[dict get $logic view]_$pin \
 	    deck [zibel::deck render pincap $v] \
-	    expect {crise cfall vr vf cwr cwf}]
+	    expect {crise cfall vr vf}]
     }
     set res [zibel::run batch $jobs -dir $dir -label "pin capacitance $cell"]
     set caps {}
     foreach pin [dict get $logic inputs] {
-	set r [dict get $res pincap_${cell}_[dict get $logic view]_$pin]
+	set name pincap_${cell}_[dict get $logic view]_$pin
+	set r [dict get $res $name]
+	# Output levels after the input rises and after it falls.
+	set neg [expr {[dict get $arcs $pin sense] eq "negative_unate"}]
+	foreach key {vr vf} w [expr {$neg ? [list 0 $vdd] : [list $vdd 0]}] {
+	    set x [dict get $r $key]
+	    if {abs($x - $w) > 0.05 * $vdd} {
+		return -code error -errorcode [list ZIBEL MEASURE $name] \
+		    "deck $name.sp in $dir: output at $x V where $w V was due\
+		    ($key): not switched, not settled or wrong sense"
+	    }
+	}
 	set rise [expr {[dict get $r crise] * 1e12}]
 	set fall [expr {[dict get $r cfall] * 1e12}]
 	dict set caps $pin [capacities $rise $fall]

@@ -13,11 +13,17 @@
 #	    OUT/CORNER/data/CELL_VIEW.dict  the char result (char.tcl)
 #	    OUT/CORNER/runs/...             run folders of the workers
 #	    OUT/CORNER/report.md            effort numbers and fit figures
+#	    OUT/CORNER/effort.txt           the effort numbers as the sign-off
+#	                                    reads them: one Tcl dict a line,
+#	                                    cell view from to when edge tau g p
+#	                                    slew (tau and slew in ns)
+#	    OUT/CORNER/netlists/CELL_extracted.spice  the extracted netlist
+#	                                    that the extracted view was made of
 #	    OUT/CORNER/omitted.txt          arcs left out of a Liberty file,
 #	                                    one line "cell view arc error"
 
 namespace eval zibel::flow {
-    namespace export spine views char tau load libfile datafile save omitted write library libraryfile
+    namespace export spine views char tau load libfile datafile save omitted write library libraryfile effort expected
     namespace ensemble create
 
     # The cells built now and the views of each.
@@ -144,6 +150,14 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 	    set t0 [clock milliseconds]
 	    set r [zibel::char cell $cell $view $c $dir]
 	    dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+	    if {$view ne "plain"} {
+		# The sign-off reads the netlist of this view where the
+		# results lie, not in the run folder.
+		set keep [file join $out $corner netlists ${cell}_$view.spice]
+		file mkdir [file dirname $keep]
+		file copy -force [dict get $r netlist] $keep
+		dict set r netlist $keep
+	    }
 	    save $out $r
 	    lappend written [write $out $corner $r $head $omit]
 	}
@@ -153,7 +167,52 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 	    lappend written [library $out $corner $view $omit]
 	}
     }
+    lappend written [effort $out $corner]
     return $written
+}
+
+# zibel::flow::expected --
+# Result: the {cell view} pairs that the main job writes.
+proc zibel::flow::expected {} {
+    set res {}
+    foreach cell [spine] {
+	foreach view [views $cell] {
+	    lappend res [list $cell $view]
+	}
+    }
+    return $res
+}
+
+# zibel::flow::effort --
+#	Writes the effort numbers of every characterised arc and edge of a
+#	corner, OUT/CORNER/effort.txt (see the file header), whole or not at
+#	all: g and p of d = tau (g h + p) at the fastest input transition of
+#	the sweep, tau from sg13g2_inv_1.
+# Result: the file's path.
+proc zibel::flow::effort {out corner} {
+    set tau [tau [load $out $corner sg13g2_inv_1 plain]]
+    set lines {}
+    foreach cv [expected] {
+	lassign $cv cell view
+	set r [load $out $corner $cell $view]
+	set slew [lindex [dict get $r grid slews] 0]
+	foreach a [dict get $r arcs] {
+	    set arc [dict get $a arc]
+	    foreach edge {rise fall} {
+		lassign [zibel::effort gp [dict get $a lines cell_$edge] $tau] g p
+		lappend lines [list cell $cell view $view from [dict get $arc in] \
+		    to [dict get $arc out] when [zibel::cell when $arc] edge $edge \
+		    tau [format %.6g $tau] g [format %.6g $g] p [format %.6g $p] slew $slew]
+	    }
+	}
+    }
+    set file [file join $out $corner effort.txt]
+    set tmp $file.tmp[pid]
+    set f [open $tmp w]
+    puts $f [join $lines \n]
+    close $f
+    file rename -force $tmp $file
+    return $file
 }
 
 # zibel::flow::Cells --

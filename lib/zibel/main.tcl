@@ -39,37 +39,39 @@ proc zibel::main {cmd out corner} {
 
 # zibel::main::signoff --
 #	Runs every check on the written files of a corner.  With omit set, an
-#	arc that misses the unseen-point limits is left out of its Liberty
-#	file and put on the unmet list with its error (omitted.txt), and the
-#	checks run on the files as rewritten.
+#	arc that misses the unseen-point or the grid limits is left out of
+#	its Liberty file and put on the unmet list with its error
+#	(omitted.txt), and the checks run on the files as rewritten.  A cell
+#	and view whose arcs were all left out fails the run.
 # Arguments: out, corner, omit (0 or 1).
 # Result: 0 when every gate row passed, 1 otherwise.
 proc zibel::main::signoff {out corner omit} {
-    # The unseen-point check decides what is written: it must run.
-    set rows [zibel::check unseen $out $corner]
+    set expect [zibel::flow expected]
+    # The accuracy checks decide what is written: they must run.
+    set rows [Accuracy $out $corner $expect]
     set ofile [file join $out $corner omitted.txt]
     if {$omit} {
 	file delete -force $ofile
 	set misses {}
 	foreach row $rows {
-	    if {![dict get $row pass]} {
-		set key [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
-		dict lappend misses $key "[dict get $row item] worst [format %.2f [dict get $row value]] of the allowance: [dict get $row detail]"
+	    if {![dict get $row pass] && [dict get $row arc] ne "-"} {
+		set id [ArcId $out $corner $row]
+		set key [list [dict get $row cell] [dict get $row view] $id]
+		dict lappend misses $key "[dict get $row check] [dict get $row item] worst [format %.2f [dict get $row value]] of the allowance: [dict get $row detail]"
 	    }
 	}
 	if {[dict size $misses]} {
-	    set f [open $ofile w]
 	    set omitList {}
 	    dict for {key errs} $misses {
-		puts $f [list {*}$key [join $errs "; "]]
 		lappend omitList [list {*}$key [join $errs "; "]]
 	    }
+	    set f [open $ofile w]
+	    puts $f [join $omitList \n]
 	    close $f
 	    set views {}
 	    foreach key [dict keys $misses] {
 		lassign $key cell view
-		set r [zibel::flow load $out $corner $cell $view]
-		zibel::flow write $out $corner $r {} $omitList
+		zibel::flow write $out $corner [zibel::flow load $out $corner $cell $view] {} $omitList
 		dict set views $view 1
 	    }
 	    foreach view [dict keys $views] {
@@ -79,21 +81,21 @@ proc zibel::main::signoff {out corner omit} {
 	    # arcs are on the unmet list, not in the gate.
 	    set kept {}
 	    foreach row $rows {
-		set key [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
-		if {[dict exists $misses $key]} {
+		if {![dict get $row pass] && [dict get $row arc] ne "-"} {
 		    dict set row omitted 1
-		    dict set row check unseen-omitted
+		    dict set row check [dict get $row check]-omitted
 		    lappend kept $row
 		}
 	    }
 	    # What stays written is judged again.
-	    set rows [concat $kept [zibel::check unseen $out $corner]]
+	    set rows [concat $kept [Accuracy $out $corner $expect]]
+	    lappend rows {*}[AllLeftOut $out $corner $expect [zibel::flow omitted $out $corner]]
 	}
     }
     foreach {name script} {
-	kitmedian {zibel::check kitmedian $out $corner}
-	entries   {zibel::check entries $out $corner}
-	effort    {zibel::check effort $out $corner}
+	kitmedian {zibel::check kitmedian $out $corner $expect}
+	entries   {zibel::check entries $out $corner $expect}
+	effort    {zibel::check effort $out $corner $expect}
 	path      {zibel::check path $out $corner}
 	readers   {Readers $out $corner}
     } {
@@ -113,8 +115,15 @@ proc zibel::main::signoff {out corner omit} {
     }
     puts $f end
     close $f
-    report $out $corner $rows
+    set pins [PinFigures $out $corner]
+    report $out $corner $rows $pins
     figures $rows
+    foreach p $pins {
+	puts [format "pin capacitance %s %s %s: written rise %.3f fF fall %.3f fF, kit rise %.3f fF fall %.3f fF (%+.1f %%, %+.1f %%; a figure, not a gate)" \
+	    {*}[lrange $p 0 2] {*}[lmap x [lrange $p 3 6] {expr {1000 * $x}}] \
+	    [expr {100.0 * ([lindex $p 3] - [lindex $p 5]) / [lindex $p 5]}] \
+	    [expr {100.0 * ([lindex $p 4] - [lindex $p 6]) / [lindex $p 6]}]]
+    }
     set failed 0
     set left 0
     foreach row $rows {
@@ -127,6 +136,91 @@ proc zibel::main::signoff {out corner omit} {
     puts "checks: [expr {[llength $rows] - $failed - $left}] passed, $failed failed,\
 	$left of arcs left out of the written files (on the unmet list)"
     expr {$failed ? 1 : 0}
+}
+
+# zibel::main::Accuracy --
+#	The checks that judge a written model against direct runs and decide
+#	what is written: unseen points and every grid entry.  A check that
+#	cannot run gives a failing row.
+proc zibel::main::Accuracy {out corner expect} {
+    set rows {}
+    foreach name {unseen grid} {
+	if {[catch {zibel::check $name $out $corner $expect} res]} {
+	    puts stderr "zibel: the $name check could not run: $res"
+	    lappend rows [dict create check $name cell - view - arc - item "could not run" \
+		value error limit - pass 0 detail $res]
+	} else {
+	    lappend rows {*}$res
+	}
+    }
+    return $rows
+}
+
+# zibel::main::ArcId --
+#	The characterised arc that a check row names ("A->Y", with "when
+#	COND" for a conditional arc).
+# Result: the arc's id in the char result.
+proc zibel::main::ArcId {out corner row} {
+    set r [zibel::flow load $out $corner [dict get $row cell] [dict get $row view]]
+    foreach a [dict get $r arcs] {
+	set arc [dict get $a arc]
+	set name "[dict get $arc in]->[dict get $arc out]"
+	set when [zibel::cell when $arc]
+	if {$when ne {}} {
+	    append name " when $when"
+	}
+	if {$name eq [dict get $row arc]} {
+	    return [dict get $arc id]
+	}
+    }
+    return -code error -errorcode [list ZIBEL ARC [dict get $row arc]] \
+	"[dict get $row cell] ([dict get $row view]) has no characterised arc [dict get $row arc]"
+}
+
+# zibel::main::AllLeftOut --
+#	A failing row for each cell and view whose arcs were all left out.
+proc zibel::main::AllLeftOut {out corner expect omitted} {
+    set rows {}
+    foreach cv $expect {
+	lassign $cv cell view
+	set r [zibel::flow load $out $corner $cell $view]
+	set n [llength [dict get $r arcs]]
+	set left 0
+	foreach o $omitted {
+	    if {[lindex $o 0] eq $cell && [lindex $o 1] eq $view} {
+		incr left
+	    }
+	}
+	if {$left >= $n} {
+	    lappend rows [dict create check written cell $cell view $view arc - \
+		item "arcs written" value 0 limit 1 pass 0 \
+		detail "all $n arcs of $cell ($view) missed and were left out: the view has no model"]
+	}
+    }
+    return $rows
+}
+
+# zibel::main::PinFigures --
+#	Each input pin's written capacitance beside the kit's figure for
+#	the same pin: a figure for the report, not a gate (the kit does not
+#	state how it defines its figure).
+# Arguments: out, corner.
+# Result: list of {cell view pin rise fall kitrise kitfall} (pF).
+proc zibel::main::PinFigures {out corner} {
+    set kitfile [zibel::kit liberty [zibel::spec corner $corner]]
+    set res {}
+    foreach cv [zibel::flow expected] {
+	lassign $cv cell view
+	set r [zibel::flow load $out $corner $cell $view]
+	lassign [zibel::liberty cellText $kitfile $cell] head text
+	set kc [zibel::liberty group [zibel::liberty parse "library (kit) \{\n$text\n\}" $kitfile] cell $cell]
+	dict for {pin c} [dict get $r caps] {
+	    set kp [zibel::liberty group $kc pin $pin]
+	    lappend res [list $cell $view $pin [dict get $c rise] [dict get $c fall] \
+		[zibel::liberty attr $kp rise_capacitance] [zibel::liberty attr $kp fall_capacitance]]
+	}
+    }
+    return $res
 }
 
 # zibel::main::Readers --
@@ -174,9 +268,9 @@ proc zibel::main::Verdict {r} {
 # zibel::main::figures --
 #	Prints every row with its limit.
 proc zibel::main::figures {rows} {
-    puts "unseen, table: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
-    puts "capacitance:   value = error / max(cap_rel x AC, cap_abs); at most 1 passes"
-    puts "kitmedian, path, effort: value = relative error; function, sense, readers: count of misses"
+    puts "unseen, grid: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
+    puts "capacitance:  value = error / max(cap_rel x measured, cap_abs); at most 1 passes"
+    puts "kitmedian, path, effort: value = relative error; function, sense, library, readers: count of misses"
     puts [format "%-14s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
     foreach r $rows {
 	set v [dict get $r value]
@@ -187,12 +281,29 @@ proc zibel::main::figures {rows} {
 	    [dict get $r cell] [dict get $r view] [dict get $r arc] [dict get $r item] \
 	    $v [dict get $r limit] [Verdict $r]]
     }
+    # The stages of the timed path, one line each.
+    foreach r $rows {
+	if {[dict get $r check] eq "path" && [dict exists $r stage]} {
+	    set line [format "path %s %s %s %s: sta %.5f ns, ngspice %.5f ns, error %+.2f %%, limit %g %%" \
+		[dict get $r stage] [dict get $r cell] [dict get $r pins] [dict get $r item] \
+		[dict get $r sta] [dict get $r ngspice] \
+		[expr {100.0 * ([dict get $r sta] - [dict get $r ngspice]) / [dict get $r ngspice]}] \
+		[expr {100.0 * [dict get $r limit]}]]
+	    if {[dict exists $r ramp]} {
+		append line [format " (class bound, %s: ngspice driven by a linear ramp of the same transition %.5f ns, sta against it %+.2f %%, limit %g %%)" \
+		    [dict get $r class] [dict get $r ramp] \
+		    [expr {100.0 * ([dict get $r sta] - [dict get $r ramp]) / [dict get $r ramp]}] \
+		    [expr {100.0 * [zibel::spec limit path_worst_rel]}]]
+	    }
+	    puts $line
+	}
+    }
 }
 
 # zibel::main::report --
 #	Writes OUT/CORNER/report.md: tau, the effort numbers g and p of each
 #	arc and edge, the fits, the runs, and every check row.
-proc zibel::main::report {out corner rows} {
+proc zibel::main::report {out corner rows {pins {}}} {
     set inv [zibel::flow load $out $corner sg13g2_inv_1 plain]
     set tau [zibel::flow tau $inv]
     # The char results of every cell and view, loaded once.
@@ -254,7 +365,7 @@ proc zibel::main::report {out corner rows} {
 	}
     }
     append t "\n## Checks\n\n"
-    append t "unseen and table: value is the worst error over its allowance\n"
+    append t "unseen and grid: value is the worst error over its allowance\n"
     append t "max(unseen_worst_rel x value, unseen_worst_abs), at most 1 passes;\n"
     append t "capacitance: the same with cap_rel and cap_abs; kitmedian, path and\n"
     append t "effort: relative error; function, sense and readers: count of misses.\n\n"
@@ -266,6 +377,16 @@ proc zibel::main::report {out corner rows} {
 	    set v [format %.4f $v]
 	}
 	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [Verdict $r] | [dict get $r detail] |\n"
+    }
+    append t "\n## Pin capacitance beside the kit's figures\n\n"
+    append t "A figure, not a gate: the kit does not say how its figure is defined.\n\n"
+    append t "| cell | view | pin | rise fF | fall fF | kit rise fF | kit fall fF | rise vs kit | fall vs kit |\n"
+    append t "|---|---|---|---|---|---|---|---|---|\n"
+    foreach p $pins {
+	lassign $p cell view pin r f kr kf
+	append t [format "| %s | %s | %s | %.3f | %.3f | %.3f | %.3f | %+.1f %% | %+.1f %% |\n" \
+	    $cell $view $pin [expr {1000 * $r}] [expr {1000 * $f}] [expr {1000 * $kr}] [expr {1000 * $kf}] \
+	    [expr {100.0 * ($r - $kr) / $kr}] [expr {100.0 * ($f - $kf) / $kf}]]
     }
     append t "\n## Pictures\n\n"
     append t "Delay against h per input transition, the table model and the effort line\n"

@@ -17,7 +17,7 @@
 #	as ngspice's own ".measure" line "key = value".
 
 namespace eval zibel::run {
-    namespace export batch cores parse ended number rundir
+    namespace export batch cores parse number
     namespace ensemble create
 
     variable state
@@ -236,40 +236,6 @@ proc zibel::run::Read {id chan job w deck} {
 # Result: 1 or 0.
 proc zibel::run::number {v} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
-}
-
-# zibel::run::rundir --
-#	The run folder of one tool command.
-# Arguments: dir, a folder, or empty for a fresh one under /tmp named
-#	with prefix.
-# Result: the folder's normalized path (made if needed).
-proc zibel::run::rundir {dir prefix} {
-    if {$dir eq {}} {
-	close [file tempfile dir [file join /tmp $prefix]]
-	file delete $dir
-    }
-    file mkdir $dir
-    file normalize $dir
-}
-
-# zibel::run::ended --
-#	How a program run by exec ended, from the options dict of the catch
-#	around it, in words for an error message.
-# Arguments: opt, the options of catch; err, its message.
-# Result: e.g. "exited with status 1", "was killed by SIGSEGV".
-proc zibel::run::ended {opt err} {
-    set code [dict get $opt -errorcode]
-    switch -- [lindex $code 0] {
-	CHILDSTATUS {
-	    return "exited with status [lindex $code 2]"
-	}
-	CHILDKILLED {
-	    return "was killed by [lindex $code 2]"
-	}
-	default {
-	    return "could not run: $err"
-	}
-    }
 }
 
 package provide zibel::run 0.1

@@ -39,11 +39,19 @@ namespace eval zibel::spec {
 	ci_minutes           60
     }
 
-    # Zibel specification, section 4.6: ns and pF.
+    # Zibel specification, section 4.6: ns and pF.  No wire parasitics
+    # unless a SPEF is written for the path; a SPEF then takes the
+    # signal-wire figures of the ihp-sg13g2 platform of
+    # OpenROAD-flow-scripts: spef_wire_res in ohm per um, spef_wire_cap in
+    # pF per um (the text's 0.173072 fF/um), and spef_rc_corners, the
+    # corners that one RC set serves ("all": every row of section 1.2).
     variable sdcTable {
 	input_transition 0.05
 	load             0.02
 	wire_parasitics  none
+	spef_wire_res    2.07259
+	spef_wire_cap    0.000173072
+	spef_rc_corners  all
     }
     variable derateTable {
 	set_timing_derate        1.0
@@ -59,6 +67,8 @@ namespace eval zibel::spec {
 	F5 {the emitter multiplier doubled in one buffer deck}
 	F6 {log10 used where ln belongs in the knee fit}
 	F7 {pull-up and pull-down tables swapped on the x4 buffer}
+	F8 {the characterisation loads the wrong corner section (mos_ss where typ asks for mos_tt)}
+	F9 {the characterisation reads the slew thresholds as 25 % and 75 % instead of the kit header's values}
     }
 }
 
@@ -113,7 +123,11 @@ proc zibel::spec::limits {} {
 }
 
 # zibel::spec::sdc --
-# Result: dict of the timed-path constraints of section 4.6.
+#	The timed-path constraints of section 4.6, with the wire figures of a
+#	SPEF written for a path.
+# Arguments: none.
+# Result: dict input_transition (ns), load (pF), wire_parasitics,
+#	spef_wire_res (ohm/um), spef_wire_cap (pF/um), spef_rc_corners.
 proc zibel::spec::sdc {} {
     variable sdcTable
     return $sdcTable

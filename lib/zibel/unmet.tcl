@@ -12,11 +12,15 @@ namespace eval zibel::unmet {
     namespace export rows print
     namespace ensemble create
 
-    # Deliverables of the Zibel specification, section 3, not built yet.
+    # Deliverables of the Zibel specification not built yet: section 3,
+    # its own goals of 3.7, the readers of 4.2 and the proofs of 4.3.  The
+    # SPEF of 4.6 is added by rows with the figures of zibel::spec sdc; the
+    # planted faults are not listed here: rows takes them from
+    # zibel::spec faults by id.
     variable notBuilt {
 	{3.1 "HBT sweeps and fits: Gummel plot and Is, knee current Ik, C2 and Ne, Re and Rc, E-B and C-B capacitance against bias, over Nx = 1 to 10"}
-	{3.2 "BiCMOS buffer x1 of the project's own (Fig. 1 shape), V_D and f0 measured"}
-	{3.2 "BiCMOS buffer x4 of the project's own (Fig. 1 shape), V_D and f0 measured"}
+	{3.2 "BiCMOS buffer x1 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
+	{3.2 "BiCMOS buffer x4 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
 	{3.3 "pull-up predictor T1, T2, T3 with high-injection beta_eff, and its error histograms against ngspice"}
 	{3.4 "effort fits of the BiCMOS buffer x1"}
 	{3.4 "effort fits of the BiCMOS buffer x4"}
@@ -30,9 +34,18 @@ namespace eval zibel::unmet {
 	{3.6 "thick-oxide drivers from cornerMOShv"}
 	{3.6 "pull-down arcs of the BiCMOS buffers"}
 	{3.6 "fanout at which the BiCMOS buffer beats sg13g2_buf_16"}
+	{3.7 "leakage power per input state (cell_leakage_power, leakage_power with when) from the project's runs"}
+	{3.7 "max_capacitance and max_transition on every output, from the project's runs"}
+	{3.7 "any combinational cell of the kit's standard-cell library characterised on request, with every gate"}
+	{3.7 "the whole combinational set of the kit's standard-cell library characterised at typ"}
+	{3.7 "at most 16 ngspice transients per arc (10 where the cell allows) with every gate of section 4 still passing"}
+	{3.7 "CCS output-current tables beside the NLDM tables of every arc, read by OpenSTA's ccs_ceff delay calculator, each stage of the timed paths within unseen_worst_rel of ngspice"}
+	{3.7 "layouts of both BiCMOS buffers drawn with the kit's own device generators, clean under the kit's DRC rule deck and LVS against their netlists, with LEF abstracts"}
+	{3.7 "extracted netlists of both BiCMOS buffers characterised like the kit cells' extracted views"}
 	{"extracted view" "sg13g2_buf_8 netlist extracted from the kit's layout, and its kit median (kit_median_extracted)"}
 	{"extracted view" "sg13g2_nand2_2 netlist extracted from the kit's layout, and its kit median (kit_median_extracted)"}
-	{4.3 "eight-stage chain that mixes both BiCMOS buffers, report_dcalc against ngspice (path_worst_rel)"}
+	{4.2 "npn13G2 look-up table played back in ngspice as a Gummel-Poon .model card built from its row (IS, NF, IKF, BF, ISE from C2, NE, RE, RC, CJE/VJE/MJE, CJC/VJC/MJC, TF) beside the kit's npn13G2 of the same Nx (Gummel plot, common-emitter switching stage), its error per Nx and corner"}
+	{4.3 "eight-stage chain that mixes both BiCMOS buffers, report_dcalc against ngspice (path_worst_rel) for the whole path and for each stage's delay and output transition"}
 	{4.3 "extracted HBT junction capacitances against a direct AC run (cap_rel, cap_abs)"}
 	{4.3 "Ic re-predicted from extracted Is and Ik at held-out Vbe (ic_repredict_rel)"}
     }
@@ -56,6 +69,14 @@ proc zibel::unmet::rows {out {run typ}} {
 	set where [expr {[string is double -strict $sec] ? "Zibel specification, section $sec" : $sec}]
 	lappend rows [list $where "not built: $what"]
     }
+    # Section 4.6: its wire figures as zibel::spec holds them.
+    set w [zibel::spec sdc]
+    lappend rows [list "Zibel specification, section 4.6" \
+	"not built: SPEF of a timed path with the signal-wire RC of the\
+	ihp-sg13g2 platform of OpenROAD-flow-scripts\
+	([format %g [dict get $w spef_wire_res]] ohm/um,\
+	[format %g [expr {1000.0 * [dict get $w spef_wire_cap]}]] fF/um, one RC\
+	set for all corners), read by OpenSTA"]
     dict for {id text} [zibel::spec faults] {
 	if {$id in {F5 F6 F7}} {
 	    lappend rows [list "fault $id" "not built: $text"]

@@ -1,9 +1,11 @@
 # zibel.tcl --
 #
-#	Loads every package of Zibel.
+#	Loads every package of Zibel: the characterisation's and the
+#	sign-off's.
 
 foreach zibel_pkg {spec kit deck netlist extract run cell fit effort table
-		   liberty char flow check unmet main bench sta yosys plot} {
+		   liberty char flow unmet main bench plot
+		   ref libread sim sta yosys check} {
     package require zibel::$zibel_pkg
 }
 unset zibel_pkg

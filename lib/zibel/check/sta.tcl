@@ -27,17 +27,19 @@
 #	                   dcalc_fall          report_dcalc prints for the arc
 #	                                       and edges of those paths; equal
 #	                                       to rise and fall within 1e-5 ns
+#	                   slew_rise           the stage's output slew (ns)
+#	                   slew_fall           that report_dcalc prints there
 #	Values are read as report_dcalc and report_checks print them with
 #	-digits 6.
 
-package require zibel::liberty
-package require zibel::run
+package require zibel::libread
+package require zibel::sim
 
 namespace eval zibel::sta {
     namespace export readcheck lookup path
     namespace ensemble create
 
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 
     # OpenSTA's banner, line by line in order: a pattern for its first
     # line, the exact text for the others (one ends with a space).
@@ -86,7 +88,7 @@ proc zibel::sta::Run {script dir vars what} {
     puts $f $cmd
     close $f
     if {[catch {exec {*}$cmd >& $log} err opt]} {
-	set how [zibel::run ended $opt $err]
+	set how [zibel::sim ended $opt $err]
 	set for [expr {$what eq $log ? {} : " for $what"}]
 	set first [lsearch -inline -regexp [split [Slurp $log] \n] {^\s*Error}]
 	return -code error -errorcode [list ZIBEL STA $what] \
@@ -161,7 +163,7 @@ proc zibel::sta::readcheck {libfile {dir {}}} {
 	    "Liberty file $libfile cannot be read"
     }
     set libfile [file normalize $libfile]
-    set dir [zibel::run rundir $dir zibel-sta-]
+    set dir [zibel::sim rundir $dir zibel-sta-]
     set text [Run [Script read.tcl] $dir [dict create ZIBEL_LIBERTY $libfile] $libfile]
     set log [file join $dir sta.log]
     set bad {}
@@ -197,17 +199,22 @@ proc zibel::sta::readcheck {libfile {dir {}}} {
 # Errors: ZIBEL STA cell when no file holds the cell.
 proc zibel::sta::Pins {libfiles cell} {
     foreach file $libfiles {
-	set lib [zibel::liberty read $file]
-	foreach g [zibel::liberty groups $lib cell $cell] {
+	foreach g [zibel::libread cells [zibel::libread file $file]] {
+	    if {[dict get $g name] ne $cell} {
+		continue
+	    }
 	    set in {}
 	    set out {}
-	    foreach p [zibel::liberty groups $g pin] {
-		switch -- [zibel::liberty attr $p direction {}] {
+	    foreach p [dict get $g groups] {
+		if {[dict get $p type] ne "pin"} {
+		    continue
+		}
+		switch -- [zibel::libread attr $p direction {}] {
 		    input {
-			lappend in [lindex $p 1 0]
+			lappend in [dict get $p name]
 		    }
 		    output {
-			lappend out [lindex $p 1 0]
+			lappend out [dict get $p name]
 		    }
 		}
 	    }
@@ -246,7 +253,7 @@ proc zibel::sta::OneCell {file top cell inst inputs outputs} {
 # Arguments: v, the text; log; what, for the message.
 # Result: the value as a double.
 proc zibel::sta::Number {v log what} {
-    if {![zibel::run number $v]} {
+    if {![zibel::sim number $v]} {
 	return -code error -level 2 -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: $what is \"$v\", not a number"
     }
@@ -279,8 +286,8 @@ proc zibel::sta::lookup {libfiles cell from to points {dir {}}} {
 	    "zibel::sta lookup of $cell $from->$to: no points"
     }
     foreach p $points {
-	if {[llength $p] != 2 || ![zibel::run number [lindex $p 0]]
-	    || ![zibel::run number [lindex $p 1]]} {
+	if {[llength $p] != 2 || ![zibel::sim number [lindex $p 0]]
+	    || ![zibel::sim number [lindex $p 1]]} {
 	    return -code error -errorcode [list ZIBEL STA $cell] \
 		"zibel::sta lookup of $cell $from->$to: point \"$p\" is not {slew load}"
 	}
@@ -290,7 +297,7 @@ proc zibel::sta::lookup {libfiles cell from to points {dir {}}} {
 	return -code error -errorcode [list ZIBEL STA $cell $from $to] \
 	    "cell $cell has no arc $from->$to (inputs [join $inputs {, }]; outputs [join $outputs {, }])"
     }
-    set dir [zibel::run rundir $dir zibel-sta-]
+    set dir [zibel::sim rundir $dir zibel-sta-]
     set top zibel_lookup
     set verilog [OneCell [file join $dir lookup.v] $top $cell $lookupInst $inputs $outputs]
     set pfile [file join $dir points.txt]
@@ -429,7 +436,7 @@ proc zibel::sta::path {libfiles verilog top sdc {dir {}}} {
 		"input file $file of the timed path cannot be read"
 	}
     }
-    set dir [zibel::run rundir $dir zibel-sta-]
+    set dir [zibel::sim rundir $dir zibel-sta-]
     set vars [dict create ZIBEL_LIBS [lmap l $libfiles {file normalize $l}] \
 	ZIBEL_VERILOG [file normalize $verilog] ZIBEL_TOP $top \
 	ZIBEL_SDC [file normalize $sdc] ZIBEL_IN $pathIn ZIBEL_OUT $pathOut]
@@ -505,8 +512,10 @@ proc zibel::sta::ParsePathLog {lines log} {
 		    "OpenSTA log $log: report_dcalc $k of the $edge path is of\
 		    [join $dc { }], the path's stage $k is [join $want { }]"
 	    }
-	    dict set s dcalc [ParseStageDcalc [dict get $dlines "$edge $k"] \
-		$log $edge $s]
+	    lassign [ParseStageDcalc [dict get $dlines "$edge $k"] \
+		$log $edge $s] dd ds
+	    dict set s dcalc $dd
+	    dict set s dslew $ds
 	    lappend withDcalc $s
 	    incr k
 	}
@@ -531,7 +540,8 @@ proc zibel::sta::ParsePathLog {lines log} {
 	    from [dict get $r from] to [dict get $r to] \
 	    rise [dict get $r delay] fall [dict get $f delay] \
 	    rise_out [dict get $r out] fall_out [dict get $f out] \
-	    dcalc_rise [dict get $r dcalc] dcalc_fall [dict get $f dcalc]]
+	    dcalc_rise [dict get $r dcalc] dcalc_fall [dict get $f dcalc] \
+	    slew_rise [dict get $r dslew] slew_fall [dict get $f dslew]]
     }
     dict set res stages $stages
     return $res
@@ -554,9 +564,9 @@ proc zibel::sta::ParsePathLog {lines log} {
 #	whose input and output edges are the stage's in the path.
 # Arguments: lines, the report; log; edge, rise or fall at the path's
 #	input; st, the stage (ParsePath).
-# Result: the delay (ns) of the arc taken.
+# Result: {delay slew} (ns) of the arc taken.
 # Errors: ZIBEL STA log when the report is not of the stage's cell and
-#	pins, an arc has no delay or two, no arc or more than one has the
+#	pins, an arc has no delay or two, or no slew, no arc or more than one has the
 #	stage's edges, or the delay differs from the stage's delay by more
 #	than dcalcTolerance.
 proc zibel::sta::ParseStageDcalc {lines log edge st} {
@@ -580,7 +590,7 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 		    "OpenSTA log $log: $what prints the arc $a->$y"
 	    }
 	    lappend arcs [dict create in [expr {$ea eq "^" ? "rise" : "fall"}] \
-		out [expr {$ey eq "^" ? "rise" : "fall"}] delay {}]
+		out [expr {$ey eq "^" ? "rise" : "fall"}] delay {} slew {}]
 	} elseif {[regexp {^Delay = (.*)$} $line -> v]} {
 	    if {![llength $arcs]} {
 		return -code error -errorcode [list ZIBEL STA $log] \
@@ -592,6 +602,13 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 	    }
 	    lset arcs end [dict replace [lindex $arcs end] delay \
 		[Number [string trim $v] $log "the delay of $what"]]
+	} elseif {[regexp {^Slew = (.*)$} $line -> v]} {
+	    if {![llength $arcs] || [dict get [lindex $arcs end] slew] ne {}} {
+		return -code error -errorcode [list ZIBEL STA $log] \
+		    "OpenSTA log $log: $what: \"$line\" where no arc waits for its slew"
+	    }
+	    lset arcs end [dict replace [lindex $arcs end] slew \
+		[Number [string trim $v] $log "the slew of $what"]]
 	}
     }
     if {$cell ne [dict get $st cell]} {
@@ -610,8 +627,13 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 		"OpenSTA log $log: $what has no Delay for the arc\
 		$from [dict get $a in] -> $to [dict get $a out]"
 	}
+	if {[dict get $a slew] eq {}} {
+	    return -code error -errorcode [list ZIBEL STA $log] \
+		"OpenSTA log $log: $what has no Slew for the arc\
+		$from [dict get $a in] -> $to [dict get $a out]"
+	}
 	if {[dict get $a in] eq [dict get $st in] && [dict get $a out] eq [dict get $st out]} {
-	    lappend taken [dict get $a delay]
+	    lappend taken [list [dict get $a delay] [dict get $a slew]]
 	}
     }
     set arc "$from [dict get $st in] -> $to [dict get $st out]"
@@ -619,13 +641,13 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 	return -code error -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: $what prints [llength $taken] arcs $arc, not one"
     }
-    set d [lindex $taken 0]
+    lassign [lindex $taken 0] d slew
     if {abs($d - [dict get $st delay]) > $dcalcTolerance} {
 	return -code error -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: stage $inst ([dict get $st cell] $arc) of the\
 	    $edge path: report_dcalc gives $d ns, report_checks [dict get $st delay] ns"
     }
-    return $d
+    list $d $slew
 }
 
 # zibel::sta::ParsePath --

@@ -17,14 +17,14 @@
 #	             reports none)
 #	    netlist  path of the mapped netlist
 
-package require zibel::liberty
-package require zibel::run
+package require zibel::libread
+package require zibel::sim
 
 namespace eval zibel::yosys {
     namespace export map
     namespace ensemble create
 
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 }
 
 # zibel::yosys::Cells --
@@ -34,8 +34,8 @@ namespace eval zibel::yosys {
 proc zibel::yosys::Cells {libfiles} {
     set names {}
     foreach file $libfiles {
-	foreach g [zibel::liberty groups [zibel::liberty read $file] cell] {
-	    lappend names [lindex $g 1 0]
+	foreach g [zibel::libread cells [zibel::libread file $file]] {
+	    lappend names [dict get $g name]
 	}
     }
     return $names
@@ -106,7 +106,7 @@ proc zibel::yosys::map {libfiles verilog top {dir {}}} {
 		"input file $file of the Yosys mapping cannot be read"
 	}
     }
-    set dir [zibel::run rundir $dir zibel-yosys-]
+    set dir [zibel::sim rundir $dir zibel-yosys-]
     set log [file join $dir yosys.log]
     set netlist [file join $dir mapped.v]
     file delete $netlist
@@ -120,7 +120,7 @@ proc zibel::yosys::map {libfiles verilog top {dir {}}} {
     puts $f $cmd
     close $f
     if {[catch {exec {*}$cmd >& $log} err opt]} {
-	set how [zibel::run ended $opt $err]
+	set how [zibel::sim ended $opt $err]
 	set first [lsearch -inline -regexp [Lines $log] {^ERROR}]
 	return -code error -errorcode [list ZIBEL YOSYS $log] \
 	    "Yosys on $script $how (log $log): $first"

@@ -1,0 +1,232 @@
+# sim.tcl --
+#
+#	The sign-off's own ngspice decks and runner, apart from the
+#	characterisation's (lib/zibel/deck.tcl, lib/zibel/run.tcl): deck
+#	templates under templates/check/ with placeholders <<NAME>>, and a
+#	thin runner that hands the decks to xargs -P, one folder per deck
+#	with the kit's .spiceinit beside it, one thread per ngspice run (the
+#	decks say "set num_threads=1"), no time limit.  A deck prints each
+#	result as a line "REF key value" from its .control part.  Within one
+#	process, a deck whose text was run before is not run again: its
+#	results are taken from memory (ngspice is deterministic on one
+#	machine), which makes a second judgement of the same files cheap.
+#
+#	Data representation: a job is a dict name deck expect (the keys the
+#	deck must print); the result of a batch is a dict name -> dict key
+#	-> number.
+
+namespace eval zibel::sim {
+    namespace export render run number rundir ended
+    namespace ensemble create
+
+    variable dir [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] templates check]
+    # Deck text -> results of decks run in this process.
+    variable memo [dict create]
+}
+
+# zibel::sim::render --
+#	Fills the placeholders <<NAME>> of a sign-off deck template.
+# Arguments: name, the template (templates/check/NAME.sp.tmpl); values,
+#	dict NAME -> text.
+# Result: the deck text.
+# Errors: ZIBEL CHECK DECK naming the template for a placeholder left
+#	without a value or a value without a placeholder.
+proc zibel::sim::render {name values} {
+    variable dir
+    set path [file join $dir $name.sp.tmpl]
+    if {[catch {open $path r} f]} {
+	return -code error -errorcode [list ZIBEL CHECK DECK $path] \
+	    "sign-off deck template $path cannot be read"
+    }
+    set text [read $f]
+    close $f
+    set map {}
+    dict for {k v} $values {
+	if {[string first <<$k>> $text] < 0} {
+	    return -code error -errorcode [list ZIBEL CHECK DECK $path] \
+		"sign-off deck template $path has no placeholder <<$k>>"
+	}
+	lappend map <<$k>> $v
+    }
+    set text [string map $map $text]
+    if {[regexp {<<[A-Z0-9_]+>>} $text left]} {
+	return -code error -errorcode [list ZIBEL CHECK DECK $path] \
+	    "sign-off deck template $path: $left has no value"
+    }
+    return $text
+}
+
+# zibel::sim::Cores --
+# Result: the number of cores this process may use (nproc: taskset and
+#	cgroup limits count).
+proc zibel::sim::Cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} {
+	return 1
+    }
+    return $n
+}
+
+# zibel::sim::run --
+#	Runs sign-off decks, at most as many at once as there are cores.
+# Arguments: jobs; dir, the folder for their run folders; label, shown
+#	in the progress lines (on stderr).
+# Result: dict name -> dict key -> number.
+# Errors: ZIBEL TOOL ngspice when ngspice is missing; ZIBEL CHECK RUN
+#	naming the deck of the first job whose ngspice failed or did not
+#	print a key it was to print as a finite number.
+proc zibel::sim::run {jobs dir label} {
+    variable memo
+    if {[auto_execok ngspice] eq {} || [auto_execok xargs] eq {}} {
+	return -code error -errorcode {ZIBEL TOOL ngspice} \
+	    "ngspice (or xargs) is not on PATH: the sign-off cannot run its decks"
+    }
+    set spiceinit [zibel::ref kitfile spiceinit]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set todo {}
+    set names {}
+    foreach job $jobs {
+	set name [dict get $job name]
+	if {$name in $names} {
+	    return -code error -errorcode [list ZIBEL CHECK RUN $name] \
+		"two sign-off decks are named $name"
+	}
+	lappend names $name
+	if {![dict exists $memo [dict get $job deck]]} {
+	    set jdir [file join $dir $name]
+	    file delete -force $jdir
+	    file mkdir $jdir
+	    file copy $spiceinit [file join $jdir .spiceinit]
+	    set f [open [file join $jdir deck.sp] w]
+	    puts -nonewline $f [dict get $job deck]
+	    close $f
+	    set f [open [file join $jdir run.sh] w]
+	    puts $f "cd \"\$(dirname \"\$0\")\" || exit 1"
+	    puts $f "PDK=ihp-sg13g2 ngspice -b deck.sp > deck.log 2>&1"
+	    puts $f "echo \$? > status"
+	    puts $f "echo \"\[sign-off\] $label $name\" >&2"
+	    close $f
+	    lappend todo [file join $jdir run.sh]
+	}
+    }
+    if {[llength $todo]} {
+	set list [file join $dir jobs-[pid].txt]
+	set f [open $list w]
+	puts $f [join $todo \n]
+	close $f
+	if {[catch {exec xargs -P [Cores] -n 1 sh < $list 2>@ stderr} err]} {
+	    return -code error -errorcode [list ZIBEL CHECK RUN $dir] \
+		"the sign-off's runs in $dir did not all start: $err"
+	}
+    }
+    set out {}
+    foreach job $jobs {
+	set name [dict get $job name]
+	if {[dict exists $memo [dict get $job deck]]} {
+	    set res [dict get $memo [dict get $job deck]]
+	    set mine {}
+	    foreach k [dict get $job expect] {
+		if {![dict exists $res $k]} {
+		    return -code error -errorcode [list ZIBEL CHECK RUN $name $k] \
+			"sign-off deck $name: $k was not measured (the deck ran before in this process)"
+		}
+		dict set mine $k [dict get $res $k]
+	    }
+	    dict set out $name $mine
+	    continue
+	}
+	set jdir [file join $dir $name]
+	set deck [file join $jdir deck.sp]
+	set status [Slurp [file join $jdir status]]
+	set log [Slurp [file join $jdir deck.log]]
+	if {[string trim $status] ne "0"} {
+	    set tail [join [lrange [split [string trim $log] \n] end-4 end] "\n    "]
+	    return -code error -errorcode [list ZIBEL CHECK RUN $deck] \
+		"sign-off deck $deck: ngspice ended with status \"[string trim $status]\":\n    $tail"
+	}
+	set got {}
+	foreach line [split $log \n] {
+	    if {[regexp {^REF (\S+) (\S+)\s*$} $line -> k v]} {
+		dict set got $k $v
+	    }
+	}
+	set res {}
+	set mine {}
+	dict for {k v} $got {
+	    if {[number $v]} {
+		dict set res $k [expr {double($v)}]
+	    }
+	}
+	foreach k [dict get $job expect] {
+	    if {![dict exists $got $k]} {
+		return -code error -errorcode [list ZIBEL CHECK RUN $deck $k] \
+		    "sign-off deck $deck: $k was not measured (see [file join $jdir deck.log])"
+	    }
+	    set v [dict get $got $k]
+	    if {![number $v]} {
+		return -code error -errorcode [list ZIBEL CHECK RUN $deck $k] \
+		    "sign-off deck $deck: $k is \"$v\", not a number"
+	    }
+	    dict set mine $k [expr {double($v)}]
+	}
+	dict set memo [dict get $job deck] $res
+	dict set out $name $mine
+    }
+    return $out
+}
+
+# zibel::sim::Slurp --
+# Result: a file's text, empty when it cannot be read.
+proc zibel::sim::Slurp {file} {
+    if {[catch {open $file r} f]} {
+	return {}
+    }
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# zibel::sim::number --
+#	Whether a string is a finite number as ngspice and OpenSTA print one
+#	(not nan, not inf).
+# Arguments: v.
+# Result: 1 or 0.
+proc zibel::sim::number {v} {
+    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $v
+}
+
+# zibel::sim::rundir --
+#	The run folder of one tool command of the sign-off.
+# Arguments: dir, a folder, or empty for a fresh one under /tmp named
+#	with prefix.
+# Result: the folder's normalized path (made if needed).
+proc zibel::sim::rundir {dir prefix} {
+    if {$dir eq {}} {
+	close [file tempfile dir [file join /tmp $prefix]]
+	file delete $dir
+    }
+    file mkdir $dir
+    file normalize $dir
+}
+
+# zibel::sim::ended --
+#	How a program run by exec ended, from the options dict of the catch
+#	around it, in words for an error message.
+# Arguments: opt, the options of catch; err, its message.
+# Result: e.g. "exited with status 1", "was killed by SIGSEGV".
+proc zibel::sim::ended {opt err} {
+    set code [dict get $opt -errorcode]
+    switch -- [lindex $code 0] {
+	CHILDSTATUS {
+	    return "exited with status [lindex $code 2]"
+	}
+	CHILDKILLED {
+	    return "was killed by [lindex $code 2]"
+	}
+	default {
+	    return "could not run: $err"
+	}
+    }
+}
+
+package provide zibel::sim 0.1

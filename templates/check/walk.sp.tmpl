@@ -1,0 +1,18 @@
+* Zibel sign-off: function walk (<<TITLE>>)
+* Written by the sign-off, apart from the characterisation's truth table:
+* one transient walks the inputs through every vector (ramps of 50 ps,
+* 2 ns a vector) and reads each output at the end of each vector.
+<<MODELS>>
+.include <<NETLIST>>
+vdd vdd 0 <<VDD>>
+vss vss 0 0
+<<SOURCES>>
+<<INST>>
+<<LOADS>>
+.control
+set num_threads=1
+tran 2p <<TSTOP>>n
+<<MEASURES>>
+quit
+.endc
+.end

@@ -1,0 +1,17 @@
+/* Zibel test input: a kit Liberty header whose input threshold differs
+   between rise (50) and fall (45). */
+library (sg13g2_stdcell_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  input_threshold_pct_fall : 45;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+  }
+}
