@@ -35,10 +35,13 @@ test flow-1.2 {it prints every figure with its limit and the closing count} -bod
 	[regexp {checks: \d+ passed, 0 failed} $o]
 } -result {1 1}
 
-test flow-1.4 {it prints one line per stage of the timed path, delay and transition, both input edges} -body {
+test flow-1.4 {it prints one line per stage of the timed path, delay and transition, both input edges: the first stage at path_worst_rel, those driven by a cell at the class bound with the ramp-driven figure} -body {
     set o [dict get $run output]
-    list [regexp -all -line {^path u[1-4] sg13g2_\w+ \S+->\S+ (cell_rise|cell_fall|rise_transition|fall_transition): sta [0-9.]+ ns, ngspice [0-9.]+ ns, error [-+][0-9.]+ %, limit 10 %$} $o]
-} -result 16
+    set item {(cell_rise|cell_fall|rise_transition|fall_transition)}
+    set fig {sta [0-9.]+ ns, ngspice [0-9.]+ ns, error [-+][0-9.]+ %}
+    list [regexp -all -line "^path u1 sg13g2_inv_1 A->Y $item: $fig, limit 10 %\$" $o] \
+	[regexp -all -line "^path u\[2-4\] sg13g2_\\w+ \\S+->\\S+ $item: $fig, limit 20 % \\(class bound, driven by u\[1-3\]'s real output: ngspice driven by a linear ramp of the same transition \[0-9.\]+ ns, sta against it \[-+\]\[0-9.\]+ %, limit 10 %\\)\$" $o]
+} -result {4 12}
 
 test flow-1.3 {the four Liberty files are written afresh} -body {
     lmap {cell view} {sg13g2_inv_1 plain sg13g2_inv_1 extracted sg13g2_buf_8 plain sg13g2_nand2_2 plain} {

@@ -577,10 +577,7 @@ proc zibel::check::reference {j la pts tag} {
 		    rail to rail and back"
 	    }
 	    foreach {type x} [list cell_$e1 d1 ${e1}_transition s1 cell_$e2 d2 ${e2}_transition s2] {
-		set y [expr {[dict get $r ${x}_$i] * 1e9}]
-		if {![dict exists $vals $type $at] || $y > [dict get $vals $type $at]} {
-		    dict set vals $type $at $y
-		}
+		set vals [Greater $vals $type $at [expr {[dict get $r ${x}_$i] * 1e9}]]
 	    }
 	}
     }
@@ -591,6 +588,18 @@ proc zibel::check::reference {j la pts tag} {
 	}]
     }
     return $out
+}
+
+# zibel::check::Greater --
+#	Keeps the greater of a value and the one held for the same table and
+#	point (over the side-input states of an arc).
+# Arguments: vals, dict table -> point -> value; type; at; y.
+# Result: vals, with y at {type at} when none was there or y is greater.
+proc zibel::check::Greater {vals type at y} {
+    if {![dict exists $vals $type $at] || $y > [dict get $vals $type $at]} {
+	dict set vals $type $at $y
+    }
+    return $vals
 }
 
 # zibel::check::ArcName --
@@ -692,16 +701,18 @@ proc zibel::check::Indexes {la} {
 }
 
 # zibel::check::EachCell --
-#	Runs a script for every written cell file; an error in one cell
+#	Runs one check on every written cell file; an error in one cell
 #	becomes a failing row of that cell ("could not run") and the others
-#	go on.
-# Arguments: check; cells (files's cells); body, a script run with j
-#	set in the caller... see the callers: body is a command prefix
-#	called with the Prepared cell, returning rows.
+#	go on; a check that gave no row at all fails with a row that says it
+#	judged nothing.
+# Arguments: check, its name; out, corner; expect, list of {cell view};
+#	cmd, a command prefix called with a judged cell (Prepared when
+#	prepare is 1) that returns rows; what, what the check judges (for
+#	the empty row).
 # Result: rows.
-proc zibel::check::EachCell {check out corner cells cmd {prepare 1}} {
+proc zibel::check::EachCell {check out corner expect cmd what {prepare 1}} {
     set rows {}
-    foreach w $cells {
+    foreach w [dict get [files $out $corner $expect] cells] {
 	lassign $w cell view file
 	if {[catch {
 	    set j [judged $out $corner $cell $view $file $check]
@@ -715,6 +726,9 @@ proc zibel::check::EachCell {check out corner cells cmd {prepare 1}} {
 	    lappend rows {*}$res
 	}
     }
+    if {![llength $rows]} {
+	lappend rows [Nothing $check $what]
+    }
     return $rows
 }
 
@@ -723,14 +737,11 @@ proc zibel::check::EachCell {check out corner cells cmd {prepare 1}} {
 # Arguments: out, corner; expect, list of {cell view}.
 # Result: rows, value the worst score (pass at most 1).
 proc zibel::check::unseen {out corner expect} {
-    set rows [EachCell unseen $out $corner [dict get [files $out $corner $expect] cells] \
-	zibel::check::UnseenCell]
-    if {![llength $rows]} {
-	lappend rows [Nothing unseen arc]
-    }
-    return $rows
+    EachCell unseen $out $corner $expect zibel::check::UnseenCell arc
 }
 
+# zibel::check::UnseenCell --
+#	The unseen-point rows of one judged cell.
 proc zibel::check::UnseenCell {j} {
     variable unseenSeed
     set rows {}
@@ -754,14 +765,11 @@ proc zibel::check::UnseenCell {j} {
 # Arguments: out, corner, expect.
 # Result: rows, one per arc and table.
 proc zibel::check::grid {out corner expect} {
-    set rows [EachCell grid $out $corner [dict get [files $out $corner $expect] cells] \
-	zibel::check::GridCell]
-    if {![llength $rows]} {
-	lappend rows [Nothing grid table]
-    }
-    return $rows
+    EachCell grid $out $corner $expect zibel::check::GridCell table
 }
 
+# zibel::check::GridCell --
+#	The grid rows of one judged cell.
 proc zibel::check::GridCell {j} {
     variable tables
     set rows {}
@@ -811,14 +819,11 @@ proc zibel::check::GridCell {j} {
 # Arguments: out, corner, expect.
 # Result: rows; limit kit_median_plain or kit_median_extracted.
 proc zibel::check::kitmedian {out corner expect} {
-    set rows [EachCell kitmedian $out $corner [dict get [files $out $corner $expect] cells] \
-	zibel::check::KitCell 0]
-    if {![llength $rows]} {
-	lappend rows [Nothing kitmedian table]
-    }
-    return $rows
+    EachCell kitmedian $out $corner $expect zibel::check::KitCell table 0
 }
 
+# zibel::check::KitCell --
+#	The kit-median rows of one judged cell.
 proc zibel::check::KitCell {j} {
     variable tables
     set c [dict get $j corner]
@@ -882,7 +887,7 @@ proc zibel::check::KitCell {j} {
 # Result: rows.
 proc zibel::check::entries {out corner expect} {
     set fs [files $out $corner $expect]
-    set rows [EachCell entries $out $corner [dict get $fs cells] zibel::check::EntryCell]
+    set rows [EachCell entries $out $corner $expect zibel::check::EntryCell entry]
     foreach l [dict get $fs libraries] {
 	lassign $l view file
 	if {[catch {LibraryRows $file $view [dict get $fs cells]} res]} {
@@ -899,6 +904,8 @@ proc zibel::check::entries {out corner expect} {
     return $rows
 }
 
+# zibel::check::EntryCell --
+#	The capacitance, function and sense rows of one judged cell.
 proc zibel::check::EntryCell {j} {
     set crel [zibel::ref limit cap_rel]
     set cabs [zibel::ref limit cap_abs]
@@ -1046,8 +1053,7 @@ proc zibel::check::effort {out corner expect} {
     variable effortNumbers
     set effortNumbers [EffortFile $out $corner]
     variable slopes {}
-    set rows [EachCell effort $out $corner [dict get [files $out $corner $expect] cells] \
-	zibel::check::EffortCell]
+    set rows [EachCell effort $out $corner $expect zibel::check::EffortCell arc]
     set limit [zibel::ref limit unseen_worst_rel]
     set taus [lsort -unique [lmap e $effortNumbers {dict get $e tau}]]
     if {[llength $taus] != 1} {
@@ -1064,12 +1070,12 @@ proc zibel::check::effort {out corner expect} {
 	    [format "tau %.3f ps reported, %.3f ps from the slopes of direct runs" \
 	    [expr {1000 * $tau}] [expr {1000 * $t2}]]]
     }
-    if {![llength [lsearch -all -exact [lmap r $rows {dict get $r item}] "g, p rise"]]} {
-	lappend rows [Nothing effort arc]
-    }
     return $rows
 }
 
+# zibel::check::EffortCell --
+#	The effort rows of one judged cell; the slopes of sg13g2_inv_1
+#	(plain) go to the variable slopes for the tau row.
 proc zibel::check::EffortCell {j} {
     variable effortNumbers
     variable slopes
