@@ -67,9 +67,9 @@ library (zibel_sg13g2_inv_1_plain_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00374999;
-      rise_capacitance : 0.00374999;
-      fall_capacitance : 0.00374942;
+      capacitance : 0.00275561;
+      rise_capacitance : 0.00275561;
+      fall_capacitance : 0.00271128;
     }
     pin (Y) {
       direction : output;
@@ -84,93 +84,93 @@ library (zibel_sg13g2_inv_1_plain_typ) {
           index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0017, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0190456, 0.0213818, 0.0236424, 0.0279906, 0.0321708, 0.0362334, 0.0441285, 0.0518365, 0.0669847, 0.0819955, 0.102877, 0.123822, 0.158676, 0.193807, 0.253173, 0.313097, 0.41391, 0.515601, 0.68647, 0.858572", \
-            "0.0228089, 0.0252805, 0.0276524, 0.0321685, 0.0364631, 0.0406029, 0.0485787, 0.0563076, 0.0714096, 0.0863267, 0.107063, 0.127875, 0.162565, 0.197605, 0.256968, 0.317044, 0.418373, 0.52083, 0.693369, 0.867495", \
-            "0.0260687, 0.0287188, 0.0312427, 0.0360015, 0.0404778, 0.0447551, 0.0529153, 0.0607492, 0.0759292, 0.0908316, 0.111479, 0.132168, 0.166638, 0.201467, 0.260529, 0.320371, 0.421449, 0.523797, 0.696393, 0.870804", \
-            "0.0315032, 0.0345714, 0.0374594, 0.042819, 0.0477675, 0.052422, 0.0611368, 0.0693444, 0.0849516, 0.100037, 0.120727, 0.141327, 0.175508, 0.209971, 0.268366, 0.327546, 0.427593, 0.529021, 0.700317, 0.873669", \
-            "0.0359207, 0.0394406, 0.0427271, 0.0487579, 0.0542491, 0.0593507, 0.0687541, 0.0774611, 0.0937206, 0.109183, 0.130141, 0.150834, 0.184959, 0.219221, 0.277122, 0.335714, 0.43471, 0.535068, 0.704621, 0.876312", \
-            "0.0396292, 0.0436085, 0.0473035, 0.0540299, 0.0600924, 0.0656719, 0.0758293, 0.085102, 0.102142, 0.1181, 0.139475, 0.160393, 0.194647, 0.22886, 0.286464, 0.344613, 0.442715, 0.54209, 0.709934, 0.879901", \
-            "0.0455561, 0.050432, 0.0549297, 0.0630369, 0.0702489, 0.076803, 0.0885292, 0.0990122, 0.117796, 0.134936, 0.157407, 0.179022, 0.213905, 0.248348, 0.305831, 0.363489, 0.460329, 0.55814, 0.72305, 0.889889", \
-            "0.0502008, 0.0559306, 0.0611972, 0.0706385, 0.0789737, 0.0864914, 0.099794, 0.111521, 0.132156, 0.150611, 0.174375, 0.196887, 0.232716, 0.267686, 0.325494, 0.383054, 0.479194, 0.575913, 0.738532, 0.902756", \
-            "0.0572075, 0.0644998, 0.071181, 0.083097, 0.093539, 0.102883, 0.11922, 0.133389, 0.157764, 0.17898, 0.205587, 0.230184, 0.26842, 0.304956, 0.364237, 0.422367, 0.518268, 0.613841, 0.773392, 0.933699", \
-            "0.0623832, 0.0710472, 0.0789769, 0.0930938, 0.105429, 0.11643, 0.135561, 0.152022, 0.179993, 0.20395, 0.233482, 0.260318, 0.301283, 0.339749, 0.401138, 0.460469, 0.557136, 0.652505, 0.810434, 0.96814", \
-            "0.069945, 0.0808888, 0.0909054, 0.108733, 0.124296, 0.138155, 0.162177, 0.182728, 0.217289, 0.246428, 0.281675, 0.313041, 0.359778, 0.402567, 0.469094, 0.531822, 0.631715, 0.728342, 0.885687, 1.0407", \
-            "0.0756125, 0.0883592, 0.100037, 0.120848, 0.13904, 0.155256, 0.183384, 0.207444, 0.247813, 0.281667, 0.322276, 0.35803, 0.410564, 0.45788, 0.530095, 0.596899, 0.701264, 0.800442, 0.959357, 1.11379", \
-            "0.0803146, 0.0945142, 0.107539, 0.130791, 0.151161, 0.169354, 0.200978, 0.228083, 0.273612, 0.311764, 0.35738, 0.397324, 0.45553, 0.507399, 0.58552, 0.656737, 0.766259, 0.868743, 1.03054, 1.1857", \
-            "0.084432, 0.0998239, 0.113962, 0.139248, 0.161457, 0.181337, 0.215991, 0.245783, 0.295962, 0.338072, 0.388394, 0.432348, 0.496086, 0.552482, 0.636607, 0.712432, 0.827543, 0.93383, 1.09938, 1.25618", \
-            "0.0914423, 0.108671, 0.12454, 0.153038, 0.178201, 0.200837, 0.240552, 0.274942, 0.333303, 0.382579, 0.441623, 0.493171, 0.567605, 0.63294, 0.729199, 0.814584, 0.941693, 1.05656, 1.23142, 1.39333", \
-            "0.0970069, 0.1156, 0.132772, 0.163737, 0.191226, 0.216081, 0.259981, 0.298289, 0.363844, 0.419617, 0.486768, 0.545526, 0.630322, 0.704491, 0.812988, 0.908239, 1.04809, 1.17242, 1.3582, 1.52694", \
-            "0.101016, 0.120703, 0.138934, 0.17194, 0.201395, 0.228158, 0.275743, 0.317577, 0.389765, 0.451659, 0.52658, 0.592346, 0.68735, 0.770332, 0.891205, 0.996578, 1.14973, 1.28418, 1.48205, 1.65881", \
-            "0.10325, 0.123894, 0.143059, 0.177888, 0.209126, 0.237644, 0.288661, 0.33383, 0.412382, 0.480227, 0.562783, 0.635494, 0.740698, 0.832558, 0.966003, 1.08176, 1.24871, 1.39382, 1.60472, 1.79045", \
-            "0.103482, 0.125037, 0.145095, 0.181676, 0.214638, 0.244861, 0.299235, 0.347687, 0.432545, 0.506322, 0.596525, 0.676224, 0.791735, 0.892609, 1.03888, 1.1653, 1.34654, 1.5028, 1.72753, 1.92303" \
+            "0.0190421, 0.0214128, 0.0236908, 0.0280452, 0.0322133, 0.0362571, 0.0441126, 0.0517884, 0.0668985, 0.0818971, 0.102786, 0.123752, 0.158654, 0.193836, 0.253289, 0.313295, 0.414241, 0.516069, 0.68718, 0.859553", \
+            "0.0228219, 0.0253272, 0.0277133, 0.0322263, 0.0364988, 0.0406109, 0.0485338, 0.056222, 0.0712782, 0.0861805, 0.106921, 0.127749, 0.16247, 0.197536, 0.256925, 0.317008, 0.418329, 0.520766, 0.693277, 0.867402", \
+            "0.0260835, 0.0287724, 0.0313125, 0.0360672, 0.040518, 0.0447638, 0.0528653, 0.0606558, 0.0757907, 0.0906834, 0.111343, 0.132056, 0.166564, 0.201419, 0.260496, 0.320327, 0.421352, 0.52363, 0.696114, 0.870443", \
+            "0.0315056, 0.0346289, 0.0375421, 0.0429039, 0.0478262, 0.0524464, 0.0610969, 0.0692588, 0.0848255, 0.0999127, 0.120635, 0.141275, 0.175518, 0.210021, 0.268444, 0.327613, 0.427598, 0.528944, 0.700112, 0.873386", \
+            "0.0359054, 0.039498, 0.0428203, 0.0488626, 0.0543292, 0.0593953, 0.0687308, 0.07739, 0.0936115, 0.109083, 0.130086, 0.150835, 0.18504, 0.219357, 0.277299, 0.335889, 0.434832, 0.53512, 0.704582, 0.876254", \
+            "0.0395968, 0.0436657, 0.0474067, 0.0541538, 0.0601936, 0.0657365, 0.0758221, 0.0850444, 0.102047, 0.118019, 0.139449, 0.160431, 0.194777, 0.229053, 0.286707, 0.344859, 0.442915, 0.542231, 0.71002, 0.880031", \
+            "0.0454969, 0.0504915, 0.0550524, 0.0631952, 0.0703867, 0.0769016, 0.0885478, 0.0989742, 0.117717, 0.134876, 0.157412, 0.179101, 0.214087, 0.248599, 0.306131, 0.363785, 0.460572, 0.558329, 0.723233, 0.890213", \
+            "0.0501251, 0.0559963, 0.061339, 0.0708258, 0.0791405, 0.0866152, 0.0998289, 0.111493, 0.132082, 0.150558, 0.174392, 0.196982, 0.232916, 0.26795, 0.325791, 0.383328, 0.479386, 0.576036, 0.738663, 0.903092", \
+            "0.0571224, 0.0645856, 0.0713579, 0.0833262, 0.0937412, 0.103032, 0.119262, 0.133357, 0.157681, 0.178921, 0.205606, 0.230287, 0.268621, 0.305202, 0.364467, 0.422516, 0.518246, 0.613687, 0.773211, 0.93378", \
+            "0.062309, 0.0711572, 0.0791817, 0.0933448, 0.105641, 0.116578, 0.135584, 0.151963, 0.179886, 0.203877, 0.233502, 0.260428, 0.301488, 0.33998, 0.401299, 0.460487, 0.556883, 0.65204, 0.809872, 0.967851", \
+            "0.0699189, 0.0810441, 0.0911425, 0.108981, 0.124471, 0.13824, 0.162111, 0.182577, 0.217116, 0.246331, 0.28172, 0.313207, 0.360054, 0.402846, 0.46922, 0.531697, 0.631137, 0.727401, 0.884503, 1.03978", \
+            "0.075642, 0.088546, 0.100279, 0.12105, 0.139132, 0.155233, 0.18319, 0.207172, 0.247569, 0.281558, 0.322381, 0.358306, 0.410987, 0.458307, 0.530322, 0.5968, 0.700579, 0.799284, 0.957857, 1.11257", \
+            "0.0803927, 0.0947176, 0.107766, 0.130924, 0.151147, 0.169202, 0.200642, 0.227684, 0.273301, 0.311656, 0.357567, 0.39774, 0.456148, 0.508036, 0.585938, 0.656782, 0.765631, 0.867575, 1.02899, 1.18449", \
+            "0.0845465, 0.100032, 0.114161, 0.139304, 0.16133, 0.181052, 0.215515, 0.245261, 0.295591, 0.337975, 0.388673, 0.432916, 0.496913, 0.553351, 0.637253, 0.712678, 0.827066, 0.932782, 1.09798, 1.25523", \
+            "0.0915896, 0.108866, 0.124679, 0.152953, 0.17788, 0.200329, 0.239847, 0.274225, 0.332853, 0.382523, 0.442082, 0.494018, 0.568806, 0.634223, 0.73026, 0.815219, 0.941575, 1.0559, 1.23058, 1.39332", \
+            "0.0971407, 0.115776, 0.132878, 0.163583, 0.190809, 0.21546, 0.259162, 0.297482, 0.363378, 0.419618, 0.487361, 0.546554, 0.631735, 0.705983, 0.814228, 0.909027, 1.04813, 1.17201, 1.35794, 1.52801", \
+            "0.101103, 0.120881, 0.139067, 0.171829, 0.201021, 0.22758, 0.274965, 0.316816, 0.389361, 0.451729, 0.527234, 0.593409, 0.688734, 0.771725, 0.892245, 0.997106, 1.14951, 1.28362, 1.48205, 1.66076", \
+            "0.103272, 0.124114, 0.143303, 0.177963, 0.208969, 0.237292, 0.288104, 0.333272, 0.412125, 0.480376, 0.563409, 0.636418, 0.741766, 0.83348, 0.966376, 1.0815, 1.24766, 1.39254, 1.60445, 1.79281", \
+            "0.103433, 0.125355, 0.145552, 0.182097, 0.214888, 0.244938, 0.299097, 0.347501, 0.432527, 0.506559, 0.597025, 0.676817, 0.792172, 0.892649, 1.03807, 1.16366, 1.34399, 1.50011, 1.7263, 1.92516" \
           );
         }
         rise_transition (zibel_17x16) {
           index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0108433, 0.0164533, 0.0220271, 0.0275859, 0.0331406, 0.0442575, 0.055397, 0.0777502, 0.100184, 0.131516, 0.162904, 0.214858, 0.266805, 0.440397, 0.728203, 1.20456", \
-            "0.0127849, 0.017948, 0.0231097, 0.0282915, 0.0335024, 0.0440214, 0.054665, 0.0762646, 0.0981807, 0.129067, 0.160234, 0.212152, 0.264338, 0.439792, 0.732216, 1.21751", \
-            "0.014989, 0.0198715, 0.0247554, 0.0296698, 0.0346273, 0.0446845, 0.0549245, 0.0758678, 0.0972879, 0.12768, 0.158519, 0.210149, 0.262263, 0.438332, 0.733046, 1.22325", \
-            "0.0194668, 0.0240929, 0.0286737, 0.0332656, 0.037896, 0.0473146, 0.0569585, 0.076861, 0.0974293, 0.126892, 0.157034, 0.20788, 0.259535, 0.435415, 0.731895, 1.22695", \
-            "0.0277085, 0.0324758, 0.0370058, 0.04143, 0.0458199, 0.0546405, 0.0636206, 0.08219, 0.101527, 0.129498, 0.158392, 0.207611, 0.258055, 0.431747, 0.727701, 1.22501", \
-            "0.0348166, 0.0401509, 0.0450042, 0.0495911, 0.0540346, 0.0627563, 0.0714787, 0.0893279, 0.107863, 0.134741, 0.16263, 0.210405, 0.25965, 0.430567, 0.724199, 1.22022", \
-            "0.0410669, 0.0471796, 0.0525487, 0.0574735, 0.0621301, 0.0710316, 0.0797306, 0.0972286, 0.115235, 0.141293, 0.168364, 0.214881, 0.263012, 0.431072, 0.721744, 1.21505", \
-            "0.0517704, 0.0597391, 0.0664305, 0.0723079, 0.0776513, 0.0873857, 0.096452, 0.113929, 0.131409, 0.156384, 0.182226, 0.226683, 0.272857, 0.435402, 0.719496, 1.20552", \
-            "0.0608164, 0.0707787, 0.0789549, 0.0859574, 0.0921625, 0.103071, 0.112823, 0.130839, 0.148255, 0.172663, 0.19768, 0.240561, 0.285108, 0.442616, 0.720005, 1.19775", \
-            "0.0760815, 0.0899701, 0.101179, 0.110569, 0.11868, 0.132368, 0.143957, 0.163958, 0.18207, 0.206331, 0.230511, 0.271302, 0.313388, 0.462313, 0.726929, 1.18745", \
-            "0.0892872, 0.106726, 0.120779, 0.132487, 0.142512, 0.159141, 0.172832, 0.195465, 0.214938, 0.239917, 0.264029, 0.303793, 0.344266, 0.486456, 0.739646, 1.1834", \
-            "0.113154, 0.136198, 0.154983, 0.170729, 0.184232, 0.206514, 0.224555, 0.253276, 0.276579, 0.304618, 0.330149, 0.370166, 0.409387, 0.542865, 0.777593, 1.19105", \
-            "0.135987, 0.162623, 0.184769, 0.203616, 0.219962, 0.247225, 0.269442, 0.304655, 0.332645, 0.365191, 0.393635, 0.436243, 0.476303, 0.606467, 0.828314, 1.21648", \
-            "0.158786, 0.187137, 0.211326, 0.232337, 0.250862, 0.28232, 0.308383, 0.350146, 0.383346, 0.421425, 0.453913, 0.500964, 0.543579, 0.675071, 0.889179, 1.25711", \
-            "0.181818, 0.210165, 0.235177, 0.257473, 0.277538, 0.312402, 0.341937, 0.390171, 0.428942, 0.473356, 0.510818, 0.563876, 0.610526, 0.747463, 0.958572, 1.31116", \
-            "0.205086, 0.231862, 0.256572, 0.279335, 0.30034, 0.337853, 0.370482, 0.425044, 0.469658, 0.521077, 0.564311, 0.624746, 0.676747, 0.822856, 1.03536, 1.37728", \
-            "0.228496, 0.252259, 0.27563, 0.2981, 0.319485, 0.35893, 0.394285, 0.455007, 0.505682, 0.564683, 0.614397, 0.68344, 0.741987, 0.90069, 1.1187, 1.45438" \
+            "0.0107906, 0.0164539, 0.0220572, 0.0276331, 0.0331972, 0.0443182, 0.0554482, 0.0777564, 0.100124, 0.131349, 0.162627, 0.214418, 0.266244, 0.439792, 0.728632, 1.20888", \
+            "0.0127958, 0.0179639, 0.0231233, 0.0283023, 0.0335112, 0.0440267, 0.0546638, 0.0762336, 0.0980964, 0.128881, 0.159928, 0.211644, 0.26365, 0.43881, 0.731891, 1.22077", \
+            "0.0150324, 0.0198942, 0.0247578, 0.0296586, 0.0346085, 0.044662, 0.0549037, 0.0758409, 0.0972305, 0.127543, 0.158273, 0.209698, 0.26161, 0.437264, 0.732452, 1.22617", \
+            "0.0195332, 0.0241196, 0.0286622, 0.0332284, 0.0378455, 0.0472637, 0.0569246, 0.0768663, 0.0974502, 0.126884, 0.15695, 0.207611, 0.259055, 0.434393, 0.731124, 1.22967", \
+            "0.0277627, 0.0325061, 0.0369895, 0.0413763, 0.0457449, 0.0545646, 0.0635788, 0.0822484, 0.101671, 0.1297, 0.158581, 0.20767, 0.257913, 0.430919, 0.726789, 1.22747", \
+            "0.0348404, 0.040193, 0.0450038, 0.0495458, 0.0539587, 0.0626685, 0.0714269, 0.0894068, 0.108073, 0.135072, 0.163, 0.210698, 0.259756, 0.429889, 0.723135, 1.22225", \
+            "0.0410606, 0.0472428, 0.0525775, 0.0574502, 0.0620651, 0.0709362, 0.0796636, 0.0973039, 0.115472, 0.141698, 0.16885, 0.215338, 0.263302, 0.430505, 0.720515, 1.21658", \
+            "0.0517181, 0.0598638, 0.0665392, 0.0723491, 0.0776249, 0.0872789, 0.0963419, 0.11395, 0.131622, 0.156835, 0.182828, 0.227342, 0.273394, 0.435, 0.717973, 1.20604", \
+            "0.0607383, 0.0709783, 0.0791551, 0.0860732, 0.0921822, 0.102952, 0.112658, 0.130769, 0.148386, 0.173077, 0.1983, 0.241319, 0.285796, 0.442352, 0.718281, 1.19742", \
+            "0.0759952, 0.0903263, 0.101559, 0.110829, 0.118786, 0.132215, 0.143661, 0.163656, 0.181952, 0.206547, 0.231019, 0.272095, 0.314226, 0.462311, 0.725084, 1.18601", \
+            "0.0892244, 0.10722, 0.121307, 0.132862, 0.142683, 0.158943, 0.172399, 0.194913, 0.214535, 0.239869, 0.264333, 0.304508, 0.345145, 0.486708, 0.73795, 1.18151", \
+            "0.113165, 0.136863, 0.155684, 0.17123, 0.184459, 0.206218, 0.223885, 0.252295, 0.275656, 0.30404, 0.329989, 0.370595, 0.410178, 0.543541, 0.776564, 1.18947", \
+            "0.136058, 0.16331, 0.185483, 0.204119, 0.220175, 0.246864, 0.268646, 0.30343, 0.331396, 0.364233, 0.393094, 0.436362, 0.476898, 0.607374, 0.827997, 1.21592", \
+            "0.158881, 0.187706, 0.211917, 0.232754, 0.251029, 0.281971, 0.307618, 0.348926, 0.382039, 0.420322, 0.453167, 0.500835, 0.543938, 0.675963, 0.889323, 1.25765", \
+            "0.181891, 0.210496, 0.235539, 0.257743, 0.277656, 0.31217, 0.341394, 0.389236, 0.427883, 0.472391, 0.510092, 0.56361, 0.61065, 0.74808, 0.958774, 1.31251", \
+            "0.205097, 0.231851, 0.256621, 0.279423, 0.30043, 0.337864, 0.370368, 0.424695, 0.469174, 0.520556, 0.563859, 0.624487, 0.676667, 0.822939, 1.03514, 1.37894", \
+            "0.228405, 0.25182, 0.275303, 0.297992, 0.319588, 0.359329, 0.394823, 0.455556, 0.506114, 0.564931, 0.614493, 0.683353, 0.741756, 0.899988, 1.11754, 1.45573" \
           );
         }
         cell_fall (zibel_17x19) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0176711, 0.0214389, 0.0249759, 0.0283568, 0.0316282, 0.0379561, 0.0441086, 0.056159, 0.0680744, 0.0846349, 0.101242, 0.128885, 0.156762, 0.203904, 0.251523, 0.331693, 0.412616, 0.54867, 0.685776", \
-            "0.0248056, 0.02918, 0.0331588, 0.0368676, 0.0403855, 0.0470403, 0.0533769, 0.0655639, 0.0774608, 0.0938899, 0.110324, 0.137681, 0.165319, 0.212197, 0.259717, 0.34003, 0.4214, 0.558699, 0.697509", \
-            "0.0304468, 0.0355936, 0.0401699, 0.044352, 0.0482514, 0.0554754, 0.0622053, 0.0748658, 0.0869953, 0.103536, 0.119945, 0.147112, 0.174468, 0.220798, 0.267749, 0.347139, 0.427652, 0.563677, 0.701384", \
-            "0.0351201, 0.0410911, 0.0463205, 0.0510329, 0.0553709, 0.0632756, 0.0705047, 0.0838306, 0.0963597, 0.113208, 0.129755, 0.156941, 0.18417, 0.230121, 0.276588, 0.355075, 0.43464, 0.569078, 0.705231", \
-            "0.0391141, 0.0459196, 0.0518195, 0.0570838, 0.0618848, 0.0705231, 0.0783064, 0.0924069, 0.105438, 0.122725, 0.139526, 0.166896, 0.194135, 0.239891, 0.286013, 0.363758, 0.442476, 0.5754, 0.709992", \
-            "0.0456596, 0.0540902, 0.0613122, 0.0676786, 0.0734156, 0.0835646, 0.0925186, 0.108318, 0.122516, 0.140906, 0.15843, 0.186498, 0.214055, 0.25985, 0.305648, 0.38241, 0.459832, 0.590236, 0.722071", \
-            "0.0509624, 0.0609405, 0.0694353, 0.0768743, 0.083532, 0.0951898, 0.105337, 0.122922, 0.138399, 0.158061, 0.176484, 0.205531, 0.23367, 0.279909, 0.325745, 0.402049, 0.478624, 0.607135, 0.736733", \
-            "0.0593441, 0.0721612, 0.0830156, 0.0924634, 0.100863, 0.115417, 0.1279, 0.14907, 0.167208, 0.189632, 0.210106, 0.241563, 0.271321, 0.319189, 0.365798, 0.442251, 0.518098, 0.644258, 0.770649", \
-            "0.0659213, 0.0812433, 0.0942005, 0.105456, 0.115439, 0.13266, 0.147331, 0.171943, 0.192712, 0.21796, 0.240611, 0.274758, 0.306456, 0.356516, 0.404464, 0.481979, 0.557962, 0.68311, 0.807531", \
-            "0.0762931, 0.0958155, 0.112337, 0.126691, 0.139413, 0.161321, 0.179909, 0.210831, 0.236572, 0.267321, 0.294356, 0.334138, 0.370111, 0.425363, 0.47687, 0.558025, 0.635786, 0.761338, 0.884132", \
-            "0.0847375, 0.107625, 0.127039, 0.143937, 0.158936, 0.184802, 0.206766, 0.243269, 0.273539, 0.309447, 0.340718, 0.386127, 0.426536, 0.487443, 0.543096, 0.628984, 0.709671, 0.83756, 0.960631", \
-            "0.0989978, 0.126922, 0.150736, 0.171568, 0.190145, 0.222361, 0.249881, 0.295856, 0.334077, 0.379333, 0.418506, 0.47475, 0.523992, 0.596603, 0.661257, 0.758137, 0.846406, 0.98203, 1.10879", \
-            "0.111359, 0.142874, 0.169901, 0.193671, 0.214974, 0.252164, 0.284171, 0.338078, 0.38321, 0.436854, 0.483324, 0.54986, 0.607737, 0.692149, 0.7662, 0.875074, 0.972149, 1.11777, 1.2506", \
-            "0.122251, 0.156491, 0.186014, 0.212118, 0.23563, 0.276951, 0.312788, 0.373668, 0.425053, 0.486467, 0.539835, 0.616286, 0.682636, 0.778848, 0.862491, 0.983909, 1.09049, 1.24744, 1.38775", \
-            "0.131616, 0.168064, 0.199656, 0.227732, 0.253145, 0.298091, 0.337365, 0.404645, 0.461889, 0.530708, 0.59074, 0.676895, 0.751639, 0.859685, 0.953074, 1.08744, 1.20402, 1.37321, 1.522", \
-            "0.139276, 0.177644, 0.211067, 0.240916, 0.268057, 0.316352, 0.358848, 0.432218, 0.495117, 0.57116, 0.637748, 0.733532, 0.816668, 0.936642, 1.03994, 1.18759, 1.31458, 1.49675, 1.65476", \
-            "0.145033, 0.185194, 0.220342, 0.251876, 0.280671, 0.332198, 0.377826, 0.45717, 0.525655, 0.608875, 0.682011, 0.787452, 0.879046, 1.0111, 1.12449, 1.28578, 1.42352, 1.61928, 1.78714" \
+            "0.0176665, 0.0214858, 0.0250311, 0.0284026, 0.031658, 0.0379513, 0.044075, 0.0560906, 0.0679937, 0.084558, 0.101181, 0.12886, 0.156776, 0.203981, 0.25166, 0.331927, 0.412948, 0.549182, 0.686493", \
+            "0.0248125, 0.0292476, 0.0332285, 0.0369174, 0.0404084, 0.0470112, 0.0533082, 0.0654529, 0.077339, 0.0937774, 0.11023, 0.137619, 0.165278, 0.212168, 0.259677, 0.339942, 0.421252, 0.558456, 0.697203", \
+            "0.0304381, 0.0356718, 0.0402574, 0.0444192, 0.048289, 0.055455, 0.0621421, 0.0747622, 0.0868895, 0.103455, 0.119899, 0.147117, 0.174509, 0.220862, 0.267804, 0.347141, 0.427585, 0.563509, 0.701163", \
+            "0.0350919, 0.0411778, 0.0464255, 0.0511192, 0.0554262, 0.0632684, 0.0704518, 0.0837378, 0.0962705, 0.113155, 0.129748, 0.157003, 0.184279, 0.230267, 0.276731, 0.355173, 0.434679, 0.569045, 0.705195", \
+            "0.0390679, 0.0460145, 0.0519414, 0.0571885, 0.0619572, 0.0705287, 0.078263, 0.0923223, 0.105361, 0.122692, 0.139547, 0.166996, 0.194291, 0.24009, 0.286213, 0.363917, 0.442584, 0.575465, 0.710104", \
+            "0.0455864, 0.0542021, 0.0614649, 0.0678156, 0.0735172, 0.0835901, 0.0924879, 0.108241, 0.12245, 0.140892, 0.15848, 0.186639, 0.214256, 0.260094, 0.305888, 0.3826, 0.459971, 0.590365, 0.722325", \
+            "0.0508734, 0.0610701, 0.0696146, 0.077037, 0.083655, 0.0952271, 0.105311, 0.122844, 0.138333, 0.158054, 0.176545, 0.205686, 0.233882, 0.280152, 0.325967, 0.402194, 0.478702, 0.607208, 0.736978", \
+            "0.0592483, 0.0723251, 0.0832343, 0.0926583, 0.101008, 0.115456, 0.127864, 0.148975, 0.167129, 0.189622, 0.210171, 0.241722, 0.271526, 0.319385, 0.365925, 0.442224, 0.517945, 0.64406, 0.77066", \
+            "0.065839, 0.0814362, 0.0944414, 0.105661, 0.11558, 0.132678, 0.147266, 0.171819, 0.192614, 0.217946, 0.240682, 0.274925, 0.306657, 0.356669, 0.404497, 0.481772, 0.55756, 0.682597, 0.807228", \
+            "0.0762633, 0.0960452, 0.11258, 0.126864, 0.139497, 0.161252, 0.179749, 0.210636, 0.23644, 0.267321, 0.294476, 0.334377, 0.370374, 0.425518, 0.47682, 0.557584, 0.635021, 0.760335, 0.883325", \
+            "0.0847661, 0.107865, 0.127244, 0.144034, 0.15892, 0.184611, 0.206488, 0.242996, 0.273384, 0.309491, 0.34093, 0.386501, 0.426942, 0.48771, 0.5431, 0.628492, 0.708764, 0.836334, 0.959618", \
+            "0.0991129, 0.127129, 0.150809, 0.171465, 0.189886, 0.221903, 0.249359, 0.295447, 0.333908, 0.37951, 0.41896, 0.475473, 0.524789, 0.597253, 0.661589, 0.757865, 0.845647, 0.980957, 1.1081", \
+            "0.111504, 0.143024, 0.169843, 0.193388, 0.214507, 0.25149, 0.283464, 0.337584, 0.383061, 0.437174, 0.484009, 0.550897, 0.608882, 0.693147, 0.766859, 0.875106, 0.97172, 1.11721, 1.25076", \
+            "0.122376, 0.156602, 0.185886, 0.211742, 0.235059, 0.276174, 0.312002, 0.373163, 0.424957, 0.486904, 0.540673, 0.617496, 0.683944, 0.779972, 0.863244, 0.984034, 1.09023, 1.24734, 1.38885", \
+            "0.131687, 0.168187, 0.199559, 0.227394, 0.252613, 0.297362, 0.336637, 0.404215, 0.461876, 0.531218, 0.59162, 0.678078, 0.752844, 0.860597, 0.953545, 1.08726, 1.20355, 1.37326, 1.5238", \
+            "0.13927, 0.177852, 0.211131, 0.240774, 0.26774, 0.315847, 0.358335, 0.431965, 0.495222, 0.571687, 0.63854, 0.734452, 0.817457, 0.936936, 1.03967, 1.18661, 1.31338, 1.49645, 1.65682", \
+            "0.144944, 0.185579, 0.220714, 0.252109, 0.28076, 0.332108, 0.377701, 0.457201, 0.525914, 0.609362, 0.682573, 0.787855, 0.879075, 1.01033, 1.12295, 1.28339, 1.42098, 1.61802, 1.78887" \
           );
         }
         fall_transition (zibel_16x17) {
           index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.18, 0.3");
           values ( \
-            "0.00802246, 0.0122194, 0.0163706, 0.0204991, 0.0246171, 0.0328463, 0.0410844, 0.0576111, 0.0742026, 0.0973914, 0.120639, 0.159154, 0.197697, 0.262215, 0.326656, 0.540748, 0.895443", \
-            "0.00976497, 0.013607, 0.0174261, 0.0212477, 0.0250837, 0.0328181, 0.040642, 0.0565325, 0.0726816, 0.0954827, 0.118533, 0.157001, 0.195735, 0.260906, 0.326265, 0.544355, 0.906935", \
-            "0.0117655, 0.0153907, 0.0189893, 0.0225949, 0.0262237, 0.0335753, 0.0410602, 0.0563909, 0.0721092, 0.094472, 0.117223, 0.15541, 0.194048, 0.259325, 0.325004, 0.544944, 0.911659", \
-            "0.0158715, 0.0193189, 0.0226889, 0.0260416, 0.0294077, 0.0362352, 0.043221, 0.0576632, 0.0726392, 0.0941744, 0.116288, 0.15373, 0.191897, 0.256795, 0.322437, 0.543533, 0.913971", \
-            "0.0235357, 0.0271794, 0.0305628, 0.0338155, 0.0370096, 0.0433716, 0.0498163, 0.0631353, 0.0770467, 0.0972633, 0.118249, 0.154176, 0.191173, 0.25466, 0.319368, 0.539261, 0.910557", \
-            "0.0302394, 0.0344388, 0.0381532, 0.0415879, 0.0448622, 0.05119, 0.0574475, 0.0701854, 0.0834196, 0.102688, 0.122781, 0.157398, 0.193275, 0.255233, 0.318734, 0.536001, 0.905185", \
-            "0.0362004, 0.0411337, 0.0453426, 0.0491091, 0.0526007, 0.0591357, 0.0654113, 0.077896, 0.090701, 0.109275, 0.128658, 0.162157, 0.197021, 0.257505, 0.319765, 0.533977, 0.899959", \
-            "0.0465438, 0.0531959, 0.0586396, 0.0633058, 0.0674557, 0.0748153, 0.0814897, 0.0940739, 0.106501, 0.124206, 0.142561, 0.174285, 0.207421, 0.265238, 0.325115, 0.532931, 0.891255", \
-            "0.0554078, 0.0638899, 0.0707034, 0.0764144, 0.0813713, 0.0898488, 0.0971997, 0.110378, 0.122846, 0.140158, 0.157865, 0.188292, 0.220046, 0.275577, 0.333296, 0.534885, 0.885062", \
-            "0.0705711, 0.0826455, 0.0922406, 0.10015, 0.10687, 0.117947, 0.127049, 0.142211, 0.155493, 0.172913, 0.190084, 0.218931, 0.24871, 0.30064, 0.354713, 0.544941, 0.87901", \
-            "0.0838252, 0.0991517, 0.111351, 0.121386, 0.129867, 0.143666, 0.154738, 0.172432, 0.187108, 0.205408, 0.222736, 0.250989, 0.279604, 0.329, 0.380234, 0.56072, 0.879747", \
-            "0.107885, 0.128391, 0.144938, 0.158675, 0.170343, 0.189333, 0.204427, 0.227839, 0.246228, 0.267675, 0.28668, 0.3158, 0.343881, 0.390709, 0.438277, 0.603812, 0.896736", \
-            "0.130876, 0.154786, 0.174458, 0.191047, 0.205315, 0.228847, 0.247751, 0.277131, 0.299904, 0.325688, 0.347628, 0.379625, 0.409003, 0.45592, 0.502041, 0.657954, 0.929998", \
-            "0.153768, 0.179434, 0.20106, 0.219658, 0.235919, 0.263247, 0.285615, 0.320913, 0.348442, 0.379364, 0.405159, 0.441574, 0.473705, 0.522885, 0.569428, 0.720388, 0.976419", \
-            "0.176859, 0.202773, 0.22527, 0.245088, 0.262758, 0.29314, 0.318594, 0.359641, 0.392156, 0.428822, 0.459205, 0.50131, 0.537422, 0.590735, 0.639335, 0.78952, 1.03404", \
-            "0.223722, 0.246116, 0.267444, 0.287549, 0.306435, 0.340833, 0.371329, 0.423205, 0.466114, 0.515652, 0.556989, 0.613636, 0.660827, 0.727219, 0.784194, 0.943933, 1.17772" \
+            "0.00796971, 0.0122205, 0.0164001, 0.0205439, 0.0246698, 0.0329011, 0.04113, 0.0576181, 0.0741554, 0.0972579, 0.120418, 0.158804, 0.19725, 0.261691, 0.326164, 0.541036, 0.898709", \
+            "0.00977126, 0.0136276, 0.0174482, 0.0212678, 0.0251013, 0.0328302, 0.0406469, 0.0565123, 0.0726207, 0.0953458, 0.118307, 0.156627, 0.195228, 0.260244, 0.325548, 0.544162, 0.909518", \
+            "0.0117995, 0.0154186, 0.0190033, 0.022597, 0.0262177, 0.0335619, 0.0410448, 0.0563689, 0.0720655, 0.0943721, 0.117046, 0.155086, 0.193579, 0.258662, 0.32424, 0.544564, 0.913993", \
+            "0.015921, 0.0193489, 0.0226899, 0.0260195, 0.029371, 0.0361903, 0.0431841, 0.0576533, 0.072644, 0.094165, 0.11623, 0.153544, 0.191562, 0.256228, 0.32171, 0.543001, 0.91608", \
+            "0.0235642, 0.0272077, 0.0305563, 0.0337752, 0.036946, 0.0432949, 0.0497573, 0.0631475, 0.0771278, 0.0973993, 0.118388, 0.154236, 0.191093, 0.254309, 0.318781, 0.538568, 0.912286", \
+            "0.0302341, 0.0344748, 0.0381597, 0.0415543, 0.0447966, 0.0510993, 0.0573733, 0.0702031, 0.0835412, 0.102915, 0.123054, 0.157636, 0.193389, 0.255054, 0.318262, 0.535164, 0.906476", \
+            "0.0361643, 0.0411877, 0.0453758, 0.0490965, 0.0525464, 0.0590389, 0.0653226, 0.0779055, 0.0908371, 0.109555, 0.129019, 0.162524, 0.197281, 0.257464, 0.319389, 0.53301, 0.900802", \
+            "0.046465, 0.0533067, 0.0587486, 0.0633567, 0.0674426, 0.0747153, 0.0813684, 0.0940368, 0.106614, 0.124518, 0.143011, 0.174816, 0.207888, 0.265408, 0.324897, 0.531767, 0.8913", \
+            "0.0553088, 0.064072, 0.0708999, 0.0765389, 0.0814074, 0.0897472, 0.0970385, 0.110268, 0.12289, 0.140436, 0.158328, 0.188904, 0.220641, 0.275904, 0.333215, 0.533614, 0.884498", \
+            "0.0704751, 0.0829769, 0.0926072, 0.100414, 0.106996, 0.11783, 0.126789, 0.14191, 0.155328, 0.173023, 0.190446, 0.219564, 0.249425, 0.301186, 0.354874, 0.54367, 0.877753", \
+            "0.0837617, 0.0996129, 0.111855, 0.121756, 0.130054, 0.143515, 0.154364, 0.17192, 0.186699, 0.205285, 0.222913, 0.251536, 0.280328, 0.329676, 0.380594, 0.559623, 0.878311", \
+            "0.107906, 0.129009, 0.145589, 0.159145, 0.170565, 0.189083, 0.203835, 0.226947, 0.245361, 0.267079, 0.286428, 0.316048, 0.344453, 0.39146, 0.438888, 0.603238, 0.895782", \
+            "0.130959, 0.155417, 0.1751, 0.19149, 0.205493, 0.228507, 0.247021, 0.276012, 0.298747, 0.324754, 0.347029, 0.37956, 0.409332, 0.456571, 0.502698, 0.657827, 0.929939", \
+            "0.153878, 0.17995, 0.201568, 0.219989, 0.236015, 0.262878, 0.284884, 0.319791, 0.347245, 0.378326, 0.404399, 0.44129, 0.473795, 0.52332, 0.569937, 0.720454, 0.977207", \
+            "0.176956, 0.203068, 0.225551, 0.245254, 0.262772, 0.292839, 0.318035, 0.358781, 0.391215, 0.427965, 0.45853, 0.500963, 0.537337, 0.590886, 0.639526, 0.789448, 1.03538", \
+            "0.223697, 0.245736, 0.267092, 0.287342, 0.306391, 0.341062, 0.371735, 0.423759, 0.466677, 0.516139, 0.55736, 0.613787, 0.660744, 0.726736, 0.783342, 0.942499, 1.1788" \
           );
         }
       }

@@ -35,7 +35,7 @@ namespace eval zibel::extract {
     # Significant digits of capacitor and resistor values as compared.
     # Magic's .ext file holds a capacitance in aF to six digits (110.278)
     # and ext2spice prints it to five (0.11028f), rounding the last; a
-    # netlist of the same layout written by another Magic or by hand may
+    # netlist of the same layout written by another Magic version may
     # differ in that last printed digit.  Rounded to four digits, a change
     # of about 0.1 % or more shows and a last-digit difference does not
     # (two values within it may still straddle a rounding boundary and be

@@ -51,9 +51,25 @@ that they are there and prints their versions.
 ## What a run shows
 
 `bin/zibel run` prints every figure of the sign-off with its limit and
-verdict, and writes `out/typ/report.md`: tau, the logical effort g and
+verdict, one line per stage of the timed path
+(`path STAGE CELL ARC EDGE: sta X ns, ngspice Y ns, error Z %, limit L %`)
+and each input pin's capacitance beside the kit's figure (a figure, not a
+gate), and writes `out/typ/report.md`: tau, the logical effort g and
 parasitic delay p of every arc and edge, the fit residuals, every check row,
-and gnuplot pictures of the fits under `out/typ/plots/`. `bin/zibel bench`
+and gnuplot pictures of the fits under `out/typ/plots/`.
+
+Pin capacitance is, per edge, the charge the pin takes while it crosses from
+one slew threshold to the other, over the voltage between them, on a ramp of
+the fastest input transition of the kit's index with a sixtieth of its
+largest load on the output: the load that a driver sees during its own
+edge. (The charge of a full swing, used before, counts Miller charge that
+comes after the driver's edge; with it the stages of the timed path were off
+by +13 to +25 %.) Stages of the path driven by another cell's real output
+take the specification's class bound (twice path_worst_rel), because a real
+edge approaches its rail more slowly than a linear ramp of the same
+transition and NLDM tables carry only the transition; each run measures that
+reason by driving the chain from such a stage on with a linear ramp of the
+real transition, and judges OpenSTA against that run at path_worst_rel. `bin/zibel bench`
 (after a run) prints the ngspice runs and wall time per cell beside a
 brute-force sweep of sg13g2_inv_1 on the kit's 7 x 7 grid, and how each
 table fares at the unseen points.

@@ -1,27 +1,27 @@
-<!-- Copied from out/typ/report.md of `bin/zibel run -out /tmp/docrun` and `bin/zibel bench -out /tmp/docrun`, run on 2026-12-17 on six cores of an eight-core machine while a CI run used the other two; wall times are of that run only. Three of the pictures listed below are copied to docs/reports/plots and linked; the others are drawn in out/typ/plots by every run. -->
+<!-- Copied from out/typ/report.md of `bin/zibel run -out /tmp/docrun` and `bin/zibel bench -out /tmp/docrun`, run on 2026-12-17 on the eight cores of this machine with nothing else running; wall times are of that run only. Three of the pictures listed below are copied to docs/reports/plots and linked; the others are drawn in out/typ/plots by every run. -->
 
 # Zibel spine at typ
 
-Made by `bin/zibel run -corner typ`; every figure below comes from
-that run's own ngspice runs.
+Made by `bin/zibel run -corner typ` (or `bin/zibel check` on its files);
+every figure below comes from that run's own ngspice runs.
 
-tau = 9.281 ps (mean slope of sg13g2_inv_1's rise and fall effort lines,
+tau = 6.820 ps (mean slope of sg13g2_inv_1's rise and fall effort lines,
 plain netlist, fastest input transition of the sweep).
 
 ## Effort numbers, d = tau (g h + p), fastest input transition
 
 | cell | view | arc | edge | g | p | line worst | C_in fF | sweep runs | seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | plain | A_Y | rise | 1.114 | 1.906 | 5.3 % | 3.750 | 49 | 2.4 |
-| sg13g2_inv_1 | plain | A_Y | fall | 0.886 | 1.806 | 5.0 % | 3.750 | 49 | 2.4 |
-| sg13g2_inv_1 | extracted | A_Y | rise | 1.242 | 2.081 | 4.9 % | 4.182 | 49 | 2.8 |
-| sg13g2_inv_1 | extracted | A_Y | fall | 0.989 | 1.948 | 4.5 % | 4.182 | 49 | 2.8 |
-| sg13g2_buf_8 | plain | A_X | rise | 0.361 | 5.224 | 10.1 % | 9.693 | 49 | 4.7 |
-| sg13g2_buf_8 | plain | A_X | fall | 0.289 | 6.357 | 14.6 % | 9.693 | 49 | 4.7 |
-| sg13g2_nand2_2 | plain | A_Y | rise | 0.979 | 2.004 | 9.7 % | 6.644 | 98 | 4.3 |
-| sg13g2_nand2_2 | plain | A_Y | fall | 1.500 | 2.494 | 7.4 % | 6.644 | 98 | 4.3 |
-| sg13g2_nand2_2 | plain | B_Y | rise | 0.966 | 2.362 | 8.0 % | 6.555 | 98 | 4.3 |
-| sg13g2_nand2_2 | plain | B_Y | fall | 1.479 | 3.013 | 4.5 % | 6.555 | 98 | 4.3 |
+| sg13g2_inv_1 | plain | A_Y | rise | 1.114 | 2.593 | 5.3 % | 2.756 | 49 | 2.8 |
+| sg13g2_inv_1 | plain | A_Y | fall | 0.886 | 2.458 | 5.0 % | 2.756 | 49 | 2.8 |
+| sg13g2_inv_1 | extracted | A_Y | rise | 1.255 | 2.831 | 4.9 % | 3.106 | 49 | 3.4 |
+| sg13g2_inv_1 | extracted | A_Y | fall | 0.999 | 2.650 | 4.5 % | 3.106 | 49 | 3.4 |
+| sg13g2_buf_8 | plain | A_X | rise | 0.369 | 7.110 | 10.1 % | 7.294 | 49 | 6.2 |
+| sg13g2_buf_8 | plain | A_X | fall | 0.296 | 8.651 | 14.6 % | 7.294 | 49 | 6.2 |
+| sg13g2_nand2_2 | plain | A_Y | rise | 0.985 | 2.647 | 6.8 % | 4.880 | 98 | 5.9 |
+| sg13g2_nand2_2 | plain | A_Y | fall | 1.499 | 3.395 | 7.4 % | 4.880 | 98 | 5.9 |
+| sg13g2_nand2_2 | plain | B_Y | rise | 1.046 | 3.147 | 5.9 % | 5.181 | 98 | 5.9 |
+| sg13g2_nand2_2 | plain | B_Y | fall | 1.591 | 4.100 | 4.5 % | 5.181 | 98 | 5.9 |
 
 ## Why the input-slope term
 
@@ -42,133 +42,165 @@ plain view): its worst relative miss on the sweep's own points.
 
 | cell | view | arc | table | rms | worst |
 |---|---|---|---|---|---|
-| sg13g2_inv_1 | plain | A_Y | cell_rise | 1.20 % | 2.52 % |
-| sg13g2_inv_1 | plain | A_Y | cell_fall | 1.12 % | 2.24 % |
-| sg13g2_inv_1 | plain | A_Y | rise_transition | 1.87 % | 3.66 % |
-| sg13g2_inv_1 | plain | A_Y | fall_transition | 1.91 % | 3.61 % |
-| sg13g2_inv_1 | extracted | A_Y | cell_rise | 1.15 % | 2.36 % |
-| sg13g2_inv_1 | extracted | A_Y | cell_fall | 1.08 % | 2.22 % |
-| sg13g2_inv_1 | extracted | A_Y | rise_transition | 1.75 % | 3.46 % |
-| sg13g2_inv_1 | extracted | A_Y | fall_transition | 1.81 % | 3.57 % |
-| sg13g2_buf_8 | plain | A_X | cell_rise | 0.24 % | 0.79 % |
-| sg13g2_buf_8 | plain | A_X | cell_fall | 0.30 % | 0.85 % |
-| sg13g2_buf_8 | plain | A_X | rise_transition | 0.42 % | 0.91 % |
-| sg13g2_buf_8 | plain | A_X | fall_transition | 0.44 % | 1.33 % |
-| sg13g2_nand2_2 | plain | A_Y | cell_rise | 1.25 % | 2.68 % |
-| sg13g2_nand2_2 | plain | A_Y | cell_fall | 1.04 % | 2.09 % |
-| sg13g2_nand2_2 | plain | A_Y | rise_transition | 1.94 % | 3.80 % |
-| sg13g2_nand2_2 | plain | A_Y | fall_transition | 1.61 % | 3.59 % |
-| sg13g2_nand2_2 | plain | B_Y | cell_rise | 1.08 % | 2.25 % |
-| sg13g2_nand2_2 | plain | B_Y | cell_fall | 0.65 % | 1.31 % |
-| sg13g2_nand2_2 | plain | B_Y | rise_transition | 1.71 % | 3.16 % |
-| sg13g2_nand2_2 | plain | B_Y | fall_transition | 0.90 % | 1.84 % |
+| sg13g2_inv_1 | plain | A_Y | cell_rise | 1.17 % | 2.36 % |
+| sg13g2_inv_1 | plain | A_Y | cell_fall | 1.09 % | 2.21 % |
+| sg13g2_inv_1 | plain | A_Y | rise_transition | 1.91 % | 3.53 % |
+| sg13g2_inv_1 | plain | A_Y | fall_transition | 1.96 % | 3.54 % |
+| sg13g2_inv_1 | extracted | A_Y | cell_rise | 1.12 % | 2.29 % |
+| sg13g2_inv_1 | extracted | A_Y | cell_fall | 1.05 % | 2.19 % |
+| sg13g2_inv_1 | extracted | A_Y | rise_transition | 1.79 % | 3.38 % |
+| sg13g2_inv_1 | extracted | A_Y | fall_transition | 1.86 % | 3.45 % |
+| sg13g2_buf_8 | plain | A_X | cell_rise | 0.21 % | 0.65 % |
+| sg13g2_buf_8 | plain | A_X | cell_fall | 0.25 % | 0.66 % |
+| sg13g2_buf_8 | plain | A_X | rise_transition | 0.39 % | 0.90 % |
+| sg13g2_buf_8 | plain | A_X | fall_transition | 0.44 % | 1.32 % |
+| sg13g2_nand2_2 | plain | A_Y | cell_rise | 1.17 % | 2.46 % |
+| sg13g2_nand2_2 | plain | A_Y | cell_fall | 1.03 % | 1.94 % |
+| sg13g2_nand2_2 | plain | A_Y | rise_transition | 1.98 % | 3.76 % |
+| sg13g2_nand2_2 | plain | A_Y | fall_transition | 1.65 % | 3.67 % |
+| sg13g2_nand2_2 | plain | B_Y | cell_rise | 1.03 % | 2.24 % |
+| sg13g2_nand2_2 | plain | B_Y | cell_fall | 0.66 % | 1.35 % |
+| sg13g2_nand2_2 | plain | B_Y | rise_transition | 1.75 % | 3.39 % |
+| sg13g2_nand2_2 | plain | B_Y | fall_transition | 0.93 % | 1.95 % |
 
 ## Checks
 
-unseen and table: value is the worst error over its allowance
+unseen and grid: value is the worst error over its allowance
 max(unseen_worst_rel x value, unseen_worst_abs), at most 1 passes;
-capacitance: the same with cap_rel and cap_abs; kitmedian and path:
-relative error.
+capacitance: the same with cap_rel and cap_abs; kitmedian, path and
+effort: relative error; function, sense and readers: count of misses.
 
 | check | cell | view | arc | item | value | limit | verdict | detail |
 |---|---|---|---|---|---|---|---|---|
-| unseen | sg13g2_inv_1 | plain | A_Y | cell_rise | 0.4835 | 1 | pass | worst at 0.48803 ns, 0.11426 pF: written 0.55043 ns, ngspice 0.53744 ns (+2.42 %, +12.99 ps) over 20 points |
-| unseen | sg13g2_inv_1 | plain | A_Y | cell_fall | 0.4120 | 1 | pass | worst at 0.48803 ns, 0.11426 pF: written 0.49224 ns, ngspice 0.48231 ns (+2.06 %, +9.94 ps) over 20 points |
-| unseen | sg13g2_inv_1 | plain | A_Y | rise_transition | 0.6522 | 1 | pass | worst at 0.36712 ns, 0.010969 pF: written 0.11588 ns, ngspice 0.11979 ns (-3.26 %, -3.91 ps) over 20 points |
-| unseen | sg13g2_inv_1 | plain | A_Y | fall_transition | 0.7418 | 1 | pass | worst at 0.55268 ns, 0.12223 pF: written 0.40255 ns, ngspice 0.38815 ns (+3.71 %, +14.40 ps) over 20 points |
-| unseen | sg13g2_inv_1 | extracted | A_Y | cell_rise | 0.4803 | 1 | pass | worst at 0.48803 ns, 0.11426 pF: written 0.55195 ns, ngspice 0.53901 ns (+2.40 %, +12.94 ps) over 20 points |
-| unseen | sg13g2_inv_1 | extracted | A_Y | cell_fall | 0.4104 | 1 | pass | worst at 0.48803 ns, 0.11426 pF: written 0.49349 ns, ngspice 0.48356 ns (+2.05 %, +9.92 ps) over 20 points |
-| unseen | sg13g2_inv_1 | extracted | A_Y | rise_transition | 0.6439 | 1 | pass | worst at 0.22206 ns, 0.0047021 pF: written 0.06655 ns, ngspice 0.06877 ns (-3.22 %, -2.21 ps) over 20 points |
-| unseen | sg13g2_inv_1 | extracted | A_Y | fall_transition | 0.7105 | 1 | pass | worst at 0.70605 ns, 0.12223 pF: written 0.42789 ns, ngspice 0.41321 ns (+3.55 %, +14.68 ps) over 20 points |
-| unseen | sg13g2_buf_8 | plain | A_X | cell_rise | 0.1075 | 1 | pass | worst at 0.4323 ns, 0.022394 pF: written 0.17094 ns, ngspice 0.17187 ns (-0.54 %, -0.92 ps) over 20 points |
-| unseen | sg13g2_buf_8 | plain | A_X | cell_fall | 0.1230 | 1 | pass | worst at 0.27174 ns, 0.0042364 pF: written 0.13401 ns, ngspice 0.13484 ns (-0.61 %, -0.83 ps) over 20 points |
-| unseen | sg13g2_buf_8 | plain | A_X | rise_transition | 0.2340 | 1 | pass | worst at 0.27174 ns, 0.0042364 pF: written 0.02339 ns, ngspice 0.02386 ns (-1.96 %, -0.47 ps) over 20 points |
-| unseen | sg13g2_buf_8 | plain | A_X | fall_transition | 0.2745 | 1 | pass | worst at 0.27174 ns, 0.0042364 pF: written 0.02365 ns, ngspice 0.02420 ns (-2.27 %, -0.55 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | A_Y | cell_rise | 0.4925 | 1 | pass | worst at 0.48803 ns, 0.22851 pF: written 0.55099 ns, ngspice 0.53775 ns (+2.46 %, +13.24 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | A_Y | cell_fall | 0.4243 | 1 | pass | worst at 0.18116 ns, 0.0060143 pF: written 0.08056 ns, ngspice 0.08231 ns (-2.12 %, -1.75 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | A_Y | rise_transition | 0.6618 | 1 | pass | worst at 0.36712 ns, 0.021818 pF: written 0.11677 ns, ngspice 0.12077 ns (-3.31 %, -4.00 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | A_Y | fall_transition | 0.7612 | 1 | pass | worst at 0.18116 ns, 0.0060143 pF: written 0.05442 ns, ngspice 0.05657 ns (-3.81 %, -2.15 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | B_Y | cell_rise | 0.4682 | 1 | pass | worst at 0.48803 ns, 0.22851 pF: written 0.55433 ns, ngspice 0.54165 ns (+2.34 %, +12.68 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | B_Y | cell_fall | 0.3060 | 1 | pass | worst at 0.22206 ns, 0.0091869 pF: written 0.10521 ns, ngspice 0.10685 ns (-1.53 %, -1.63 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | B_Y | rise_transition | 0.6499 | 1 | pass | worst at 0.22206 ns, 0.0091869 pF: written 0.06703 ns, ngspice 0.06928 ns (-3.25 %, -2.25 ps) over 20 points |
-| unseen | sg13g2_nand2_2 | plain | B_Y | fall_transition | 0.4011 | 1 | pass | worst at 0.22206 ns, 0.0091869 pF: written 0.05956 ns, ngspice 0.06078 ns (-2.01 %, -1.22 ps) over 20 points |
-| kitmedian | sg13g2_inv_1 | plain | A->Y | cell_rise | 0.0429 | 0.25 | pass | 49 kit grid points, worst 0.089 |
-| kitmedian | sg13g2_inv_1 | plain | A->Y | cell_fall | 0.0565 | 0.25 | pass | 49 kit grid points, worst 0.111 |
-| kitmedian | sg13g2_inv_1 | plain | A->Y | rise_transition | 0.0493 | 0.25 | pass | 49 kit grid points, worst 0.142 |
-| kitmedian | sg13g2_inv_1 | plain | A->Y | fall_transition | 0.0759 | 0.25 | pass | 49 kit grid points, worst 0.226 |
-| kitmedian | sg13g2_inv_1 | extracted | A->Y | cell_rise | 0.0522 | 0.10 | pass | 49 kit grid points, worst 0.155 |
-| kitmedian | sg13g2_inv_1 | extracted | A->Y | cell_fall | 0.0688 | 0.10 | pass | 49 kit grid points, worst 0.156 |
-| kitmedian | sg13g2_inv_1 | extracted | A->Y | rise_transition | 0.0469 | 0.10 | pass | 49 kit grid points, worst 0.127 |
-| kitmedian | sg13g2_inv_1 | extracted | A->Y | fall_transition | 0.0852 | 0.10 | pass | 49 kit grid points, worst 0.176 |
-| kitmedian | sg13g2_buf_8 | plain | A->X | cell_rise | 0.0597 | 0.25 | pass | 49 kit grid points, worst 0.204 |
-| kitmedian | sg13g2_buf_8 | plain | A->X | cell_fall | 0.0766 | 0.25 | pass | 49 kit grid points, worst 0.176 |
-| kitmedian | sg13g2_buf_8 | plain | A->X | rise_transition | 0.0222 | 0.25 | pass | 49 kit grid points, worst 0.255 |
-| kitmedian | sg13g2_buf_8 | plain | A->X | fall_transition | 0.0437 | 0.25 | pass | 49 kit grid points, worst 0.244 |
-| kitmedian | sg13g2_nand2_2 | plain | A->Y | cell_rise | 0.0610 | 0.25 | pass | 49 kit grid points, worst 0.129 |
-| kitmedian | sg13g2_nand2_2 | plain | A->Y | cell_fall | 0.0634 | 0.25 | pass | 49 kit grid points, worst 0.157 |
-| kitmedian | sg13g2_nand2_2 | plain | A->Y | rise_transition | 0.0534 | 0.25 | pass | 49 kit grid points, worst 0.191 |
-| kitmedian | sg13g2_nand2_2 | plain | A->Y | fall_transition | 0.0599 | 0.25 | pass | 49 kit grid points, worst 0.177 |
-| kitmedian | sg13g2_nand2_2 | plain | B->Y | cell_rise | 0.0571 | 0.25 | pass | 49 kit grid points, worst 0.135 |
-| kitmedian | sg13g2_nand2_2 | plain | B->Y | cell_fall | 0.0523 | 0.25 | pass | 49 kit grid points, worst 0.145 |
-| kitmedian | sg13g2_nand2_2 | plain | B->Y | rise_transition | 0.0506 | 0.25 | pass | 49 kit grid points, worst 0.171 |
-| kitmedian | sg13g2_nand2_2 | plain | B->Y | fall_transition | 0.0466 | 0.25 | pass | 49 kit grid points, worst 0.143 |
-| capacitance | sg13g2_inv_1 | plain | A | capacitance | 0.0046 | 1 | pass | written 0.00374999 pF, AC 0.00374907 pF (+0.02 %) |
-| capacitance | sg13g2_inv_1 | plain | A | rise_capacitance | 0.0046 | 1 | pass | written 0.00374999 pF, AC 0.00374907 pF (+0.02 %) |
-| capacitance | sg13g2_inv_1 | plain | A | fall_capacitance | 0.0017 | 1 | pass | written 0.00374942 pF, AC 0.00374907 pF (+0.01 %) |
+| unseen | sg13g2_inv_1 | plain | A->Y | cell_rise | 0.3613 | 1 | pass | worst at 1.2036 ns, 0.11324 pF: written 0.81370 ns, ngspice 0.82867 ns (-1.81 %, -14.97 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | plain | A->Y | cell_fall | 0.3722 | 1 | pass | worst at 1.1805 ns, 0.12043 pF: written 0.77522 ns, ngspice 0.78992 ns (-1.86 %, -14.70 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | plain | A->Y | rise_transition | 0.7574 | 1 | pass | worst at 0.60181 ns, 0.091965 pF: written 0.42745 ns, ngspice 0.41185 ns (+3.79 %, +15.60 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | plain | A->Y | fall_transition | 0.7458 | 1 | pass | worst at 0.70605 ns, 0.1291 pF: written 0.44438 ns, ngspice 0.42841 ns (+3.73 %, +15.98 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | extracted | A->Y | cell_rise | 0.3828 | 1 | pass | worst at 0.60181 ns, 0.11728 pF: written 0.60854 ns, ngspice 0.59711 ns (+1.91 %, +11.43 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | extracted | A->Y | cell_fall | 0.3726 | 1 | pass | worst at 1.2036 ns, 0.11324 pF: written 0.76379 ns, ngspice 0.77829 ns (-1.86 %, -14.50 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | extracted | A->Y | rise_transition | 0.6050 | 1 | pass | worst at 0.70605 ns, 0.1291 pF: written 0.57176 ns, ngspice 0.55497 ns (+3.03 %, +16.79 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_inv_1 | extracted | A->Y | fall_transition | 0.7240 | 1 | pass | worst at 0.60181 ns, 0.11728 pF: written 0.39798 ns, ngspice 0.38408 ns (+3.62 %, +13.90 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_buf_8 | plain | A->X | cell_rise | 0.1188 | 1 | pass | worst at 0.588 ns, 0.0058784 pF: written 0.18157 ns, ngspice 0.18265 ns (-0.59 %, -1.08 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_buf_8 | plain | A->X | cell_fall | 0.1211 | 1 | pass | worst at 0.36956 ns, 0.0026182 pF: written 0.15072 ns, ngspice 0.15164 ns (-0.61 %, -0.92 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_buf_8 | plain | A->X | rise_transition | 0.3192 | 1 | pass | worst at 0.588 ns, 0.0058784 pF: written 0.03705 ns, ngspice 0.03641 ns (+1.75 %, +0.64 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_buf_8 | plain | A->X | fall_transition | 0.2795 | 1 | pass | worst at 0.588 ns, 0.0058784 pF: written 0.03740 ns, ngspice 0.03684 ns (+1.52 %, +0.56 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | A->Y | cell_rise | 0.3544 | 1 | pass | worst at 1.2036 ns, 0.22648 pF: written 0.81388 ns, ngspice 0.82856 ns (-1.77 %, -14.68 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | A->Y | cell_fall | 0.3872 | 1 | pass | worst at 0.18725 ns, 0.0060143 pF: written 0.08188 ns, ngspice 0.08350 ns (-1.94 %, -1.62 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | A->Y | rise_transition | 0.7845 | 1 | pass | worst at 0.60181 ns, 0.18393 pF: written 0.42869 ns, ngspice 0.41251 ns (+3.92 %, +16.18 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | A->Y | fall_transition | 0.7339 | 1 | pass | worst at 0.18725 ns, 0.0060143 pF: written 0.05547 ns, ngspice 0.05759 ns (-3.67 %, -2.11 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | B->Y | cell_rise | 0.3418 | 1 | pass | worst at 1.2036 ns, 0.22648 pF: written 0.81963 ns, ngspice 0.83388 ns (-1.71 %, -14.25 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | B->Y | cell_fall | 0.2661 | 1 | pass | worst at 0.18725 ns, 0.0060143 pF: written 0.08735 ns, ngspice 0.08852 ns (-1.33 %, -1.18 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | B->Y | rise_transition | 0.6989 | 1 | pass | worst at 0.60181 ns, 0.18393 pF: written 0.43006 ns, ngspice 0.41554 ns (+3.49 %, +14.52 ps); 0 of 20 points past the allowance |
+| unseen | sg13g2_nand2_2 | plain | B->Y | fall_transition | 0.3891 | 1 | pass | worst at 0.18725 ns, 0.0060143 pF: written 0.04663 ns, ngspice 0.04755 ns (-1.95 %, -0.93 ps); 0 of 20 points past the allowance |
+| grid | sg13g2_inv_1 | plain | A->Y | cell_rise | 0.5091 | 1 | pass | worst at 0.3294 ns, 0.0864 pF: written 0.40130 ns, ngspice 0.39134 ns (+2.55 %, +9.96 ps); 0 of 380 points past the allowance |
+| grid | sg13g2_inv_1 | plain | A->Y | cell_fall | 0.4725 | 1 | pass | worst at 0.3294 ns, 0.0864 pF: written 0.35667 ns, ngspice 0.34844 ns (+2.36 %, +8.23 ps); 0 of 323 points past the allowance |
+| grid | sg13g2_inv_1 | plain | A->Y | rise_transition | 0.8158 | 1 | pass | worst at 0.0576 ns, 0.0066 pF: written 0.03785 ns, ngspice 0.03621 ns (+4.51 %, +1.63 ps); 0 of 272 points past the allowance |
+| grid | sg13g2_inv_1 | plain | A->Y | fall_transition | 0.7937 | 1 | pass | worst at 0.4851 ns, 0.0864 pF: written 0.30119 ns, ngspice 0.28969 ns (+3.97 %, +11.50 ps); 0 of 272 points past the allowance |
+| grid | sg13g2_inv_1 | extracted | A->Y | cell_rise | 0.5066 | 1 | pass | worst at 0.3294 ns, 0.0864 pF: written 0.40286 ns, ngspice 0.39291 ns (+2.53 %, +9.95 ps); 0 of 342 points past the allowance |
+| grid | sg13g2_inv_1 | extracted | A->Y | cell_fall | 0.4725 | 1 | pass | worst at 0.3294 ns, 0.0864 pF: written 0.35797 ns, ngspice 0.34971 ns (+2.36 %, +8.26 ps); 0 of 306 points past the allowance |
+| grid | sg13g2_inv_1 | extracted | A->Y | rise_transition | 0.7492 | 1 | pass | worst at 0.0576 ns, 0.0066 pF: written 0.03914 ns, ngspice 0.03764 ns (+3.98 %, +1.50 ps); 0 of 255 points past the allowance |
+| grid | sg13g2_inv_1 | extracted | A->Y | fall_transition | 0.7452 | 1 | pass | worst at 0.4851 ns, 0.0864 pF: written 0.30159 ns, ngspice 0.29076 ns (+3.73 %, +10.83 ps); 0 of 256 points past the allowance |
+| grid | sg13g2_buf_8 | plain | A->X | cell_rise | 0.1951 | 1 | pass | worst at 1.8852 ns, 0.001 pF: written 0.29673 ns, ngspice 0.29386 ns (+0.98 %, +2.87 ps); 0 of 143 points past the allowance |
+| grid | sg13g2_buf_8 | plain | A->X | cell_fall | 0.1811 | 1 | pass | worst at 1.8852 ns, 0.001 pF: written 0.28313 ns, ngspice 0.28059 ns (+0.91 %, +2.54 ps); 0 of 154 points past the allowance |
+| grid | sg13g2_buf_8 | plain | A->X | rise_transition | 0.4825 | 1 | pass | worst at 0.9519 ns, 0.006819 pF: written 0.04878 ns, ngspice 0.04763 ns (+2.41 %, +1.15 ps); 0 of 156 points past the allowance |
+| grid | sg13g2_buf_8 | plain | A->X | fall_transition | 0.4325 | 1 | pass | worst at 0.79635 ns, 0.006819 pF: written 0.04460 ns, ngspice 0.04366 ns (+2.16 %, +0.94 ps); 0 of 144 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | A->Y | cell_rise | 0.5140 | 1 | pass | worst at 0.0771 ns, 0.006725 pF: written 0.04738 ns, ngspice 0.04863 ns (-2.57 %, -1.25 ps); 0 of 380 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | A->Y | cell_fall | 0.4403 | 1 | pass | worst at 0.3294 ns, 0.1038 pF: written 0.37306 ns, ngspice 0.36503 ns (+2.20 %, +8.04 ps); 0 of 304 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | A->Y | rise_transition | 0.8514 | 1 | pass | worst at 0.0576 ns, 0.01245 pF: written 0.03723 ns, ngspice 0.03552 ns (+4.79 %, +1.70 ps); 0 of 272 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | A->Y | fall_transition | 0.7549 | 1 | pass | worst at 1.263 ns, 0.01245 pF: written 0.22826 ns, ngspice 0.21995 ns (+3.77 %, +8.30 ps); 0 of 256 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | B->Y | cell_rise | 0.4918 | 1 | pass | worst at 0.3294 ns, 0.1728 pF: written 0.40526 ns, ngspice 0.39553 ns (+2.46 %, +9.73 ps); 0 of 324 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | B->Y | cell_fall | 0.3005 | 1 | pass | worst at 1.263 ns, 0.01245 pF: written 0.25824 ns, ngspice 0.25442 ns (+1.50 %, +3.82 ps); 0 of 272 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | B->Y | rise_transition | 0.7145 | 1 | pass | worst at 1.263 ns, 0.01245 pF: written 0.22450 ns, ngspice 0.21675 ns (+3.57 %, +7.74 ps); 0 of 272 points past the allowance |
+| grid | sg13g2_nand2_2 | plain | B->Y | fall_transition | 0.4062 | 1 | pass | worst at 1.263 ns, 0.01245 pF: written 0.20081 ns, ngspice 0.19681 ns (+2.03 %, +4.00 ps); 0 of 182 points past the allowance |
+| kitmedian | sg13g2_inv_1 | plain | A->Y | cell_rise | 0.0432 | 0.25 | pass | 49 kit grid points, worst 0.089 |
+| kitmedian | sg13g2_inv_1 | plain | A->Y | cell_fall | 0.0568 | 0.25 | pass | 49 kit grid points, worst 0.111 |
+| kitmedian | sg13g2_inv_1 | plain | A->Y | rise_transition | 0.0494 | 0.25 | pass | 49 kit grid points, worst 0.146 |
+| kitmedian | sg13g2_inv_1 | plain | A->Y | fall_transition | 0.0774 | 0.25 | pass | 49 kit grid points, worst 0.231 |
+| kitmedian | sg13g2_inv_1 | extracted | A->Y | cell_rise | 0.0518 | 0.1 | pass | 49 kit grid points, worst 0.154 |
+| kitmedian | sg13g2_inv_1 | extracted | A->Y | cell_fall | 0.0684 | 0.1 | pass | 49 kit grid points, worst 0.155 |
+| kitmedian | sg13g2_inv_1 | extracted | A->Y | rise_transition | 0.0473 | 0.1 | pass | 49 kit grid points, worst 0.126 |
+| kitmedian | sg13g2_inv_1 | extracted | A->Y | fall_transition | 0.0860 | 0.1 | pass | 49 kit grid points, worst 0.176 |
+| kitmedian | sg13g2_buf_8 | plain | A->X | cell_rise | 0.0600 | 0.25 | pass | 49 kit grid points, worst 0.205 |
+| kitmedian | sg13g2_buf_8 | plain | A->X | cell_fall | 0.0761 | 0.25 | pass | 49 kit grid points, worst 0.177 |
+| kitmedian | sg13g2_buf_8 | plain | A->X | rise_transition | 0.0221 | 0.25 | pass | 49 kit grid points, worst 0.256 |
+| kitmedian | sg13g2_buf_8 | plain | A->X | fall_transition | 0.0431 | 0.25 | pass | 49 kit grid points, worst 0.246 |
+| kitmedian | sg13g2_nand2_2 | plain | A->Y | cell_rise | 0.0603 | 0.25 | pass | 49 kit grid points, worst 0.128 |
+| kitmedian | sg13g2_nand2_2 | plain | A->Y | cell_fall | 0.0641 | 0.25 | pass | 49 kit grid points, worst 0.158 |
+| kitmedian | sg13g2_nand2_2 | plain | A->Y | rise_transition | 0.0542 | 0.25 | pass | 49 kit grid points, worst 0.194 |
+| kitmedian | sg13g2_nand2_2 | plain | A->Y | fall_transition | 0.0596 | 0.25 | pass | 49 kit grid points, worst 0.180 |
+| kitmedian | sg13g2_nand2_2 | plain | B->Y | cell_rise | 0.0566 | 0.25 | pass | 49 kit grid points, worst 0.135 |
+| kitmedian | sg13g2_nand2_2 | plain | B->Y | cell_fall | 0.0516 | 0.25 | pass | 49 kit grid points, worst 0.146 |
+| kitmedian | sg13g2_nand2_2 | plain | B->Y | rise_transition | 0.0515 | 0.25 | pass | 49 kit grid points, worst 0.173 |
+| kitmedian | sg13g2_nand2_2 | plain | B->Y | fall_transition | 0.0469 | 0.25 | pass | 49 kit grid points, worst 0.143 |
+| capacitance | sg13g2_inv_1 | plain | A | capacitance | 0.0000 | 1 | pass | written 0.00275561 pF, measured 0.00275561 pF (+0.00 %) |
+| capacitance | sg13g2_inv_1 | plain | A | rise_capacitance | 0.0000 | 1 | pass | written 0.00275561 pF, measured 0.00275561 pF (+0.00 %) |
+| capacitance | sg13g2_inv_1 | plain | A | fall_capacitance | 0.0000 | 1 | pass | written 0.00271128 pF, measured 0.00271128 pF (+0.00 %) |
 | function | sg13g2_inv_1 | plain | Y | function | 0 | 0 | pass | "!A" against 2 vectors; wrong at:  |
 | sense | sg13g2_inv_1 | plain | A->Y | timing_sense | 0 | 0 | pass | written negative_unate, measured negative_unate |
-| table | sg13g2_inv_1 | plain | A_Y | cell_rise | 0.4279 | 1 | pass | worst at 0.0771 ns, 0.0052 pF: written 0.05425 ns, ngspice 0.05543 ns (-2.14 %, -1.19 ps) over 4 points |
-| table | sg13g2_inv_1 | plain | A_Y | cell_fall | 0.4209 | 1 | pass | worst at 0.0771 ns, 0.0052 pF: written 0.05103 ns, ngspice 0.05213 ns (-2.10 %, -1.10 ps) over 4 points |
-| table | sg13g2_inv_1 | plain | A_Y | rise_transition | 0.4584 | 1 | pass | worst at 0.0771 ns, 0.0052 pF: written 0.03735 ns, ngspice 0.03643 ns (+2.52 %, +0.92 ps) over 4 points |
-| table | sg13g2_inv_1 | plain | A_Y | fall_transition | 0.4089 | 1 | pass | worst at 1.263 ns, 0.108 pF: written 0.50204 ns, ngspice 0.51252 ns (-2.04 %, -10.48 ps) over 4 points |
-| capacitance | sg13g2_inv_1 | extracted | A | capacitance | 0.0017 | 1 | pass | written 0.00418249 pF, AC 0.00418213 pF (+0.01 %) |
-| capacitance | sg13g2_inv_1 | extracted | A | rise_capacitance | 0.0017 | 1 | pass | written 0.00418249 pF, AC 0.00418213 pF (+0.01 %) |
-| capacitance | sg13g2_inv_1 | extracted | A | fall_capacitance | 0.0007 | 1 | pass | written 0.00418227 pF, AC 0.00418213 pF (+0.00 %) |
+| capacitance | sg13g2_inv_1 | extracted | A | capacitance | 0.0000 | 1 | pass | written 0.00310595 pF, measured 0.00310595 pF (+0.00 %) |
+| capacitance | sg13g2_inv_1 | extracted | A | rise_capacitance | 0.0000 | 1 | pass | written 0.00310595 pF, measured 0.00310595 pF (+0.00 %) |
+| capacitance | sg13g2_inv_1 | extracted | A | fall_capacitance | 0.0000 | 1 | pass | written 0.00306256 pF, measured 0.00306256 pF (+0.00 %) |
 | function | sg13g2_inv_1 | extracted | Y | function | 0 | 0 | pass | "!A" against 2 vectors; wrong at:  |
 | sense | sg13g2_inv_1 | extracted | A->Y | timing_sense | 0 | 0 | pass | written negative_unate, measured negative_unate |
-| table | sg13g2_inv_1 | extracted | A_Y | cell_rise | 0.4086 | 1 | pass | worst at 1.5741 ns, 0.108 pF: written 0.91047 ns, ngspice 0.92946 ns (-2.04 %, -18.99 ps) over 4 points |
-| table | sg13g2_inv_1 | extracted | A_Y | cell_fall | 0.3489 | 1 | pass | worst at 1.5741 ns, 0.108 pF: written 0.86447 ns, ngspice 0.87982 ns (-1.74 %, -15.35 ps) over 4 points |
-| table | sg13g2_inv_1 | extracted | A_Y | rise_transition | 0.7860 | 1 | pass | worst at 0.0771 ns, 0.0066 pF: written 0.04315 ns, ngspice 0.04152 ns (+3.93 %, +1.63 ps) over 4 points |
-| table | sg13g2_inv_1 | extracted | A_Y | fall_transition | 0.5864 | 1 | pass | worst at 1.5741 ns, 0.108 pF: written 0.57133 ns, ngspice 0.58859 ns (-2.93 %, -17.26 ps) over 4 points |
-| capacitance | sg13g2_buf_8 | plain | A | capacitance | 0.0052 | 1 | pass | written 0.00969268 pF, AC 0.00969018 pF (+0.03 %) |
-| capacitance | sg13g2_buf_8 | plain | A | rise_capacitance | 0.0044 | 1 | pass | written 0.00969232 pF, AC 0.00969018 pF (+0.02 %) |
-| capacitance | sg13g2_buf_8 | plain | A | fall_capacitance | 0.0052 | 1 | pass | written 0.00969268 pF, AC 0.00969018 pF (+0.03 %) |
+| capacitance | sg13g2_buf_8 | plain | A | capacitance | 0.0000 | 1 | pass | written 0.00729417 pF, measured 0.00729417 pF (+0.00 %) |
+| capacitance | sg13g2_buf_8 | plain | A | rise_capacitance | 0.0000 | 1 | pass | written 0.00729417 pF, measured 0.00729417 pF (+0.00 %) |
+| capacitance | sg13g2_buf_8 | plain | A | fall_capacitance | 0.0000 | 1 | pass | written 0.00713942 pF, measured 0.00713942 pF (-0.00 %) |
 | function | sg13g2_buf_8 | plain | X | function | 0 | 0 | pass | "A" against 2 vectors; wrong at:  |
 | sense | sg13g2_buf_8 | plain | A->X | timing_sense | 0 | 0 | pass | written positive_unate, measured positive_unate |
-| table | sg13g2_buf_8 | plain | A_X | cell_rise | 0.0268 | 1 | pass | worst at 1.263 ns, 0.864 pF: written 0.58145 ns, ngspice 0.58067 ns (+0.13 %, +0.78 ps) over 4 points |
-| table | sg13g2_buf_8 | plain | A_X | cell_fall | 0.0411 | 1 | pass | worst at 1.263 ns, 0.864 pF: written 0.52405 ns, ngspice 0.52298 ns (+0.21 %, +1.07 ps) over 4 points |
-| table | sg13g2_buf_8 | plain | A_X | rise_transition | 0.1952 | 1 | pass | worst at 0.0966 ns, 0.024275 pF: written 0.02320 ns, ngspice 0.02281 ns (+1.71 %, +0.39 ps) over 4 points |
-| table | sg13g2_buf_8 | plain | A_X | fall_transition | 0.2242 | 1 | pass | worst at 0.0966 ns, 0.024275 pF: written 0.02252 ns, ngspice 0.02207 ns (+2.03 %, +0.45 ps) over 4 points |
-| capacitance | sg13g2_nand2_2 | plain | A | capacitance | 0.0064 | 1 | pass | written 0.00664418 pF, AC 0.00664205 pF (+0.03 %) |
-| capacitance | sg13g2_nand2_2 | plain | A | rise_capacitance | 0.0018 | 1 | pass | written 0.00664147 pF, AC 0.00664205 pF (-0.01 %) |
-| capacitance | sg13g2_nand2_2 | plain | A | fall_capacitance | 0.0064 | 1 | pass | written 0.00664418 pF, AC 0.00664205 pF (+0.03 %) |
-| capacitance | sg13g2_nand2_2 | plain | B | capacitance | 0.1685 | 1 | pass | written 0.00655462 pF, AC 0.00649986 pF (+0.84 %) |
-| capacitance | sg13g2_nand2_2 | plain | B | rise_capacitance | 0.1685 | 1 | pass | written 0.00655462 pF, AC 0.00649986 pF (+0.84 %) |
-| capacitance | sg13g2_nand2_2 | plain | B | fall_capacitance | 0.1468 | 1 | pass | written 0.00645214 pF, AC 0.00649986 pF (-0.73 %) |
+| capacitance | sg13g2_nand2_2 | plain | A | capacitance | 0.0000 | 1 | pass | written 0.0048803 pF, measured 0.0048803 pF (+0.00 %) |
+| capacitance | sg13g2_nand2_2 | plain | A | rise_capacitance | 0.0000 | 1 | pass | written 0.00471242 pF, measured 0.00471242 pF (+0.00 %) |
+| capacitance | sg13g2_nand2_2 | plain | A | fall_capacitance | 0.0000 | 1 | pass | written 0.0048803 pF, measured 0.0048803 pF (+0.00 %) |
+| capacitance | sg13g2_nand2_2 | plain | B | capacitance | 0.0000 | 1 | pass | written 0.00518067 pF, measured 0.00518067 pF (+0.00 %) |
+| capacitance | sg13g2_nand2_2 | plain | B | rise_capacitance | 0.0000 | 1 | pass | written 0.00518067 pF, measured 0.00518067 pF (+0.00 %) |
+| capacitance | sg13g2_nand2_2 | plain | B | fall_capacitance | 0.0000 | 1 | pass | written 0.00484417 pF, measured 0.00484417 pF (+0.00 %) |
 | function | sg13g2_nand2_2 | plain | Y | function | 0 | 0 | pass | "!(A&B)" against 4 vectors; wrong at:  |
 | sense | sg13g2_nand2_2 | plain | A->Y | timing_sense | 0 | 0 | pass | written negative_unate, measured negative_unate |
 | sense | sg13g2_nand2_2 | plain | B->Y | timing_sense | 0 | 0 | pass | written negative_unate, measured negative_unate |
-| table | sg13g2_nand2_2 | plain | A_Y | cell_rise | 0.4802 | 1 | pass | worst at 0.0771 ns, 0.0095875 pF: written 0.05304 ns, ngspice 0.05435 ns (-2.40 %, -1.30 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | A_Y | cell_fall | 0.2225 | 1 | pass | worst at 1.263 ns, 0.216 pF: written 0.96656 ns, ngspice 0.97744 ns (-1.11 %, -10.88 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | A_Y | rise_transition | 0.4081 | 1 | pass | worst at 0.0771 ns, 0.0095875 pF: written 0.03660 ns, ngspice 0.03579 ns (+2.28 %, +0.82 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | A_Y | fall_transition | 0.7162 | 1 | pass | worst at 0.0771 ns, 0.0095875 pF: written 0.04396 ns, ngspice 0.04244 ns (+3.58 %, +1.52 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | B_Y | cell_rise | 0.3215 | 1 | pass | worst at 1.5741 ns, 0.288 pF: written 1.05408 ns, ngspice 1.07130 ns (-1.61 %, -17.22 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | B_Y | cell_fall | 0.1894 | 1 | pass | worst at 1.5741 ns, 0.288 pF: written 1.19060 ns, ngspice 1.20198 ns (-0.95 %, -11.38 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | B_Y | rise_transition | 0.7120 | 1 | pass | worst at 0.0771 ns, 0.01245 pF: written 0.04331 ns, ngspice 0.04182 ns (+3.56 %, +1.49 ps) over 4 points |
-| table | sg13g2_nand2_2 | plain | B_Y | fall_transition | 0.4325 | 1 | pass | worst at 0.0771 ns, 0.01245 pF: written 0.04816 ns, ngspice 0.04714 ns (+2.16 %, +1.02 ps) over 4 points |
-| effort | sg13g2_inv_1 | plain | A_Y | g, p rise | 0.0045 | 0.05 | pass | tau 9.281 ps, g 1.114, p 1.906; worst at 0.03873 pF: line 0.12443 ns, ngspice 0.12500 ns |
-| effort | sg13g2_inv_1 | plain | A_Y | g, p fall | 0.0044 | 0.05 | pass | tau 9.281 ps, g 0.886, p 1.806; worst at 0.03873 pF: line 0.10173 ns, ngspice 0.10218 ns |
-| effort | sg13g2_inv_1 | extracted | A_Y | g, p rise | 0.0045 | 0.05 | pass | tau 9.281 ps, g 1.242, p 2.081; worst at 0.03873 pF: line 0.12606 ns, ngspice 0.12663 ns |
-| effort | sg13g2_inv_1 | extracted | A_Y | g, p fall | 0.0043 | 0.05 | pass | tau 9.281 ps, g 0.989, p 1.948; worst at 0.03873 pF: line 0.10304 ns, ngspice 0.10349 ns |
-| effort | sg13g2_buf_8 | plain | A_X | g, p rise | 0.0104 | 0.05 | pass | tau 9.281 ps, g 0.361, p 5.224; worst at 0.30984 pF: line 0.15549 ns, ngspice 0.15713 ns |
-| effort | sg13g2_buf_8 | plain | A_X | g, p fall | 0.0209 | 0.05 | pass | tau 9.281 ps, g 0.289, p 6.357; worst at 0.30984 pF: line 0.14464 ns, ngspice 0.14773 ns |
-| effort | sg13g2_nand2_2 | plain | A_Y | g, p rise | 0.0066 | 0.05 | pass | tau 9.281 ps, g 0.979, p 2.004; worst at 0.17567 pF: line 0.25880 ns, ngspice 0.26052 ns |
-| effort | sg13g2_nand2_2 | plain | A_Y | g, p fall | 0.0043 | 0.05 | pass | tau 9.281 ps, g 1.500, p 2.494; worst at 0.077459 pF: line 0.18543 ns, ngspice 0.18624 ns |
-| effort | sg13g2_nand2_2 | plain | B_Y | g, p rise | 0.0065 | 0.05 | pass | tau 9.281 ps, g 0.966, p 2.362; worst at 0.17567 pF: line 0.26233 ns, ngspice 0.26403 ns |
-| effort | sg13g2_nand2_2 | plain | B_Y | g, p fall | 0.0031 | 0.05 | pass | tau 9.281 ps, g 1.479, p 3.013; worst at 0.077459 pF: line 0.19018 ns, ngspice 0.19078 ns |
-| effort | sg13g2_inv_1 | plain | A_Y | tau | 0.0013 | 0.05 | pass | tau 9.281 ps written, 9.269 ps from the slopes of independent runs |
-| path | chain4 | plain | in->out | input rise | 0.0027 | 0.10 | pass | OpenSTA 0.18904 ns, ngspice 0.18853 ns (+0.27 %); stages, report_dcalc/ngspice: u1 0.04530/0.04001 (+13.2 %) u2 0.03579/0.03154 (+13.5 %) u3 0.05003/0.05586 (-10.4 %) u4 0.05792/0.06113 (-5.2 %) |
-| path | chain4 | plain | in->out | input fall | 0.0177 | 0.10 | pass | OpenSTA 0.23266 ns, ngspice 0.22860 ns (+1.77 %); stages, report_dcalc/ngspice: u1 0.04956/0.04360 (+13.7 %) u2 0.05057/0.04460 (+13.4 %) u3 0.06186/0.06730 (-8.1 %) u4 0.07067/0.07310 (-3.3 %) |
+| library | sg13g2_inv_1 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_inv_1.lib |
+| library | sg13g2_buf_8 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_buf_8.lib |
+| library | sg13g2_nand2_2 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_nand2_2.lib |
+| library | sg13g2_inv_1 | extracted | - | zibel_extracted_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/extracted/sg13g2_inv_1.lib |
+| effort | sg13g2_inv_1 | plain | A->Y | g, p rise | 0.0005 | 0.05 | pass | tau 6.820 ps, g 1.114, p 2.593; worst at 0.161 pF: line 0.46145 ns, ngspice 0.46169 ns |
+| effort | sg13g2_inv_1 | plain | A->Y | g, p fall | 0.0005 | 0.05 | pass | tau 6.820 ps, g 0.886, p 2.458; worst at 0.161 pF: line 0.36997 ns, ngspice 0.37016 ns |
+| effort | sg13g2_inv_1 | extracted | A->Y | g, p rise | 0.0005 | 0.05 | pass | tau 6.820 ps, g 1.255, p 2.831; worst at 0.161 pF: line 0.46308 ns, ngspice 0.46333 ns |
+| effort | sg13g2_inv_1 | extracted | A->Y | g, p fall | 0.0005 | 0.05 | pass | tau 6.820 ps, g 0.999, p 2.650; worst at 0.161 pF: line 0.37129 ns, ngspice 0.37148 ns |
+| effort | sg13g2_buf_8 | plain | A->X | g, p rise | 0.0048 | 0.05 | pass | tau 6.820 ps, g 0.369, p 7.110; worst at 0.66925 pF: line 0.27962 ns, ngspice 0.28096 ns |
+| effort | sg13g2_buf_8 | plain | A->X | g, p fall | 0.0103 | 0.05 | pass | tau 6.820 ps, g 0.296, p 8.651; worst at 0.66925 pF: line 0.24397 ns, ngspice 0.24652 ns |
+| effort | sg13g2_nand2_2 | plain | A->Y | g, p rise | 0.0012 | 0.05 | pass | tau 6.820 ps, g 0.985, p 2.647; worst at 0.32199 pF: line 0.46136 ns, ngspice 0.46190 ns |
+| effort | sg13g2_nand2_2 | plain | A->Y | g, p fall | 0.0005 | 0.05 | pass | tau 6.820 ps, g 1.499, p 3.395; worst at 0.32199 pF: line 0.69774 ns, ngspice 0.69807 ns |
+| effort | sg13g2_nand2_2 | plain | B->Y | g, p rise | 0.0017 | 0.05 | pass | tau 6.820 ps, g 1.046, p 3.147; worst at 0.32199 pF: line 0.46466 ns, ngspice 0.46544 ns |
+| effort | sg13g2_nand2_2 | plain | B->Y | g, p fall | 0.0003 | 0.05 | pass | tau 6.820 ps, g 1.591, p 4.100; worst at 0.32199 pF: line 0.70230 ns, ngspice 0.70254 ns |
+| effort | sg13g2_inv_1 | plain | A->Y | tau | 0.0014 | 0.05 | pass | tau 6.820 ps reported, 6.811 ps from the slopes of direct runs |
+| path | chain4 | plain | in->out | input rise | 0.0671 | 0.1 | pass | OpenSTA 0.17588 ns, ngspice 0.18853 ns (-6.71 %) |
+| path | sg13g2_inv_1 | plain | u1 A->Y | cell_fall | 0.0145 | 0.1 | pass | input rise: report_dcalc 0.04059 ns, ngspice 0.04001 ns (+1.45 %); driven by the path's linear input |
+| path | sg13g2_inv_1 | plain | u1 A->Y | fall_transition | 0.0021 | 0.1 | pass | input rise: report_dcalc 0.02390 ns, ngspice 0.02385 ns (+0.21 %); driven by the path's linear input |
+| path | sg13g2_nand2_2 | plain | u2 A->Y | cell_rise | 0.0393 | 0.2 | pass | input rise: report_dcalc 0.03030 ns, ngspice 0.03154 ns (-3.93 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.02931 ns, the real waveform moves it +7.61 % |
+| path-ramp | sg13g2_nand2_2 | plain | u2 A->Y | cell_rise | 0.0338 | 0.1 | pass | input rise: report_dcalc 0.03030 ns, ngspice driven by a linear ramp of the real transition 0.02931 ns (+3.38 %) |
+| path | sg13g2_nand2_2 | plain | u2 A->Y | rise_transition | 0.1448 | 0.2 | pass | input rise: report_dcalc 0.02297 ns, ngspice 0.02686 ns (-14.48 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.02278 ns, the real waveform moves it +17.95 % |
+| path-ramp | sg13g2_nand2_2 | plain | u2 A->Y | rise_transition | 0.0086 | 0.1 | pass | input rise: report_dcalc 0.02297 ns, ngspice driven by a linear ramp of the real transition 0.02278 ns (+0.86 %) |
+| path | sg13g2_buf_8 | plain | u3 A->X | cell_rise | 0.1529 | 0.2 | pass | input rise: report_dcalc 0.04732 ns, ngspice 0.05586 ns (-15.29 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.04912 ns, the real waveform moves it +13.72 % |
+| path-ramp | sg13g2_buf_8 | plain | u3 A->X | cell_rise | 0.0366 | 0.1 | pass | input rise: report_dcalc 0.04732 ns, ngspice driven by a linear ramp of the real transition 0.04912 ns (-3.66 %) |
+| path | sg13g2_buf_8 | plain | u3 A->X | rise_transition | 0.0959 | 0.2 | pass | input rise: report_dcalc 0.01214 ns, ngspice 0.01343 ns (-9.59 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.01219 ns, the real waveform moves it +10.19 % |
+| path-ramp | sg13g2_buf_8 | plain | u3 A->X | rise_transition | 0.0038 | 0.1 | pass | input rise: report_dcalc 0.01214 ns, ngspice driven by a linear ramp of the real transition 0.01219 ns (-0.38 %) |
+| path | sg13g2_inv_1 | plain | u4 A->Y | cell_fall | 0.0566 | 0.2 | pass | input rise: report_dcalc 0.05767 ns, ngspice 0.06113 ns (-5.66 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.05872 ns, the real waveform moves it +4.10 % |
+| path-ramp | sg13g2_inv_1 | plain | u4 A->Y | cell_fall | 0.0179 | 0.1 | pass | input rise: report_dcalc 0.05767 ns, ngspice driven by a linear ramp of the real transition 0.05872 ns (-1.79 %) |
+| path | sg13g2_inv_1 | plain | u4 A->Y | fall_transition | 0.0029 | 0.2 | pass | input rise: report_dcalc 0.06496 ns, ngspice 0.06477 ns (+0.29 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.06425 ns, the real waveform moves it +0.81 % |
+| path-ramp | sg13g2_inv_1 | plain | u4 A->Y | fall_transition | 0.0110 | 0.1 | pass | input rise: report_dcalc 0.06496 ns, ngspice driven by a linear ramp of the real transition 0.06425 ns (+1.10 %) |
+| path | chain4 | plain | in->out | input fall | 0.0631 | 0.1 | pass | OpenSTA 0.21428 ns, ngspice 0.22870 ns (-6.31 %) |
+| path | sg13g2_inv_1 | plain | u1 A->Y | cell_rise | 0.0062 | 0.1 | pass | input fall: report_dcalc 0.04333 ns, ngspice 0.04360 ns (-0.62 %); driven by the path's linear input |
+| path | sg13g2_inv_1 | plain | u1 A->Y | rise_transition | 0.0238 | 0.1 | pass | input fall: report_dcalc 0.03020 ns, ngspice 0.02950 ns (+2.38 %); driven by the path's linear input |
+| path | sg13g2_nand2_2 | plain | u2 A->Y | cell_fall | 0.0516 | 0.2 | pass | input fall: report_dcalc 0.04230 ns, ngspice 0.04460 ns (-5.16 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.04070 ns, the real waveform moves it +9.58 % |
+| path-ramp | sg13g2_nand2_2 | plain | u2 A->Y | cell_fall | 0.0393 | 0.1 | pass | input fall: report_dcalc 0.04230 ns, ngspice driven by a linear ramp of the real transition 0.04070 ns (+3.93 %) |
+| path | sg13g2_nand2_2 | plain | u2 A->Y | fall_transition | 0.1665 | 0.2 | pass | input fall: report_dcalc 0.03109 ns, ngspice 0.03730 ns (-16.65 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.03190 ns, the real waveform moves it +16.93 % |
+| path-ramp | sg13g2_nand2_2 | plain | u2 A->Y | fall_transition | 0.0254 | 0.1 | pass | input fall: report_dcalc 0.03109 ns, ngspice driven by a linear ramp of the real transition 0.03190 ns (-2.54 %) |
+| path | sg13g2_buf_8 | plain | u3 A->X | cell_fall | 0.1368 | 0.2 | pass | input fall: report_dcalc 0.05818 ns, ngspice 0.06740 ns (-13.68 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.06070 ns, the real waveform moves it +11.04 % |
+| path-ramp | sg13g2_buf_8 | plain | u3 A->X | cell_fall | 0.0416 | 0.1 | pass | input fall: report_dcalc 0.05818 ns, ngspice driven by a linear ramp of the real transition 0.06070 ns (-4.16 %) |
+| path | sg13g2_buf_8 | plain | u3 A->X | fall_transition | 0.1011 | 0.2 | pass | input fall: report_dcalc 0.01339 ns, ngspice 0.01490 ns (-10.11 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.01350 ns, the real waveform moves it +10.37 % |
+| path-ramp | sg13g2_buf_8 | plain | u3 A->X | fall_transition | 0.0079 | 0.1 | pass | input fall: report_dcalc 0.01339 ns, ngspice driven by a linear ramp of the real transition 0.01350 ns (-0.79 %) |
+| path | sg13g2_inv_1 | plain | u4 A->Y | cell_rise | 0.0359 | 0.2 | pass | input fall: report_dcalc 0.07047 ns, ngspice 0.07310 ns (-3.59 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.07170 ns, the real waveform moves it +1.95 % |
+| path-ramp | sg13g2_inv_1 | plain | u4 A->Y | cell_rise | 0.0171 | 0.1 | pass | input fall: report_dcalc 0.07047 ns, ngspice driven by a linear ramp of the real transition 0.07170 ns (-1.71 %) |
+| path | sg13g2_inv_1 | plain | u4 A->Y | rise_transition | 0.0053 | 0.2 | pass | input fall: report_dcalc 0.08746 ns, ngspice 0.08700 ns (+0.53 %); class bound (driven by a cell's real output): with a linear ramp of the same transition at its input ngspice gives 0.08660 ns, the real waveform moves it +0.46 % |
+| path-ramp | sg13g2_inv_1 | plain | u4 A->Y | rise_transition | 0.0100 | 0.1 | pass | input fall: report_dcalc 0.08746 ns, ngspice driven by a linear ramp of the real transition 0.08660 ns (+1.00 %) |
 | opensta | sg13g2_inv_1 | plain | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | opensta | sg13g2_inv_1 | extracted | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | opensta | sg13g2_buf_8 | plain | - | read_liberty | 0 | 0 | pass | lines not understood:  |
@@ -176,6 +208,18 @@ relative error.
 | opensta | library | plain | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | opensta | library | extracted | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | yosys | library | plain | - | abc -liberty | 0 | 0 | pass | mapped cells: sg13g2_inv_1 6 sg13g2_nand2_2 10; not written:  |
+
+## Pin capacitance beside the kit's figures
+
+A figure, not a gate: the kit does not say how its figure is defined.
+
+| cell | view | pin | rise fF | fall fF | kit rise fF | kit fall fF | rise vs kit | fall vs kit |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | plain | A | 2.756 | 2.711 | 2.919 | 2.816 | -5.6 % | -3.7 % |
+| sg13g2_inv_1 | extracted | A | 3.106 | 3.063 | 2.919 | 2.816 | +6.4 % | +8.8 % |
+| sg13g2_buf_8 | plain | A | 7.294 | 7.139 | 8.709 | 8.423 | -16.2 % | -15.2 % |
+| sg13g2_nand2_2 | plain | A | 4.712 | 4.880 | 5.684 | 5.499 | -17.1 % | -11.3 % |
+| sg13g2_nand2_2 | plain | B | 5.181 | 4.844 | 5.952 | 5.474 | -13.0 % | -11.5 % |
 
 ## Pictures
 
