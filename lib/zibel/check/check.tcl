@@ -27,13 +27,18 @@
 #	               against direct runs at loads off the written index
 #	    path       a chain timed by OpenSTA against ngspice of the same
 #	               chain: the whole path and each stage's delay and output
-#	               transition
+#	               transition; a stage driven by another cell's real
+#	               output takes the class bound, and is judged again
+#	               (path-ramp) against the chain driven from it by a
+#	               linear ramp of the real transition
 #	A check that cannot run raises an error naming what is missing; one
 #	that judged nothing returns a failing row that says so.
 #
 #	Data representation: a row is a dict
 #	    check  unseen grid kitmedian capacitance function sense library
-#	           effort path nothing
+#	           effort path path-ramp (a check that judged nothing or could
+#	           not run for a cell has a row of its own name, item "judged
+#	           nothing" or "could not run")
 #	    cell view arc item   what was judged (item e.g. cell_rise)
 #	    value  the measured error (relative unless the check says)
 #	    limit  the limit it was judged against
@@ -616,9 +621,9 @@ proc zibel::check::ArcName {la} {
 #	Rows of the four tables of one arc judged at points against the
 #	direct runs, with the unseen-point limits: the value of a row is
 #	the worst error over its allowance (at most 1 passes).
-# Arguments: check, cell, view, arc (names for the rows); pts (one list
-#	of points, or a dict table -> points); written, sim: dicts table ->
-#	values in the order of the points.
+# Arguments: check, cell, view, arc (names for the rows); pts, a dict
+#	table -> list of points {s c}; written, sim: dicts table -> values
+#	in the order of the points.
 # Result: four rows.
 proc zibel::check::TableRows {check cell view arc pts written sim} {
     variable tables
@@ -626,7 +631,7 @@ proc zibel::check::TableRows {check cell view arc pts written sim} {
     set abs [zibel::ref limit unseen_worst_abs]
     set rows {}
     foreach type $tables {
-	set tp [expr {[dict exists $pts $type] && [llength [lindex $pts 0]] != 2 ? [dict get $pts $type] : $pts}]
+	set tp [dict get $pts $type]
 	set scores {}
 	set bad 0
 	foreach y [dict get $written $type] ref [dict get $sim $type] {
@@ -744,6 +749,7 @@ proc zibel::check::unseen {out corner expect} {
 #	The unseen-point rows of one judged cell.
 proc zibel::check::UnseenCell {j} {
     variable unseenSeed
+    variable tables
     set rows {}
     foreach la [dict get $j info arcs] {
 	lassign [Indexes $la] i1 i2
@@ -753,7 +759,11 @@ proc zibel::check::UnseenCell {j} {
 	set sta [zibel::sta lookup [list [dict get $j file]] [dict get $j cell] \
 	    [dict get $la from] [dict get $la to] $pts \
 	    [file join [dict get $j dir] sta_[dict get $la from]_[dict get $la to]]]
-	lappend rows {*}[TableRows unseen [dict get $j cell] [dict get $j view] $name $pts $sta $sim]
+	set tpts {}
+	foreach type $tables {
+	    dict set tpts $type $pts
+	}
+	lappend rows {*}[TableRows unseen [dict get $j cell] [dict get $j view] $name $tpts $sta $sim]
     }
     return $rows
 }
