@@ -16,7 +16,7 @@
 #	-> number.
 
 namespace eval zibel::sim {
-    namespace export render run number rundir ended
+    namespace export render run number rundir ended slurp
     namespace ensemble create
 
     variable dir [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] templates check]
@@ -137,8 +137,8 @@ proc zibel::sim::run {jobs dir label} {
 	}
 	set jdir [file join $dir $name]
 	set deck [file join $jdir deck.sp]
-	set status [Slurp [file join $jdir status]]
-	set log [Slurp [file join $jdir deck.log]]
+	set status [slurp [file join $jdir status]]
+	set log [slurp [file join $jdir deck.log]]
 	if {[string trim $status] ne "0"} {
 	    set tail [join [lrange [split [string trim $log] \n] end-4 end] "\n    "]
 	    return -code error -errorcode [list ZIBEL CHECK RUN $deck] \
@@ -175,9 +175,11 @@ proc zibel::sim::run {jobs dir label} {
     return $out
 }
 
-# zibel::sim::Slurp --
-# Result: a file's text, empty when it cannot be read.
-proc zibel::sim::Slurp {file} {
+# zibel::sim::slurp --
+#	A file's text, for the sign-off's readers of tool logs.
+# Arguments: file.
+# Result: its text, empty when it cannot be read.
+proc zibel::sim::slurp {file} {
     if {[catch {open $file r} f]} {
 	return {}
     }

@@ -90,22 +90,11 @@ proc zibel::sta::Run {script dir vars what} {
     if {[catch {exec {*}$cmd >& $log} err opt]} {
 	set how [zibel::sim ended $opt $err]
 	set for [expr {$what eq $log ? {} : " for $what"}]
-	set first [lsearch -inline -regexp [split [Slurp $log] \n] {^\s*Error}]
+	set first [lsearch -inline -regexp [split [zibel::sim slurp $log] \n] {^\s*Error}]
 	return -code error -errorcode [list ZIBEL STA $what] \
 	    "OpenSTA on $script$for $how (log $log): $first"
     }
-    Slurp $log
-}
-
-# zibel::sta::Slurp --
-# Result: the text of a file (empty when it cannot be read).
-proc zibel::sta::Slurp {file} {
-    if {[catch {open $file r} f]} {
-	return {}
-    }
-    set text [read $f]
-    close $f
-    return $text
+    zibel::sim slurp $log
 }
 
 # zibel::sta::Banner --

@@ -44,12 +44,7 @@ proc zibel::yosys::Cells {libfiles} {
 # zibel::yosys::Lines --
 # Result: the lines of a text file (none when it cannot be read).
 proc zibel::yosys::Lines {file} {
-    if {[catch {open $file r} f]} {
-	return {}
-    }
-    set text [read $f]
-    close $f
-    split $text \n
+    split [zibel::sim slurp $file] \n
 }
 
 # zibel::yosys::Instances --
