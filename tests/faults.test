@@ -1,13 +1,15 @@
 # faults.test --
 #
 #	The planted faults of the Zibel specification, section 4.4, that are
-#	built (F1 to F4, F8 and F9; F5 to F7 stand on the list of unmet
+#	built (F1 to F4, F6, F8 and F9; F5 and F7 stand on the list of unmet
 #	figures).  Each is a patch under tests/faults/ that says in its first
 #	lines that it is a deliberate test bug; a test applies it to a copy of
-#	the project, runs the main job there, and asks that the job failed
-#	(exit status 1) and that a value check caught the fault outside its
-#	tolerance on the arc or pin the fault touches.  F4, F8 and F9 are
-#	planted in the characterisation only (netlist reader, corner loader,
+#	the project, runs there the job that covers the code it touches
+#	("bin/zibel cells" for the cells, "bin/zibel hbt" for the npn13G2
+#	tables), and asks that the job failed (exit status 1) and that a
+#	value check caught the fault outside its tolerance on the arc, pin or
+#	device the fault touches.  F4, F6, F8 and F9 are planted in the
+#	characterisation only (netlist reader, knee fit, corner loader,
 #	threshold reader); the sign-off shares none of that code.
 
 package require tcltest
@@ -22,16 +24,34 @@ set root $zibeltest::root
 #	Applies a fault's patch to a copy of the project and runs the main
 #	job there.
 # Result: dict status rows output omitted.
-proc Planted {id} {
+proc Planted {id {job cells}} {
     global root
     set copy [zibeltest::copy]
     set patch [file join $root tests faults $id.patch]
     exec patch -p1 -d $copy --batch --quiet -i $patch
     set out [file join $copy out]
-    set status [catch {exec [info nameofexecutable] [file join $copy bin zibel] run \
+    set status [catch {exec [info nameofexecutable] [file join $copy bin zibel] $job \
 	-out $out 2>@1} output]
-    set rows [zibeltest::rows $out]
-    set omitted [zibel::flow omitted $out typ]
+    if {$job eq "cells"} {
+	set rows [zibeltest::rows $out]
+	set omitted [zibel::flow omitted $out typ]
+    } else {
+	# The npn13G2 proofs of every corner with a table.
+	set rows {}
+	foreach c [zibel::hbt corners] {
+	    set file [file join $out $c hbt checks.txt]
+	    set f [open $file r]
+	    set lines [split [string trim [read $f]] \n]
+	    close $f
+	    if {[lindex $lines end] ne "end"} {
+		error "$file does not end with \"end\""
+	    }
+	    foreach row [lrange $lines 0 end-1] {
+		lappend rows [dict merge [dict create corner $c] $row]
+	    }
+	}
+	set omitted {}
+    }
     file delete -force $copy
     dict create status $status rows $rows output $output omitted $omitted
 }
@@ -51,7 +71,7 @@ proc Caught {rows check cell arc item} {
     lsort $hits
 }
 
-set faults {F1 F2 F3 F4 F8 F9}
+set faults {F1 F2 F3 F4 F6 F8 F9}
 
 test faults-0.1 {each patch says in its first line that it is a deliberate test bug} -body {
     lmap id $faults {
@@ -60,12 +80,12 @@ test faults-0.1 {each patch says in its first line that it is a deliberate test 
 	close $f
 	string match "Deliberate test bug: planted fault $id *" $line
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test faults-0.2 {every built fault of the specification has its patch, and no other patch is there} -body {
     list [lsort [lmap f [glob -directory [file join $root tests faults] *.patch] {file rootname [file tail $f]}]] \
-	[expr {[llength [lmap id $faults {dict exists [zibel::spec faults] $id}]] == 6}]
-} -result {{F1 F2 F3 F4 F8 F9} 1}
+	[expr {[llength [lmap id $faults {dict exists [zibel::spec faults] $id}]] == 7}]
+} -result {{F1 F2 F3 F4 F6 F8 F9} 1}
 
 test faults-1.1 {F1, rise and fall swapped on sg13g2_nand2_2 A->Y: the job fails; unseen points catch it on that arc alone} -body {
     set r [Planted F1]
@@ -98,6 +118,19 @@ test faults-4.1 {F4, a transistor's length doubled: the job fails; unseen points
     list [dict get $r status] [Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A->Y cell_fall] \
 	[expr {[lsearch -index 0 [dict get $r omitted] sg13g2_inv_1] >= 0}]
 } -result {1 {extracted plain} 1}
+
+test faults-6.1 {F6, log10 where ln belongs in the knee fit: the job fails; the Ic re-prediction catches it at every corner and Nx} -body {
+    set r [Planted F6 hbt]
+    set hit {}
+    foreach row [dict get $r rows] {
+	if {[dict get $row check] eq "ic-repredict" && ![dict get $row pass]
+	    && [string is double -strict [dict get $row value]]
+	    && [dict get $row value] > [dict get $row limit]} {
+	    dict incr hit [dict get $row corner]
+	}
+    }
+    list [dict get $r status] [lsort [dict keys $hit]] [lsort -unique [dict values $hit]]
+} -result {1 {fast slow typ} 10}
 
 test faults-8.1 {F8, mos_ss loaded at typ by the characterisation: the job fails; unseen points catch it on every arc} -body {
     set r [Planted F8]

@@ -225,4 +225,111 @@ test flow-6.2 {bin/zibel check fails when one entry is times 0.1 (corners first/
     list [dict get $r status] [Verdicts [dict get $r rows] {{sg13g2_inv_1 extracted} {sg13g2_buf_8 plain} {sg13g2_nand2_2 plain}}]
 } -result {1 {{{sg13g2_buf_8 plain A->X cell_rise} {sg13g2_inv_1 extracted A->Y rise_transition} {sg13g2_nand2_2 plain A->Y fall_transition}} {}}}
 
+# The npn13G2 tables (Zibel specification, section 3.1) that the main job
+# makes at the three corners with an HBT section of their own, and their
+# proofs (section 4.3).
+
+test flow-7.1 {the main job writes the npn13G2 table afresh at typ, slow and fast, each with the header of the issue and ten rows} -body {
+    lmap c {typ slow fast} {
+	set f [open [file join $out $c hbt npn13G2.tsv] r]
+	set lines [split [string trim [read $f]] \n]
+	close $f
+	list $c [expr {[lindex $lines 0] eq [join {Nx Is_A n Ik_A beta0 C2 Ne Re_ohm Rc_ohm Cje0_F Vje_V Mje Cjc0_F Vjc_V Mjc tauf_s} \t]}] \
+	    [lmap l [lrange $lines 1 end] {lindex [split $l \t] 0}]
+    }
+} -result {{typ 1 {1 2 3 4 5 6 7 8 9 10}} {slow 1 {1 2 3 4 5 6 7 8 9 10}} {fast 1 {1 2 3 4 5 6 7 8 9 10}}}
+
+test flow-7.2 {it prints the proofs of each corner with their closing count, none failed} -body {
+    set o [dict get $run output]
+    lmap c {typ slow fast} {
+	regexp "npn13G2 proofs at $c: \\d+ passed, 0 failed" $o
+    }
+} -result {1 1 1}
+
+test flow-7.3 {every proof of every corner and Nx has its row and passed: Ic re-predicted, both capacitances, beta0 with C2 and Ne, Re, Rc, tauf} -body {
+    set bad {}
+    set count {}
+    foreach c {typ slow fast} {
+	set f [open [file join $out $c hbt checks.txt] r]
+	set lines [split [string trim [read $f]] \n]
+	close $f
+	foreach r [lrange $lines 0 end-1] {
+	    dict incr count [dict get $r check]
+	    if {![dict get $r pass]} {
+		lappend bad $c $r
+	    }
+	}
+	lappend bad [lindex $lines end]
+    }
+    list [lsort -stride 2 [dict get $count]] $bad
+} -result {{beta-c2-ne 30 cap-bc 30 cap-be 30 ic-repredict 30 rc 30 re 30 tauf 30} {end end end}}
+
+test flow-7.4 {the report of each corner holds the table and the pictures: Gummel, beta, capacitances and fT per Nx} -body {
+    lmap c {typ slow fast} {
+	set f [open [file join $out $c hbt report.md] r]
+	set t [read $f]
+	close $f
+	list [regexp {## Look-up table} $t] [regexp -all {plots/nx\d+_(gummel|beta|cap|ft)\.png} $t] \
+	    [llength [glob -nocomplain -directory [file join $out $c hbt plots] *.png]]
+    }
+} -result {{1 40 40} {1 40 40} {1 40 40}}
+
+test flow-7.5 {zibel::hbt lookup reads a figure of the written table} -body {
+    set ik [zibel::hbt lookup typ 4 Ik_A $out]
+    set row {}
+    set f [open [file join $out typ hbt npn13G2.tsv] r]
+    foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
+	if {[lindex [split $line \t] 0] eq "4"} {
+	    set row [split $line \t]
+	}
+    }
+    close $f
+    expr {$ik == [lindex $row 3] && $ik > 0}
+} -result 1
+
+test flow-7.6 {bin/zibel hbt: an unknown corner and a corner without a table of its own are errors that name them} -body {
+    set a [catch {exec [info nameofexecutable] [file join $root bin zibel] hbt -corner nosuch \
+	-out [file join /tmp zibel-flow-[pid] hbt-nosuch]} ma]
+    set b [catch {exec [info nameofexecutable] [file join $root bin zibel] hbt -corner typ_hv \
+	-out [file join /tmp zibel-flow-[pid] hbt-typ_hv]} mb]
+    list $a [regexp {unknown corner "nosuch"} $ma] $b [regexp {corner "typ_hv" has no npn13G2 table} $mb]
+} -result {1 1 1 1}
+
+test flow-7.7 {the proofs over the three corners: one Nx of one corner planted at 2 x Ik, then 0.5 x Ik, fails that row alone while every other corner and Nx passes} -body {
+    package require zibel::hbtcheck
+    set tmp [file join /tmp zibel-flow-[pid] planted]
+    set res {}
+    foreach f {2.0 0.5} {
+	file delete -force $tmp
+	foreach c {typ slow fast} {
+	    file mkdir [file join $tmp $c hbt]
+	    set rows [zibel::hbt read [file join $out $c hbt npn13G2.tsv]]
+	    if {$c eq "slow"} {
+		set rows [lmap r $rows {
+		    if {[dict get $r Nx] == 4} {
+			dict set r Ik_A [expr {$f * [dict get $r Ik_A]}]
+		    }
+		    set r
+		}]
+	    }
+	    zibel::hbt write [file join $tmp $c hbt npn13G2.tsv] $rows
+	}
+	set failing {}
+	set passed 0
+	foreach c {typ slow fast} {
+	    foreach r [zibel::hbtcheck run $tmp $c] {
+		if {[dict get $r pass]} {
+		    incr passed
+		} else {
+		    lappend failing [list $c [dict get $r check] [dict get $r view] \
+			[expr {[dict get $r value] > [dict get $r limit]}]]
+		}
+	    }
+	}
+	lappend res $failing $passed
+    }
+    file delete -force [file join /tmp zibel-flow-[pid]]
+    set res
+} -result {{{slow ic-repredict Nx=4 1}} 209 {{slow ic-repredict Nx=4 1}} 209}
+
 cleanupTests

@@ -463,6 +463,118 @@ test ref-6.11 {an unknown corner in a copy is ZIBEL CHECK CORNER naming the copy
     }
 } -result {{ZIBEL CHECK CORNER nokit} 1}
 
+# --- the npn13G2's model lines and rated current ---------------------------
+
+# reftest::HbtKit --
+#	A fake kit whose HBT model file holds a header of the given lines,
+#	then a .subckt line, then the given lines after it.
+# Arguments: head, after: lists of lines.
+# Result: the folder to use as PDK_ROOT.
+proc reftest::HbtKit {head {after {}}} {
+    set root [FakeKit {} libs.tech/ngspice/models/cornerHBT.lib]
+    set f [open [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib] w]
+    puts $f [join $head \n]
+    puts $f ".subckt npn13G2 c b e bn"
+    puts $f [join $after \n]
+    puts $f ".ends npn13G2"
+    close $f
+    return $root
+}
+
+test ref-8.1 {the rated current of the npn13G2 is 3 mA per unit of Nx, from the kit's model header} -body {
+    lmap nx {1 4 10} {zibel::ref hbtrated $nx}
+} -match close -result {0.003 0.012 0.03}
+
+test ref-8.2 {the rated current is read from the file, not held elsewhere: another factor shows} -body {
+    set root [reftest::HbtKit {"* Valid range for model" "* ic: <(0.005*Nx) A  vbe :(0.65 - 0.96) V  vce :(0.4 - 2.0) V"}]
+    reftest::WithPdk $root {zibel::ref hbtrated 2}
+} -match close -result 0.01
+
+test ref-8.3 {a model header without the line, or with it after .subckt, is an error naming the file} -body {
+    set res {}
+    foreach {head after} {
+	{"* Valid range for model" "* Temp: -40C - +125C"} {}
+	{"* Valid range for model"} {"* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V"}
+    } {
+	set root [reftest::HbtKit $head $after]
+	set file [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
+	lappend res [reftest::WithPdk $root {reftest::Named $file {zibel::ref hbtrated 1}}]
+    }
+    set res
+} -result {{{ZIBEL CHECK KIT} 1} {{ZIBEL CHECK KIT} 1}}
+
+test ref-8.4 {a garbled rated-current line is an error naming the file} -body {
+    set res {}
+    foreach line {
+	"* ic: <(0.003*Ny) A"
+	"* ic: <(Nx*0.003) A"
+	"* ic: <(0.003 Nx) A"
+	"* ic: <(nan*Nx) A"
+	"* ic: <(0x3*Nx) A"
+	"* ic: <(-0.003*Nx) A"
+	"* ic: <(0*Nx) A"
+	"* ic: <(0.003*Nx) mA"
+	"* ic: <(3..0*Nx) A"
+	"* ic:"
+    } {
+	set root [reftest::HbtKit [list "* Valid range for model" $line]]
+	set file [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
+	lappend res [reftest::WithPdk $root {reftest::Named $file {zibel::ref hbtrated 1}}]
+    }
+    lsort -unique $res
+} -result {{{ZIBEL CHECK KIT} 1}}
+
+test ref-8.10 {the least Vbe of the npn13G2's valid range is 0.65 V, from the same header line, and another value shows} -body {
+    set root [reftest::HbtKit [list "* Valid range for model" "* ic: <(0.003*Nx) A  vbe :(0.71 - 0.96) V  vce :(0.4 - 2.0) V"]]
+    list [zibel::ref hbtvbe] [reftest::WithPdk $root {zibel::ref hbtvbe}]
+} -result {0.65 0.71}
+
+test ref-8.11 {a garbled or missing vbe range is an error naming the model file} -body {
+    set res {}
+    foreach line {
+	"* ic: <(0.003*Nx) A"
+	"* ic: <(0.003*Nx) A  vbe :(0.96 - 0.65) V"
+	"* ic: <(0.003*Nx) A  vbe :(0.65 0.96) V"
+	"* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) mV"
+	"* ic: <(0.003*Nx) A  vbe :(x - 0.96) V"
+    } {
+	set root [reftest::HbtKit [list "* Valid range for model" $line]]
+	set file [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
+	lappend res [reftest::WithPdk $root {reftest::Named $file {zibel::ref hbtvbe}}]
+    }
+    lsort -unique $res
+} -result {{{ZIBEL CHECK KIT} 1}}
+
+test ref-8.5 {a kit without the HBT model file is an error naming it} -body {
+    set root [reftest::FakeKit {} libs.tech/ngspice/models/cornerHBT.lib]
+    set file [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]
+    reftest::WithPdk $root {reftest::Named $file {zibel::ref hbtrated 1}}
+} -result {{ZIBEL CHECK KIT} 1}
+
+test ref-8.6 {an emitter multiplier that is not a positive integer is an error naming it} -body {
+    lmap nx {0 -1 2.5 x " 3"} {lindex [reftest::Failure {zibel::ref hbtrated $nx}] 0}
+} -result {{ZIBEL CHECK NX 0} {ZIBEL CHECK NX -1} {ZIBEL CHECK NX 2.5} {ZIBEL CHECK NX x} {ZIBEL CHECK NX { 3}}}
+
+test ref-8.7 {the HBT model lines of a corner: its cornerHBT section by full path, and .temp} -body {
+    set m [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    lmap c {typ slow fast} {
+	expr {[zibel::ref hbtmodels [zibel::ref corner $c]] eq
+	      ".lib $m/cornerHBT.lib [dict get [zibel::ref corner $c] hbt]\n.temp [dict get [zibel::ref corner $c] temp]"}
+    }
+} -result {1 1 1}
+
+test ref-8.8 {the HBT model lines of slow and fast name hbt_wcs at 125 and hbt_bcs at -40} -body {
+    lmap c {slow fast} {lmap l [split [zibel::ref hbtmodels [zibel::ref corner $c]] \n] {lrange $l end-1 end}}
+} -match glob -result {{{*/cornerHBT.lib hbt_wcs} {.temp 125}} {{*/cornerHBT.lib hbt_bcs} {.temp -40}}}
+
+test ref-8.9 {a kit without the HBT corner file: hbtmodels is an error naming it} -body {
+    set root [reftest::FakeKit {} libs.tech/ngspice/models/cornerMOSlv.lib]
+    reftest::WithPdk $root {
+	reftest::Named [file join $root ihp-sg13g2 libs.tech ngspice models cornerHBT.lib] \
+	    {zibel::ref hbtmodels [zibel::ref corner typ]}
+    }
+} -result {{ZIBEL CHECK KIT} 1}
+
 # --- nothing left changed ---------------------------------------------------
 
 test ref-7.1 {specFile and PDK_ROOT are as they were} -body {

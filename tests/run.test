@@ -4,10 +4,15 @@
 #	form and ngspice's own ".measure" form "key = value"), and batches of
 #	real ngspice runs of the small RC decks in tests/cases/decks/: results
 #	of three jobs on two workers, a deck that ngspice refuses, a deck
-#	whose .measure fails, and the option errors.  No value is ever filled
-#	in: every failure is an error that names the deck.  The run folder
-#	and exit-status helpers (rundir, ended) are the sign-off's now
-#	(zibel::sim, tests/sim.test): zibel::run has none.
+#	whose .measure fails, and the option errors; vector keys ("NAME_*":
+#	points in index order, a missing index, a point that is not a
+#	number, no point); the output lines a job's reject list refuses
+#	(zibel::run::Rejected: a transient operating point, a singular
+#	matrix forgiven or not by a later "stepping completed") and a batch
+#	whose deck, without any device, prints such a line.  No value is
+#	ever filled in: every failure is an error that names the deck.  The
+#	run folder and exit-status helpers (rundir, ended) are the
+#	sign-off's now (zibel::sim, tests/sim.test): zibel::run has none.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -252,6 +257,129 @@ test run-3.7 {zibel::run's commands: rundir and ended are not among them} -body 
     list [lsort [namespace eval ::zibel::run {namespace export}]] \
 	[info commands ::zibel::run::rundir] [info commands ::zibel::run::ended]
 } -result {{batch cores number parse} {} {}}
+
+# --- vectors ----------------------------------------------------------------------
+
+test run-4.1 {a vector key "v_*": points printed out of order come back in index order} -body {
+    # Twelve points, so that index 10 must follow 9 (not 1).
+    set text ""
+    foreach i {10 3 0 11 7 1 9 2 8 4 6 5} {
+	append text "ZIBEL v_$i [expr {$i * 1.5}]\n"
+    }
+    zibel::run parse d.sp $text {v_*}
+} -result {v {0.0 1.5 3.0 4.5 6.0 7.5 9.0 10.5 12.0 13.5 15.0 16.5}}
+
+test run-4.2 {vectors beside scalars; a name that only ends like another is not mixed in} -body {
+    set text "ZIBEL ic_1 2e-3\nZIBEL vbe_0 0.7\nZIBEL n 3\nZIBEL ic_0 1e-3\nZIBEL xic_0 9\nZIBEL vbe_1 0.8\nZIBEL ic_a_0 7\n"
+    zibel::run parse d.sp $text {ic_* vbe_* n}
+} -result {ic {0.001 0.002} vbe {0.7 0.8} n 3.0}
+
+test run-4.3 {a vector with an index missing is an error naming the deck, the vector and the index} -body {
+    list [runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_2 3\n" {v_*}}] \
+	[runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_1 1\nZIBEL v_2 3\n" {v_*}}]
+} -result {{{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v lacks point 1}} {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v lacks point 0}}}
+
+test run-4.4 {a vector point that is not a number is an error naming the point} -body {
+    list [runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 nan\nZIBEL v_2 3\n" {v_*}}] \
+	[runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 \n" {v_*}}]
+} -result {{{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v point 1 failed (value "nan")}} {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v point 1 failed (value "")}}}
+
+test run-4.5 {a vector with no point is an error naming the deck} -body {
+    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL w_0 1\nZIBEL v 2\n" {v_*}}
+} -result {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v failed (not printed)}}
+
+# --- rejected output lines ----------------------------------------------------------
+
+namespace eval runtest {
+    # The shape of zibel::hbt's list: one line that recovery forgives,
+    # the others never.
+    variable reject {
+	{{(?i)transient op} "it fell back to a transient operating point"}
+	{{(?i)singular matrix} "it met a singular matrix"
+	    {(?i)(gmin|source) stepping completed}}
+	{{(?i)timestep too small} "its time step collapsed"}
+    }
+}
+
+test run-5.1 {Rejected: a "Transient op started" line is rejected with its reason} -body {
+    zibel::run::Rejected "Circuit: x\nNote: Transient op started\nZIBEL a 1\n" $runtest::reject
+} -result {{Note: Transient op started} {it fell back to a transient operating point}}
+
+test run-5.2 {Rejected: a singular matrix followed by "Dynamic gmin stepping completed" is forgiven} -body {
+    zibel::run::Rejected "Warning: singular matrix:  check node b\nStarting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nZIBEL a 1\n" $runtest::reject
+} -result {}
+
+test run-5.3 {Rejected: a singular matrix not followed by a recovery is rejected} -body {
+    zibel::run::Rejected "Warning: singular matrix:  check node b\nZIBEL a 1\n" $runtest::reject
+} -result {{Warning: singular matrix:  check node b} {it met a singular matrix}}
+
+test run-5.4 {Rejected: a second singular matrix after a forgiven one, not recovered, is rejected} -body {
+    zibel::run::Rejected [join {
+	"Warning: singular matrix:  check node a"
+	"Note: Dynamic gmin stepping completed"
+	"ZIBEL v_0 1"
+	"Warning: singular matrix:  check node b"
+	"ZIBEL v_1 2"
+    } \n] $runtest::reject
+} -result {{Warning: singular matrix:  check node b} {it met a singular matrix}}
+
+test run-5.5 {Rejected: a line rejected outright between a singular matrix and its recovery is still rejected} -body {
+    # The recovery forgives the singular matrix, not the transient
+    # operating point that came before it.
+    set r [zibel::run::Rejected [join {
+	"Warning: singular matrix:  check node b"
+	"Note: Transient op started"
+	"Note: Dynamic gmin stepping completed"
+	"ZIBEL a 1"
+    } \n] $runtest::reject]
+    llength $r
+} -result 2
+
+test run-5.6 {Rejected: the first of two rejected lines; a clean output and an empty list reject nothing} -body {
+    list [zibel::run::Rejected "timestep too small at 1e-12\nNote: Transient op started\n" $runtest::reject] \
+	[zibel::run::Rejected "ZIBEL a 1\nNote: source stepping completed\n" $runtest::reject] \
+	[zibel::run::Rejected "Note: Transient op started\n" {}]
+} -result {{{timestep too small at 1e-12} {its time step collapsed}} {} {}}
+
+# runtest::Echo --
+#	A deck without devices whose .control prints the given lines.
+proc runtest::Echo {lines} {
+    set text "* zibel run test: printed lines only\n.control\n"
+    foreach l $lines {
+	append text "echo \"$l\"\n"
+    }
+    append text "quit\n.endc\n.end\n"
+}
+
+test run-6.1 {batch: a deck that prints a rejected line fails naming the deck, the reason and the line} -body {
+    set d [runtest::Dir]
+    set job [dict create name rej deck [runtest::Echo {{Note: Transient op started} {ZIBEL x 1}}] \
+		 expect {x} reject $runtest::reject]
+    lassign [runtest::Failure {zibel::run batch [list $job] -dir $d -workers 1 -progress 0}] code msg
+    set deck [file join $d w1 rej.sp]
+    set log [file join $d w1 rej.log]
+    list [expr {$code eq [list ZIBEL RUN $deck]}] \
+	[expr {$msg eq "deck $deck: failed run, it fell back to a transient operating point: ngspice printed \"Note: Transient op started\"; log $log"}]
+} -result {1 1}
+
+test run-6.2 {batch: the same deck without a reject list, and a forgiven singular matrix, give their results} -body {
+    set d [runtest::Dir]
+    set jobs [list \
+	[dict create name plain deck [runtest::Echo {{Note: Transient op started} {ZIBEL x 1}}] expect {x}] \
+	[dict create name forgiven deck [runtest::Echo {{Warning: singular matrix: check node b} \
+	    {Note: Dynamic gmin stepping completed} {ZIBEL x 2}}] expect {x} reject $runtest::reject]]
+    set res [zibel::run batch $jobs -dir $d -workers 2 -progress 0]
+    list [dict get $res plain] [dict get $res forgiven]
+} -result {{x 1.0} {x 2.0}}
+
+test run-6.3 {batch: a vector printed by a real run, and one with a point missing naming the deck} -body {
+    set d [runtest::Dir]
+    set good [dict create name vec expect {v_*} deck [runtest::Echo {{ZIBEL v_2 30} {ZIBEL v_0 10} {ZIBEL v_1 20}}]]
+    set bad [dict create name gap expect {v_*} deck [runtest::Echo {{ZIBEL v_0 10} {ZIBEL v_2 30}}]]
+    set res [zibel::run batch [list $good] -dir $d -workers 1 -progress 0]
+    lassign [runtest::Failure {zibel::run batch [list $bad] -dir [runtest::Dir] -workers 1 -progress 0}] code msg
+    list $res [lrange $code 0 1] [file tail [lindex $code 2]] [string match "deck */gap.sp: vector v lacks point 1; log *gap.log" $msg]
+} -result {{vec {v {10.0 20.0 30.0}}} {ZIBEL MEASURE} gap.sp 1}
 
 file delete -force $runtest::tmp
 cleanupTests

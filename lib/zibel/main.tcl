@@ -1,8 +1,11 @@
 # main.tcl --
 #
-#	The jobs of the command line: run (characterise, write, sign off),
-#	check (sign off the files written), unmet (the list of unmet
-#	figures) and bench (runs and time against a brute-force sweep).
+#	The jobs of the command line: run (characterise, write, sign off:
+#	the cells at a corner and the npn13G2 tables at their three
+#	corners), cells (the cells alone), hbt (the npn13G2 tables and their
+#	proofs alone), check
+#	(sign off the files written), unmet (the list of unmet figures) and
+#	bench (runs and time against a brute-force sweep).
 #
 #	Data representation: check rows as in check.tcl; OUT/CORNER/checks.txt
 #	holds one row a line (a Tcl dict), the last line "end".
@@ -19,7 +22,19 @@ proc zibel::main {cmd out corner} {
     switch -- $cmd {
 	run {
 	    zibel::flow char $out $corner
+	    set cells [zibel::main::signoff $out $corner 1]
+	    set hbt [zibel::main::hbt $out [zibel::hbt corners]]
+	    return [expr {$cells || $hbt}]
+	}
+	cells {
+	    zibel::flow char $out $corner
 	    return [zibel::main::signoff $out $corner 1]
+	}
+	hbt {
+	    if {$corner eq {}} {
+		set corner [zibel::hbt corners]
+	    }
+	    return [zibel::main::hbt $out $corner]
 	}
 	check {
 	    return [zibel::main::signoff $out $corner 0]
@@ -255,6 +270,167 @@ proc zibel::main::Readers {out corner} {
     return $rows
 }
 
+# zibel::main::hbt --
+#	The npn13G2 tables (Zibel specification, section 3.1) and their
+#	proofs (section 4.3): per corner, the extraction writes
+#	OUT/CORNER/hbt/npn13G2.tsv, the sign-off (zibel::hbtcheck) judges
+#	it, and OUT/CORNER/hbt/checks.txt, report.md and the pictures are
+#	written.  A proof that misses fails the job; a row that could not be
+#	extracted is not written and stands on the list of unmet figures.
+# Arguments: out; corners, the corners to run (each one with a table).
+# Result: 0 when every proof passed, 1 otherwise.
+proc zibel::main::hbt {out corners} {
+    # Every corner named is checked before any run.
+    foreach corner $corners {
+	zibel::spec corner $corner
+	if {$corner ni [zibel::hbt corners]} {
+	    return -code error -errorcode [list ZIBEL CORNER $corner] \
+		"corner \"$corner\" has no npn13G2 table: the tables are made at\
+		[join [zibel::hbt corners] {, }] (one per HBT section)"
+	}
+    }
+    set failed 0
+    foreach corner $corners {
+	puts stderr "npn13G2 at $corner: sweeps and fits"
+	set ext [zibel::hbt extract $out $corner]
+	if {[catch {package require zibel::hbtcheck
+	    zibel::hbtcheck run $out $corner} rows]} {
+	    puts stderr "zibel: the npn13G2 proofs at $corner could not run: $rows"
+	    set rows [list [dict create check hbt cell npn13G2 view - arc - \
+		item "could not run" value error limit - pass 0 detail $rows]]
+	}
+	if {![llength $rows]} {
+	    set rows [list [dict create check hbt cell npn13G2 view - arc - \
+		item "judged nothing" value 0 limit - pass 0 \
+		detail "the proofs returned no row for $corner"]]
+	}
+	set dir [file join $out $corner hbt]
+	set f [open [file join $dir checks.txt] w]
+	foreach row $rows {
+	    puts $f $row
+	}
+	puts $f end
+	close $f
+	HbtReport $out $corner $ext $rows
+	puts "npn13G2 at $corner: [llength [dict get $ext rows]] rows written to\
+	    [dict get $ext file], [llength [dict get $ext missing]] not extracted"
+	foreach m [dict get $ext missing] {
+	    puts "  Nx = [lindex $m 0] not extracted: [lindex $m 1]"
+	}
+	figures $rows [join {
+	    "npn13G2 proofs: value = worst error / its allowance, at most 1 passes; allowance:"
+	    "  ic-repredict ic_repredict_rel x Ic; cap-be, cap-bc max(cap_rel x C, cap_abs);"
+	    "  beta-c2-ne, re, rc, tauf the stated tolerance of a run made another way"} \n]
+	set bad 0
+	foreach row $rows {
+	    if {![dict get $row pass]} {
+		incr bad
+	    }
+	}
+	puts "npn13G2 proofs at $corner: [expr {[llength $rows] - $bad}] passed, $bad failed"
+	if {$bad} {
+	    set failed 1
+	}
+    }
+    return $failed
+}
+
+# zibel::main::HbtReport --
+#	Writes OUT/CORNER/hbt/report.md: the table, the fits' other figures,
+#	the proofs and the pictures.
+# Arguments: out, corner, ext (the result of zibel::hbt extract), rows
+#	(the proofs).
+proc zibel::main::HbtReport {out corner ext rows} {
+    set dir [file join $out $corner hbt]
+    set c [zibel::spec corner $corner]
+    set t "# npn13G2 at $corner ([dict get $c hbt], [dict get $c temp] °C)\n\n"
+    append t "Made by `bin/zibel hbt -corner $corner` (also run by `bin/zibel run`);\n"
+    append t "every figure comes from that run's own ngspice runs, self-heating off\n"
+    append t "(selft=0) for the fits.  Table file: `npn13G2.tsv`.\n\n"
+    append t [HbtTable [dict get $ext rows] [dict get $ext fits]]
+    append t "\n## Rows not extracted\n\n"
+    if {![llength [dict get $ext missing]]} {
+	append t "None.\n"
+    }
+    foreach m [dict get $ext missing] {
+	append t "- Nx = [lindex $m 0]: [lindex $m 1]\n"
+    }
+    append t "\n## Proofs (Zibel specification, section 4.3)\n\n"
+    append t [RowsTable $rows]
+    append t "\n## Pictures\n\n"
+    if {[info commands ::zibel::plot::hbt] ne {}} {
+	foreach row [dict get $ext rows] {
+	    set nx [dict get $row Nx]
+	    foreach png [zibel::plot hbt $dir $nx $row [dict get $ext fits $nx]] {
+		append t "- plots/[file tail $png]\n"
+	    }
+	}
+    }
+    set f [open [file join $dir report.md] w]
+    puts -nonewline $f $t
+    close $f
+}
+
+# zibel::main::HbtTable --
+#	The report's tables of a corner's rows.
+# Arguments: rows, list of row dicts; fits, dict Nx -> other figures.
+# Result: markdown text.
+proc zibel::main::HbtTable {rows fits} {
+    set t "## Look-up table\n\n"
+    append t "| Nx | Is aA | n | Ik mA | beta0 | C2 | Ne | Re ohm | Rc ohm | Cje0 fF | Vje V | Mje | Cjc0 fF | Vjc V | Mjc | tauf ps |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+	append t [format "| %d | %.4g | %.4f | %.4g | %.1f | %.4g | %.3f | %.3f | %.3f | %.4g | %.3f | %.4f | %.4g | %.3f | %.4f | %.4f |\n" \
+	    [dict get $r Nx] [expr {1e18 * [dict get $r Is_A]}] [dict get $r n] \
+	    [expr {1e3 * [dict get $r Ik_A]}] [dict get $r beta0] [dict get $r C2] [dict get $r Ne] \
+	    [dict get $r Re_ohm] [dict get $r Rc_ohm] [expr {1e15 * [dict get $r Cje0_F]}] \
+	    [dict get $r Vje_V] [dict get $r Mje] [expr {1e15 * [dict get $r Cjc0_F]}] \
+	    [dict get $r Vjc_V] [dict get $r Mjc] [expr {1e12 * [dict get $r tauf_s]}]]
+    }
+    append t "\n## How each figure was fitted, and its residual\n\n"
+    append t "Windows: the ideal window of ln Ic (local ideality within 0.5 % of its\n"
+    append t "least), the knee window (above it up to the rated current), the base\n"
+    append t "current window (up to the top of the ideal window).  The knee on the\n"
+    append t "external axis is the same fit with Re = 0; Re Ie at the knee is the\n"
+    append t "voltage that the correction takes off there.\n\n"
+    append t "| Nx | rated mA | ideal window V | knee window V | knee worst | Ik external mA | Re Ie at Ik mV | Vk int V | Vk ext V | base window V | base worst | Rc slopes ohm (Ib uA) | Cje worst | Cjc worst | fT max GHz at mA | tauf points |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+	set nx [dict get $r Nx]
+	set m [dict get $fits $nx]
+	set slopes [join [lmap s [dict get $m rc slopes] {format "%.2f (%.0f)" [lindex $s 1] [expr {1e6 * [lindex $s 0]}]}] ", "]
+	set drop [expr {1e3 * [dict get $r Re_ohm] * [dict get $r Ik_A] * (1.0 + 1.0 / [dict get $r beta0])}]
+	append t [format "| %d | %.3g | %.3f to %.3f | %.3f to %.3f | %.2f %% | %.4g | %.1f (%.1f Vt) | %.4f | %.4f | %.3f to %.3f | %.1f %% | %s | %.3f %% | %.3f %% | %.1f at %.3g | %d |\n" \
+	    $nx [expr {1e3 * [dict get $m irated]}] \
+	    [dict get $m ideal lo] [dict get $m ideal hi] [dict get $m knee from] [dict get $m knee to] \
+	    [expr {100 * [dict get $m knee worst]}] [expr {1e3 * [dict get $m kneeExt Ik]}] \
+	    $drop [expr {$drop / 1e3 / ([dict get $r n] * [dict get $m vt])}] \
+	    [dict get $m Vk_int] [dict get $m Vk_ext] \
+	    [dict get $m base from] [dict get $m base to] [expr {100 * [dict get $m base worst]}] \
+	    $slopes [expr {100 * [dict get $m cje worst]}] [expr {100 * [dict get $m cjc worst]}] \
+	    [expr {1e-9 * [dict get $m tauf fTmax]}] [expr {1e3 * [dict get $m tauf IcfTmax]}] \
+	    [dict get $m tauf points]]
+    }
+    return $t
+}
+
+# zibel::main::RowsTable --
+#	Check rows as a markdown table.
+# Arguments: rows.
+# Result: the table's text.
+proc zibel::main::RowsTable {rows} {
+    set t "| check | cell | view | arc | item | value | limit | verdict | detail |\n"
+    append t "|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+	set v [dict get $r value]
+	if {[string is double -strict $v] && ![string is integer -strict $v]} {
+	    set v [format %.4f $v]
+	}
+	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [Verdict $r] | [dict get $r detail] |\n"
+    }
+    return $t
+}
+
 # zibel::main::Verdict --
 #	A row's verdict as printed: pass, FAIL, or "left out" for an arc
 #	that missed and is not in the written file.
@@ -267,10 +443,16 @@ proc zibel::main::Verdict {r} {
 
 # zibel::main::figures --
 #	Prints every row with its limit.
-proc zibel::main::figures {rows} {
-    puts "unseen, grid: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
-    puts "capacitance:  value = error / max(cap_rel x measured, cap_abs); at most 1 passes"
-    puts "kitmedian, path, effort: value = relative error; function, sense, library, readers: count of misses"
+# Arguments: rows; head, the lines that say what the values are (default
+#	those of the cells' checks).
+proc zibel::main::figures {rows {head {}}} {
+    if {$head eq {}} {
+	puts "unseen, grid: value = worst error / max(unseen_worst_rel x ngspice, unseen_worst_abs)"
+	puts "capacitance:  value = error / max(cap_rel x measured, cap_abs); at most 1 passes"
+	puts "kitmedian, path, effort: value = relative error; function, sense, library, readers: count of misses"
+    } else {
+	puts $head
+    }
     puts [format "%-14s %-15s %-9s %-8s %-17s %10s %8s  %s" check cell view arc item value limit verdict]
     foreach r $rows {
 	set v [dict get $r value]
@@ -369,15 +551,7 @@ proc zibel::main::report {out corner rows {pins {}}} {
     append t "max(unseen_worst_rel x value, unseen_worst_abs), at most 1 passes;\n"
     append t "capacitance: the same with cap_rel and cap_abs; kitmedian, path and\n"
     append t "effort: relative error; function, sense and readers: count of misses.\n\n"
-    append t "| check | cell | view | arc | item | value | limit | verdict | detail |\n"
-    append t "|---|---|---|---|---|---|---|---|---|\n"
-    foreach r $rows {
-	set v [dict get $r value]
-	if {[string is double -strict $v] && ![string is integer -strict $v]} {
-	    set v [format %.4f $v]
-	}
-	append t "| [dict get $r check] | [dict get $r cell] | [dict get $r view] | [dict get $r arc] | [dict get $r item] | $v | [dict get $r limit] | [Verdict $r] | [dict get $r detail] |\n"
-    }
+    append t [RowsTable $rows]
     append t "\n## Pin capacitance beside the kit's figures\n\n"
     append t "A figure, not a gate: the kit does not say how its figure is defined.\n\n"
     append t "| cell | view | pin | rise fF | fall fF | kit rise fF | kit fall fF | rise vs kit | fall vs kit |\n"

@@ -11,8 +11,17 @@
 #	Data representation: a job is a dict
 #	    name    a name unique in the batch (also the deck's file name)
 #	    deck    the deck text
-#	    expect  the result keys the deck must print
-#	and the result of a batch is a dict name -> dict key -> number.
+#	    expect  the result keys the deck must print; a key "NAME_*" asks
+#	            for a vector: lines NAME_0, NAME_1, ... with no index
+#	            missing, returned as one list under NAME
+#	    reject  (optional) a list of {regexp reason ?recover?}: a run
+#	            whose output has a line that matches fails with the
+#	            reason (for ngspice messages after which the results are
+#	            not to be trusted although it exits 0), unless a later
+#	            line matches recover (e.g. a singular matrix that gmin
+#	            stepping went on to solve)
+#	and the result of a batch is a dict name -> dict key -> number (or
+#	list of numbers for a vector).
 #	A deck prints a result as a line "ZIBEL key value" (from .control) or
 #	as ngspice's own ".measure" line "key = value".
 
@@ -57,6 +66,10 @@ proc zibel::run::parse {deck text expect} {
     }
     set out {}
     foreach k $expect {
+	if {[string range $k end-1 end] eq "_*"} {
+	    dict set out [string range $k 0 end-2] [Vector $deck $res [string range $k 0 end-2]]
+	    continue
+	}
 	if {![dict exists $res $k]} {
 	    return -code error -errorcode [list ZIBEL MEASURE $deck $k] \
 		"deck $deck: measurement $k failed (not printed)"
@@ -69,6 +82,72 @@ proc zibel::run::parse {deck text expect} {
 	dict set out $k [expr {double($v)}]
     }
     return $out
+}
+
+# zibel::run::Vector --
+#	The values of a vector printed as NAME_0, NAME_1, ...
+# Arguments: deck (for messages); res, dict key -> text; name.
+# Result: list of numbers in index order.
+# Errors: ZIBEL MEASURE naming the deck when there is none, an index is
+#	missing or a value is not a number.
+proc zibel::run::Vector {deck res name} {
+    set vals {}
+    dict for {k v} $res {
+	if {[regexp {^(.*)_(\d+)$} $k -> nm i] && $nm eq $name} {
+	    dict set vals [scan $i %d] $v
+	}
+    }
+    if {[dict size $vals] == 0} {
+	return -code error -errorcode [list ZIBEL MEASURE $deck $name] \
+	    "deck $deck: vector $name failed (not printed)"
+    }
+    set out {}
+    for {set i 0} {$i < [dict size $vals]} {incr i} {
+	if {![dict exists $vals $i]} {
+	    return -code error -errorcode [list ZIBEL MEASURE $deck $name] \
+		"deck $deck: vector $name lacks point $i"
+	}
+	set v [dict get $vals $i]
+	if {![number $v]} {
+	    return -code error -errorcode [list ZIBEL MEASURE $deck $name] \
+		"deck $deck: vector $name point $i failed (value \"$v\")"
+	}
+	lappend out [expr {double($v)}]
+    }
+    return $out
+}
+
+# zibel::run::Rejected --
+#	The first line of a run's output that a reject pattern matches.
+# Arguments: text, the output; reject, a list of {regexp reason
+#	?recover?}.  A line of a pattern with a recover pattern is pending
+#	until a later line matches its recover pattern, which forgives it; a
+#	line of a pattern without one fails the run at once, pending or not.
+# Result: {line reason}, or empty when no line matches.
+proc zibel::run::Rejected {text reject} {
+    set hit {}
+    foreach line [split $text \n] {
+	if {[llength $hit] && [regexp -- [lindex $hit 2] $line]} {
+	    set hit {}
+	    continue
+	}
+	foreach r $reject {
+	    lassign $r re why recover
+	    if {[regexp -- $re $line]} {
+		if {$recover eq {}} {
+		    return [list [string trim $line] $why]
+		}
+		if {![llength $hit]} {
+		    set hit [list [string trim $line] $why $recover]
+		}
+		break
+	    }
+	}
+    }
+    if {[llength $hit]} {
+	return [lrange $hit 0 1]
+    }
+    return {}
 }
 
 # zibel::run::batch --
@@ -171,7 +250,10 @@ proc zibel::run::Fill {id} {
 	dict for {k v} [zibel::kit env] {
 	    lappend envs $k=$v
 	}
-	set cmd [list | env -C $wdir {*}$envs ngspice -b [file tail $deck] 2>@1]
+	# Standard error goes to a file of its own: merged into one pipe,
+	# ngspice's unbuffered notes land inside its buffered result lines.
+	set cmd [list | env -C $wdir {*}$envs ngspice -b [file tail $deck] \
+		     2> [file rootname $deck].err]
 	if {[catch {open $cmd r} chan]} {
 	    lappend state($id,errors) [list [list ZIBEL RUN $deck] \
 		"deck $deck: ngspice could not be started: $chan"]
@@ -205,15 +287,31 @@ proc zibel::run::Read {id chan job w deck} {
     }
     set text $state($id,out,$chan)
     unset state($id,out,$chan)
+    set err {}
+    set efile [file rootname $deck].err
+    if {[file exists $efile]} {
+	set f [open $efile r]
+	set err [read $f]
+	close $f
+	file delete $efile
+    }
     set log [file rootname $deck].log
     set f [open $log w]
-    puts -nonewline $f $text
+    puts -nonewline $f $err$text
     close $f
+    # Messages are judged on both streams; results are read from standard
+    # output alone.
+    set all $err$text
     set name [dict get $job name]
     if {$status != 0} {
-	set tail [join [lrange [split [string trim $text] \n] end-5 end] "\n    "]
+	set tail [join [lrange [split [string trim $all] \n] end-5 end] "\n    "]
 	lappend state($id,errors) [list [list ZIBEL RUN $deck] \
 	    "deck $deck: ngspice failed (exit $status); log $log:\n    $tail"]
+    } elseif {[dict exists $job reject]
+	      && [llength [set bad [Rejected $all [dict get $job reject]]]]} {
+	lassign $bad line why
+	lappend state($id,errors) [list [list ZIBEL RUN $deck] \
+	    "deck $deck: failed run, $why: ngspice printed \"$line\"; log $log"]
     } elseif {[catch {parse $deck $text [dict get $job expect]} res opt]} {
 	lappend state($id,errors) [list [dict get $opt -errorcode] "$res; log $log"]
     } else {

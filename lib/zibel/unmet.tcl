@@ -18,7 +18,6 @@ namespace eval zibel::unmet {
     # planted faults are not listed here: rows takes them from
     # zibel::spec faults by id.
     variable notBuilt {
-	{3.1 "HBT sweeps and fits: Gummel plot and Is, knee current Ik, C2 and Ne, Re and Rc, E-B and C-B capacitance against bias, over Nx = 1 to 10"}
 	{3.2 "BiCMOS buffer x1 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
 	{3.2 "BiCMOS buffer x4 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
 	{3.3 "pull-up predictor T1, T2, T3 with high-injection beta_eff, and its error histograms against ngspice"}
@@ -46,8 +45,6 @@ namespace eval zibel::unmet {
 	{"extracted view" "sg13g2_nand2_2 netlist extracted from the kit's layout, and its kit median (kit_median_extracted)"}
 	{4.2 "npn13G2 look-up table played back in ngspice as a Gummel-Poon .model card built from its row (IS, NF, IKF, BF, ISE from C2, NE, RE, RC, CJE/VJE/MJE, CJC/VJC/MJC, TF) beside the kit's npn13G2 of the same Nx (Gummel plot, common-emitter switching stage), its error per Nx and corner"}
 	{4.3 "eight-stage chain that mixes both BiCMOS buffers, report_dcalc against ngspice (path_worst_rel) for the whole path and for each stage's delay and output transition"}
-	{4.3 "extracted HBT junction capacitances against a direct AC run (cap_rel, cap_abs)"}
-	{4.3 "Ic re-predicted from extracted Is and Ik at held-out Vbe (ic_repredict_rel)"}
     }
 }
 
@@ -61,7 +58,12 @@ proc zibel::unmet::rows {out {run typ}} {
     set rows {}
     foreach c [zibel::spec corners] {
 	if {$c ni $run} {
-	    lappend rows [list "corner $c" "not built: no ngspice run, no Liberty file"]
+	    if {$c in [zibel::hbt corners]} {
+		lappend rows [list "corner $c" "not built for the cells: no ngspice run of a cell,\
+		    no Liberty file (the npn13G2 table of section 3.1 is made there)"]
+	    } else {
+		lappend rows [list "corner $c" "not built: no ngspice run, no Liberty file"]
+	    }
 	}
     }
     foreach r $notBuilt {
@@ -78,9 +80,27 @@ proc zibel::unmet::rows {out {run typ}} {
 	[format %g [expr {1000.0 * [dict get $w spef_wire_cap]}]] fF/um, one RC\
 	set for all corners), read by OpenSTA"]
     dict for {id text} [zibel::spec faults] {
-	if {$id in {F5 F6 F7}} {
+	if {$id in {F5 F7}} {
 	    lappend rows [list "fault $id" "not built: $text"]
 	}
+    }
+    # Section 3.1: the npn13G2 table of each corner with an HBT section
+    # of its own, and each row that could not be extracted.
+    foreach c [zibel::hbt corners] {
+	set dir [file join $out $c hbt]
+	if {![file exists [file join $dir npn13G2.tsv]]} {
+	    lappend rows [list "npn13G2 table at $c" \
+		"not measured: [file join $dir npn13G2.tsv] is missing (run \"zibel hbt\")"]
+	    continue
+	}
+	set f [open [file join $dir unextracted.txt] r]
+	foreach line [split [string trim [read $f]] \n] {
+	    if {$line ne {}} {
+		lappend rows [list "npn13G2 Nx = [lindex $line 0] at $c" \
+		    "not extracted: [lindex $line 1]"]
+	    }
+	}
+	close $f
     }
     foreach c $run {
 	set checks [file join $out $c checks.txt]

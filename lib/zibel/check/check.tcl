@@ -101,26 +101,6 @@ proc zibel::check::Nothing {check what} {
     Row $check - - - "judged nothing" 0 - 0 "the $check check judged no $what"
 }
 
-# zibel::check::Worst --
-#	The greatest of a list and its index.
-# Result: {value index}; an error for an empty list.
-proc zibel::check::Worst {xs} {
-    if {![llength $xs]} {
-	error "no values"
-    }
-    set w [lindex $xs 0]
-    set at 0
-    set i 0
-    foreach x $xs {
-	if {$x > $w} {
-	    set w $x
-	    set at $i
-	}
-	incr i
-    }
-    list $w $at
-}
-
 # zibel::check::Median --
 #	The median of a list of numbers.
 proc zibel::check::Median {xs} {
@@ -641,7 +621,7 @@ proc zibel::check::TableRows {check cell view arc pts written sim} {
 		incr bad
 	    }
 	}
-	lassign [Worst $scores] worst i
+	lassign [zibel::sim worst $scores] worst i
 	set y [lindex [dict get $written $type] $i]
 	set ref [lindex [dict get $sim $type] $i]
 	lappend rows [Row $check $cell $view $arc $type $worst 1 [expr {$worst <= 1}] \
@@ -876,7 +856,7 @@ proc zibel::check::KitCell {j} {
 	    set med [Median $errs]
 	    lappend rows [Row kitmedian [dict get $j cell] [dict get $j view] [ArcName $la] \
 		$type $med $limit [expr {$med <= $limit}] \
-		[format "%d kit grid points, worst %.3f" [llength $errs] [lindex [Worst $errs] 0]]]
+		[format "%d kit grid points, worst %.3f" [llength $errs] [lindex [zibel::sim worst $errs] 0]]]
 	}
     }
     return $rows
@@ -1121,7 +1101,7 @@ proc zibel::check::EffortCell {j} {
 		lappend lines $d
 		lappend errs [expr {abs($d - $ref) / abs($ref)}]
 	    }
-	    lassign [Worst $errs] worst i
+	    lassign [zibel::sim worst $errs] worst i
 	    lappend rows [Row effort $cell $view [ArcName $la] "g, p $edge" $worst $limit \
 		[expr {$worst <= $limit}] [format "tau %.3f ps, g %.3f, p %.3f; worst at %s pF: line %.5f ns, ngspice %.5f ns" \
 		[expr {1000 * $tau}] $g $p [lindex $pts $i 1] [lindex $lines $i] \

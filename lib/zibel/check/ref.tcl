@@ -18,7 +18,7 @@
 
 namespace eval zibel::ref {
     namespace export specfile corner corners limit sdc kitroot kitfile \
-	thresholds models
+	thresholds models hbtmodels hbtrated hbtvbe
     namespace ensemble create
 
     variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
@@ -282,6 +282,93 @@ proc zibel::ref::models {corner} {
 	append out ".lib $p [dict get $corner $key]\n"
     }
     append out ".temp [dict get $corner temp]"
+}
+
+# zibel::ref::hbtmodels --
+#	The model lines of a corner for a sign-off deck of the npn13G2 alone:
+#	the HBT section of the corner table, by the corner file's full path,
+#	and the circuit temperature.
+# Arguments: corner, a corner dict.
+# Result: SPICE text.
+# Errors: ZIBEL CHECK KIT naming the corner file when it cannot be read.
+proc zibel::ref::hbtmodels {corner} {
+    set p [file join [kitfile models] cornerHBT.lib]
+    if {![file readable $p]} {
+	return -code error -errorcode [list ZIBEL CHECK KIT $p] \
+	    "kit model file $p cannot be read"
+    }
+    return ".lib $p [dict get $corner hbt]\n.temp [dict get $corner temp]"
+}
+
+# zibel::ref::HbtRange --
+#	The line of the valid range in the header of the kit's npn13G2 model
+#	file: a comment line of the form
+#	"* ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V  vce :(...) V" before the
+#	first .subckt line.
+# Result: {file line}.
+# Errors: ZIBEL CHECK KIT naming the model file when it cannot be read or
+#	has no such line.
+proc zibel::ref::HbtRange {} {
+    set p [file join [kitfile models] sg13g2_hbt_mod.lib]
+    if {[catch {open $p r} f]} {
+	return -code error -errorcode [list ZIBEL CHECK KIT $p] \
+	    "kit model file $p cannot be read"
+    }
+    set found {}
+    while {[gets $f line] >= 0} {
+	if {[regexp -nocase {^\s*\.subckt} $line]} {
+	    break
+	}
+	if {[regexp {^\*\s*ic\s*:} $line]} {
+	    set found $line
+	    break
+	}
+    }
+    close $f
+    if {$found eq {}} {
+	return -code error -errorcode [list ZIBEL CHECK KIT $p] \
+	    "kit model file $p: its header has no line \"* ic: <(FACTOR*Nx) A\" of the valid range"
+    }
+    list $p $found
+}
+
+# zibel::ref::hbtrated --
+#	The rated collector current of the npn13G2 for an emitter
+#	multiplier, read from the valid range that the header of the kit's
+#	model file states (HbtRange).
+# Arguments: nx, the emitter multiplier.
+# Result: the current in A (the factor of the line times nx).
+# Errors: ZIBEL CHECK KIT naming the model file when it cannot be read,
+#	has no such line, or the line's factor is not a positive number.
+proc zibel::ref::hbtrated {nx} {
+    lassign [HbtRange] p found
+    if {![regexp {^\*\s*ic\s*:\s*<\s*\(\s*(\S+?)\s*\*\s*Nx\s*\)\s*A(\s|$)} $found -> k]
+	|| ![regexp {^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $k]
+	|| !($k > 0) || $k > 1e3} {
+	return -code error -errorcode [list ZIBEL CHECK KIT $p] \
+	    "kit model file $p: cannot read the rated current from \"$found\""
+    }
+    if {![regexp {^[0-9]+$} $nx] || $nx < 1} {
+	return -code error -errorcode [list ZIBEL CHECK NX $nx] \
+	    "the emitter multiplier \"$nx\" is not a positive integer"
+    }
+    expr {$k * $nx}
+}
+
+# zibel::ref::hbtvbe --
+#	The least base-emitter voltage of the npn13G2's valid range, read
+#	from the same header line as the rated current (HbtRange).
+# Result: the voltage in V.
+# Errors: ZIBEL CHECK KIT naming the model file when it cannot be read,
+#	has no such line, or the range cannot be read from it.
+proc zibel::ref::hbtvbe {} {
+    lassign [HbtRange] p found
+    if {![regexp {\svbe\s*:\s*\(\s*([0-9.]+)\s*-\s*([0-9.]+)\s*\)\s*V} $found -> lo hi]
+	|| ![string is double -strict $lo] || ![string is double -strict $hi] || !($lo < $hi)} {
+	return -code error -errorcode [list ZIBEL CHECK KIT $p] \
+	    "kit model file $p: cannot read the valid vbe range from \"$found\""
+    }
+    expr {double($lo)}
 }
 
 package provide zibel::ref 0.1

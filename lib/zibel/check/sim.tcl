@@ -16,7 +16,7 @@
 #	-> number.
 
 namespace eval zibel::sim {
-    namespace export render run number rundir ended slurp
+    namespace export render run number rundir ended slurp worst
     namespace ensemble create
 
     variable dir [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] templates check]
@@ -229,6 +229,29 @@ proc zibel::sim::ended {opt err} {
 	    return "could not run: $err"
 	}
     }
+}
+
+# zibel::sim::worst --
+#	The greatest of a list and its index (the first when tied): the worst
+#	of the scores that the sign-off's checks judge.
+# Arguments: xs, numbers.
+# Result: {value index}.
+# Errors: ZIBEL CHECK EMPTY for an empty list, never a zero.
+proc zibel::sim::worst {xs} {
+    if {![llength $xs]} {
+	return -code error -errorcode {ZIBEL CHECK EMPTY} "no values"
+    }
+    set w [lindex $xs 0]
+    set at 0
+    set i 0
+    foreach x $xs {
+	if {$x > $w} {
+	    set w $x
+	    set at $i
+	}
+	incr i
+    }
+    list $w $at
 }
 
 package provide zibel::sim 0.1

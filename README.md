@@ -25,7 +25,11 @@ itself:
 | what CI runs | `bash .ci/run` |
 
 - `bin/zibel run` characterises the spine cells at the typ corner, writes their
-  Liberty files under `out/typ/` and a short report, `out/typ/report.md`.
+  Liberty files under `out/typ/` and a short report, `out/typ/report.md`, and
+  makes the npn13G2 look-up tables at typ, slow and fast
+  (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it).
+  `bin/zibel cells` does the cells alone, `bin/zibel hbt ?-corner C?` the
+  npn13G2 tables alone (all three corners unless one is named).
 - `tclsh tests/all.tcl` runs every `tests/*.test` file, each in a tclsh of its
   own, and ends with the line `N passed, N failed`; a glob picks a subset
   (`tclsh tests/all.tcl kit*`). A skipped test counts as failed. The tests
@@ -56,7 +60,15 @@ verdict, one line per stage of the timed path
 and each input pin's capacitance beside the kit's figure (a figure, not a
 gate), and writes `out/typ/report.md`: tau, the logical effort g and
 parasitic delay p of every arc and edge, the fit residuals, every check row,
-and gnuplot pictures of the fits under `out/typ/plots/`.
+and gnuplot pictures of the fits under `out/typ/plots/`. For the npn13G2 it
+prints, per corner, the rows written and not extracted and every proof row
+with its value against its allowance, closing with
+`npn13G2 proofs at CORNER: N passed, N failed`, and writes
+`out/CORNER/hbt/report.md` (the table, each fit's window and residual, the
+knee on both axes, the proofs) with four pictures per Nx under
+`out/CORNER/hbt/plots/`: the Gummel plot with the fitted lines and the knee,
+self-heating off and on; beta against Ic; C_BE and C_BC against bias with
+the fitted laws; fT against Ic with the tauf line.
 
 Pin capacitance is, per edge, the charge the pin takes while it crosses from
 one slew threshold to the other, over the voltage between them, on a ramp of
@@ -75,16 +87,120 @@ brute-force sweep of sg13g2_inv_1 on the kit's 7 x 7 grid, and how each
 table fares at the unseen points.
 
 Copies from one run, with the command that made them, are in
-`docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures) and a
-written Liberty file in `docs/liberty/`. They are samples of a run, not
+`docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures; and
+`hbt_typ.md`, the npn13G2 report at typ cut to Nx = 1 and 4, with two
+pictures) and a written Liberty file in `docs/liberty/`. They are samples of a run, not
 figures that a later run must repeat.
+
+## The npn13G2 look-up tables
+
+Zibel specification, section 3.1, after "The Electrical Properties of
+Self-Aligned High Speed Bipolar Transistor", section IV.1. Made at the three
+corners that load an HBT section of their own (typ: hbt_typ, 25 °C; slow:
+hbt_wcs, 125 °C; fast: hbt_bcs, -40 °C), for the emitter multiplier Nx = 1
+to 10, one npn13G2 per deck, self-heating off (`selft=0`) for the fits. One
+tab-separated file per corner, `out/CORNER/hbt/npn13G2.tsv`, header
+`Nx Is_A n Ik_A beta0 C2 Ne Re_ohm Rc_ohm Cje0_F Vje_V Mje Cjc0_F Vjc_V Mjc
+tauf_s`, one row per Nx; `zibel::hbt lookup CORNER NX NAME ?OUT?` reads one
+figure back. Decks: `templates/hbt_*.sp.tmpl`; fits: `lib/zibel/hbt.tcl`,
+plain Tcl on the project's least squares (`zibel::fit`).
+
+- **Sweeps.** Gummel at Vcb = 0 (selft 0 for the fits, selft 1 drawn beside
+  it), open collector (Re), saturation at four base currents (Rc), AC runs of
+  the E-B and C-B capacitance against bias, and |h21| against frequency at
+  thirteen collector currents over three decades below the rated current
+  (fT). The rated current is the model's valid range as the kit's model file
+  states it (3 mA per unit of Nx). A run that falls back to a transient
+  operating point, prints a singular matrix that gmin stepping does not then
+  solve, or leaves a sweep with a jump, is a failed run that names its deck.
+- **Is and n**: a line through ln Ic against Vbe over the ideal window, the
+  longest run of points around the least local ideality whose local
+  ideality is within 0.5 % of it (currents below 1e-7 of the rated current
+  left out: their slopes are numerical noise).
+- **Re**: the slope of the collector voltage against the emitter current in
+  the open-collector sweep, from half the rated current to it. The emitter
+  current is measured, not taken as the base current: the forward-biased
+  base-collector junction drives the parasitic substrate transistor, and
+  about a fifth of the base current leaves by the substrate at Nx = 1 (taken
+  as the base current, Re came out 24.4 ohm instead of 28.8 ohm at typ,
+  Nx = 1, and the knee fit missed by 7 %).
+- **Rc**: the slope of Vce − Re·Ie against Ic at base currents of 1/32, 1/16,
+  1/8 and 1/4 of the rated current (the collector current swept to half the
+  rated current, so the forced gain stays at 16 or less: deep saturation),
+  extrapolated in 1/Ib to 1/Ib = 0. The saturated junctions add a
+  resistance-like term that falls as 1/Ib (at typ, Nx = 1: 62.5, 59.1, 56.8
+  and 55.2 ohm at the four base currents, 54.6 ohm extrapolated).
+- **Ik**: the knee model Ic = Is·e^x / qb, qb = (1 + sqrt(1 + 4·Is·e^x/Ik))/2,
+  x = (Vbe − Re·Ie)/(n·Vt), has the ideal line (the paper's equation 2) and
+  the high-injection line ln Ic = ½ ln(Is·Ik) + x/2 (equation 5, with the
+  ideality n) as its asymptotes, which cross at Ic = Ik. Ik is fitted by
+  least squares in ln Ic on the internal axis, over the points above the
+  ideal window up to the rated current. The same fit on the external Vbe
+  (Re = 0) is reported beside it: at typ, Nx = 1, 0.22 mA against 2.7 mA,
+  because Re·Ie is 78 mV (3 thermal voltages) at the knee and a line of half
+  the ideal slope through points pushed 78 mV to the right meets the ideal
+  line an order of magnitude lower. A row is not written (it stands on the
+  list of unmet figures with its reason) when the sweep shows no knee inside
+  the rated current: the local ideality on Vbe − Re·Ie must reach 1.3 n by
+  then (in the knee model it does so at Ic = 0.43 Ik). This is judged on the
+  sweep, not on the fitted Ik.
+- **beta0, C2, Ne**: Ib = Is/beta0·(e^(Vbe/(n·Vt)) − 1) + C2·Is·(e^(Vbe/(Ne·Vt))
+  − 1) (equations 8 and 9) by least squares in relative error over the
+  Gummel points up to the top of the ideal window with Ib of at least 100·Nx
+  times the sweep's abstol; Ne by golden-section search, the two amplitudes
+  linear. The worst residual is in the report (6 % at typ: the model's ideal
+  base current has an ideality of its own).
+- **Cje(V), Cjc(V)**: C0/(1 − V/Vj)^m by least squares in ln C, over V_BE from
+  −1.0 to 0.5 V and V_BC from −1.6 to 0.2 V (above these, at 125 °C, the
+  stored charge of the forward-biased junction adds to the AC capacitance
+  and the sweep bends: a jump that the run checks catch).
+- **tauf**: fT is f·|h21| where |h21| falls through 8 (the single-pole slope
+  there is −0.99 to −1.00); 1/(2π fT) against 1/Ic is a line over the
+  currents below the one of the greatest fT, fitted in relative error
+  (unweighted, the low currents alone set the intercept: 0.289 ps instead
+  of 0.243 ps at typ, Nx = 1), whose intercept is tauf + C_BC·(Re + Rc);
+  tauf is the intercept less C_BC·(Re + Rc) with C_BC from the fitted law at
+  the runs' base-collector voltage (V_CE = 1.2 V).
+
+The table's laws are meant over these ranges, and the sign-off judges them
+there: Ic from the least Vbe of the model's valid range (0.65 V, as the
+kit's model file states it) up to the rated current; Ib where Ib is at least
+100 fA·Nx and Ic at most 10 µA·Nx; C_BE from −1.0 to 0.5 V, C_BC from −1.6
+to 0.2 V. (Below 0.65 V at 125 °C about 0.085 nA leaks from collector to
+substrate at Nx = 1, which no column holds: the law misses Ic by 6.5 % at
+1 nA there.)
+
+The sign-off of the tables (`lib/zibel/check/hbtcheck.tcl`, package
+`zibel::hbtcheck`, decks `templates/check/hbt_*.sp.tmpl`) shares no code
+with the extraction (see below). Its proofs, one row per corner, Nx and
+proof, each failing the job when missed:
+
+| proof | how the sign-off measures | limit |
+|---|---|---|
+| ic-repredict | Ic solved from Is, n, Ik, Re and beta0 (bisection on ln Ic) against a Gummel sweep of its own at Vbe values on no 5 mV grid | ic_repredict_rel |
+| cap-be, cap-bc | the laws against AC runs of its own at biases off the fit's 0.1 V grid | cap_rel, cap_abs |
+| beta-c2-ne | Ib from beta0, C2 and Ne against the same Gummel sweep | 25 % |
+| re | Re from the fall of Ib below its ideal line at high current | 10 % |
+| rc | Rc from an open-emitter flyback (slope of the emitter voltage against the collector current) | 20 % |
+| tauf | the charge stored per unit of collector current, from the phase of the current gain at 1 MHz | 10 % |
+
+The last four tolerances were set from the agreement measured at typ, slow
+and fast for Nx = 1, 4 and 10 before the proofs gated anything (tauf's was
+tightened from 30 % to 10 % once the extraction fitted its fT line in
+relative error); each catches a figure off by a factor of 2 either way
+(their reasons and the measured spread are in the header of
+`hbtcheck.tcl`). Halving C2 at slow is
+caught only just (1.03 of the tolerance): at 125 °C the non-ideal base
+current is a small part of Ib above 0.25 V. Planted fault F6 (log10 in the
+knee fit) is caught by the Ic re-prediction at every corner and Nx.
 
 ## How the models are made and judged
 
 Two paths that share no code, deck or result: the characterisation makes the
 models, the sign-off judges the files it wrote.
 
-- **Characterisation** (`lib/zibel/*.tcl`, templates `templates/*.tmpl`):
+- **Characterisation** (`lib/zibel/*.tcl`, templates `templates/*.tmpl`;
+  the npn13G2 tables in `zibel::hbt`, see above):
   corners from `zibel::spec`, kit files from `zibel::kit`, decks rendered by
   `zibel::deck` and run by `zibel::run`, the kit's netlist read by
   `zibel::netlist`, thresholds and the kit's index read from the kit's
@@ -106,9 +222,12 @@ models, the sign-off judges the files it wrote.
   (`zibel::sim`, a PULSE input and the thresholds it read itself), and it
   measures pin capacitance itself (its own transient deck of the same
   definition). OpenSTA (`zibel::sta`) and
-  Yosys (`zibel::yosys`) belong to it. A test checks that no sign-off file
-  names a characterisation package; the planted faults F4, F8 and F9 sit in
-  the characterisation only and are caught.
+  Yosys (`zibel::yosys`) belong to it, and so do the proofs of the npn13G2
+  tables (`zibel::hbtcheck`: its own table reader, decks and formulas; the
+  kit's rated current and valid Vbe read from the model file's header by
+  `zibel::ref`). A test checks that no sign-off file names a
+  characterisation package; the planted faults F4, F6, F8 and F9 sit in the
+  characterisation only and are caught.
 - Sign-off checks, each failing CI on a miss: OpenSTA reads every file with
   every log line understood; Yosys maps `synth/small.v` with `abc -liberty`
   on the one-library file of the plain view (ABC refuses one-cell libraries
@@ -133,9 +252,10 @@ models, the sign-off judges the files it wrote.
 bin/zibel          command line: one subcommand per job
 lib/zibel/         the characterisation, one namespace per file (zibel::kit,
                    zibel::spec, zibel::deck, zibel::run, zibel::cell,
-                   zibel::fit, zibel::table, zibel::liberty, ...)
+                   zibel::fit, zibel::table, zibel::liberty, zibel::hbt, ...)
 lib/zibel/check/   the sign-off, apart from it (zibel::ref, zibel::libread,
-                   zibel::sim, zibel::check, zibel::sta, zibel::yosys)
+                   zibel::sim, zibel::check, zibel::sta, zibel::yosys,
+                   zibel::hbtcheck)
 templates/         SPICE deck templates of the characterisation (*.sp.tmpl)
 templates/check/   the sign-off's deck templates
 sta/               Tcl scripts for OpenSTA
