@@ -35,12 +35,20 @@
 #	    beta0, C2, Ne
 #	             Ib = Is/beta0 (e^(Vbe/(n Vt)) - 1) + C2 Is (e^(Vbe/(Ne Vt))
 #	             - 1) (equations 8 and 9) by least squares in relative
-#	             error over the sweep up to the top of the ideal window
+#	             error over the sweep up to the top of the ideal window,
+#	             where Ib is at least 100 Nx times the runs' abstol
 #	    Cje0 Vje Mje, Cjc0 Vjc Mjc
-#	             C(V) = C0 / (1 - V/Vj)^m by least squares in ln C
+#	             C(V) = C0 / (1 - V/Vj)^m by least squares in ln C, over
+#	             V_BE from -1.0 to 0.5 V and V_BC from -1.6 to 0.2 V
 #	    tauf     1/(2 pi fT) against 1/Ic is a line whose intercept is
-#	             tauf + C_BC (Re + Rc); fitted over the currents below the
-#	             one of the greatest fT, C_BC (Re + Rc) taken off
+#	             tauf + C_BC (Re + Rc); fitted in relative error over the
+#	             currents below the one of the greatest fT, C_BC (Re + Rc)
+#	             taken off
+#	A row is not written when the sweep shows no knee inside the rated
+#	current (reach below 1.3: see Unextractable); it stands on the list
+#	of unmet figures with its reason (OUT/CORNER/hbt/unextracted.txt).
+#	A failed run, a jump in a sweep or a fit that cannot be made is an
+#	error that names the deck.
 #	The rated current (the model's valid range, "ic: <(0.003*Nx) A" in the
 #	header of the kit's model file) bounds every sweep's fit window.
 #
