@@ -443,7 +443,7 @@ test hbtcheck-2.12 {a log that tells of a failed or doubtful analysis is no soun
 	"doAnalyses: TRAN:  Timestep too small"
 	"REF ic_3 nan"
 	"simulation(s) aborted"
-    } {expr {[zibel::hbtcheck::LogVerdict $log] eq {} ? "sound" : "failed"}}
+    } {expr {[zibel::sim::Rejected $log $zibel::hbtcheck::reject] eq {} ? "sound" : "failed"}}
 } -result {sound failed failed failed failed failed failed failed}
 
 # --- the gates, on measurements made from a row's own laws ----------------

@@ -154,8 +154,8 @@ test run-1.11 {a value of nan or inf is an error that names the deck} -body {
 
 test run-1.12 {number: finite numbers as ngspice prints them, nothing else} -body {
     list [lmap v {0 -1 1.5 .5 7.71813E-11 -3.2e+02 1e9} {zibel::run number $v}] \
-	[lmap v {nan inf -inf 1.2V {} 1e 0x10 {1 2}} {zibel::run number $v}]
-} -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0}}
+	[lmap v {nan inf -inf 1.2V {} 1e 0x10 {1 2} 1e999 -2e400} {zibel::run number $v}]
+} -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0 0}}
 
 # --- batch on real ngspice runs ------------------------------------------------------
 

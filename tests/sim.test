@@ -188,8 +188,8 @@ test sim-2.1 {number: finite numbers as ngspice prints them} -body {
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 test sim-2.2 {number: nan, inf, units, empty and other words are not} -body {
-    lmap v {nan NaN -nan inf -inf Inf 1.2V {} { } 1e 0x10 {1 2} 1,5 . e5 1e+} {zibel::sim number $v}
-} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+    lmap v {nan NaN -nan inf -inf Inf 1.2V {} { } 1e 0x10 {1 2} 1,5 . e5 1e+ 1e999 -2e400} {zibel::sim number $v}
+} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
 
 test sim-3.1 {rundir of a folder makes it and gives its normalized path} -body {
     set d [file join $simtest::tmp a b .. c]
@@ -253,7 +253,7 @@ test sim-5.2 {a folder per deck: the kit's .spiceinit, the deck, its log and sta
 	[expr {[simtest::Slurp [file join $j deck.sp]] eq $deck}] \
 	[string trim [simtest::Slurp [file join $j status]]] \
 	[regexp -line {^REF vend \S+$} [simtest::Slurp [file join $j deck.log]]]
-} -result {{.spiceinit deck.log deck.sp run.sh status} 1 1 0 1}
+} -result {{.spiceinit deck.err deck.log deck.sp run.sh status} 1 1 0 1}
 
 test sim-5.3 {only the keys expected come back} -body {
     set res [zibel::sim run [list [dict create name one deck [simtest::Deck 2.5k] expect {vend}]] \
@@ -290,6 +290,27 @@ test sim-5.8 {one failed deck among good ones fails the batch, naming the failed
     list [expr {$code eq [list ZIBEL CHECK RUN [file join [file normalize $d] bad deck.sp]]}] \
 	[file exists [file join $d good status]]
 } -result {1 1}
+
+test sim-5.16 {a deck whose output has a line of its reject pattern fails, naming the deck and the line; an exempt line does not; a deck without the key is not judged} -body {
+    set reject {{(?i)transient op|warning} {^Warning: gmin stepping failed$}}
+    set bad [simtest::Deck 910 {} {echo "Note: Transient op started"}]
+    set ok [simtest::Deck 920 {} {echo "Warning: gmin stepping failed"}]
+    lassign [simtest::Failure {zibel::sim run [list [dict create name bad deck $bad \
+	expect {vend} reject $reject]] [simtest::Dir] test}] code msg
+    set fine [zibel::sim run [list [dict create name ok deck $ok expect {vend} reject $reject]] \
+	[simtest::Dir] test]
+    set plain [zibel::sim run [list [dict create name plain deck [simtest::Deck 930 {} \
+	{echo "Note: Transient op started"}] expect {vend}]] [simtest::Dir] test]
+    list [lrange $code 0 2] [string match "*bad/deck.sp: its log says \"Note: Transient op started\"*" $msg] \
+	[dict exists $fine ok vend] [dict exists $plain plain vend]
+} -result {{ZIBEL CHECK RUN} 1 1 1}
+
+test sim-5.17 {Rejected: the first matching line, exempt lines skipped, both orders of a rejected and an exempt line} -body {
+    set r {{fail|singular} {^ok: fail$}}
+    list [zibel::sim::Rejected "a\nok: fail\nsingular x\n" $r] \
+	[zibel::sim::Rejected "singular x\nok: fail\n" $r] \
+	[zibel::sim::Rejected "ok: fail\nb\n" $r] [zibel::sim::Rejected "" $r]
+} -result {{singular x} {singular x} {} {}}
 
 test sim-5.9 {the same deck text run again is not run: its values come from memory} -body {
     set deck [simtest::Deck 800]

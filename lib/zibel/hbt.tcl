@@ -60,7 +60,7 @@
 #	dict kept in OUT/CORNER/hbt/fits.dict, one Tcl dict a line.
 
 namespace eval zibel::hbt {
-    namespace export columns corners rated extract lookup read write \
+    namespace export columns corners corner sweeps rated extract lookup read write \
 	fitideal fitre fitrc fitknee fitbase fitjunction fitft fittauf \
 	vt predict smooth reach
     namespace ensemble create
@@ -122,12 +122,12 @@ proc zibel::hbt::corners {} {
     return $out
 }
 
-# zibel::hbt::Corner --
+# zibel::hbt::corner --
 #	A corner row that has a table.
 # Arguments: corner, a name.
 # Result: its dict.
 # Errors: ZIBEL CORNER for an unknown corner or one without a table.
-proc zibel::hbt::Corner {corner} {
+proc zibel::hbt::corner {corner} {
     set c [zibel::spec corner $corner]
     if {$corner ni [corners]} {
 	return -code error -errorcode [list ZIBEL CORNER $corner] \
@@ -135,6 +135,15 @@ proc zibel::hbt::Corner {corner} {
 	    [join [corners] {, }] (one per HBT section)"
     }
     return $c
+}
+
+# zibel::hbt::sweeps --
+# Result: the settings of the sweeps (the dict "sweep": per procedure,
+#	its ranges, options and frequencies), for those who draw or report
+#	them.
+proc zibel::hbt::sweeps {} {
+    variable sweep
+    return $sweep
 }
 
 # zibel::hbt::Nx --
@@ -712,6 +721,31 @@ proc zibel::hbt::Law {c0 vj m v} {
     expr {$c0 / pow(1.0 - $v / $vj, $m)}
 }
 
+# zibel::hbt::Gummel --
+#	A Gummel sweep as the fits use it: rising in Vbe, its bottom points
+#	under the solver's floor dropped (Above), checked for currents that
+#	are not positive and for jumps; the selft 0 sweep must also reach
+#	the rated current.
+# Arguments: corner dict, nx, res (the first batch's results), selft.
+# Result: dict vbe ic ib.
+# Errors: ZIBEL RUN naming the deck.
+proc zibel::hbt::Gummel {corner nx res selft} {
+    variable sweep
+    set job hbt_gummel_[dict get $corner name]_nx${nx}_selft$selft
+    set r [Above [Ascending [dict get $res $job] vbe] \
+	[expr {100.0 * [dict get $sweep gummel abstol]}]]
+    Smooth $job "ln Ic" [dict get $r vbe] [Logs $job Ic [dict get $r ic]]
+    Smooth $job "ln Ib" [dict get $r vbe] [Logs $job Ib [dict get $r ib]]
+    set irated [rated $nx]
+    set top [tcl::mathfunc::max {*}[dict get $r ic]]
+    if {!$selft && $top < $irated} {
+	return -code error -errorcode [list ZIBEL RUN $job] \
+	    "deck $job.sp: the sweep ends at Ic = [format %.3g $top] A, below\
+	    the rated current [format %.3g $irated] A: it does not reach the knee"
+    }
+    return $r
+}
+
 # zibel::hbt::Fit --
 #	All the fits of one corner and Nx from its runs.
 # Arguments: corner dict, nx, res (dict job name -> results of the first
@@ -726,21 +760,9 @@ proc zibel::hbt::Fit {corner nx res {ft {}}} {
     set irated [rated $nx]
     set sw {}
     foreach selft {0 1} {
-	set job hbt_gummel_${name}_nx${nx}_selft$selft
-	set r [Above [Ascending [dict get $res $job] vbe] \
-	    [expr {100.0 * [dict get $sweep gummel abstol]}]]
-	Smooth $job "ln Ic" [dict get $r vbe] [Logs $job Ic [dict get $r ic]]
-	Smooth $job "ln Ib" [dict get $r vbe] [Logs $job Ib [dict get $r ib]]
-	dict set sw gummel$selft $r
+	dict set sw gummel$selft [Gummel $corner $nx $res $selft]
     }
     set g [dict get $sw gummel0]
-    set top [tcl::mathfunc::max {*}[dict get $g ic]]
-    if {$top < $irated} {
-	return -code error -errorcode [list ZIBEL RUN hbt_gummel_${name}_nx${nx}_selft0] \
-	    "deck hbt_gummel_${name}_nx${nx}_selft0.sp: the sweep ends at Ic =\
-	    [format %.3g $top] A, below the rated current [format %.3g $irated] A:\
-	    it does not reach the knee"
-    }
     set job hbt_re_${name}_nx$nx
     set r [dict get $res $job]
     Smooth $job "Vce" [dict get $r ie] [dict get $r vce]
@@ -882,7 +904,7 @@ proc zibel::hbt::Positive {corner fit} {
     set row [dict get $fit row]
     foreach k [columns] {
 	set v [dict get $row $k]
-	if {![Finite $v] || $v <= 0} {
+	if {![zibel::run number $v] || $v <= 0} {
 	    return -code error -errorcode [list ZIBEL FIT $corner [dict get $row Nx] $k] \
 		"npn13G2 at $corner, Nx = [dict get $row Nx]: the fit gives $k = \"$v\",\
 		not a positive number"
@@ -914,7 +936,7 @@ proc zibel::hbt::Named {corner nx script} {
 # Side effects: writes OUT/CORNER/hbt/npn13G2.tsv whole or not at all,
 #	fits.dict, unextracted.txt and the sweeps under sweeps/.
 proc zibel::hbt::extract {out corner {nxs {1 2 3 4 5 6 7 8 9 10}}} {
-    set c [Corner $corner]
+    set c [corner $corner]
     set nxs [lmap nx $nxs {Nx $nx}]
     set dir [file join $out $corner hbt]
     file mkdir $dir
@@ -925,8 +947,7 @@ proc zibel::hbt::extract {out corner {nxs {1 2 3 4 5 6 7 8 9 10}}} {
     set res [zibel::run batch $jobs -dir [file join $dir runs] -label "npn13G2 $corner"]
     set ftjobs {}
     foreach nx $nxs {
-	set fit [Named $corner $nx {Fit $c $nx $res}]
-	lappend ftjobs [FtJob $c $nx [dict get $fit sweeps gummel0]]
+	lappend ftjobs [FtJob $c $nx [Gummel $c $nx $res 0]]
     }
     set ftres [zibel::run batch $ftjobs -dir [file join $dir runs] -label "npn13G2 $corner fT"]
     set rows {}
@@ -1010,12 +1031,6 @@ proc zibel::hbt::Atomic {file text} {
     file rename -force $tmp $file
 }
 
-# zibel::hbt::Finite --
-#	Whether a string is a finite number (not nan, not inf).
-proc zibel::hbt::Finite {v} {
-    expr {[string is double -strict $v] && $v == $v && abs($v) < 1e308}
-}
-
 # zibel::hbt::write --
 #	Writes a table file.
 # Arguments: file; rows, list of row dicts.
@@ -1067,7 +1082,7 @@ proc zibel::hbt::read {file} {
 	}
 	set row {}
 	foreach k $cols v $vals {
-	    if {![Finite $v]} {
+	    if {![zibel::run number $v]} {
 		return -code error -errorcode [list ZIBEL HBT FILE $file] \
 		    "npn13G2 table $file, line $ln: $k is \"$v\", not a number"
 	    }
@@ -1098,7 +1113,7 @@ proc zibel::hbt::read {file} {
 #	list of unmet figures).
 proc zibel::hbt::lookup {corner nx name {out {}}} {
     variable defaultOut
-    Corner $corner
+    corner $corner
     set nx [Nx $nx]
     if {$name ni [columns]} {
 	return -code error -errorcode [list ZIBEL HBT NAME $name] \

@@ -123,13 +123,7 @@ proc zibel::main::signoff {out corner omit} {
 	    lappend rows {*}$res
 	}
     }
-    set file [file join $out $corner checks.txt]
-    set f [open $file w]
-    foreach row $rows {
-	puts $f $row
-    }
-    puts $f end
-    close $f
+    SaveRows [file join $out $corner checks.txt] $rows
     set pins [PinFigures $out $corner]
     report $out $corner $rows $pins
     figures $rows
@@ -270,6 +264,18 @@ proc zibel::main::Readers {out corner} {
     return $rows
 }
 
+# zibel::main::SaveRows --
+#	Writes check rows, one Tcl dict a line, the last line "end".
+# Arguments: file, rows.
+proc zibel::main::SaveRows {file rows} {
+    set f [open $file w]
+    foreach row $rows {
+	puts $f $row
+    }
+    puts $f end
+    close $f
+}
+
 # zibel::main::hbt --
 #	The npn13G2 tables (Zibel specification, section 3.1) and their
 #	proofs (section 4.3): per corner, the extraction writes
@@ -282,12 +288,7 @@ proc zibel::main::Readers {out corner} {
 proc zibel::main::hbt {out corners} {
     # Every corner named is checked before any run.
     foreach corner $corners {
-	zibel::spec corner $corner
-	if {$corner ni [zibel::hbt corners]} {
-	    return -code error -errorcode [list ZIBEL CORNER $corner] \
-		"corner \"$corner\" has no npn13G2 table: the tables are made at\
-		[join [zibel::hbt corners] {, }] (one per HBT section)"
-	}
+	zibel::hbt corner $corner
     }
     set failed 0
     foreach corner $corners {
@@ -304,13 +305,7 @@ proc zibel::main::hbt {out corners} {
 		item "judged nothing" value 0 limit - pass 0 \
 		detail "the proofs returned no row for $corner"]]
 	}
-	set dir [file join $out $corner hbt]
-	set f [open [file join $dir checks.txt] w]
-	foreach row $rows {
-	    puts $f $row
-	}
-	puts $f end
-	close $f
+	SaveRows [file join $out $corner hbt checks.txt] $rows
 	HbtReport $out $corner $ext $rows
 	puts "npn13G2 at $corner: [llength [dict get $ext rows]] rows written to\
 	    [dict get $ext file], [llength [dict get $ext missing]] not extracted"
@@ -358,12 +353,10 @@ proc zibel::main::HbtReport {out corner ext rows} {
     append t "\n## Proofs (Zibel specification, section 4.3)\n\n"
     append t [RowsTable $rows]
     append t "\n## Pictures\n\n"
-    if {[info commands ::zibel::plot::hbt] ne {}} {
-	foreach row [dict get $ext rows] {
-	    set nx [dict get $row Nx]
-	    foreach png [zibel::plot hbt $dir $nx $row [dict get $ext fits $nx]] {
-		append t "- plots/[file tail $png]\n"
-	    }
+    foreach row [dict get $ext rows] {
+	set nx [dict get $row Nx]
+	foreach png [zibel::plot hbt $dir $nx $row [dict get $ext fits $nx]] {
+	    append t "- plots/[file tail $png]\n"
 	}
     }
     set f [open [file join $dir report.md] w]

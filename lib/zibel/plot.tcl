@@ -20,6 +20,7 @@
 #	the pictures for the curve that gnuplot cannot draw as a function.
 
 package require zibel::deck
+package require zibel::run
 package require zibel::hbt
 
 namespace eval zibel::plot {
@@ -128,8 +129,8 @@ proc zibel::plot::hbt {dir nx row more} {
 # Arguments: row, more (as for hbt).
 # Result: dict name -> number (Is n Ik beta0 C2 Ne Re Rc Cje0 Vje Mje
 #	Cjc0 Vjc Mjc tauf; lo hi of the ideal window; kfrom kto of the
-#	knee window; cjeworst cjcworst; vt irated Vk_int Vk_ext; a b of the
-#	tauf fit; cbcft).
+#	knee window; cjeworst cjcworst; vt irated Vk_int Vk_ext; a b points
+#	fTmax IcfTmax of the tauf fit; cbcft).
 # Errors: ZIBEL PLOT naming the figure when it is missing or not a
 #	finite number.
 proc zibel::plot::Figures {row more} {
@@ -144,6 +145,8 @@ proc zibel::plot::Figures {row more} {
 	cjeworst more {cje worst}  cjcworst more {cjc worst}
 	vt more vt  irated more irated  Vk_int more Vk_int  Vk_ext more Vk_ext
 	a more {tauf a}  b more {tauf b}  cbcft more cbcft
+	points more {tauf points}  fTmax more {tauf fTmax}
+	IcfTmax more {tauf IcfTmax}
     } {
 	set d [set $src]
 	set what [dict get {row "the table row has" more "the fit's other figures have"} $src]
@@ -152,7 +155,7 @@ proc zibel::plot::Figures {row more} {
 		"npn13G2 plot: $what no \"$path\""
 	}
 	set v [dict get $d {*}$path]
-	if {![string is double -strict $v] || !($v == $v) || abs($v) == Inf} {
+	if {![zibel::run number $v]} {
 	    return -code error -errorcode [list ZIBEL PLOT $src $path] \
 		"npn13G2 plot: $what \"$path\" = \"$v\", not a finite number"
 	}
@@ -346,7 +349,7 @@ proc zibel::plot::HbtCap {stem head fig data} {
     foreach p {cbe cbc} P {BE BC} c0 [list $Cje0 $Cjc0] vj [list $Vje $Vjc] \
 	m [list $Mje $Mjc] worst [list $cjeworst $cjcworst] {
 	# The frequency of the AC runs, from zibel::hbt's sweeps.
-	dict set values ${P}_FREQ [format %g [expr {[dict get $zibel::hbt::sweep $p freq] / 1e6}]]
+	dict set values ${P}_FREQ [format %g [expr {[dict get [zibel::hbt sweeps] $p freq] / 1e6}]]
 	set vs [Column [dict get $data $p rows] 0]
 	set vlo [tcl::mathfunc::min {*}$vs]
 	set vhi [tcl::mathfunc::max {*}$vs]
@@ -375,24 +378,16 @@ proc zibel::plot::HbtFt {stem head fig data} {
     set rows [dict get $data ft rows]
     set ics [Column $rows 0]
     set fts [Column $rows 1]
-    # The greatest fT of the file, as written there: the points fitted
-    # are those at a lower current (zibel::hbt fittauf).
-    set peak [lindex $rows [lsearch -exact -real $fts [tcl::mathfunc::max {*}$fts]]]
-    set used {}
-    foreach r $rows {
-	if {[lindex $r 0] < [lindex $peak 0]} {
-	    lappend used $r
-	}
-    }
-    if {![llength $used]} {
-	set used [list $peak]
-    }
+    # The points that the fit used, as it reports them: the first
+    # "points" currents, those below the one of the greatest fT.
+    set used [lrange $rows 0 [expr {int($points) - 1}]]
+    set peak [list $IcfTmax $fTmax]
     set uics [Column $used 0]
     set icmin [tcl::mathfunc::min {*}$ics]
     set icmax [tcl::mathfunc::max {*}$ics $irated]
     set script [zibel::deck render hbt_ft.gp.tmpl [dict create \
 	PNG ${stem}_ft.png \
-	TITLE "$head: transit frequency at Vce = [dict get $zibel::hbt::sweep ft vce] V" \
+	TITLE "$head: transit frequency at Vce = [dict get [zibel::hbt sweeps] ft vce] V" \
 	FT [dict get $data ft file] ICPEAK [lindex $peak 0] FTPEAK [lindex $peak 1] \
 	A $a B $b TAUF $tauf IRATED $irated \
 	ULO [tcl::mathfunc::min {*}$uics] UHI [tcl::mathfunc::max {*}$uics] \

@@ -333,7 +333,11 @@ proc zibel::run::Read {id chan job w deck} {
 # Arguments: v.
 # Result: 1 or 0.
 proc zibel::run::number {v} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+	return 0
+    }
+    # Written as a number, but too large to be one (1e999).
+    expr {abs(double($v)) <= 1.7976931348623157e308}
 }
 
 package provide zibel::run 0.1

@@ -153,11 +153,12 @@ namespace eval zibel::hbtcheck {
 	ic-repredict {gummel} cap-be {cap} cap-bc {cap} beta-c2-ne {gummel}
 	re {gummel} rc {flyback} tauf {gummel flyback tauf}
     }
-    # Decks handed to zibel::sim at once (the machine is shared).
-    variable batch 4
-    # Deck text -> the verdict on its log ("" when sound), kept because
-    # zibel::sim does not run a deck again within a process.
-    variable logs [dict create]
+    # A log line that tells of a failed or doubtful analysis fails its
+    # deck (zibel::sim run, job key reject): pattern and exempt.  Failed
+    # gmin stepping is followed by source stepping, whose failure leads
+    # to a transient operating point: both are caught.
+    variable reject {{(?i)error|abort|transient op|singular|too small|\mnan\M|fail|warning}
+	{^\s*Warning: (Dynamic|True) gmin stepping failed\s*$}}
 }
 
 # zibel::hbtcheck::Row --
@@ -171,17 +172,6 @@ proc zibel::hbtcheck::Row {check nx item value limit pass detail} {
 #	The failing row of a proof that could not run or judged nothing.
 proc zibel::hbtcheck::Fail {check nx item detail} {
     Row $check $nx $item error - 0 $detail
-}
-
-# zibel::hbtcheck::Number --
-#	Whether a string is a finite number written in decimal.
-# Result: 1 or 0.
-proc zibel::hbtcheck::Number {s} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $s]} {
-	return 0
-    }
-    set x [expr {double($s)}]
-    expr {$x == $x && abs($x) <= 1.7976931348623157e308}
 }
 
 # zibel::hbtcheck::columns --
@@ -243,7 +233,7 @@ proc zibel::hbtcheck::table {file} {
 	}
 	set row [dict create]
 	foreach c $columns v $fields {
-	    if {![Number $v]} {
+	    if {![zibel::sim number $v]} {
 		return -code error -errorcode [list ZIBEL CHECK HBT $file $no] \
 		    "npn13G2 table $file, line $no: $c is \"$v\", not a number"
 	    }
@@ -680,6 +670,7 @@ proc zibel::hbtcheck::Jobs {c nx} {
     variable vce
     variable vbeTauf
     variable highFraction
+    variable reject
     set models [zibel::ref hbtmodels $c]
     set title "Nx=$nx at [dict get $c name]"
     set rated [zibel::ref hbtrated $nx]
@@ -690,7 +681,7 @@ proc zibel::hbtcheck::Jobs {c nx} {
     for {set k 0} {$k < $count} {incr k} {
 	lappend expect v_$k ic_$k ib_$k ie_$k
     }
-    lappend jobs [dict create kind gummel name hbt_gummel_nx$nx expect $expect \
+    lappend jobs [dict create kind gummel name hbt_gummel_nx$nx expect $expect reject $reject \
 	deck [zibel::sim render hbt_gummel [dict create TITLE $title MODELS $models \
 	NX $nx START $start STEP $step COUNT $count]]]
     # Capacitances.
@@ -701,7 +692,7 @@ proc zibel::hbtcheck::Jobs {c nx} {
     for {set k 0} {$k < [llength $vbcCap]} {incr k} {
 	lappend expect ibc_$k dbc_$k cbc_$k
     }
-    lappend jobs [dict create kind cap name hbt_cap_nx$nx expect $expect \
+    lappend jobs [dict create kind cap name hbt_cap_nx$nx expect $expect reject $reject \
 	deck [zibel::sim render hbt_cap [dict create TITLE $title MODELS $models \
 	NX $nx FREQ $freq VBE [Values $vbeCap] VBC [Values $vbcCap]]]]
     # Flyback: the forced current up to 1.4 times the rated current (some
@@ -712,7 +703,7 @@ proc zibel::hbtcheck::Jobs {c nx} {
     for {set k 0} {$k < $fcount} {incr k} {
 	lappend expect ic_$k ve_$k
     }
-    lappend jobs [dict create kind flyback name hbt_flyback_nx$nx expect $expect \
+    lappend jobs [dict create kind flyback name hbt_flyback_nx$nx expect $expect reject $reject \
 	count $fcount \
 	deck [zibel::sim render hbt_flyback [dict create TITLE $title MODELS $models \
 	NX $nx STEP $fstep COUNT $fcount]]]
@@ -727,72 +718,34 @@ proc zibel::hbtcheck::Jobs {c nx} {
     for {set k 0} {$k < [llength $vs]} {incr k} {
 	lappend expect ic_$k hr_$k hi_$k ibc_$k db_$k
     }
-    lappend jobs [dict create kind tauf name hbt_tauf_nx$nx expect $expect vbe $vs \
+    lappend jobs [dict create kind tauf name hbt_tauf_nx$nx expect $expect vbe $vs reject $reject \
 	deck [zibel::sim render hbt_tauf [dict create TITLE $title MODELS $models \
 	NX $nx FREQ $freq VCE $vce VBE [Values $vs]]]]
     return $jobs
 }
 
-# zibel::hbtcheck::LogVerdict --
-#	What an ngspice log says of the run: empty when nothing in it tells
-#	of a failed or doubtful analysis, else the first such line.
-# Arguments: log, its text.
-proc zibel::hbtcheck::LogVerdict {log} {
-    foreach line [split $log \n] {
-	# gmin stepping that fails is followed by source stepping, whose
-	# failure leads to a transient operating point: both are caught.
-	if {[regexp {^\s*Warning: (Dynamic|True) gmin stepping failed\s*$} $line]} {
-	    continue
-	}
-	if {[regexp -nocase {error|abort|transient op|singular|too small|\mnan\M|fail|warning} $line]} {
-	    return [string trim $line]
-	}
-    }
-    return {}
-}
-
 # zibel::hbtcheck::RunJobs --
-#	Runs decks a few at a time; a deck that fails, or whose log tells
-#	of a failed analysis, is an error of its own.
+#	Runs decks; a deck that fails, or whose log tells of a failed
+#	analysis (the job key reject, judged by zibel::sim), is an error of
+#	its own and leaves the other decks' results.
 # Arguments: jobs; dir.
-# Result: dict name -> results, or -> {error message} for a failed deck.
+# Result: dict name -> {ok results}, or -> {error message} for a failed
+#	deck.
 proc zibel::hbtcheck::RunJobs {jobs dir} {
-    variable batch
-    variable logs
     set out {}
-    for {set a 0} {$a < [llength $jobs]} {incr a $batch} {
-	set part [lrange $jobs $a [expr {$a + $batch - 1}]]
-	if {[catch {zibel::sim run $part $dir "npn13G2"} res]} {
-	    # One at a time, to tell which failed.
-	    set res {}
-	    foreach j $part {
-		if {[catch {zibel::sim run [list $j] $dir "npn13G2"} r]} {
-		    dict set out [dict get $j name] [list error $r]
-		} else {
-		    dict set res [dict get $j name] [dict get $r [dict get $j name]]
-		}
-	    }
+    if {![catch {zibel::sim run $jobs $dir "npn13G2"} res]} {
+	foreach j $jobs {
+	    dict set out [dict get $j name] [list ok [dict get $res [dict get $j name]]]
 	}
-	foreach j $part {
-	    set name [dict get $j name]
-	    if {![dict exists $res $name]} {
-		continue
-	    }
-	    set deck [dict get $j deck]
-	    if {![dict exists $logs $deck]} {
-		set file [file join $dir $name deck.log]
-		if {![file readable $file]} {
-		    dict set logs $deck "its log $file is missing"
-		} else {
-		    set v [LogVerdict [zibel::sim slurp $file]]
-		    dict set logs $deck [expr {$v eq {} ? {} : "its log $file says \"$v\""}]
-		}
-	    }
-	    if {[dict get $logs $deck] ne {}} {
-		dict set out $name [list error "sign-off deck [file join $dir $name deck.sp]: [dict get $logs $deck]"]
-	    } else {
-		dict set out $name [list ok [dict get $res $name]]
-	    }
+	return $out
+    }
+    # One at a time, to tell which failed (zibel::sim does not run again a
+    # deck that it ran in this process).
+    foreach j $jobs {
+	if {[catch {zibel::sim run [list $j] $dir "npn13G2"} r]} {
+	    dict set out [dict get $j name] [list error $r]
+	} else {
+	    dict set out [dict get $j name] [list ok [dict get $r [dict get $j name]]]
 	}
     }
     return $out

@@ -68,12 +68,15 @@ proc zibel::sim::Cores {} {
 
 # zibel::sim::run --
 #	Runs sign-off decks, at most as many at once as there are cores.
-# Arguments: jobs; dir, the folder for their run folders; label, shown
-#	in the progress lines (on stderr).
+# Arguments: jobs, each a dict name deck expect, and optionally reject
+#	{pattern ?exempt?}: a line of the run's output (either stream) that
+#	matches pattern and not exempt fails the deck; dir, the folder for
+#	their run folders; label, shown in the progress lines (on stderr).
 # Result: dict name -> dict key -> number.
 # Errors: ZIBEL TOOL ngspice when ngspice is missing; ZIBEL CHECK RUN
-#	naming the deck of the first job whose ngspice failed or did not
-#	print a key it was to print as a finite number.
+#	naming the deck of the first job whose ngspice failed, whose output
+#	has a rejected line, or that did not print a key it was to print as
+#	a finite number.
 proc zibel::sim::run {jobs dir label} {
     variable memo
     if {[auto_execok ngspice] eq {} || [auto_execok xargs] eq {}} {
@@ -102,7 +105,9 @@ proc zibel::sim::run {jobs dir label} {
 	    close $f
 	    set f [open [file join $jdir run.sh] w]
 	    puts $f "cd \"\$(dirname \"\$0\")\" || exit 1"
-	    puts $f "PDK=ihp-sg13g2 ngspice -b deck.sp > deck.log 2>&1"
+	    # Standard error to a file of its own: merged, ngspice's
+	    # unbuffered notes can land inside a buffered REF line.
+	    puts $f "PDK=ihp-sg13g2 ngspice -b deck.sp > deck.log 2> deck.err"
 	    puts $f "echo \$? > status"
 	    puts $f "echo \"\[sign-off\] $label $name\" >&2"
 	    close $f
@@ -139,10 +144,16 @@ proc zibel::sim::run {jobs dir label} {
 	set deck [file join $jdir deck.sp]
 	set status [slurp [file join $jdir status]]
 	set log [slurp [file join $jdir deck.log]]
+	set err [slurp [file join $jdir deck.err]]
 	if {[string trim $status] ne "0"} {
-	    set tail [join [lrange [split [string trim $log] \n] end-4 end] "\n    "]
+	    set tail [join [lrange [split [string trim $err$log] \n] end-4 end] "\n    "]
 	    return -code error -errorcode [list ZIBEL CHECK RUN $deck] \
 		"sign-off deck $deck: ngspice ended with status \"[string trim $status]\":\n    $tail"
+	}
+	if {[dict exists $job reject]
+	    && [set bad [Rejected $err\n$log [dict get $job reject]]] ne {}} {
+	    return -code error -errorcode [list ZIBEL CHECK RUN $deck] \
+		"sign-off deck $deck: its log says \"$bad\" (see [file join $jdir deck.err] and deck.log)"
 	}
 	set got {}
 	foreach line [split $log \n] {
@@ -175,6 +186,25 @@ proc zibel::sim::run {jobs dir label} {
     return $out
 }
 
+# zibel::sim::Rejected --
+#	The first line of a run's output that tells of a failed or doubtful
+#	analysis.
+# Arguments: text, both streams of the run; reject, {pattern ?exempt?}:
+#	a line that matches pattern and not exempt.
+# Result: the line, trimmed, or empty when there is none.
+proc zibel::sim::Rejected {text reject} {
+    lassign $reject pattern exempt
+    foreach line [split $text \n] {
+	if {$exempt ne {} && [regexp -- $exempt $line]} {
+	    continue
+	}
+	if {[regexp -- $pattern $line]} {
+	    return [string trim $line]
+	}
+    }
+    return {}
+}
+
 # zibel::sim::slurp --
 #	A file's text, for the sign-off's readers of tool logs.
 # Arguments: file.
@@ -194,7 +224,12 @@ proc zibel::sim::slurp {file} {
 # Arguments: v.
 # Result: 1 or 0.
 proc zibel::sim::number {v} {
-    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $v
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $v]} {
+	return 0
+    }
+    # Written as a number, but too large to be one (1e999).
+    set x [expr {double($v)}]
+    expr {abs($x) <= 1.7976931348623157e308}
 }
 
 # zibel::sim::rundir --
