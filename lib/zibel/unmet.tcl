@@ -43,6 +43,7 @@ namespace eval zibel::unmet {
 	{3.7 "extracted netlists of both BiCMOS buffers characterised like the kit cells' extracted views"}
 	{"extracted view" "sg13g2_buf_8 netlist extracted from the kit's layout, and its kit median (kit_median_extracted)"}
 	{"extracted view" "sg13g2_nand2_2 netlist extracted from the kit's layout, and its kit median (kit_median_extracted)"}
+	{4.2 "Yosys mapping a small design with the extracted view's library: zibel_extracted_typ.lib holds sg13g2_inv_1 alone, and Yosys's abc -liberty refuses a library of fewer than three cell classes (it maps with the plain view's library only)"}
 	{4.2 "npn13G2 look-up table played back in ngspice as a Gummel-Poon .model card built from its row (IS, NF, IKF, BF, ISE from C2, NE, RE, RC, CJE/VJE/MJE, CJC/VJC/MJC, TF) beside the kit's npn13G2 of the same Nx (Gummel plot, common-emitter switching stage), its error per Nx and corner"}
 	{4.3 "eight-stage chain that mixes both BiCMOS buffers, report_dcalc against ngspice (path_worst_rel) for the whole path and for each stage's delay and output transition"}
     }
