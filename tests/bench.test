@@ -128,7 +128,7 @@ test bench-1.2 {a row per cell and view, with its arcs and sweep transients} -bo
 	    [expr {$runs == [dict get $r runs]}] [string is double -strict $wall]]
     }
     set res
-} -result {{sg13g2_inv_1 plain 1 1 1} {sg13g2_inv_1 extracted 1 1 1} {sg13g2_buf_8 plain 1 1 1} {sg13g2_nand2_2 plain 1 1 1}}
+} -result {{sg13g2_inv_1 plain 1 1 1} {sg13g2_inv_1 extracted 1 1 1} {sg13g2_buf_8 plain 1 1 1} {sg13g2_nand2_2 plain 1 1 1} {zibel_bicmos_x1 plain 1 1 1} {zibel_bicmos_x4 plain 1 1 1}}
 
 test bench-1.3 {the brute force's row: sg13g2_inv_1 on the kit's 7 x 7 grid, 49 transients} -body {
     set row [lindex [benchtest::Rows $benchtest::text cell] end]

@@ -244,4 +244,75 @@ test cell-6.1 {level: a rail within 10 % of the supply, else none} -body {
     lmap x {1.2 1.09 1.07 0.6 0.13 0.11 0 -0.01} {zibel::cell level $x 1.2}
 } -result {1 1 {} {} {} 0 0 0}
 
+# --- the project's own cells (cells/, tests/cases/cell/) ---------------------
+
+namespace eval celltest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases cell]
+}
+
+# celltest::Named --
+#	Runs a script that should fail, as Failure does, and says whether the
+#	message names a file.
+# Result: {errorcode names-file message}.
+proc celltest::Named {file script} {
+    if {[catch {uplevel 1 $script} msg opt]} {
+	return [list [lrange [dict get $opt -errorcode] 0 1] \
+		    [expr {[string first $file $msg] >= 0}] $msg]
+    }
+    return [list {} 0 "no error: $msg"]
+}
+
+test cell-7.1 {the project's own cells, their pins and the kit index their tables cover} -body {
+    lmap c [zibel::cell own] {
+	list $c [zibel::cell own $c] [zibel::cell own $c pins] [zibel::cell own $c index] \
+	    [file exists [zibel::cell ownfile $c]]
+    }
+} -result {{zibel_bicmos_x1 1 {A Y VDD VSS} sg13g2_buf_8 1} {zibel_bicmos_x4 1 {A Y VDD VSS} sg13g2_buf_8 1}}
+
+test cell-7.2 {a kit cell is not one of the project's own} -body {
+    zibel::cell own sg13g2_inv_1
+} -result 0
+
+test cell-7.3 {netlist reads an own cell from cells/, with its pins} -setup {
+    package require zibel
+} -body {
+    set s [zibel::cell netlist zibel_bicmos_x4 plain [file join [tcltest::temporaryDirectory] x]]
+    list [dict get $s ports] [expr {[dict get $s file] eq [zibel::cell ownfile zibel_bicmos_x4]}]
+} -result {{Y A VDD VSS} 1}
+
+test cell-7.4 {an own cell whose netlist lacks pin A: the error names the file and the pin} -body {
+    set f [file join $celltest::cases zibel_bicmos_x1_no_a.spice]
+    celltest::Named $f {zibel::cell::Own zibel_bicmos_x1 $f}
+} -match glob -result {{ZIBEL NETLIST} 1 {*.subckt zibel_bicmos_x1 has no pin A (its pins must be A, Y, VDD, VSS)}}
+
+test cell-7.5 {an own cell with a pin it is not to have} -body {
+    set f [file join $celltest::cases zibel_bicmos_x1_extra_pin.spice]
+    celltest::Named $f {zibel::cell::Own zibel_bicmos_x1 $f}
+} -match glob -result {{ZIBEL NETLIST} 1 {*has a pin B that it is not to have*}}
+
+test cell-7.6 {the classic shape alone does not reach a rail at typ: the error names the corner, its supply and the file} -setup {
+    package require zibel
+    set dir [file join [tcltest::temporaryDirectory] classic]
+} -body {
+    set f [file join $celltest::cases classic.spice]
+    set sub [zibel::cell::Own zibel_bicmos_x1 $f]
+    celltest::Named $f {zibel::cell logic $sub plain [zibel::spec corner typ] $dir}
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {{ZIBEL LOGIC} 1 {*at corner typ (supply 1.20 V) output Y of zibel_bicmos_x1 (*classic.spice) is at 0.8* V, not at a rail, for inputs A 0}}
+
+test cell-7.7 {the project's buffers reach both rails at typ: Y = !A} -setup {
+    package require zibel
+    set dir [file join [tcltest::temporaryDirectory] ownlogic]
+} -body {
+    lmap c [zibel::cell own] {
+	set sub [zibel::cell netlist $c plain $dir]
+	set l [zibel::cell logic $sub plain [zibel::spec corner typ] $dir]
+	list [dict get $l functions] [lmap a [dict get $l arcs] {dict get $a sense}]
+    }
+} -cleanup {
+    file delete -force $dir
+} -result {{{Y !A} negative_unate} {{Y !A} negative_unate}}
+
 cleanupTests

@@ -431,4 +431,99 @@ test effort-4.2 {gp of a line from line: in units of tau} -body {
     zibel::effort gp $l 0.0025
 } -match close -result {2.0 4.0}
 
+# --- follow: the spline of the residuals ---------------------------------------
+
+# efforttest::Bent --
+#	A smooth function that the fitted form cannot take exactly: delay
+#	that bends in h where a second driver takes over, and bends in s.
+# Arguments: s (ns), h.
+# Result: y (ns).
+proc efforttest::Bent {s h} {
+    expr {0.02 + 0.006 * $h + 0.3 * $s + 0.03 * tanh(($h - 10.0) / 15.0)
+	+ 0.01 * sin(log($s)) * log($h + 2.0)}
+}
+
+# efforttest::BentPoints --
+#	Bent on the 7x7 grid.
+proc efforttest::BentPoints {} {
+    variable slews
+    variable efforts
+    set pts {}
+    foreach s $slews {
+	foreach h $efforts {
+	    lappend pts [list $s $h [Bent $s $h]]
+	}
+    }
+    return $pts
+}
+
+# efforttest::Miss --
+#	Worst relative miss of a model against Bent at points.
+proc efforttest::Miss {m pts} {
+    set worst 0.0
+    foreach p $pts {
+	lassign $p s h
+	set y [Bent $s $h]
+	set worst [expr {max($worst, abs([zibel::effort eval $m $s $h] - $y) / abs($y))}]
+    }
+    return $worst
+}
+
+test effort-5.1 {follow: the model passes through every point it follows} -body {
+    set pts [efforttest::BentPoints]
+    set m [zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts]
+    set worst 0.0
+    foreach p $pts {
+	lassign $p s h y
+	set worst [expr {max($worst, abs([zibel::effort eval $m $s $h] - $y))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test effort-5.2 {follow: off the grid in both axes and in the last interval of each, closer to the data than the fitted form} -body {
+    set pts [efforttest::BentPoints]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set m [zibel::effort follow $f $pts]
+    set off [efforttest::OffGrid]
+    # The last interval of each axis, and of both.
+    set s5 [lindex $efforttest::slews 5]
+    set s6 [lindex $efforttest::slews 6]
+    set last [list [list [expr {sqrt($s5 * $s6)}] 20.0] [list 0.05 57.0] \
+	[list [expr {sqrt($s5 * $s6)}] 57.0]]
+    # Measured when written: the followed model 1.5 %, the form 2.8 %.
+    list [expr {[efforttest::Miss $m $off] < 0.6 * [efforttest::Miss $f $off]}] \
+	[expr {[efforttest::Miss $m $off] < 0.02}] \
+	[expr {[efforttest::Miss $m $last] < 0.02}] \
+	[expr {[efforttest::Miss $f $off] > 0.02}]
+} -result {1 1 1 1}
+
+test effort-5.3 {follow: the fitted form's rms and worst stay as they were} -body {
+    set pts [efforttest::BentPoints]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set m [zibel::effort follow $f $pts]
+    list [expr {[dict get $m rms] == [dict get $f rms]}] [expr {[dict get $m worst] == [dict get $f worst]}] \
+	[dict exists $f spline] [dict exists $m spline]
+} -result {1 1 0 1}
+
+test effort-5.4 {follow: a point missing from the grid is ZIBEL EFFORT GRID} -body {
+    set pts [lrange [efforttest::BentPoints] 1 end]
+    lindex [efforttest::Failure {zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts}] 0
+} -result {ZIBEL EFFORT GRID}
+
+test effort-5.5 {follow: two points at one pair of the grid (and one missing) is ZIBEL EFFORT GRID} -body {
+    set pts [efforttest::BentPoints]
+    lset pts 0 [lreplace [lindex $pts 1] 2 2 0.5]
+    lindex [efforttest::Failure {zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts}] 0
+} -result {ZIBEL EFFORT GRID}
+
+test effort-5.6 {follow: fewer than three efforts is ZIBEL EFFORT GRID} -body {
+    set pts {}
+    foreach p [efforttest::BentPoints] {
+	if {[lindex $p 1] <= 1} {
+	    lappend pts $p
+	}
+    }
+    lindex [efforttest::Failure {zibel::effort follow [zibel::effort::fit [efforttest::BentPoints] $efforttest::y0] $pts}] 0
+} -result {ZIBEL EFFORT GRID}
+
 cleanupTests

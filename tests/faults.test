@@ -1,16 +1,16 @@
 # faults.test --
 #
-#	The planted faults of the Zibel specification, section 4.4, that are
-#	built (F1 to F4, F6, F8 and F9; F5 and F7 stand on the list of unmet
-#	figures).  Each is a patch under tests/faults/ that says in its first
+#	The planted faults of the Zibel specification, section 4.4, all nine
+#	of them (F1 to F9).  Each is a patch under tests/faults/ that says in its first
 #	lines that it is a deliberate test bug; a test applies it to a copy of
 #	the project, runs there the job that covers the code it touches
 #	("bin/zibel cells" for the cells, "bin/zibel hbt" for the npn13G2
 #	tables), and asks that the job failed (exit status 1) and that a
 #	value check caught the fault outside its tolerance on the arc, pin or
-#	device the fault touches.  F4, F6, F8 and F9 are planted in the
-#	characterisation only (netlist reader, knee fit, corner loader,
-#	threshold reader); the sign-off shares none of that code.
+#	device the fault touches.  F4, F5, F6, F8 and F9 are planted in the
+#	characterisation only (netlist reader, the decks of one BiCMOS
+#	buffer, knee fit, corner loader, threshold reader); the sign-off
+#	shares none of that code.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -20,18 +20,29 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set root $zibeltest::root
 
+# The cells a fault of the kit's cells is run on: the spine of three kit
+# cells, whose sign-off (the timed path among it) is whole without the
+# BiCMOS buffers; the faults of the buffers (F5, F7) run on every cell.
+set kitCells {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}
+
 # Planted --
-#	Applies a fault's patch to a copy of the project and runs the main
-#	job there.
+#	Applies a fault's patch to a copy of the project and runs a job
+#	there.
+# Arguments: id; job, cells or hbt; cells, for the cells job the cells
+#	to run (default: all that the job builds).
 # Result: dict status rows output omitted.
-proc Planted {id {job cells}} {
+proc Planted {id {job cells} {cells {}}} {
     global root
     set copy [zibeltest::copy]
     set patch [file join $root tests faults $id.patch]
     exec patch -p1 -d $copy --batch --quiet -i $patch
     set out [file join $copy out]
+    set args [list -out $out]
+    if {$cells ne {}} {
+	lappend args -cells $cells
+    }
     set status [catch {exec [info nameofexecutable] [file join $copy bin zibel] $job \
-	-out $out 2>@1} output]
+	{*}$args 2>@1} output]
     if {$job eq "cells"} {
 	set rows [zibeltest::rows $out]
 	set omitted [zibel::flow omitted $out typ]
@@ -71,7 +82,7 @@ proc Caught {rows check cell arc item} {
     lsort $hits
 }
 
-set faults {F1 F2 F3 F4 F6 F8 F9}
+set faults {F1 F2 F3 F4 F5 F6 F7 F8 F9}
 
 test faults-0.1 {each patch says in its first line that it is a deliberate test bug} -body {
     lmap id $faults {
@@ -80,15 +91,15 @@ test faults-0.1 {each patch says in its first line that it is a deliberate test 
 	close $f
 	string match "Deliberate test bug: planted fault $id *" $line
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test faults-0.2 {every built fault of the specification has its patch, and no other patch is there} -body {
     list [lsort [lmap f [glob -directory [file join $root tests faults] *.patch] {file rootname [file tail $f]}]] \
-	[expr {[llength [lmap id $faults {dict exists [zibel::spec faults] $id}]] == 7}]
-} -result {{F1 F2 F3 F4 F6 F8 F9} 1}
+	[expr {[lsort [dict keys [zibel::spec faults]]] eq $faults}]
+} -result {{F1 F2 F3 F4 F5 F6 F7 F8 F9} 1}
 
 test faults-1.1 {F1, rise and fall swapped on sg13g2_nand2_2 A->Y: the job fails; unseen points catch it on that arc alone} -body {
-    set r [Planted F1]
+    set r [Planted F1 cells $kitCells]
     set arcs {}
     foreach row [dict get $r rows] {
 	if {[dict exists $row omitted]} {
@@ -102,22 +113,51 @@ test faults-1.1 {F1, rise and fall swapped on sg13g2_nand2_2 A->Y: the job fails
 } -result {1 plain plain {{sg13g2_nand2_2 plain A->Y}}}
 
 test faults-2.1 {F2, a unit off by 1000: the job fails; the capacitance check catches it on every pin} -body {
-    set r [Planted F2]
+    set r [Planted F2 cells $kitCells]
     list [dict get $r status] [Caught [dict get $r rows] capacitance sg13g2_inv_1 A capacitance] \
 	[Caught [dict get $r rows] capacitance sg13g2_nand2_2 B capacitance]
 } -result {1 {extracted plain} plain}
 
 test faults-3.1 {F3, a wrong timing sense: the job fails; the sense check catches it on every arc} -body {
-    set r [Planted F3]
+    set r [Planted F3 cells $kitCells]
     list [dict get $r status] [Caught [dict get $r rows] sense sg13g2_buf_8 A->X timing_sense] \
 	[Caught [dict get $r rows] sense sg13g2_nand2_2 B->Y timing_sense]
 } -result {1 plain plain}
 
 test faults-4.1 {F4, a transistor's length doubled: the job fails; unseen points catch it on sg13g2_inv_1 A->Y} -body {
-    set r [Planted F4]
+    set r [Planted F4 cells $kitCells]
     list [dict get $r status] [Caught [dict get $r rows] unseen-omitted sg13g2_inv_1 A->Y cell_fall] \
 	[expr {[lsearch -index 0 [dict get $r omitted] sg13g2_inv_1] >= 0}]
 } -result {1 {extracted plain} 1}
+
+# LeftOut --
+#	The arcs that a planted run left out of its files: {cell view arc}.
+proc LeftOut {rows} {
+    set arcs {}
+    foreach row $rows {
+	if {[dict exists $row omitted]} {
+	    lappend arcs [list [dict get $row cell] [dict get $row view] [dict get $row arc]]
+	}
+    }
+    lsort -unique $arcs
+}
+
+test faults-5.1 {F5, the emitter multiplier doubled in the decks of zibel_bicmos_x1: the job fails; unseen points catch it on that arc, in both delay tables, and nothing else is left out} -body {
+    set r [Planted F5]
+    list [dict get $r status] \
+	[Caught [dict get $r rows] unseen-omitted zibel_bicmos_x1 A->Y cell_rise] \
+	[Caught [dict get $r rows] unseen-omitted zibel_bicmos_x1 A->Y cell_fall] \
+	[LeftOut [dict get $r rows]]
+} -result {1 plain plain {{zibel_bicmos_x1 plain A->Y}}}
+
+test faults-7.1 {F7, pull-up and pull-down tables swapped on zibel_bicmos_x4: the job fails; unseen points catch it on that arc in all four tables, and nothing else is left out} -body {
+    set r [Planted F7]
+    set hit {}
+    foreach t {cell_rise cell_fall rise_transition fall_transition} {
+	lappend hit [Caught [dict get $r rows] unseen-omitted zibel_bicmos_x4 A->Y $t]
+    }
+    list [dict get $r status] $hit [LeftOut [dict get $r rows]]
+} -result {1 {plain plain plain plain} {{zibel_bicmos_x4 plain A->Y}}}
 
 test faults-6.1 {F6, log10 where ln belongs in the knee fit: the job fails; the Ic re-prediction catches it at every corner and Nx} -body {
     set r [Planted F6 hbt]
@@ -133,7 +173,7 @@ test faults-6.1 {F6, log10 where ln belongs in the knee fit: the job fails; the 
 } -result {1 {fast slow typ} 10}
 
 test faults-8.1 {F8, mos_ss loaded at typ by the characterisation: the job fails; unseen points catch it on every arc} -body {
-    set r [Planted F8]
+    set r [Planted F8 cells $kitCells]
     set hit {}
     foreach {cell arc} {sg13g2_inv_1 A->Y sg13g2_buf_8 A->X sg13g2_nand2_2 A->Y sg13g2_nand2_2 B->Y} {
 	lappend hit [Caught [dict get $r rows] unseen-omitted $cell $arc cell_rise]
@@ -142,7 +182,7 @@ test faults-8.1 {F8, mos_ss loaded at typ by the characterisation: the job fails
 } -result {1 {{extracted plain} plain plain plain}}
 
 test faults-9.1 {F9, slew thresholds read as 25/75 by the characterisation: the job fails; unseen points catch it on the transition tables of every arc} -body {
-    set r [Planted F9]
+    set r [Planted F9 cells $kitCells]
     set hit {}
     foreach {cell arc} {sg13g2_inv_1 A->Y sg13g2_buf_8 A->X sg13g2_nand2_2 A->Y sg13g2_nand2_2 B->Y} {
 	lappend hit [Caught [dict get $r rows] unseen-omitted $cell $arc rise_transition]

@@ -1,8 +1,10 @@
 # flow.test --
 #
-#	The main job end to end: "bin/zibel run" characterises the spine at
-#	typ, writes its Liberty files and signs them off; the gates of every
-#	check are read back from the rows it wrote.
+#	The main job end to end: "bin/zibel run" characterises the spine and
+#	the two BiCMOS buffers at typ, writes their Liberty files and signs
+#	them off, makes the npn13G2 tables, and measures the buffers' own
+#	figures; the gates of every check are read back from the rows it
+#	wrote.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -43,15 +45,16 @@ test flow-1.4 {it prints one line per stage of the timed path, delay and transit
 	[regexp -all -line "^path u\[2-4\] sg13g2_\\w+ \\S+->\\S+ $item: $fig, limit 20 % \\(class bound, driven by u\[1-3\]'s real output: ngspice driven by a linear ramp of the same transition \[0-9.\]+ ns, sta against it \[-+\]\[0-9.\]+ %, limit 10 %\\)\$" $o]
 } -result {4 12}
 
-test flow-1.3 {the four Liberty files are written afresh} -body {
-    lmap {cell view} {sg13g2_inv_1 plain sg13g2_inv_1 extracted sg13g2_buf_8 plain sg13g2_nand2_2 plain} {
+test flow-1.3 {the six Liberty files are written afresh} -body {
+    lmap {cell view} {sg13g2_inv_1 plain sg13g2_inv_1 extracted sg13g2_buf_8 plain sg13g2_nand2_2 plain
+	zibel_bicmos_x1 plain zibel_bicmos_x4 plain} {
 	file exists [zibel::flow libfile $out typ $cell $view]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 set rows [zibeltest::rows $out]
 
-test flow-2.1 {every check has its rows: 5 arcs x 4 tables, 5 pins x 3 capacitances, ...} -body {
+test flow-2.1 {every check has its rows: 7 arcs x 4 tables (the 5 of kit cells for the kit median), 7 pins x 3 capacitances, ...} -body {
     # An arc that missed is left out of its file (and on the unmet list):
     # the checks of written files have 4 rows fewer for it.
     set left [expr {4 * [llength [zibel::flow omitted $out typ]]}]
@@ -60,11 +63,11 @@ test flow-2.1 {every check has its rows: 5 arcs x 4 tables, 5 pins x 3 capacitan
 	[Count $rows capacitance] [Count $rows function] \
 	[expr {[Count $rows sense] + $left / 4}] [Count $rows effort] [Count $rows path] \
 	[Count $rows library] [Count $rows opensta] [Count $rows yosys]
-} -result {20 20 20 15 4 5 11 18 4 6 1}
+} -result {28 28 20 21 6 7 15 18 6 8 1}
 
 test flow-2.4 {the effort fits are drawn: one picture per arc and edge} -body {
     llength [glob -nocomplain -directory [file join $out typ plots] *.png]
-} -result 10
+} -result 14
 
 test flow-2.2 {every gate row passed (rows of arcs left out excepted)} -body {
     set bad {}
@@ -81,7 +84,7 @@ test flow-2.3 {the report names tau and g and p of every arc and edge} -body {
     set t [read $f]
     close $f
     list [regexp {tau = [0-9.]+ ps} $t] [regexp -all {\| (rise|fall) \| [0-9.-]+ \| [0-9.-]+ \|} $t]
-} -result {1 10}
+} -result {1 14}
 
 test flow-3.1 {the header of a written file is the kit's header (section 2.1)} -body {
     set kit [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
@@ -144,6 +147,16 @@ test flow-5.2 {a garbled Liberty file fails the checks with its name and line} -
 } -cleanup {
     file delete -force [file dirname $copy]
 } -result 1
+
+test flow-5.2.1 {bin/zibel cells -cells: an unknown cell, and a list without sg13g2_inv_1 (which gives tau), are errors that name them, before any run} -body {
+    set dir [file join /tmp zibel-flow-[pid] cells-subset]
+    set a [catch {exec [info nameofexecutable] [file join $root bin zibel] cells \
+	-out $dir -cells {sg13g2_inv_1 nocell}} ma]
+    set b [catch {exec [info nameofexecutable] [file join $root bin zibel] cells \
+	-out $dir -cells {sg13g2_buf_8}} mb]
+    list $a [regexp {unknown cell "nocell"} $ma] $b [regexp {lack sg13g2_inv_1} $mb] \
+	[file exists [file join $dir typ runs]]
+} -result {1 1 1 1 0}
 
 test flow-5.3 {an unknown corner is an error that names the corner table} -body {
     catch {exec [info nameofexecutable] [file join $root bin zibel] char -corner nocorner -out /tmp/zibel-nowhere} msg
@@ -331,5 +344,69 @@ test flow-7.7 {the proofs over the three corners: one Nx of one corner planted a
     file delete -force [file join /tmp zibel-flow-[pid]]
     set res
 } -result {{{slow ic-repredict Nx=4 1}} 209 {{slow ic-repredict Nx=4 1}} 209}
+
+# The BiCMOS buffers (Zibel specification, sections 3.2, 3.4, 3.5).
+
+test flow-8.1 {each buffer's Liberty file: pg_pin, function !A, related_pin A, negative_unate, the four tables over at least sg13g2_buf_8's index range, no area} -body {
+    set k [zibel::char kitindex sg13g2_buf_8 [zibel::spec corner typ]]
+    lmap cell {zibel_bicmos_x1 zibel_bicmos_x4} {
+	set lib [zibel::liberty read [zibel::flow libfile $out typ $cell plain]]
+	set c [zibel::liberty group $lib cell $cell]
+	set y [zibel::liberty group $c pin Y]
+	set t [lindex [zibel::liberty groups $y timing] 0]
+	set cover {}
+	foreach type {cell_rise cell_fall rise_transition fall_transition} {
+	    set tb [zibel::liberty table [zibel::liberty group $t $type]]
+	    lappend cover [expr {[lindex [dict get $tb index_1] 0] <= [lindex [dict get $k index_1] 0]
+		&& [lindex [dict get $tb index_1] end] >= [lindex [dict get $k index_1] end]
+		&& [lindex [dict get $tb index_2] 0] <= [lindex [dict get $k index_2] 0]
+		&& [lindex [dict get $tb index_2] end] >= [lindex [dict get $k index_2] end]}]
+	}
+	list [lmap g [zibel::liberty groups $c pg_pin] {lindex $g 1}] \
+	    [zibel::liberty attr $y function] [zibel::liberty attr $t related_pin] \
+	    [zibel::liberty attr $t timing_sense] $cover [catch {zibel::liberty attr $c area}]
+    }
+} -result {{{VDD VSS} !A A negative_unate {1 1 1 1} 1} {{VDD VSS} !A A negative_unate {1 1 1 1} 1}}
+
+test flow-8.2 {the buffers' gates: unseen points (20 a table), every grid entry and the effort lines, all passed} -body {
+    set res {}
+    foreach r $rows {
+	if {[string match zibel_bicmos_* [dict get $r cell]] && [dict get $r check] in {unseen grid effort}} {
+	    dict lappend res [dict get $r cell] [list [dict get $r check] [dict get $r item] [dict get $r pass]]
+	}
+    }
+    dict map {cell v} $res {
+	list [llength $v] [lsort -unique [lmap x $v {lindex $x 2}]]
+    }
+} -result {zibel_bicmos_x1 {10 1} zibel_bicmos_x4 {10 1}}
+
+test flow-8.3 {the main job measures the buffers' figures and their sign-off passes every row, each kind present} -body {
+    set f [open [file join $out typ bicmos checks.txt] r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set kinds {}
+    set bad {}
+    foreach r [lrange $lines 0 end-1] {
+	dict incr kinds [dict get $r check]
+	if {![dict get $r pass]} {
+	    lappend bad $r
+	}
+    }
+    list [lindex $lines end] [lsort [dict keys $kinds]] $bad \
+	[file exists [file join $out typ bicmos figures.dict]] [file exists [file join $out typ bicmos report.md]] \
+	[regexp {BiCMOS figures at typ: \d+ passed, 0 failed} [dict get $run output]]
+} -result {end {bicmos-charge bicmos-crossing bicmos-delay bicmos-f0 bicmos-static bicmos-transition bicmos-vd} {} 1 1 1}
+
+test flow-8.4 {it prints V_D and f0 of each buffer and where each beats sg13g2_buf_16, per output edge} -body {
+    set o [dict get $run output]
+    list [regexp -all -line {^zibel_bicmos_x[14] at typ: V_D 0\.\d+ V at [0-9.]+ pF, V_BE1\(0\) \S+ V, f0 [0-9.]+$} $o] \
+	[regexp -all -line {^zibel_bicmos_x[14] faster than sg13g2_buf_16, output (rise|fall): .+$} $o]
+} -result {2 4}
+
+test flow-8.5 {bin/zibel bicmos: an unknown corner is an error that names it} -body {
+    set a [catch {exec [info nameofexecutable] [file join $root bin zibel] bicmos -corner nosuch \
+	-out [file join /tmp zibel-flow-[pid] bicmos-nosuch]} ma]
+    list $a [regexp {nosuch} $ma]
+} -result {1 1}
 
 cleanupTests

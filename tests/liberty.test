@@ -429,6 +429,15 @@ test liberty-6.2 {text: one library of the given name holding the cell, its area
 	[zibel::liberty attr $c area]
 } -result {library zibel_test sg13g2_inv_1 5.4432}
 
+test liberty-6.2.1 {text: a cell with no area (one of the project's own, no layout yet) is written without an area attribute} -body {
+    set r [libertytest::Char char_inv.dict]
+    dict set r area {}
+    dict set r cell zibel_bicmos_x1
+    set text [zibel::liberty text zibel_test [libertytest::Head] [zibel::spec corner typ] [list $r]]
+    set c [zibel::liberty group [zibel::liberty parse $text written.lib] cell zibel_bicmos_x1]
+    list [regexp {\marea\s*:} $text] [llength [zibel::liberty groups $c pin]]
+} -result {0 2}
+
 test liberty-6.3 {text: pg_pin VDD and VSS, primary power and ground} -body {
     set c [zibel::liberty group [libertytest::Written char_inv.dict] cell sg13g2_inv_1]
     lmap g [zibel::liberty groups $c pg_pin] {

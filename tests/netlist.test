@@ -147,4 +147,48 @@ test netlist-3.10 {a file that cannot be read} -body {
     lrange [netlisttest::Failure $f {zibel::netlist read $f zt_inv}] 0 1
 } -result {{ZIBEL NETLIST} 1}
 
+# --- npn13G2 lines (tests/cases/netlist/bicmos.spice) -----------------------
+
+test netlist-4.1 {a BiCMOS subckt: its npn13G2 with nodes, model and Nx, and its MOS} -body {
+    set s [zibel::netlist read [netlisttest::Case bicmos.spice] zt_bic]
+    list [dict get $s bjt] [llength [dict get $s mos]]
+} -result {{{XQ1 VDD b1 Y VSS npn13G2 1} {XQ2 Y b2 VSS VSS npn13G2 3}} 6}
+
+test netlist-4.2 {a BiCMOS subckt: an emitter or collector on a port makes it an output, a base alone would make an input} -body {
+    zibel::netlist pins [zibel::netlist read [netlisttest::Case bicmos.spice] zt_bic]
+} -result {inputs A outputs Y supplies {VDD VSS}}
+
+test netlist-4.3 {a device name the kit does not have: the error names the file, the instance and the name} -body {
+    set f [netlisttest::Case bicmos.spice]
+    netlisttest::Failure $f {zibel::netlist read $f zt_wrongdev}
+} -match glob -result {{ZIBEL NETLIST} 1 {*instance XQ1 of zt_wrongdev names the device "npn13G3", which is not one of the kit's devices*}}
+
+test netlist-4.4 {an npn13G2 whose substrate floats on a node of its own: the error names the file and the node} -body {
+    set f [netlisttest::Case bicmos.spice]
+    netlisttest::Failure $f {zibel::netlist read $f zt_floatsub}
+} -match glob -result {{ZIBEL NETLIST} 1 {*substrate of npn13G2 XQ1 in zt_floatsub is on node sub, not tied to VSS}}
+
+test netlist-4.5 {an emitter multiplier beyond 10} -body {
+    set f [netlisttest::Case bicmos.spice]
+    netlisttest::Failure $f {zibel::netlist read $f zt_bignx}
+} -match glob -result {{ZIBEL NETLIST} 1 {*npn13G2 XQ1 in zt_bignx has Nx=11; the model is valid for whole numbers 1 to 10}}
+
+test netlist-4.6 {an npn13G2 with three nodes} -body {
+    set f [netlisttest::Case bicmos.spice]
+    netlisttest::Failure $f {zibel::netlist read $f zt_bjt3}
+} -match glob -result {{ZIBEL NETLIST} 1 {*npn13G2 line "XQ1 VDD b1 Y npn13G2 Nx=1" of zt_bjt3 does not have four nodes*}}
+
+test netlist-4.7 {a cell whose input is missing from its .subckt line has no input} -body {
+    set f [netlisttest::Case bicmos.spice]
+    netlisttest::Failure $f {zibel::netlist pins [zibel::netlist read $f zt_noinput]}
+} -match glob -result {{ZIBEL NETLIST} 1 {*zt_noinput has no input}}
+
+test netlist-4.8 {the project's own buffers read with their two npn13G2, substrates on VSS} -body {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    lmap c {zibel_bicmos_x1 zibel_bicmos_x4} {
+	set s [zibel::netlist read [file join $root cells $c.spice] $c]
+	list [dict get $s ports] [lmap q [dict get $s bjt] {lindex $q 4}] [lmap q [dict get $s bjt] {lindex $q 6}]
+    }
+} -result {{{Y A VDD VSS} {VSS VSS} {1 1}} {{Y A VDD VSS} {VSS VSS} {4 4}}}
+
 cleanupTests

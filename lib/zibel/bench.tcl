@@ -89,7 +89,7 @@ proc zibel::bench::run {out corner} {
     append t "| table | brute force 7 x 7 | Zibel | ratio |\n|---|---|---|---|\n"
     foreach row $cmp {
 	lassign $row type b w
-	append t [format "| %s | %.2f | %.2f | %.2f |\n" $type $b $w [expr {$b / $w}]]
+	append t [format "| %s | %.3f | %.3f | %.2f |\n" $type $b $w [expr {$b / $w}]]
     }
     set f [open [file join $out $corner bench.md] w]
     puts -nonewline $f $t

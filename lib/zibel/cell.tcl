@@ -16,17 +16,89 @@
 #	  logic    dict cell view inputs outputs truth functions arcs
 
 namespace eval zibel::cell {
-    namespace export netlist logic function arcs vectors evaluate when level
+    namespace export netlist logic function arcs vectors evaluate when level \
+	own ownfile
     namespace ensemble create
+
+    # The project's own cells (Zibel specification, section 3.2): their
+    # netlists lie in cells/CELL.spice; pins, the pins the netlist must
+    # have; index, the kit cell whose Liberty index range their tables
+    # cover at least (the issue of the two buffers asks for sg13g2_buf_8's).
+    variable own {
+	zibel_bicmos_x1 {pins {A Y VDD VSS} index sg13g2_buf_8}
+	zibel_bicmos_x4 {pins {A Y VDD VSS} index sg13g2_buf_8}
+    }
+    variable cellsDir [file normalize [file join [file dirname [info script]] .. .. cells]]
+}
+
+# zibel::cell::own --
+#	The project's own cells, or what is known of one of them.
+# Arguments: cell (optional); key (optional), pins or index.
+# Result: without cell, the list of own cells; with cell, 1 or 0 (is it
+#	one of them); with cell and key, that entry.
+proc zibel::cell::own {{cell {}} {key {}}} {
+    variable own
+    if {$cell eq {}} {
+	return [dict keys $own]
+    }
+    if {$key eq {}} {
+	return [dict exists $own $cell]
+    }
+    dict get $own $cell $key
+}
+
+# zibel::cell::ownfile --
+#	The netlist file of one of the project's own cells.
+# Arguments: cell.
+# Result: the path cells/CELL.spice.
+proc zibel::cell::ownfile {cell} {
+    variable cellsDir
+    file join $cellsDir $cell.spice
+}
+
+# zibel::cell::Own --
+#	Reads one of the project's own cells and checks that its .subckt has
+#	exactly the pins the cell is to have.
+# Arguments: cell; file (default its file under cells/).
+# Result: a subckt dict.
+# Errors: ZIBEL NETLIST naming the file when a pin is missing or added.
+proc zibel::cell::Own {cell {file {}}} {
+    if {$file eq {}} {
+	set file [ownfile $cell]
+    }
+    set sub [zibel::netlist read $file $cell]
+    set want [own $cell pins]
+    set ports [dict get $sub ports]
+    foreach p $want {
+	if {$p ni $ports} {
+	    return -code error -errorcode [list ZIBEL NETLIST $file $cell] \
+		"netlist file $file: .subckt $cell has no pin $p (its pins must\
+		be [join $want {, }])"
+	}
+    }
+    foreach p $ports {
+	if {$p ni $want} {
+	    return -code error -errorcode [list ZIBEL NETLIST $file $cell] \
+		"netlist file $file: .subckt $cell has a pin $p that it is not\
+		to have (its pins must be [join $want {, }])"
+	}
+    }
+    zibel::netlist pins $sub
+    return $sub
 }
 
 # zibel::cell::netlist --
-#	The subckt of a cell in a view.
+#	The subckt of a cell in a view: a kit cell's from the kit's netlist
+#	(plain) or from Magic (extracted); one of the project's own cells
+#	from cells/CELL.spice (plain only: they have no layout yet).
 # Arguments: cell; view, plain or extracted; dir, folder for extraction.
 # Result: a subckt dict of zibel::netlist.
 proc zibel::cell::netlist {cell view dir} {
     switch -- $view {
 	plain {
+	    if {[own $cell]} {
+		return [Own $cell]
+	    }
 	    return [zibel::netlist read [zibel::kit path stdspice] $cell]
 	}
 	extracted {
@@ -82,7 +154,8 @@ proc zibel::cell::connections {sub} {
 # Arguments: sub, a subckt dict; view; corner, a corner dict; dir, a run
 #	folder.
 # Result: a logic dict (see the file header).
-# Errors: ZIBEL LOGIC naming the deck when an output is not at a rail.
+# Errors: ZIBEL LOGIC naming the deck and the corner when an output is not
+#	at a rail.
 proc zibel::cell::logic {sub view corner dir} {
     set pins [zibel::netlist pins $sub]
     set ins [dict get $pins inputs]
@@ -133,8 +206,9 @@ proc zibel::cell::logic {sub view corner dir} {
 	    set b [level $x $vdd]
 	    if {$b eq {}} {
 		return -code error -errorcode [list ZIBEL LOGIC $dir/$name.sp] \
-		    "deck [file join $dir w1 $name.sp]: output $p of $cell is at\
-		    $x V, not at a rail, for inputs $v"
+		    "deck [file join $dir w1 $name.sp]: at corner\
+		    [dict get $corner name] (supply $vdd V) output $p of $cell\
+		    ([dict get $sub file]) is at $x V, not at a rail, for inputs $v"
 	    }
 	    dict set o $p $b
 	}

@@ -28,6 +28,14 @@ namespace eval zibel::char {
     # The sweep grid: slews geometric over the kit's index range; loads
     # the kit's smallest and a geometric run from 1/60 of its largest.
     variable gridSize {slews 7 loads 7}
+    # The sweep grid of the project's own cells (the BiCMOS buffers),
+    # geometric over both whole ranges of the index: their delay bends
+    # where Q1 takes over (near 80 fF on zibel_bicmos_x1, 340 fF on x4)
+    # and their rising output has two slopes.  Measured at typ against a
+    # 13 x 17 sweep of other points, with the table model of effort.tcl:
+    # a 7 x 7 grid of the kit cells' layout missed by 3.5 times the
+    # unseen-point allowance, 9 x 11 by 0.65 at worst.
+    variable ownGrid {slews 9 loads 11}
     # Conditions of the pin-capacitance deck (templates/pincap.sp.tmpl):
     # the input transition is the smallest of the kit's index for the
     # cell, so that the pin's own output has hardly moved while the pin
@@ -70,9 +78,14 @@ proc zibel::char::Thresholds {corner} {
 
 # zibel::char::kitindex --
 #	The kit's table index for a cell at a corner: index_1 and index_2 of
-#	the first timing table of its first output.
+#	the first timing table of its first output.  One of the project's
+#	own cells takes the index of the kit cell named for it in
+#	zibel::cell's table of own cells.
 # Result: dict index_1 index_2.
 proc zibel::char::kitindex {cell corner} {
+    if {[zibel::cell own $cell]} {
+	set cell [zibel::cell own $cell index]
+    }
     set file [zibel::kit liberty $corner]
     lassign [zibel::liberty cellText $file $cell] head text
     if {$text eq {}} {
@@ -102,15 +115,24 @@ proc zibel::char::Geometric {a b n} {
 }
 
 # zibel::char::grid --
-#	The sweep grid over a kit index.
-# Arguments: kitindex.
+#	The sweep grid over a kit index: for a kit cell, gridSize input
+#	transitions geometric over index_1, and the smallest load of index_2
+#	followed by a geometric run from 1/60 of its largest; for one of
+#	the project's own cells, ownGrid, geometric over both whole ranges.
+# Arguments: kitindex; cell (optional).
 # Result: dict slews loads.
-proc zibel::char::grid {kitindex} {
+proc zibel::char::grid {kitindex {cell {}}} {
     variable gridSize
+    variable ownGrid
     set i1 [dict get $kitindex index_1]
     set i2 [dict get $kitindex index_2]
-    set slews [Geometric [lindex $i1 0] [lindex $i1 end] [dict get $gridSize slews]]
     set cmax [lindex $i2 end]
+    if {$cell ne {} && [zibel::cell own $cell]} {
+	set slews [Geometric [lindex $i1 0] [lindex $i1 end] [dict get $ownGrid slews]]
+	set loads [Geometric [lindex $i2 0] $cmax [dict get $ownGrid loads]]
+	return [dict create slews $slews loads $loads]
+    }
+    set slews [Geometric [lindex $i1 0] [lindex $i1 end] [dict get $gridSize slews]]
     set loads [list [lindex $i2 0] {*}[Geometric [expr {$cmax / 60.0}] $cmax \
 	[expr {[dict get $gridSize loads] - 1}]]]
     dict create slews $slews loads $loads
@@ -341,7 +363,9 @@ proc zibel::char::tables {points cin kitindex} {
 	    lassign $p s c y
 	    list $s [expr {$c / $cin}] $y
 	}]
-	set m [zibel::effort fit $pts $y0]
+	# The fitted form, then the spline of its residuals, so that the
+	# model passes through the sweep's points (effort.tcl).
+	set m [zibel::effort follow [zibel::effort fit $pts $y0] $pts]
 	dict set models $t $m
 	if {[string match cell_* $t]} {
 	    set smin [lindex [lsort -real [lmap p $pts {lindex $p 0}]] 0]
@@ -386,7 +410,7 @@ proc zibel::char::cell {cell view corner dir} {
     set logic [zibel::cell logic $sub $view $corner $dir]
     set caps [pincap $sub $logic $corner $dir]
     set kidx [kitindex $cell $corner]
-    set grid [grid $kidx]
+    set grid [grid $kidx $cell]
     set sw [sweep $sub $logic $caps $corner $grid $dir]
     set arcs {}
     foreach arc [dict get $logic arcs] {
@@ -397,8 +421,14 @@ proc zibel::char::cell {cell view corner dir} {
 	    models [dict get $ft models] lines [dict get $ft lines] \
 	    tables [dict get $ft tables]]
     }
+    # The project's own cells have no layout yet: no area (the list of
+    # unmet figures says so).
+    set area {}
+    if {![zibel::cell own $cell]} {
+	set area [zibel::kit area $cell]
+    }
     dict create cell $cell view $view corner [dict get $corner name] \
-	area [zibel::kit area $cell] logic $logic caps $caps kitindex $kidx \
+	area $area logic $logic caps $caps kitindex $kidx \
 	grid $grid arcs $arcs runs [dict get $sw runs] \
 	netlist [dict get $sub file]
 }

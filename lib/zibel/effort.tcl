@@ -23,15 +23,29 @@
 #	sweeps of the three spine cells at typ (input transition and load
 #	grids of 6 x 6 and 7 x 7 for the fit, 15 x 15 points to judge it).
 #
+#	The written tables follow the data: "follow" adds to a fitted model
+#	a natural cubic spline through its residuals at the sweep's points,
+#	in u = ln s and v = ln(h + H0), one spline per input transition
+#	along v and one along u through those, so the model passes through
+#	every swept point and between them bends as the data bend.  Measured
+#	on the BiCMOS buffers at typ (a 9 x 11 sweep, judged at a 13 x 17
+#	sweep of other points): the fitted form alone missed cell_rise by
+#	1.8 times the unseen-point allowance where Q1 takes over (near 80 fF
+#	on zibel_bicmos_x1), the form with the spline by 0.34 times.
+#
 #	Data representation: a point is {s h y} (ns, 1, ns); a line is a
 #	dict a b worst; a model is a dict deg s0 h0 h1 x rms worst, x the
-#	coefficients in the order of basis.
+#	coefficients in the order of basis, rms and worst the fitted form's
+#	own weighted residuals; a model that follows its data also has
+#	spline, a dict u v r r2 (the grid's ln s, its ln(h + H0), the
+#	residual rows, one per input transition, and each row's second
+#	derivatives along v).
 
 package require zibel::fit
 package require zibel::run
 
 namespace eval zibel::effort {
-    namespace export fit eval basis settings gp line
+    namespace export fit eval basis settings gp line follow
     namespace ensemble create
 
     # Constants of the model: the degree of the slope polynomial and the
@@ -125,7 +139,107 @@ proc zibel::effort::eval {m s h} {
     foreach r [basis $s $h $m] c [dict get $m x] {
 	set y [expr {$y + $r * $c}]
     }
+    if {[dict exists $m spline]} {
+	set y [expr {$y + [Residual [dict get $m spline] [expr {log($s)}] \
+	    [expr {log($h + [dict get $m h0])}]]}]
+    }
     return $y
+}
+
+# zibel::effort::follow --
+#	Makes a fitted model follow its data: adds the spline of its
+#	residuals (see the file header).
+# Arguments: m, a model from fit; points, the points it was fitted to,
+#	one at each pair of a grid of input transitions and efforts.
+# Result: the model with the key spline.
+# Errors: ZIBEL EFFORT GRID when the points are not one at each pair of
+#	a grid of at least three values an axis.
+proc zibel::effort::follow {m points} {
+    set ss [lsort -real -unique [lmap p $points {lindex $p 0}]]
+    set hs [lsort -real -unique [lmap p $points {lindex $p 1}]]
+    if {[llength $ss] < 3 || [llength $hs] < 3
+	|| [llength $points] != [llength $ss] * [llength $hs]} {
+	return -code error -errorcode {ZIBEL EFFORT GRID} \
+	    "effort model: [llength $points] points are not one at each pair of\
+	    a grid of [llength $ss] input transitions and [llength $hs] efforts\
+	    (at least 3 of each)"
+    }
+    set base [dict remove $m spline]
+    set res {}
+    foreach p $points {
+	lassign $p s h y
+	if {[dict exists $res $s $h]} {
+	    return -code error -errorcode {ZIBEL EFFORT GRID} \
+		"effort model: two points at input transition $s and effort $h"
+	}
+	dict set res $s $h [expr {$y - [eval $base $s $h]}]
+    }
+    set v [lmap h $hs {expr {log($h + [dict get $m h0])}}]
+    set rows {}
+    set r2 {}
+    foreach s $ss {
+	set row [lmap h $hs {dict get $res $s $h}]
+	lappend rows $row
+	lappend r2 [Second $v $row]
+    }
+    dict set base spline [dict create u [lmap s $ss {expr {log($s)}}] v $v r $rows r2 $r2]
+    return $base
+}
+
+# zibel::effort::Residual --
+#	The residual spline's value at (u, v).
+proc zibel::effort::Residual {sp u v} {
+    set g {}
+    foreach row [dict get $sp r] d2 [dict get $sp r2] {
+	lappend g [Spline [dict get $sp v] $row $d2 $v]
+    }
+    Spline [dict get $sp u] $g [Second [dict get $sp u] $g] $u
+}
+
+# zibel::effort::Second --
+#	Second derivatives of the natural cubic spline through points.
+# Arguments: xs (increasing), ys.
+# Result: list of second derivatives, 0 at both ends.
+proc zibel::effort::Second {xs ys} {
+    set n [llength $xs]
+    set d2 [lrepeat $n 0.0]
+    set w [lrepeat $n 0.0]
+    for {set i 1} {$i < $n - 1} {incr i} {
+	lassign [lrange $xs [expr {$i - 1}] [expr {$i + 1}]] xa xb xc
+	lassign [lrange $ys [expr {$i - 1}] [expr {$i + 1}]] ya yb yc
+	set sig [expr {($xb - $xa) / ($xc - $xa)}]
+	set q [expr {$sig * [lindex $d2 [expr {$i - 1}]] + 2.0}]
+	lset d2 $i [expr {($sig - 1.0) / $q}]
+	set dd [expr {($yc - $yb) / ($xc - $xb) - ($yb - $ya) / ($xb - $xa)}]
+	lset w $i [expr {(6.0 * $dd / ($xc - $xa) - $sig * [lindex $w [expr {$i - 1}]]) / $q}]
+    }
+    lset d2 end 0.0
+    for {set k [expr {$n - 2}]} {$k >= 0} {incr k -1} {
+	lset d2 $k [expr {[lindex $d2 $k] * [lindex $d2 [expr {$k + 1}]] + [lindex $w $k]}]
+    }
+    return $d2
+}
+
+# zibel::effort::Spline --
+#	The natural cubic spline's value at x; beyond the ends, the end
+#	interval's cubic.
+# Arguments: xs (increasing), ys, d2 (from Second), x.
+proc zibel::effort::Spline {xs ys d2 x} {
+    set n [llength $xs]
+    set lo 0
+    for {set i 1} {$i < $n - 1} {incr i} {
+	if {$x >= [lindex $xs $i]} {
+	    set lo $i
+	}
+    }
+    set hi [expr {$lo + 1}]
+    set xl [lindex $xs $lo]
+    set xh [lindex $xs $hi]
+    set d [expr {$xh - $xl}]
+    set a [expr {($xh - $x) / $d}]
+    set b [expr {($x - $xl) / $d}]
+    expr {$a * [lindex $ys $lo] + $b * [lindex $ys $hi]
+	+ (($a ** 3 - $a) * [lindex $d2 $lo] + ($b ** 3 - $b) * [lindex $d2 $hi]) * $d * $d / 6.0}
 }
 
 # zibel::effort::line --

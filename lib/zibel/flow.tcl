@@ -26,12 +26,16 @@ namespace eval zibel::flow {
     namespace export spine views char tau load libfile datafile save omitted write library libraryfile effort expected
     namespace ensemble create
 
-    # The cells built now and the views of each.
-    variable spine {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}
+    # The cells built now and the views of each: the spine of three kit
+    # cells and the project's two BiCMOS buffers (plain only: they have no
+    # layout yet).
+    variable spine {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2 zibel_bicmos_x1 zibel_bicmos_x4}
     variable viewTable {
-	sg13g2_inv_1   {plain extracted}
-	sg13g2_buf_8   {plain}
-	sg13g2_nand2_2 {plain}
+	sg13g2_inv_1    {plain extracted}
+	sg13g2_buf_8    {plain}
+	sg13g2_nand2_2  {plain}
+	zibel_bicmos_x1 {plain}
+	zibel_bicmos_x4 {plain}
     }
 }
 
@@ -139,6 +143,15 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
     if {$cells eq {}} {
 	set cells [spine]
     }
+    # Every cell named must be one that Zibel builds (views says so),
+    # and tau comes from sg13g2_inv_1.
+    foreach cell $cells {
+	views $cell
+    }
+    if {"sg13g2_inv_1" ni $cells} {
+	return -code error -errorcode {ZIBEL CELL sg13g2_inv_1} \
+	    "the cells [join $cells {, }] lack sg13g2_inv_1, whose effort lines give tau"
+    }
     zibel::kit check
     set head [zibel::liberty header [zibel::kit liberty $c]]
     set written {}
@@ -164,18 +177,22 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
     }
     foreach view {plain extracted} {
 	if {[llength [Cells $cells $view]]} {
-	    lappend written [library $out $corner $view $omit]
+	    lappend written [library $out $corner $view $omit $cells]
 	}
     }
-    lappend written [effort $out $corner]
+    lappend written [effort $out $corner $cells]
     return $written
 }
 
 # zibel::flow::expected --
-# Result: the {cell view} pairs that the main job writes.
-proc zibel::flow::expected {} {
+# Arguments: cells, the cells of a run (default: the spine).
+# Result: the {cell view} pairs that the run writes.
+proc zibel::flow::expected {{cells {}}} {
+    if {$cells eq {}} {
+	set cells [spine]
+    }
     set res {}
-    foreach cell [spine] {
+    foreach cell $cells {
 	foreach view [views $cell] {
 	    lappend res [list $cell $view]
 	}
@@ -188,11 +205,22 @@ proc zibel::flow::expected {} {
 #	corner, OUT/CORNER/effort.txt (see the file header), whole or not at
 #	all: g and p of d = tau (g h + p) at the fastest input transition of
 #	the sweep, tau from sg13g2_inv_1.
+# Arguments: out, corner; cells, the cells characterised (default: the
+#	spine), sg13g2_inv_1 among them.
 # Result: the file's path.
-proc zibel::flow::effort {out corner} {
+proc zibel::flow::effort {out corner {cells {}}} {
+    if {$cells eq {}} {
+	set cells [spine]
+    }
     set tau [tau [load $out $corner sg13g2_inv_1 plain]]
     set lines {}
-    foreach cv [expected] {
+    set pairs {}
+    foreach cell $cells {
+	foreach view [views $cell] {
+	    lappend pairs [list $cell $view]
+	}
+    }
+    foreach cv $pairs {
 	lassign $cv cell view
 	set r [load $out $corner $cell $view]
 	set slew [lindex [dict get $r grid slews] 0]
@@ -239,11 +267,16 @@ proc zibel::flow::libraryfile {out corner view} {
 #	reads it; it refuses a library of fewer than three cell classes, and
 #	its merge of several files (abc -liberty F -liberty G) fails in the
 #	installed Yosys with "Current library is not available".
+# Arguments: out, corner, view; omit; cells, the cells characterised
+#	(default: the spine).
 # Result: the file's path.
-proc zibel::flow::library {out corner view {omit {}}} {
+proc zibel::flow::library {out corner view {omit {}} {cells {}}} {
+    if {$cells eq {}} {
+	set cells [spine]
+    }
     set head [zibel::liberty header [zibel::kit liberty [zibel::spec corner $corner]]]
     set rs {}
-    foreach cell [Cells [spine] $view] {
+    foreach cell [Cells $cells $view] {
 	lappend rs [Kept [load $out $corner $cell $view] $omit]
     }
     zibel::liberty write [libraryfile $out $corner $view] \

@@ -528,7 +528,10 @@ proc zibel::liberty::text {name head corner cells} {
 proc zibel::liberty::Cell {c} {
     set logic [dict get $c logic]
     set out "  cell ([dict get $c cell]) \{\n"
-    append out "    area : [format %.4f [dict get $c area]];\n"
+    # A cell with no layout yet (the project's own) has no area to write.
+    if {[dict get $c area] ne {}} {
+	append out "    area : [format %.4f [dict get $c area]];\n"
+    }
     append out "    pg_pin (VDD) \{\n      voltage_name : VDD;\n      pg_type : primary_power;\n    \}\n"
     append out "    pg_pin (VSS) \{\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    \}\n"
     foreach pin [dict get $logic inputs] {

@@ -1,9 +1,11 @@
 # main.tcl --
 #
 #	The jobs of the command line: run (characterise, write, sign off:
-#	the cells at a corner and the npn13G2 tables at their three
-#	corners), cells (the cells alone), hbt (the npn13G2 tables and their
-#	proofs alone), check
+#	the cells at a corner, the npn13G2 tables at their three corners,
+#	and the BiCMOS buffers' figures at the corner), cells (the cells
+#	alone), hbt (the npn13G2 tables and their proofs alone), bicmos (V_D,
+#	f0 and the buffers beside the kit's drivers, and their sign-off),
+#	check
 #	(sign off the files written), unmet (the list of unmet figures) and
 #	bench (runs and time against a brute-force sweep).
 #
@@ -16,19 +18,24 @@ namespace eval zibel::main {
 
 # zibel::main --
 #	Dispatches a job.
-# Arguments: cmd, out, corner.
+# Arguments: cmd, out, corner; cells, the cells of the cells job
+#	(default: the spine and the buffers).
 # Result: exit status (0 when every gate passed).
-proc zibel::main {cmd out corner} {
+proc zibel::main {cmd out corner {cells {}}} {
     switch -- $cmd {
 	run {
 	    zibel::flow char $out $corner
 	    set cells [zibel::main::signoff $out $corner 1]
 	    set hbt [zibel::main::hbt $out [zibel::hbt corners]]
-	    return [expr {$cells || $hbt}]
+	    set bicmos [zibel::main::bicmos $out $corner]
+	    return [expr {$cells || $hbt || $bicmos}]
+	}
+	bicmos {
+	    return [zibel::main::bicmos $out $corner]
 	}
 	cells {
-	    zibel::flow char $out $corner
-	    return [zibel::main::signoff $out $corner 1]
+	    zibel::flow char $out $corner $cells
+	    return [zibel::main::signoff $out $corner 1 $cells]
 	}
 	hbt {
 	    if {$corner eq {}} {
@@ -58,10 +65,11 @@ proc zibel::main {cmd out corner} {
 #	its Liberty file and put on the unmet list with its error
 #	(omitted.txt), and the checks run on the files as rewritten.  A cell
 #	and view whose arcs were all left out fails the run.
-# Arguments: out, corner, omit (0 or 1).
+# Arguments: out, corner, omit (0 or 1); cells, the cells of the run
+#	(default: the spine and the buffers).
 # Result: 0 when every gate row passed, 1 otherwise.
-proc zibel::main::signoff {out corner omit} {
-    set expect [zibel::flow expected]
+proc zibel::main::signoff {out corner omit {cells {}}} {
+    set expect [zibel::flow expected $cells]
     # The accuracy checks decide what is written: they must run.
     set rows [Accuracy $out $corner $expect]
     set ofile [file join $out $corner omitted.txt]
@@ -90,7 +98,7 @@ proc zibel::main::signoff {out corner omit} {
 		dict set views $view 1
 	    }
 	    foreach view [dict keys $views] {
-		zibel::flow library $out $corner $view $omitList
+		zibel::flow library $out $corner $view $omitList $cells
 	    }
 	    # The rows of the arcs left out stay as evidence, marked so; the
 	    # arcs are on the unmet list, not in the gate.
@@ -112,7 +120,7 @@ proc zibel::main::signoff {out corner omit} {
 	entries   {zibel::check entries $out $corner $expect}
 	effort    {zibel::check effort $out $corner $expect}
 	path      {zibel::check path $out $corner}
-	readers   {Readers $out $corner}
+	readers   {Readers $out $corner $expect}
     } {
 	# A check that cannot run fails: its row says why.
 	if {[catch $script res opt]} {
@@ -124,8 +132,8 @@ proc zibel::main::signoff {out corner omit} {
 	}
     }
     SaveRows [file join $out $corner checks.txt] $rows
-    set pins [PinFigures $out $corner]
-    report $out $corner $rows $pins
+    set pins [PinFigures $out $corner $expect]
+    report $out $corner $rows $pins $expect
     figures $rows
     foreach p $pins {
 	puts [format "pin capacitance %s %s %s: written rise %.3f fF fall %.3f fF, kit rise %.3f fF fall %.3f fF (%+.1f %%, %+.1f %%; a figure, not a gate)" \
@@ -213,13 +221,17 @@ proc zibel::main::AllLeftOut {out corner expect omitted} {
 #	Each input pin's written capacitance beside the kit's figure for
 #	the same pin: a figure for the report, not a gate (the kit does not
 #	state how it defines its figure).
-# Arguments: out, corner.
+# Arguments: out, corner; expect, the {cell view} pairs of the run.
 # Result: list of {cell view pin rise fall kitrise kitfall} (pF).
-proc zibel::main::PinFigures {out corner} {
+proc zibel::main::PinFigures {out corner expect} {
     set kitfile [zibel::kit liberty [zibel::spec corner $corner]]
     set res {}
-    foreach cv [zibel::flow expected] {
+    foreach cv $expect {
 	lassign $cv cell view
+	if {[zibel::cell own $cell]} {
+	    # The project's own cells have no kit figure to stand beside.
+	    continue
+	}
 	set r [zibel::flow load $out $corner $cell $view]
 	lassign [zibel::liberty cellText $kitfile $cell] head text
 	set kc [zibel::liberty group [zibel::liberty parse "library (kit) \{\n$text\n\}" $kitfile] cell $cell]
@@ -236,16 +248,21 @@ proc zibel::main::PinFigures {out corner} {
 #	OpenSTA reads each written file with no error or warning (every line
 #	of its log understood); Yosys maps a small design with the written
 #	libraries of the plain view and uses only written cells.
-proc zibel::main::Readers {out corner} {
+proc zibel::main::Readers {out corner expect} {
     set rows {}
     set files {}
-    foreach cell [zibel::flow spine] {
-	foreach view [zibel::flow views $cell] {
-	    lappend files [list $cell $view [zibel::flow libfile $out $corner $cell $view]]
+    set views {}
+    foreach cv $expect {
+	lassign $cv cell view
+	lappend files [list $cell $view [zibel::flow libfile $out $corner $cell $view]]
+	if {$view ni $views} {
+	    lappend views $view
 	}
     }
     foreach view {plain extracted} {
-	lappend files [list library $view [zibel::flow libraryfile $out $corner $view]]
+	if {$view in $views} {
+	    lappend files [list library $view [zibel::flow libraryfile $out $corner $view]]
+	}
     }
     foreach fv $files {
 	lassign $fv cell view f
@@ -328,6 +345,65 @@ proc zibel::main::hbt {out corners} {
 	}
     }
     return $failed
+}
+
+# zibel::main::bicmos --
+#	The BiCMOS buffers' own figures (Zibel specification, section 3.2):
+#	zibel::bicmos measures V_D, f0, the static levels, the sizing sweep
+#	and the buffers beside the kit's drivers and writes
+#	OUT/CORNER/bicmos/figures.dict and report.md; the sign-off
+#	(zibel::bicmoscheck) judges those figures with its own runs; its rows
+#	go to OUT/CORNER/bicmos/checks.txt.  A row that fails, or a sign-off
+#	that cannot run, fails the job.
+# Arguments: out, corner.
+# Result: 0 when every row passed, 1 otherwise.
+proc zibel::main::bicmos {out corner} {
+    package require zibel::bicmos
+    puts stderr "BiCMOS buffers at $corner: V_D, f0 and the kit's drivers"
+    set fig [zibel::bicmos run $out $corner]
+    if {[catch {package require zibel::bicmoscheck
+	zibel::bicmoscheck run $out $corner} rows]} {
+	puts stderr "zibel: the BiCMOS sign-off at $corner could not run: $rows"
+	set rows [list [dict create check bicmos cell - view - arc - \
+	    item "could not run" value error limit - pass 0 detail $rows]]
+    }
+    if {![llength $rows]} {
+	set rows [list [dict create check bicmos cell - view - arc - \
+	    item "judged nothing" value 0 limit - pass 0 \
+	    detail "the BiCMOS sign-off returned no row for $corner"]]
+    }
+    SaveRows [file join $out $corner bicmos checks.txt] $rows
+    foreach b [dict keys [dict get $fig vd]] {
+	set v [dict get $fig vd $b]
+	puts [format "%s at %s: V_D %.4f V at %g pF, V_BE1(0) %.3g V, f0 %.8f" $b $corner \
+	    [dict get $v vd_V] [dict get $v load_pF] [dict get $v vbe0_V] [dict get $v f0]]
+    }
+    # Where each buffer beats each kit driver, per output edge, by load
+    # over the sweep (1 fF to 1 pF).
+    dict for {b vs} [dict get $fig versus] {
+	dict for {rival v} $vs {
+	    foreach edge {rise fall} {
+		set spans [lmap sp [dict get $v load $edge faster] {
+		    format "%.3g to %.3g fF" [expr {1000 * [lindex $sp 0]}] [expr {1000 * [lindex $sp 1]}]
+		}]
+		if {![llength $spans]} {
+		    set spans [list "no load of the sweep"]
+		}
+		puts "$b faster than $rival, output $edge: [join $spans {, }]"
+	    }
+	}
+    }
+    puts "report: [dict get $fig report]"
+    figures $rows [join {
+	"BiCMOS figures against the sign-off's own runs: value = worst error / its allowance, at most 1 passes"} \n]
+    set bad 0
+    foreach row $rows {
+	if {![dict get $row pass]} {
+	    incr bad
+	}
+    }
+    puts "BiCMOS figures at $corner: [expr {[llength $rows] - $bad}] passed, $bad failed"
+    expr {$bad ? 1 : 0}
 }
 
 # zibel::main::HbtReport --
@@ -478,17 +554,18 @@ proc zibel::main::figures {rows {head {}}} {
 # zibel::main::report --
 #	Writes OUT/CORNER/report.md: tau, the effort numbers g and p of each
 #	arc and edge, the fits, the runs, and every check row.
-proc zibel::main::report {out corner rows {pins {}}} {
+proc zibel::main::report {out corner rows {pins {}} {expect {}}} {
+    if {$expect eq {}} {
+	set expect [zibel::flow expected]
+    }
     set inv [zibel::flow load $out $corner sg13g2_inv_1 plain]
     set tau [zibel::flow tau $inv]
-    # The char results of every cell and view, loaded once.
+    # The char results of every cell and view of the run, loaded once.
     set results {}
-    foreach cell [zibel::flow spine] {
-	foreach view [zibel::flow views $cell] {
-	    lappend results [zibel::flow load $out $corner $cell $view]
-	}
+    foreach cv $expect {
+	lappend results [zibel::flow load $out $corner {*}$cv]
     }
-    set t "# Zibel spine at $corner\n\n"
+    set t "# Zibel cells at $corner: the spine and the BiCMOS buffers\n\n"
     append t "Made by `bin/zibel run -corner $corner` (or `bin/zibel check` on its files);\n"
     append t "every figure below comes from that run's own ngspice runs.\n\n"
     append t [format "tau = %.3f ps (mean slope of sg13g2_inv_1's rise and fall effort lines,\n" [expr {$tau * 1000}]]
@@ -527,7 +604,62 @@ proc zibel::main::report {out corner rows {pins {}}} {
 	}
 	append t $row\n
     }
-    append t "\n## Table models over the sweep (weighted residual, relative above 40 ps)\n\n"
+    append t "\n## Ranges of the written tables\n\n"
+    append t "Each table covers the index range of a kit cell (Zibel specification,\n"
+    append t "section 2.5): its own for a kit cell; for the project's BiCMOS buffers,\n"
+    append t "which the kit does not ship, that of the kit cell named beside them.\n\n"
+    append t "| cell | view | range of | input transition ns | load pF | sweep grid | written index sizes |\n"
+    append t "|---|---|---|---|---|---|---|\n"
+    foreach r $results {
+	set cell [dict get $r cell]
+	set of [expr {[zibel::cell own $cell] ? [zibel::cell own $cell index] : $cell}]
+	set i1 [dict get $r kitindex index_1]
+	set i2 [dict get $r kitindex index_2]
+	set sizes {}
+	foreach a [dict get $r arcs] {
+	    dict for {type tb} [dict get $a tables] {
+		lappend sizes "[llength [dict get $tb index_1]] x [llength [dict get $tb index_2]]"
+	    }
+	}
+	append t [format "| %s | %s | %s | %s to %s | %s to %s | %d x %d | %s |\n" $cell \
+	    [dict get $r view] $of [lindex $i1 0] [lindex $i1 end] [lindex $i2 0] [lindex $i2 end] \
+	    [llength [dict get $r grid slews]] [llength [dict get $r grid loads]] \
+	    [join [lsort -unique $sizes] ", "]]
+    }
+    append t "\n## Where one effort line does not cover the range\n\n"
+    append t "The effort line d = tau (g h + p) is fitted at the fastest input transition\n"
+    append t "over every load of the sweep.  Its miss at each load (per cent of ngspice):\n\n"
+    foreach r $results {
+	set cell [dict get $r cell]
+	foreach ar [dict get $r arcs] {
+	    set arcid [dict get $ar arc id]
+	    set s0 [lindex [dict get $r grid slews] 0]
+	    foreach edge {rise fall} {
+		set l [dict get $ar lines cell_$edge]
+		set cells {}
+		set worst 0.0
+		foreach p [dict get $ar points cell_$edge] {
+		    lassign $p s c y
+		    if {$s != $s0} continue
+		    set h [expr {$c / [dict get $ar cin]}]
+		    set e [expr {100.0 * ([dict get $l a] + [dict get $l b] * $h - $y) / $y}]
+		    lappend cells [format "%.3g pF %+.1f %%" $c $e]
+		    set worst [expr {max($worst, abs($e))}]
+		}
+		if {$worst > 10.0} {
+		    append t "- $cell [dict get $r view] $arcid $edge (worst [format %.1f $worst] %): [join $cells {, }]\n"
+		}
+	    }
+	}
+    }
+    append t "\nEvery arc and edge not listed stays within 10 % of its line.  The tables do\n"
+    append t "not come from the line alone: each table is the fitted form of effort.tcl\n"
+    append t "(the line plus an input-slope term) plus a natural cubic spline through its\n"
+    append t "residuals at the swept points, so the written model passes through every\n"
+    append t "swept point and bends between them as the data bend; the BiCMOS buffers are\n"
+    append t "swept on a 9 x 11 grid geometric over the whole index range (the kit cells\n"
+    append t "on 7 x 7).  The unseen-point and grid checks below judge the result.\n"
+    append t "\n## Table models over the sweep (the fitted form's weighted residual, relative above 40 ps, before the spline takes it up)\n\n"
     append t "| cell | view | arc | table | rms | worst |\n|---|---|---|---|---|---|\n"
     foreach r $results {
 	set cell [dict get $r cell]

@@ -14,25 +14,21 @@ namespace eval zibel::unmet {
 
     # Deliverables of the Zibel specification not built yet: section 3,
     # its own goals of 3.7, the readers of 4.2 and the proofs of 4.3.  The
-    # SPEF of 4.6 is added by rows with the figures of zibel::spec sdc; the
-    # planted faults are not listed here: rows takes them from
-    # zibel::spec faults by id.
+    # SPEF of 4.6 is added by rows with the figures of zibel::spec sdc.
+    # Every planted fault of 4.4 is built (tests/faults/).
     variable notBuilt {
-	{3.2 "BiCMOS buffer x1 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
-	{3.2 "BiCMOS buffer x4 of the project's own (Fig. 1 shape), reaching both rails at every corner it is characterised at, V_D and f0 measured on it"}
 	{3.3 "pull-up predictor T1, T2, T3 with high-injection beta_eff, and its error histograms against ngspice"}
-	{3.4 "effort fits of the BiCMOS buffer x1"}
-	{3.4 "effort fits of the BiCMOS buffer x4"}
 	{3.4 "effort fits of sg13g2_inv_4"}
 	{3.4 "effort fits of sg13g2_nor3_1"}
 	{3.4 "effort fits of sg13g2_a21oi_1"}
 	{3.4 "effort fits of sg13g2_mux2_1"}
 	{3.4 "effort fits of sg13g2_xnor2_1"}
-	{3.5 "Liberty of the cells of 3.4 not built (inv_4, nor3_1, a21oi_1, mux2_1, xnor2_1, both buffers)"}
+	{3.5 "Liberty of the cells of 3.4 not built (inv_4, nor3_1, a21oi_1, mux2_1, xnor2_1)"}
+	{2.1 "Liberty area of zibel_bicmos_x1 and zibel_bicmos_x4: no area is written, as neither has a layout yet (section 2.1 takes a cell's area from its layout; the layouts are the 3.7 row below); Yosys's abc therefore takes them as cells of no area"}
 	{3.6 "Vdd and temperature sweeps over the cornerHBT and cornerMOSlv corners; supply at which Q2 never turns on"}
 	{3.6 "thick-oxide drivers from cornerMOShv"}
-	{3.6 "pull-down arcs of the BiCMOS buffers"}
-	{3.6 "fanout at which the BiCMOS buffer beats sg13g2_buf_16"}
+	{3.6 "pull-down arcs of the BiCMOS buffers in the delay decomposition of 3.3 (the buffers' cell_fall and fall_transition tables are built)"}
+	{3.6 "fanout at which the BiCMOS buffer beats sg13g2_buf_16 over the Vdd and temperature sweeps (at typ the loads where each buffer beats it are measured by bin/zibel bicmos)"}
 	{3.7 "leakage power per input state (cell_leakage_power, leakage_power with when) from the project's runs"}
 	{3.7 "max_capacitance and max_transition on every output, from the project's runs"}
 	{3.7 "any combinational cell of the kit's standard-cell library characterised on request, with every gate"}
@@ -60,10 +56,13 @@ proc zibel::unmet::rows {out {run typ}} {
     foreach c [zibel::spec corners] {
 	if {$c ni $run} {
 	    if {$c in [zibel::hbt corners]} {
-		lappend rows [list "corner $c" "not built for the cells: no ngspice run of a cell,\
-		    no Liberty file (the npn13G2 table of section 3.1 is made there)"]
+		lappend rows [list "corner $c" "not built for the cells (the kit cells and both\
+		    BiCMOS buffers): no ngspice run of a cell, no Liberty file, no\
+		    check that the buffers reach both rails there (the npn13G2 table of\
+		    section 3.1 is made there)"]
 	    } else {
-		lappend rows [list "corner $c" "not built: no ngspice run, no Liberty file"]
+		lappend rows [list "corner $c" "not built: no ngspice run, no Liberty file, no\
+		    check that the BiCMOS buffers reach both rails there"]
 	    }
 	}
     }
@@ -80,9 +79,13 @@ proc zibel::unmet::rows {out {run typ}} {
 	([format %g [dict get $w spef_wire_res]] ohm/um,\
 	[format %g [expr {1000.0 * [dict get $w spef_wire_cap]}]] fF/um, one RC\
 	set for all corners), read by OpenSTA"]
-    dict for {id text} [zibel::spec faults] {
-	if {$id in {F5 F7}} {
-	    lappend rows [list "fault $id" "not built: $text"]
+    # Section 3.2: V_D, f0 and the comparison with the kit's drivers of
+    # each corner whose cells are run.
+    foreach c $run {
+	set file [file join $out $c bicmos figures.dict]
+	if {![file exists $file]} {
+	    lappend rows [list "BiCMOS buffers at $c" \
+		"not measured: $file is missing (run \"zibel bicmos\")"]
 	}
     }
     # Section 3.1: the npn13G2 table of each corner with an HBT section

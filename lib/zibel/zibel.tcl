@@ -4,8 +4,8 @@
 #	sign-off's.
 
 foreach zibel_pkg {spec kit deck netlist extract run cell fit effort table
-		   liberty char flow unmet main bench plot hbt
-		   ref libread sim sta yosys check hbtcheck} {
+		   liberty char flow unmet main bench plot hbt bicmos
+		   ref libread sim sta yosys check hbtcheck bicmoscheck} {
     package require zibel::$zibel_pkg
 }
 unset zibel_pkg

@@ -149,12 +149,27 @@ proc zibel::check::files {out corner expect} {
     dict create cells $cells libraries $libs
 }
 
+# zibel::check::Own --
+#	Whether a cell is one of the project's own: its netlist lies in the
+#	repository's cells/ folder (the sign-off looks there itself).
+# Arguments: cell.
+# Result: 1 or 0.
+proc zibel::check::Own {cell} {
+    variable root
+    file exists [file join $root cells $cell.spice]
+}
+
 # zibel::check::Netlist --
-#	The netlist file of a view: the kit's schematic netlist for plain,
-#	the extracted netlist the main job left for extracted.
+#	The netlist file of a view: for plain, the project's own netlist
+#	cells/CELL.spice where it exists, else the kit's schematic netlist;
+#	for extracted, the extracted netlist the main job left.
 proc zibel::check::Netlist {out corner cell view} {
+    variable root
     switch -- $view {
 	plain {
+	    if {[Own $cell]} {
+		return [file join $root cells $cell.spice]
+	    }
 	    return [zibel::ref kitfile stdspice]
 	}
 	extracted {
@@ -407,7 +422,8 @@ proc zibel::check::Sides {side vdd} {
 #	(templates/check/pincap.sp.tmpl): the charge the pin takes while it
 #	crosses from one slew threshold to the other, over the voltage
 #	between them, on a ramp of the fastest input transition of the
-#	kit's index for the cell, the output loaded with a sixtieth of the
+#	kit's index for the cell (for one of the project's own cells, the
+#	written table's index), the output loaded with a sixtieth of the
 #	index's largest load, the other inputs in a state that makes the
 #	output follow.  The output must sit at the rails after each edge.
 # Arguments: j; pin; side, the side-input state; sense, of that state.
@@ -418,9 +434,15 @@ proc zibel::check::PinCap {j pin side sense} {
     set c [dict get $j corner]
     set vdd [dict get $c vdd]
     set th [dict get $j th]
-    set kitfile [zibel::ref kitfile stdlib [dict get $c kitlib].lib]
-    set kit [zibel::libread cellinfo [zibel::libread kitcell $kitfile [dict get $j cell]] $kitfile]
-    set kt [dict get [lindex [dict get $kit arcs] 0] tables cell_rise]
+    if {[Own [dict get $j cell]]} {
+	# The project's own cell has no kit table: the range is its written
+	# table's, which covers at least the kit range it was built over.
+	set kt [dict get [lindex [dict get $j info arcs] 0] tables cell_rise]
+    } else {
+	set kitfile [zibel::ref kitfile stdlib [dict get $c kitlib].lib]
+	set kit [zibel::libread cellinfo [zibel::libread kitcell $kitfile [dict get $j cell]] $kitfile]
+	set kt [dict get [lindex [dict get $kit arcs] 0] tables cell_rise]
+    }
     set slew [lindex [dict get $kt index_1] 0]
     set cload [expr {[lindex [dict get $kt index_2] end] / 60.0}]
     set ramp [expr {$slew / ([dict get $th hi] - [dict get $th lo])}]
@@ -805,11 +827,19 @@ proc zibel::check::GridCell {j} {
 # zibel::check::kitmedian --
 #	Median relative error of each written table at the kit's grid
 #	points, the written table as OpenSTA looks it up, against the kit's
-#	shipped table of the same cell, arc and type.
+#	shipped table of the same cell, arc and type.  It judges the kit's
+#	cells (Zibel specification, section 4.3); the project's own cells
+#	(Own) have no shipped table to be compared with.
 # Arguments: out, corner, expect.
 # Result: rows; limit kit_median_plain or kit_median_extracted.
 proc zibel::check::kitmedian {out corner expect} {
-    EachCell kitmedian $out $corner $expect zibel::check::KitCell table 0
+    set kit {}
+    foreach cv $expect {
+	if {![Own [lindex $cv 0]]} {
+	    lappend kit $cv
+	}
+    }
+    EachCell kitmedian $out $corner $kit zibel::check::KitCell table 0
 }
 
 # zibel::check::KitCell --

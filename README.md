@@ -24,12 +24,17 @@ itself:
 | tests | `bash .ci/setup && tclsh tests/all.tcl` |
 | what CI runs | `bash .ci/run` |
 
-- `bin/zibel run` characterises the spine cells at the typ corner, writes their
-  Liberty files under `out/typ/` and a short report, `out/typ/report.md`, and
+- `bin/zibel run` characterises the cells at the typ corner (the spine of
+  three kit cells and the project's two BiCMOS buffers), writes their
+  Liberty files under `out/typ/` and a short report, `out/typ/report.md`,
   makes the npn13G2 look-up tables at typ, slow and fast
-  (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it).
+  (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it),
+  and measures the buffers' own figures beside the kit's drivers
+  (`out/typ/bicmos/report.md`, `figures.dict`, pictures).
   `bin/zibel cells` does the cells alone, `bin/zibel hbt ?-corner C?` the
-  npn13G2 tables alone (all three corners unless one is named).
+  npn13G2 tables alone (all three corners unless one is named),
+  `bin/zibel bicmos ?-corner C?` the buffers' figures and their sign-off
+  alone.
 - `tclsh tests/all.tcl` runs every `tests/*.test` file, each in a tclsh of its
   own, and ends with the line `N passed, N failed`; a glob picks a subset
   (`tclsh tests/all.tcl kit*`). A skipped test counts as failed. The tests
@@ -87,9 +92,10 @@ brute-force sweep of sg13g2_inv_1 on the kit's 7 x 7 grid, and how each
 table fares at the unseen points.
 
 Copies from one run, with the command that made them, are in
-`docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures; and
+`docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures;
 `hbt_typ.md`, the npn13G2 report at typ cut to Nx = 1 and 4, with two
-pictures) and a written Liberty file in `docs/liberty/`. They are samples of a run, not
+pictures; `bicmos_typ.md`, the BiCMOS buffers beside the kit's drivers, with
+three pictures) and written Liberty files in `docs/liberty/`. They are samples of a run, not
 figures that a later run must repeat.
 
 ## The npn13G2 look-up tables
@@ -194,6 +200,51 @@ caught only just (1.03 of the tolerance): at 125 °C the non-ideal base
 current is a small part of Ib above 0.25 V. Planted fault F6 (log10 in the
 knee fit) is caught by the Ic re-prediction at every corner and Nx.
 
+## The BiCMOS buffers
+
+`cells/zibel_bicmos_x1.spice` and `cells/zibel_bicmos_x4.spice` are the
+project's own inverting BiCMOS buffers (Y = !A; Zibel specification, section
+3.2). Each is the buffer of Fig. 1 of "Analytical Delay-Time Modeling of
+BiCMOS Buffers" (MP1 drives Q1's base, MN2 drives Q2's base from the output,
+MN1 and MN3 empty the bases) plus a PMOS and an NMOS from the output to the
+rails, gated by the input: without them the output stops near 0.28 V and
+0.83 V at 1.2 V. Both npn13G2 substrates are on VSS. The header of each file
+states the sizes and why: x1 holds the input gate width of sg13g2_inv_4
+(7.44 um) and splits it by a sizing sweep at its reference load of 0.3 pF
+(the MP1 share, MN2's width, Nx); x4 is x1 with every width and Nx times
+four, and at 1.2 pF its delays are within 2 % of x1's at 0.3 pF.
+
+They are characterised through the same path as the kit cells (pin
+capacitance, both edges of their one arc, the effort line per edge with tau
+from sg13g2_inv_1, tables over the index range of sg13g2_buf_8, one Liberty
+file each with pg_pin, related_pin, timing_sense and function) and judged by
+the same sign-off, which also maps `synth/small.v` with a library holding
+them and the spine. One effort line does not cover their range: on x1's
+rising output it misses by +64 % at 1 fF and -20 % at 0.1 pF (the report of
+`bin/zibel run` lists the miss per load); the tables follow the data through
+the spline above and meet the unseen-point limits without a class bound
+(worst 0.36 of the allowance at typ, `bin/zibel cells`). Neither has a
+layout yet, so their Liberty cells carry no area (on the list of unmet
+figures); Yosys's abc then takes them as cells of no area.
+
+`bin/zibel bicmos` measures V_D and f0 as section 3.2 defines them, the
+static levels and each transistor's idle current, the sizing sweep, and
+delay and output transition against load (1 fF to 1 pF) and against h for
+both buffers beside sg13g2_inv_4, sg13g2_buf_8 and sg13g2_buf_16 under one
+stimulus (a 0.05 ns ramp), the loads where each buffer beats buf_16 and
+inv_4, and the share of the load charge that Q1 and Q2 carry. Its sign-off
+re-measures those figures with decks of its own. At typ
+(`docs/reports/bicmos_typ.md`, made by `bin/zibel bicmos -corner typ`):
+V_D is 0.821 V (x1) and 0.823 V (x4); f0 is 1 to within 1e-7, because MN1 and
+MN4 hold Q1's base and the output at VSS while the input is high; Q1
+carries about 40 % of the pull-up charge at the reference loads and Q2
+hardly conducts at 1.2 V (its base stays below about 0.5 V). x1 beats
+sg13g2_buf_16 only below 39 fF (rising output) and 81 fF (falling); x4 beats
+it at every load from 1 fF to 1 pF, with 2.7 times its input capacitance;
+at equal electrical effort sg13g2_buf_16 is faster above h = 4.4 to 10.6,
+and sg13g2_inv_4, of the same input width as x1, is faster than x1 on the
+falling output at every load and on the rising output below 161 fF.
+
 ## How the models are made and judged
 
 Two paths that share no code, deck or result: the characterisation makes the
@@ -205,13 +256,17 @@ models, the sign-off judges the files it wrote.
   `zibel::deck` and run by `zibel::run`, the kit's netlist read by
   `zibel::netlist`, thresholds and the kit's index read from the kit's
   Liberty by `zibel::liberty`, pin capacitance and arc sweeps in `zibel::char`.
-  Each arc is swept over a 7 x 7 grid of input transition and load within the
-  kit's index range for the cell; the effort line d = tau (g h + p) is fitted
-  at the fastest input transition, and each table (delays and output
-  transitions) is fitted by the effort line plus an input-slope term. The
-  written index starts from the kit's and gets points where bilinear look-up
-  would miss the model by more than a quarter of the unseen-point allowance;
-  tables therefore hold 11 to 20 values an axis. Its results are the Liberty
+  Each arc is swept over a grid of input transition and load within the
+  kit's index range for the cell (7 x 7 for a kit cell; 9 x 11, geometric
+  over both whole ranges, for the BiCMOS buffers, whose delay bends where
+  Q1 takes over); the effort line d = tau (g h + p) is fitted at the fastest
+  input transition, and each table (delays and output transitions) is the
+  effort line plus an input-slope term, fitted over the sweep, plus a
+  natural cubic spline through that fit's residuals at the swept points, so
+  that the model passes through every swept point and bends between them as
+  the data bend. The written index starts from the kit's and gets points
+  where bilinear look-up would miss the model by more than a quarter of the
+  unseen-point allowance; tables therefore hold 11 to 21 values an axis. Its results are the Liberty
   files, `out/CORNER/effort.txt` (g, p and tau of every arc and edge) and the
   extracted netlists in `out/CORNER/netlists/`.
 - **Sign-off** (`lib/zibel/check/*.tcl`, templates `templates/check/*.tmpl`):
@@ -225,9 +280,15 @@ models, the sign-off judges the files it wrote.
   Yosys (`zibel::yosys`) belong to it, and so do the proofs of the npn13G2
   tables (`zibel::hbtcheck`: its own table reader, decks and formulas; the
   kit's rated current and valid Vbe read from the model file's header by
-  `zibel::ref`). A test checks that no sign-off file names a
-  characterisation package; the planted faults F4, F6, F8 and F9 sit in the
-  characterisation only and are caught.
+  `zibel::ref`), and so does the judge of the BiCMOS figures
+  (`zibel::bicmoscheck`: its own decks of V_D, f0, the static levels, the
+  delays against load, the crossings with the kit's drivers and Q1's share
+  of the charge). The sign-off finds the project's own cells by their
+  netlists under `cells/` and judges them on those files; the kit median
+  is judged for the kit's cells alone, which are the ones with shipped
+  tables. A test checks that no sign-off file names a
+  characterisation package; the planted faults F4, F5, F6, F8 and F9 sit in
+  the characterisation only and are caught.
 - Sign-off checks, each failing CI on a miss: OpenSTA reads every file with
   every log line understood; Yosys maps `synth/small.v` with `abc -liberty`
   on the one-library file of the plain view (ABC refuses one-cell libraries
@@ -255,7 +316,9 @@ lib/zibel/         the characterisation, one namespace per file (zibel::kit,
                    zibel::fit, zibel::table, zibel::liberty, zibel::hbt, ...)
 lib/zibel/check/   the sign-off, apart from it (zibel::ref, zibel::libread,
                    zibel::sim, zibel::check, zibel::sta, zibel::yosys,
-                   zibel::hbtcheck)
+                   zibel::hbtcheck, zibel::bicmoscheck)
+cells/             the project's own cells (the BiCMOS buffers), one .subckt
+                   a file
 templates/         SPICE deck templates of the characterisation (*.sp.tmpl)
 templates/check/   the sign-off's deck templates
 sta/               Tcl scripts for OpenSTA
