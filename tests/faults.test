@@ -98,6 +98,16 @@ test faults-0.2 {every built fault of the specification has its patch, and no ot
 	[expr {[lsort [dict keys [zibel::spec faults]]] eq $faults}]
 } -result {{F1 F2 F3 F4 F5 F6 F7 F8 F9} 1}
 
+test faults-0.3 {every patch applies to a copy of the project as it stands} -body {
+    set copy [zibeltest::copy]
+    set res [lmap id $faults {
+	list $id [catch {exec patch -p1 -d $copy --batch --quiet --dry-run \
+	    -i [file join $root tests faults $id.patch]}]
+    }]
+    file delete -force $copy
+    set res
+} -result {{F1 0} {F2 0} {F3 0} {F4 0} {F5 0} {F6 0} {F7 0} {F8 0} {F9 0}}
+
 test faults-1.1 {F1, rise and fall swapped on sg13g2_nand2_2 A->Y: the job fails; unseen points catch it on that arc alone} -body {
     set r [Planted F1 cells $kitCells]
     set arcs {}

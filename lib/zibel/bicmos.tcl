@@ -93,16 +93,8 @@ namespace eval zibel::bicmos {
     # A level is at its rail within this share of the supply.
     variable railShare 0.05
     # What makes an ngspice run of these decks a failed run although it
-    # exits 0 (the npn13G2's pitfalls in the project's conventions).
-    variable reject {
-	{{(?i)transient op} "it fell back to a transient operating point"}
-	{{(?i)singular matrix} "it met a singular matrix and did not converge after it"
-	    {(?i)(gmin|source) stepping completed}}
-	{{(?i)timestep too small} "its time step collapsed"}
-	{{(?i)iteration limit} "it did not converge"}
-	{{(?i)no convergence} "it did not converge"}
-	{{(?i)simulation\(s\) aborted} "it aborted"}
-    }
+    # exits 0: the npn13G2's pitfalls, as zibel::hbt rejects them.
+    variable reject [zibel::hbt rejects]
     # The project's folder, for the report's file names.
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # The pictures: name, x column, rise and fall columns, axis labels.

@@ -60,7 +60,7 @@
 #	dict kept in OUT/CORNER/hbt/fits.dict, one Tcl dict a line.
 
 namespace eval zibel::hbt {
-    namespace export columns corners corner sweeps rated extract lookup read write \
+    namespace export columns corners corner sweeps rated extract lookup read write rejects \
 	fitideal fitre fitrc fitknee fitbase fitjunction fitft fittauf \
 	vt predict smooth reach
     namespace ensemble create
@@ -96,6 +96,16 @@ namespace eval zibel::hbt {
 
     # The output folder that lookup reads when none is given.
     variable defaultOut [file normalize [file join [file dirname [info script]] .. .. out]]
+}
+
+# zibel::hbt::rejects --
+#	What makes an ngspice run of a deck with an npn13G2 a failed run
+#	although it exits 0 (the npn13G2's pitfalls in the project's
+#	conventions), as zibel::run batch's job key reject takes it.
+# Result: list of {regexp reason ?recover?}.
+proc zibel::hbt::rejects {} {
+    variable reject
+    return $reject
 }
 
 # zibel::hbt::columns --
