@@ -35,23 +35,23 @@ library (zibel_sg13g2_inv_1_plain_typ) {
     index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
     index_2 ("0.001, 0.0017, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
   }
-  lu_table_template (zibel_17x19) {
+  lu_table_template (zibel_18x18) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-    index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
+    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+    index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
   }
-  lu_table_template (zibel_17x16) {
+  lu_table_template (zibel_19x17) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-    index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+    index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
   }
-  lu_table_template (zibel_16x17) {
+  lu_table_template (zibel_18x17) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
-    index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+    index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
@@ -84,93 +84,98 @@ library (zibel_sg13g2_inv_1_plain_typ) {
           index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.79635, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0017, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0190421, 0.0214128, 0.0236908, 0.0280452, 0.0322133, 0.0362571, 0.0441126, 0.0517884, 0.0668985, 0.0818971, 0.102786, 0.123752, 0.158654, 0.193836, 0.253289, 0.313295, 0.414241, 0.516069, 0.68718, 0.859553", \
-            "0.0228219, 0.0253272, 0.0277133, 0.0322263, 0.0364988, 0.0406109, 0.0485338, 0.056222, 0.0712782, 0.0861805, 0.106921, 0.127749, 0.16247, 0.197536, 0.256925, 0.317008, 0.418329, 0.520766, 0.693277, 0.867402", \
-            "0.0260835, 0.0287724, 0.0313125, 0.0360672, 0.040518, 0.0447638, 0.0528653, 0.0606558, 0.0757907, 0.0906834, 0.111343, 0.132056, 0.166564, 0.201419, 0.260496, 0.320327, 0.421352, 0.52363, 0.696114, 0.870443", \
-            "0.0315056, 0.0346289, 0.0375421, 0.0429039, 0.0478262, 0.0524464, 0.0610969, 0.0692588, 0.0848255, 0.0999127, 0.120635, 0.141275, 0.175518, 0.210021, 0.268444, 0.327613, 0.427598, 0.528944, 0.700112, 0.873386", \
-            "0.0359054, 0.039498, 0.0428203, 0.0488626, 0.0543292, 0.0593953, 0.0687308, 0.07739, 0.0936115, 0.109083, 0.130086, 0.150835, 0.18504, 0.219357, 0.277299, 0.335889, 0.434832, 0.53512, 0.704582, 0.876254", \
-            "0.0395968, 0.0436657, 0.0474067, 0.0541538, 0.0601936, 0.0657365, 0.0758221, 0.0850444, 0.102047, 0.118019, 0.139449, 0.160431, 0.194777, 0.229053, 0.286707, 0.344859, 0.442915, 0.542231, 0.71002, 0.880031", \
-            "0.0454969, 0.0504915, 0.0550524, 0.0631952, 0.0703867, 0.0769016, 0.0885478, 0.0989742, 0.117717, 0.134876, 0.157412, 0.179101, 0.214087, 0.248599, 0.306131, 0.363785, 0.460572, 0.558329, 0.723233, 0.890213", \
-            "0.0501251, 0.0559963, 0.061339, 0.0708258, 0.0791405, 0.0866152, 0.0998289, 0.111493, 0.132082, 0.150558, 0.174392, 0.196982, 0.232916, 0.26795, 0.325791, 0.383328, 0.479386, 0.576036, 0.738663, 0.903092", \
-            "0.0571224, 0.0645856, 0.0713579, 0.0833262, 0.0937412, 0.103032, 0.119262, 0.133357, 0.157681, 0.178921, 0.205606, 0.230287, 0.268621, 0.305202, 0.364467, 0.422516, 0.518246, 0.613687, 0.773211, 0.93378", \
-            "0.062309, 0.0711572, 0.0791817, 0.0933448, 0.105641, 0.116578, 0.135584, 0.151963, 0.179886, 0.203877, 0.233502, 0.260428, 0.301488, 0.33998, 0.401299, 0.460487, 0.556883, 0.65204, 0.809872, 0.967851", \
-            "0.0699189, 0.0810441, 0.0911425, 0.108981, 0.124471, 0.13824, 0.162111, 0.182577, 0.217116, 0.246331, 0.28172, 0.313207, 0.360054, 0.402846, 0.46922, 0.531697, 0.631137, 0.727401, 0.884503, 1.03978", \
-            "0.075642, 0.088546, 0.100279, 0.12105, 0.139132, 0.155233, 0.18319, 0.207172, 0.247569, 0.281558, 0.322381, 0.358306, 0.410987, 0.458307, 0.530322, 0.5968, 0.700579, 0.799284, 0.957857, 1.11257", \
-            "0.0803927, 0.0947176, 0.107766, 0.130924, 0.151147, 0.169202, 0.200642, 0.227684, 0.273301, 0.311656, 0.357567, 0.39774, 0.456148, 0.508036, 0.585938, 0.656782, 0.765631, 0.867575, 1.02899, 1.18449", \
-            "0.0845465, 0.100032, 0.114161, 0.139304, 0.16133, 0.181052, 0.215515, 0.245261, 0.295591, 0.337975, 0.388673, 0.432916, 0.496913, 0.553351, 0.637253, 0.712678, 0.827066, 0.932782, 1.09798, 1.25523", \
-            "0.0915896, 0.108866, 0.124679, 0.152953, 0.17788, 0.200329, 0.239847, 0.274225, 0.332853, 0.382523, 0.442082, 0.494018, 0.568806, 0.634223, 0.73026, 0.815219, 0.941575, 1.0559, 1.23058, 1.39332", \
-            "0.0971407, 0.115776, 0.132878, 0.163583, 0.190809, 0.21546, 0.259162, 0.297482, 0.363378, 0.419618, 0.487361, 0.546554, 0.631735, 0.705983, 0.814228, 0.909027, 1.04813, 1.17201, 1.35794, 1.52801", \
-            "0.101103, 0.120881, 0.139067, 0.171829, 0.201021, 0.22758, 0.274965, 0.316816, 0.389361, 0.451729, 0.527234, 0.593409, 0.688734, 0.771725, 0.892245, 0.997106, 1.14951, 1.28362, 1.48205, 1.66076", \
-            "0.103272, 0.124114, 0.143303, 0.177963, 0.208969, 0.237292, 0.288104, 0.333272, 0.412125, 0.480376, 0.563409, 0.636418, 0.741766, 0.83348, 0.966376, 1.0815, 1.24766, 1.39254, 1.60445, 1.79281", \
-            "0.103433, 0.125355, 0.145552, 0.182097, 0.214888, 0.244938, 0.299097, 0.347501, 0.432527, 0.506559, 0.597025, 0.676817, 0.792172, 0.892649, 1.03807, 1.16366, 1.34399, 1.50011, 1.7263, 1.92516" \
+            "0.0194046, 0.021566, 0.0236637, 0.0277502, 0.0317678, 0.0357589, 0.0436845, 0.0515526, 0.067168, 0.0826729, 0.104171, 0.125645, 0.16123, 0.196955, 0.256762, 0.316222, 0.414573, 0.512677, 0.677437, 0.844258", \
+            "0.0234045, 0.0256017, 0.0277176, 0.0318022, 0.0357835, 0.0397208, 0.04756, 0.0554188, 0.0711665, 0.0868007, 0.10836, 0.129825, 0.165415, 0.201229, 0.261259, 0.320878, 0.419288, 0.517353, 0.682308, 0.849797", \
+            "0.0267006, 0.0291207, 0.0314204, 0.0357697, 0.0399005, 0.0439024, 0.0517537, 0.0595848, 0.0752964, 0.0909162, 0.112477, 0.133952, 0.169552, 0.205363, 0.26535, 0.324877, 0.423058, 0.520882, 0.685582, 0.853051", \
+            "0.031871, 0.0350392, 0.0379758, 0.0432905, 0.0480278, 0.0523578, 0.0604095, 0.0681724, 0.083577, 0.0989807, 0.120525, 0.142138, 0.177953, 0.213833, 0.273715, 0.333075, 0.431048, 0.528771, 0.693395, 0.86084", \
+            "0.0359258, 0.0398647, 0.0434682, 0.0498377, 0.055312, 0.0601307, 0.0687051, 0.0766565, 0.09205, 0.107344, 0.128839, 0.150486, 0.186377, 0.222288, 0.282164, 0.341525, 0.439579, 0.537424, 0.702143, 0.869496", \
+            "0.039308, 0.043908, 0.0480921, 0.0554224, 0.0616426, 0.0670411, 0.0764193, 0.0848495, 0.100662, 0.116045, 0.137462, 0.158974, 0.194696, 0.230559, 0.290521, 0.350034, 0.448334, 0.54634, 0.711074, 0.878166", \
+            "0.0447784, 0.0504063, 0.0555102, 0.0644482, 0.0720615, 0.0786926, 0.0900719, 0.0999465, 0.117437, 0.133491, 0.154908, 0.176019, 0.211119, 0.246756, 0.30694, 0.366877, 0.465787, 0.564109, 0.728732, 0.895095", \
+            "0.0492265, 0.0556816, 0.0615352, 0.071824, 0.0806704, 0.0884522, 0.101829, 0.113281, 0.132895, 0.150099, 0.172091, 0.193219, 0.228047, 0.263467, 0.323553, 0.383571, 0.482786, 0.581398, 0.746077, 0.911912", \
+            "0.0563888, 0.0642095, 0.0713054, 0.0838388, 0.0947331, 0.104429, 0.121227, 0.135582, 0.159687, 0.180001, 0.204697, 0.227312, 0.263062, 0.298296, 0.357256, 0.416328, 0.515164, 0.614344, 0.779872, 0.945575", \
+            "0.0619972, 0.0709578, 0.0790926, 0.0934923, 0.106061, 0.117301, 0.136892, 0.153745, 0.182125, 0.205873, 0.234246, 0.259435, 0.297494, 0.333258, 0.391375, 0.449401, 0.547615, 0.647244, 0.813627, 0.979355", \
+            "0.0702684, 0.0811093, 0.0909671, 0.108469, 0.123814, 0.137598, 0.161813, 0.182866, 0.218717, 0.248894, 0.284818, 0.315963, 0.360718, 0.400093, 0.46057, 0.519299, 0.618024, 0.718019, 0.883864, 1.0475", \
+            "0.0762641, 0.088624, 0.0998845, 0.119933, 0.137572, 0.153466, 0.181514, 0.206034, 0.248081, 0.283769, 0.32653, 0.363545, 0.41603, 0.461129, 0.528042, 0.590599, 0.692136, 0.792342, 0.955845, 1.11557", \
+            "0.0810862, 0.0947293, 0.107181, 0.129406, 0.149014, 0.166723, 0.198062, 0.225543, 0.272862, 0.313271, 0.36198, 0.404275, 0.464173, 0.515335, 0.589893, 0.657512, 0.763356, 0.864677, 1.02689, 1.18365", \
+            "0.0852184, 0.099981, 0.113477, 0.137613, 0.158954, 0.17826, 0.212493, 0.242568, 0.294487, 0.339003, 0.392882, 0.439822, 0.506441, 0.563356, 0.645575, 0.718628, 0.829754, 0.933337, 1.09619, 1.25178", \
+            "0.0921023, 0.108777, 0.124059, 0.151475, 0.175789, 0.197831, 0.237008, 0.271507, 0.331231, 0.382641, 0.445098, 0.499761, 0.577802, 0.644851, 0.741292, 0.82527, 0.948799, 1.05988, 1.22948, 1.3879", \
+            "0.0974467, 0.115731, 0.132519, 0.162701, 0.189525, 0.213877, 0.25724, 0.295499, 0.361868, 0.419119, 0.488774, 0.549928, 0.637739, 0.713703, 0.82322, 0.917972, 1.05526, 1.17632, 1.35734, 1.52308", \
+            "0.101203, 0.120904, 0.139016, 0.171631, 0.200664, 0.227057, 0.274143, 0.315777, 0.388177, 0.450768, 0.527031, 0.594181, 0.69112, 0.775521, 0.897671, 1.00318, 1.1549, 1.28711, 1.48183, 1.65716", \
+            "0.103181, 0.12421, 0.143555, 0.178427, 0.209511, 0.237802, 0.288366, 0.33318, 0.411319, 0.479042, 0.561705, 0.634699, 0.740581, 0.833285, 0.967961, 1.08428, 1.25086, 1.39487, 1.60454, 1.79074", \
+            "0.103172, 0.125519, 0.146082, 0.183166, 0.216251, 0.246392, 0.300353, 0.348284, 0.432085, 0.504909, 0.593974, 0.672839, 0.787712, 0.888757, 1.03603, 1.16329, 1.34503, 1.50125, 1.72666, 1.92454" \
           );
         }
-        rise_transition (zibel_17x16) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (zibel_19x17) {
+          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
           values ( \
-            "0.0107906, 0.0164539, 0.0220572, 0.0276331, 0.0331972, 0.0443182, 0.0554482, 0.0777564, 0.100124, 0.131349, 0.162627, 0.214418, 0.266244, 0.439792, 0.728632, 1.20888", \
-            "0.0127958, 0.0179639, 0.0231233, 0.0283023, 0.0335112, 0.0440267, 0.0546638, 0.0762336, 0.0980964, 0.128881, 0.159928, 0.211644, 0.26365, 0.43881, 0.731891, 1.22077", \
-            "0.0150324, 0.0198942, 0.0247578, 0.0296586, 0.0346085, 0.044662, 0.0549037, 0.0758409, 0.0972305, 0.127543, 0.158273, 0.209698, 0.26161, 0.437264, 0.732452, 1.22617", \
-            "0.0195332, 0.0241196, 0.0286622, 0.0332284, 0.0378455, 0.0472637, 0.0569246, 0.0768663, 0.0974502, 0.126884, 0.15695, 0.207611, 0.259055, 0.434393, 0.731124, 1.22967", \
-            "0.0277627, 0.0325061, 0.0369895, 0.0413763, 0.0457449, 0.0545646, 0.0635788, 0.0822484, 0.101671, 0.1297, 0.158581, 0.20767, 0.257913, 0.430919, 0.726789, 1.22747", \
-            "0.0348404, 0.040193, 0.0450038, 0.0495458, 0.0539587, 0.0626685, 0.0714269, 0.0894068, 0.108073, 0.135072, 0.163, 0.210698, 0.259756, 0.429889, 0.723135, 1.22225", \
-            "0.0410606, 0.0472428, 0.0525775, 0.0574502, 0.0620651, 0.0709362, 0.0796636, 0.0973039, 0.115472, 0.141698, 0.16885, 0.215338, 0.263302, 0.430505, 0.720515, 1.21658", \
-            "0.0517181, 0.0598638, 0.0665392, 0.0723491, 0.0776249, 0.0872789, 0.0963419, 0.11395, 0.131622, 0.156835, 0.182828, 0.227342, 0.273394, 0.435, 0.717973, 1.20604", \
-            "0.0607383, 0.0709783, 0.0791551, 0.0860732, 0.0921822, 0.102952, 0.112658, 0.130769, 0.148386, 0.173077, 0.1983, 0.241319, 0.285796, 0.442352, 0.718281, 1.19742", \
-            "0.0759952, 0.0903263, 0.101559, 0.110829, 0.118786, 0.132215, 0.143661, 0.163656, 0.181952, 0.206547, 0.231019, 0.272095, 0.314226, 0.462311, 0.725084, 1.18601", \
-            "0.0892244, 0.10722, 0.121307, 0.132862, 0.142683, 0.158943, 0.172399, 0.194913, 0.214535, 0.239869, 0.264333, 0.304508, 0.345145, 0.486708, 0.73795, 1.18151", \
-            "0.113165, 0.136863, 0.155684, 0.17123, 0.184459, 0.206218, 0.223885, 0.252295, 0.275656, 0.30404, 0.329989, 0.370595, 0.410178, 0.543541, 0.776564, 1.18947", \
-            "0.136058, 0.16331, 0.185483, 0.204119, 0.220175, 0.246864, 0.268646, 0.30343, 0.331396, 0.364233, 0.393094, 0.436362, 0.476898, 0.607374, 0.827997, 1.21592", \
-            "0.158881, 0.187706, 0.211917, 0.232754, 0.251029, 0.281971, 0.307618, 0.348926, 0.382039, 0.420322, 0.453167, 0.500835, 0.543938, 0.675963, 0.889323, 1.25765", \
-            "0.181891, 0.210496, 0.235539, 0.257743, 0.277656, 0.31217, 0.341394, 0.389236, 0.427883, 0.472391, 0.510092, 0.56361, 0.61065, 0.74808, 0.958774, 1.31251", \
-            "0.205097, 0.231851, 0.256621, 0.279423, 0.30043, 0.337864, 0.370368, 0.424695, 0.469174, 0.520556, 0.563859, 0.624487, 0.676667, 0.822939, 1.03514, 1.37894", \
-            "0.228405, 0.25182, 0.275303, 0.297992, 0.319588, 0.359329, 0.394823, 0.455556, 0.506114, 0.564931, 0.614493, 0.683353, 0.741756, 0.899988, 1.11754, 1.45573" \
+            "0.010948, 0.0164549, 0.0219613, 0.0330769, 0.0442754, 0.0554801, 0.0778608, 0.100234, 0.131404, 0.162578, 0.214129, 0.265663, 0.351951, 0.438272, 0.582209, 0.726165, 1.2056", \
+            "0.0133185, 0.0175689, 0.0221922, 0.032617, 0.0438607, 0.0552439, 0.0778629, 0.100337, 0.131507, 0.162634, 0.214165, 0.265808, 0.352358, 0.438808, 0.582576, 0.726194, 1.20641", \
+            "0.0157421, 0.0194422, 0.0236003, 0.0333549, 0.044197, 0.0553614, 0.0778347, 0.10029, 0.131453, 0.162567, 0.214087, 0.265742, 0.352299, 0.438666, 0.582117, 0.725377, 1.20579", \
+            "0.0203147, 0.0241129, 0.0280644, 0.0365804, 0.045939, 0.0560523, 0.0776587, 0.0999425, 0.131186, 0.162455, 0.214185, 0.265927, 0.352415, 0.438573, 0.581558, 0.724425, 1.2054", \
+            "0.0244384, 0.0288452, 0.0329958, 0.0408393, 0.0489904, 0.0580739, 0.0784569, 0.100152, 0.131099, 0.162336, 0.214173, 0.26602, 0.352577, 0.438704, 0.581508, 0.724184, 1.20552", \
+            "0.0281611, 0.0332375, 0.0377344, 0.0455035, 0.053055, 0.0614031, 0.0804222, 0.101127, 0.131313, 0.162226, 0.21394, 0.265868, 0.35265, 0.438936, 0.581767, 0.724306, 1.20559", \
+            "0.034661, 0.0409731, 0.0463024, 0.0549868, 0.0626101, 0.0702679, 0.0868044, 0.105132, 0.133096, 0.162764, 0.213582, 0.2654, 0.352622, 0.43938, 0.582496, 0.724844, 1.20548", \
+            "0.0403868, 0.0478477, 0.0540386, 0.0640536, 0.0723944, 0.08002, 0.09512, 0.111611, 0.137384, 0.165425, 0.214545, 0.265567, 0.352469, 0.439299, 0.582547, 0.724872, 1.20542", \
+            "0.0504392, 0.060041, 0.0678618, 0.0804769, 0.0906492, 0.0992683, 0.114453, 0.129507, 0.151988, 0.17647, 0.220691, 0.268452, 0.352451, 0.438005, 0.580738, 0.723391, 1.20598", \
+            "0.0593435, 0.0707842, 0.0800017, 0.0948242, 0.10679, 0.116921, 0.134141, 0.149611, 0.170444, 0.192148, 0.231692, 0.27566, 0.355337, 0.438356, 0.579379, 0.721996, 1.20652", \
+            "0.0676193, 0.0805331, 0.0908871, 0.107579, 0.121186, 0.132841, 0.152502, 0.169169, 0.189807, 0.210144, 0.246623, 0.287439, 0.362619, 0.44243, 0.580589, 0.722246, 1.20636", \
+            "0.0754915, 0.0895376, 0.100793, 0.119073, 0.134164, 0.147221, 0.169261, 0.187488, 0.209063, 0.22934, 0.264429, 0.302937, 0.37385, 0.450107, 0.584541, 0.724385, 1.20567", \
+            "0.0903249, 0.106009, 0.118649, 0.139602, 0.157296, 0.172763, 0.198995, 0.220691, 0.246101, 0.268784, 0.304621, 0.340634, 0.404318, 0.473452, 0.599293, 0.733914, 1.20428", \
+            "0.116342, 0.135478, 0.151134, 0.177379, 0.199612, 0.218968, 0.251801, 0.279531, 0.312952, 0.34199, 0.383147, 0.418669, 0.47486, 0.534557, 0.646367, 0.769781, 1.20967", \
+            "0.139147, 0.162442, 0.18175, 0.213587, 0.239842, 0.262383, 0.300349, 0.332477, 0.371463, 0.405132, 0.45149, 0.489555, 0.546074, 0.603295, 0.70782, 0.822132, 1.22973", \
+            "0.160707, 0.187657, 0.21036, 0.247295, 0.277049, 0.30237, 0.344868, 0.380688, 0.423958, 0.461262, 0.512719, 0.555106, 0.616718, 0.675959, 0.778245, 0.886022, 1.26437", \
+            "0.18214, 0.211307, 0.236463, 0.277384, 0.310074, 0.337917, 0.38486, 0.424432, 0.472049, 0.513151, 0.570442, 0.618432, 0.687771, 0.751514, 0.854823, 0.958412, 1.31247", \
+            "0.203774, 0.233471, 0.259949, 0.303577, 0.33864, 0.3688, 0.420257, 0.463898, 0.516397, 0.56187, 0.626001, 0.680644, 0.759449, 0.829327, 0.936105, 1.03763, 1.37277", \
+            "0.225637, 0.254172, 0.280822, 0.325872, 0.362763, 0.395054, 0.451139, 0.499238, 0.557305, 0.607852, 0.679892, 0.742103, 0.831701, 0.908953, 1.02122, 1.12263, 1.44409" \
           );
         }
-        cell_fall (zibel_17x19) {
-          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
+        cell_fall (zibel_18x18) {
+          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0176665, 0.0214858, 0.0250311, 0.0284026, 0.031658, 0.0379513, 0.044075, 0.0560906, 0.0679937, 0.084558, 0.101181, 0.12886, 0.156776, 0.203981, 0.25166, 0.331927, 0.412948, 0.549182, 0.686493", \
-            "0.0248125, 0.0292476, 0.0332285, 0.0369174, 0.0404084, 0.0470112, 0.0533082, 0.0654529, 0.077339, 0.0937774, 0.11023, 0.137619, 0.165278, 0.212168, 0.259677, 0.339942, 0.421252, 0.558456, 0.697203", \
-            "0.0304381, 0.0356718, 0.0402574, 0.0444192, 0.048289, 0.055455, 0.0621421, 0.0747622, 0.0868895, 0.103455, 0.119899, 0.147117, 0.174509, 0.220862, 0.267804, 0.347141, 0.427585, 0.563509, 0.701163", \
-            "0.0350919, 0.0411778, 0.0464255, 0.0511192, 0.0554262, 0.0632684, 0.0704518, 0.0837378, 0.0962705, 0.113155, 0.129748, 0.157003, 0.184279, 0.230267, 0.276731, 0.355173, 0.434679, 0.569045, 0.705195", \
-            "0.0390679, 0.0460145, 0.0519414, 0.0571885, 0.0619572, 0.0705287, 0.078263, 0.0923223, 0.105361, 0.122692, 0.139547, 0.166996, 0.194291, 0.24009, 0.286213, 0.363917, 0.442584, 0.575465, 0.710104", \
-            "0.0455864, 0.0542021, 0.0614649, 0.0678156, 0.0735172, 0.0835901, 0.0924879, 0.108241, 0.12245, 0.140892, 0.15848, 0.186639, 0.214256, 0.260094, 0.305888, 0.3826, 0.459971, 0.590365, 0.722325", \
-            "0.0508734, 0.0610701, 0.0696146, 0.077037, 0.083655, 0.0952271, 0.105311, 0.122844, 0.138333, 0.158054, 0.176545, 0.205686, 0.233882, 0.280152, 0.325967, 0.402194, 0.478702, 0.607208, 0.736978", \
-            "0.0592483, 0.0723251, 0.0832343, 0.0926583, 0.101008, 0.115456, 0.127864, 0.148975, 0.167129, 0.189622, 0.210171, 0.241722, 0.271526, 0.319385, 0.365925, 0.442224, 0.517945, 0.64406, 0.77066", \
-            "0.065839, 0.0814362, 0.0944414, 0.105661, 0.11558, 0.132678, 0.147266, 0.171819, 0.192614, 0.217946, 0.240682, 0.274925, 0.306657, 0.356669, 0.404497, 0.481772, 0.55756, 0.682597, 0.807228", \
-            "0.0762633, 0.0960452, 0.11258, 0.126864, 0.139497, 0.161252, 0.179749, 0.210636, 0.23644, 0.267321, 0.294476, 0.334377, 0.370374, 0.425518, 0.47682, 0.557584, 0.635021, 0.760335, 0.883325", \
-            "0.0847661, 0.107865, 0.127244, 0.144034, 0.15892, 0.184611, 0.206488, 0.242996, 0.273384, 0.309491, 0.34093, 0.386501, 0.426942, 0.48771, 0.5431, 0.628492, 0.708764, 0.836334, 0.959618", \
-            "0.0991129, 0.127129, 0.150809, 0.171465, 0.189886, 0.221903, 0.249359, 0.295447, 0.333908, 0.37951, 0.41896, 0.475473, 0.524789, 0.597253, 0.661589, 0.757865, 0.845647, 0.980957, 1.1081", \
-            "0.111504, 0.143024, 0.169843, 0.193388, 0.214507, 0.25149, 0.283464, 0.337584, 0.383061, 0.437174, 0.484009, 0.550897, 0.608882, 0.693147, 0.766859, 0.875106, 0.97172, 1.11721, 1.25076", \
-            "0.122376, 0.156602, 0.185886, 0.211742, 0.235059, 0.276174, 0.312002, 0.373163, 0.424957, 0.486904, 0.540673, 0.617496, 0.683944, 0.779972, 0.863244, 0.984034, 1.09023, 1.24734, 1.38885", \
-            "0.131687, 0.168187, 0.199559, 0.227394, 0.252613, 0.297362, 0.336637, 0.404215, 0.461876, 0.531218, 0.59162, 0.678078, 0.752844, 0.860597, 0.953545, 1.08726, 1.20355, 1.37326, 1.5238", \
-            "0.13927, 0.177852, 0.211131, 0.240774, 0.26774, 0.315847, 0.358335, 0.431965, 0.495222, 0.571687, 0.63854, 0.734452, 0.817457, 0.936936, 1.03967, 1.18661, 1.31338, 1.49645, 1.65682", \
-            "0.144944, 0.185579, 0.220714, 0.252109, 0.28076, 0.332108, 0.377701, 0.457201, 0.525914, 0.609362, 0.682573, 0.787855, 0.879075, 1.01033, 1.12295, 1.28339, 1.42098, 1.61802, 1.78887" \
+            "0.0180532, 0.0215077, 0.024795, 0.0311932, 0.0375002, 0.0437562, 0.0561738, 0.0685057, 0.0856071, 0.102692, 0.131012, 0.159449, 0.20706, 0.254386, 0.332645, 0.410702, 0.541836, 0.674677", \
+            "0.0219889, 0.0257043, 0.0291221, 0.0354803, 0.0416309, 0.0478263, 0.0603769, 0.0728706, 0.0900527, 0.107125, 0.135422, 0.163918, 0.211712, 0.259181, 0.337515, 0.415564, 0.546882, 0.680279", \
+            "0.0253067, 0.029481, 0.0332079, 0.0398485, 0.0460537, 0.0522403, 0.0647535, 0.0772206, 0.0943969, 0.11148, 0.139791, 0.168285, 0.216035, 0.263419, 0.341558, 0.419406, 0.550501, 0.683846", \
+            "0.0306669, 0.0360769, 0.0407131, 0.0484517, 0.0551242, 0.0613969, 0.0736033, 0.0857583, 0.10285, 0.120066, 0.14862, 0.177201, 0.224855, 0.272079, 0.350033, 0.427807, 0.558837, 0.692112", \
+            "0.0350053, 0.0416519, 0.0472382, 0.0562714, 0.0636701, 0.0702741, 0.0825393, 0.0945652, 0.111586, 0.128835, 0.157472, 0.186087, 0.233727, 0.280946, 0.358977, 0.436875, 0.567993, 0.701154", \
+            "0.0387147, 0.0464535, 0.0529042, 0.0632146, 0.0714711, 0.0786335, 0.0914632, 0.103675, 0.120673, 0.137792, 0.166238, 0.19478, 0.242484, 0.289843, 0.368113, 0.446172, 0.577312, 0.710217", \
+            "0.0448882, 0.0544198, 0.0623354, 0.0749897, 0.0850729, 0.0936925, 0.108551, 0.121786, 0.139019, 0.155783, 0.183558, 0.211814, 0.259684, 0.307439, 0.386303, 0.464678, 0.595739, 0.727967", \
+            "0.0500543, 0.0610877, 0.0702574, 0.0850103, 0.0968435, 0.106962, 0.124135, 0.138787, 0.156837, 0.173734, 0.201315, 0.229378, 0.277151, 0.324972, 0.404108, 0.48275, 0.613862, 0.745601", \
+            "0.0586356, 0.072195, 0.083499, 0.101874, 0.116771, 0.129542, 0.151023, 0.168861, 0.189951, 0.208735, 0.237775, 0.265964, 0.312798, 0.359683, 0.438334, 0.517418, 0.649248, 0.780838", \
+            "0.0656409, 0.0813277, 0.0944426, 0.115897, 0.133393, 0.148407, 0.173658, 0.194679, 0.219554, 0.241266, 0.27322, 0.302356, 0.348686, 0.394638, 0.472647, 0.552077, 0.684617, 0.81619", \
+            "0.0767067, 0.0959372, 0.112094, 0.138731, 0.160625, 0.179483, 0.211358, 0.238187, 0.270288, 0.298017, 0.33709, 0.370382, 0.419913, 0.467174, 0.546188, 0.626089, 0.758104, 0.887699", \
+            "0.0854868, 0.107615, 0.126284, 0.15722, 0.182802, 0.204948, 0.242592, 0.274447, 0.312681, 0.345711, 0.392073, 0.431224, 0.488012, 0.539954, 0.622702, 0.703225, 0.83326, 0.959309", \
+            "0.0998855, 0.126667, 0.149408, 0.187348, 0.218966, 0.246534, 0.29373, 0.333835, 0.381983, 0.423735, 0.482947, 0.533616, 0.60641, 0.669883, 0.763624, 0.848453, 0.979084, 1.10225", \
+            "0.11208, 0.142612, 0.168658, 0.212304, 0.248832, 0.280789, 0.335681, 0.382428, 0.438583, 0.487419, 0.557152, 0.617342, 0.703844, 0.778136, 0.884627, 0.977663, 1.11653, 1.24414", \
+            "0.122686, 0.156387, 0.185239, 0.233748, 0.274472, 0.310176, 0.371647, 0.424122, 0.487268, 0.54232, 0.621224, 0.689594, 0.788005, 0.8723, 0.992209, 1.09566, 1.24736, 1.38392", \
+            "0.131728, 0.168207, 0.199521, 0.252321, 0.296777, 0.335839, 0.403258, 0.460983, 0.530628, 0.59151, 0.679023, 0.755046, 0.864687, 0.958706, 1.09237, 1.20721, 1.37374, 1.52129", \
+            "0.139063, 0.178103, 0.21168, 0.268434, 0.316353, 0.358552, 0.431585, 0.494325, 0.57025, 0.636805, 0.732732, 0.816243, 0.936924, 1.04063, 1.18828, 1.31495, 1.49726, 1.65681", \
+            "0.144514, 0.186041, 0.221798, 0.282354, 0.333611, 0.378849, 0.457359, 0.52503, 0.607174, 0.679381, 0.783716, 0.874725, 1.00649, 1.11996, 1.28178, 1.42052, 1.61911, 1.79119" \
           );
         }
-        fall_transition (zibel_16x17) {
-          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
-          index_2 ("0.001, 0.0024, 0.0038, 0.0052, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.18, 0.3");
+        fall_transition (zibel_18x17) {
+          index_1 ("0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0024, 0.0038, 0.0066, 0.0094, 0.0122, 0.0178, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
           values ( \
-            "0.00796971, 0.0122205, 0.0164001, 0.0205439, 0.0246698, 0.0329011, 0.04113, 0.0576181, 0.0741554, 0.0972579, 0.120418, 0.158804, 0.19725, 0.261691, 0.326164, 0.541036, 0.898709", \
-            "0.00977126, 0.0136276, 0.0174482, 0.0212678, 0.0251013, 0.0328302, 0.0406469, 0.0565123, 0.0726207, 0.0953458, 0.118307, 0.156627, 0.195228, 0.260244, 0.325548, 0.544162, 0.909518", \
-            "0.0117995, 0.0154186, 0.0190033, 0.022597, 0.0262177, 0.0335619, 0.0410448, 0.0563689, 0.0720655, 0.0943721, 0.117046, 0.155086, 0.193579, 0.258662, 0.32424, 0.544564, 0.913993", \
-            "0.015921, 0.0193489, 0.0226899, 0.0260195, 0.029371, 0.0361903, 0.0431841, 0.0576533, 0.072644, 0.094165, 0.11623, 0.153544, 0.191562, 0.256228, 0.32171, 0.543001, 0.91608", \
-            "0.0235642, 0.0272077, 0.0305563, 0.0337752, 0.036946, 0.0432949, 0.0497573, 0.0631475, 0.0771278, 0.0973993, 0.118388, 0.154236, 0.191093, 0.254309, 0.318781, 0.538568, 0.912286", \
-            "0.0302341, 0.0344748, 0.0381597, 0.0415543, 0.0447966, 0.0510993, 0.0573733, 0.0702031, 0.0835412, 0.102915, 0.123054, 0.157636, 0.193389, 0.255054, 0.318262, 0.535164, 0.906476", \
-            "0.0361643, 0.0411877, 0.0453758, 0.0490965, 0.0525464, 0.0590389, 0.0653226, 0.0779055, 0.0908371, 0.109555, 0.129019, 0.162524, 0.197281, 0.257464, 0.319389, 0.53301, 0.900802", \
-            "0.046465, 0.0533067, 0.0587486, 0.0633567, 0.0674426, 0.0747153, 0.0813684, 0.0940368, 0.106614, 0.124518, 0.143011, 0.174816, 0.207888, 0.265408, 0.324897, 0.531767, 0.8913", \
-            "0.0553088, 0.064072, 0.0708999, 0.0765389, 0.0814074, 0.0897472, 0.0970385, 0.110268, 0.12289, 0.140436, 0.158328, 0.188904, 0.220641, 0.275904, 0.333215, 0.533614, 0.884498", \
-            "0.0704751, 0.0829769, 0.0926072, 0.100414, 0.106996, 0.11783, 0.126789, 0.14191, 0.155328, 0.173023, 0.190446, 0.219564, 0.249425, 0.301186, 0.354874, 0.54367, 0.877753", \
-            "0.0837617, 0.0996129, 0.111855, 0.121756, 0.130054, 0.143515, 0.154364, 0.17192, 0.186699, 0.205285, 0.222913, 0.251536, 0.280328, 0.329676, 0.380594, 0.559623, 0.878311", \
-            "0.107906, 0.129009, 0.145589, 0.159145, 0.170565, 0.189083, 0.203835, 0.226947, 0.245361, 0.267079, 0.286428, 0.316048, 0.344453, 0.39146, 0.438888, 0.603238, 0.895782", \
-            "0.130959, 0.155417, 0.1751, 0.19149, 0.205493, 0.228507, 0.247021, 0.276012, 0.298747, 0.324754, 0.347029, 0.37956, 0.409332, 0.456571, 0.502698, 0.657827, 0.929939", \
-            "0.153878, 0.17995, 0.201568, 0.219989, 0.236015, 0.262878, 0.284884, 0.319791, 0.347245, 0.378326, 0.404399, 0.44129, 0.473795, 0.52332, 0.569937, 0.720454, 0.977207", \
-            "0.176956, 0.203068, 0.225551, 0.245254, 0.262772, 0.292839, 0.318035, 0.358781, 0.391215, 0.427965, 0.45853, 0.500963, 0.537337, 0.590886, 0.639526, 0.789448, 1.03538", \
-            "0.223697, 0.245736, 0.267092, 0.287342, 0.306391, 0.341062, 0.371735, 0.423759, 0.466677, 0.516139, 0.55736, 0.613787, 0.660744, 0.726736, 0.783342, 0.942499, 1.1788" \
+            "0.0082098, 0.0122171, 0.0162412, 0.0244476, 0.0327732, 0.041108, 0.0577352, 0.0743464, 0.0974882, 0.120637, 0.158927, 0.197216, 0.261325, 0.325436, 0.432285, 0.539132, 0.895303", \
+            "0.0103826, 0.0133703, 0.0166486, 0.0241483, 0.0323596, 0.0407724, 0.0576444, 0.0744283, 0.0976256, 0.120736, 0.158989, 0.197363, 0.261713, 0.325953, 0.432677, 0.539243, 0.896188", \
+            "0.0125742, 0.0151692, 0.0180906, 0.0249959, 0.0327876, 0.0409503, 0.0576372, 0.0743843, 0.0975657, 0.120662, 0.158905, 0.197289, 0.261635, 0.325793, 0.432219, 0.538453, 0.895517", \
+            "0.0166709, 0.0195461, 0.0224273, 0.0283949, 0.0349022, 0.0420684, 0.0577416, 0.0741315, 0.0972648, 0.12049, 0.158962, 0.197452, 0.261742, 0.325703, 0.431707, 0.53759, 0.895074", \
+            "0.0204045, 0.0239368, 0.0270981, 0.0326578, 0.038214, 0.0444842, 0.0589221, 0.0746114, 0.0973251, 0.120448, 0.158964, 0.197528, 0.26187, 0.325811, 0.431682, 0.537424, 0.895196", \
+            "0.0238399, 0.027997, 0.0315107, 0.0371531, 0.0423277, 0.0480329, 0.0612739, 0.0760058, 0.0978927, 0.120583, 0.158817, 0.197365, 0.261874, 0.325974, 0.431924, 0.537587, 0.895298", \
+            "0.0299855, 0.0351574, 0.0393928, 0.0460226, 0.0515509, 0.0569043, 0.0682588, 0.0809444, 0.100647, 0.121896, 0.158848, 0.197016, 0.26176, 0.326284, 0.432574, 0.538147, 0.895274", \
+            "0.0355023, 0.0415906, 0.0465416, 0.0544204, 0.0607746, 0.0663184, 0.0767726, 0.0880236, 0.10577, 0.125404, 0.160512, 0.197699, 0.261865, 0.326293, 0.432609, 0.53817, 0.895215", \
+            "0.0453237, 0.0532196, 0.0595547, 0.0697037, 0.0777677, 0.0843922, 0.0954742, 0.105954, 0.121252, 0.137954, 0.168685, 0.202602, 0.263313, 0.32586, 0.431038, 0.536709, 0.895555", \
+            "0.0541172, 0.0636632, 0.0712286, 0.0832319, 0.0927909, 0.100767, 0.113939, 0.125226, 0.139729, 0.15451, 0.181523, 0.211965, 0.268099, 0.327623, 0.430458, 0.535754, 0.895911", \
+            "0.062342, 0.0732531, 0.0818462, 0.0954308, 0.106335, 0.115611, 0.131052, 0.143676, 0.158538, 0.172614, 0.197443, 0.225221, 0.277098, 0.333358, 0.433053, 0.537073, 0.895793", \
+            "0.0701939, 0.0821814, 0.0916094, 0.106572, 0.118707, 0.12916, 0.146687, 0.160817, 0.17685, 0.191259, 0.215382, 0.241433, 0.289721, 0.342791, 0.43886, 0.54081, 0.895383", \
+            "0.0850284, 0.0986223, 0.109376, 0.126757, 0.14113, 0.153597, 0.174605, 0.191751, 0.211418, 0.228407, 0.254094, 0.278864, 0.322014, 0.369467, 0.457925, 0.554366, 0.895236", \
+            "0.111117, 0.128084, 0.141736, 0.164092, 0.182585, 0.198426, 0.224912, 0.247108, 0.273786, 0.296688, 0.328167, 0.354098, 0.393352, 0.434377, 0.511513, 0.597372, 0.906398", \
+            "0.133999, 0.154965, 0.172082, 0.199741, 0.222034, 0.240821, 0.271889, 0.297902, 0.329366, 0.356334, 0.392742, 0.421668, 0.462793, 0.503021, 0.575226, 0.653771, 0.934864", \
+            "0.15561, 0.18013, 0.200476, 0.23299, 0.258644, 0.280093, 0.315416, 0.344758, 0.379899, 0.409925, 0.450766, 0.48372, 0.530085, 0.573011, 0.644788, 0.718989, 0.977873", \
+            "0.177082, 0.203885, 0.226616, 0.262963, 0.29145, 0.315321, 0.35483, 0.387565, 0.426415, 0.459583, 0.505337, 0.543229, 0.596796, 0.644375, 0.718528, 0.790637, 1.03266", \
+            "0.22077, 0.247674, 0.272126, 0.312613, 0.345141, 0.373193, 0.421086, 0.46136, 0.509043, 0.550015, 0.60811, 0.658278, 0.730042, 0.790542, 0.875168, 0.948393, 1.1708" \
           );
         }
       }

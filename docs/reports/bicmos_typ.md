@@ -1,11 +1,6 @@
-# BiCMOS buffers at typ (mos_tt, hbt_typ, 1.20 V, 25 °C): a sample
+<!-- Copied from out/typ/bicmos/report.md of `bin/zibel run -out /tmp/docrun` (commit aa842c0; the run makes the buffers' figures as `bin/zibel bicmos -corner typ` does, by the same call), run on 2026-12-17 on six cores of this machine (taskset -c 2-7) while a CI run used the other two. Its three pictures are the run's bicmos/plots/*.png, named bicmos_typ_*.png here. A sample of a run, not a figure that a later run must repeat. -->
 
-Made by `bin/zibel bicmos -corner typ`.  This is a copy of the
-report.md that the call this command makes, `zibel::bicmos run OUT typ`
-(lib/zibel/bicmos.tcl), wrote when run from tclsh with OUT a folder in /tmp on
-2026-12-17 (the work tree on 85a6022); its pictures are the run's
-plots/*.png, named bicmos_typ_*.png here.  It is a sample of a run, not a
-figure that a later run must repeat.
+# BiCMOS buffers at typ (mos_tt, hbt_typ, 1.20 V, 25 °C)
 
 Made by `bin/zibel bicmos -corner typ`; every figure comes from that run's own
 ngspice runs (decks from templates/bicmos_edge, bicmos_drive and
@@ -326,9 +321,6 @@ output, so Q2 hardly conducts at 1.20 V: MN4 carries the pull-down.
 
 ## Pictures
 
-![plots/delay_load.png](bicmos_typ_delay_load.png)
-
-![plots/transition_load.png](bicmos_typ_transition_load.png)
-
-![plots/delay_h.png](bicmos_typ_delay_h.png)
-
+- ![plots/delay_load.png](bicmos_typ_delay_load.png)
+- ![plots/transition_load.png](bicmos_typ_transition_load.png)
+- ![plots/delay_h.png](bicmos_typ_delay_h.png)
