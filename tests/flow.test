@@ -370,7 +370,7 @@ test flow-8.1 {each buffer's Liberty file: pg_pin, function !A, related_pin A, n
 
 test flow-8.2 {the buffers' gates: unseen points (20 a table), every grid entry and the effort lines, all passed} -body {
     set res {}
-    foreach r $rows {
+    foreach r [zibeltest::rows $out] {
 	if {[string match zibel_bicmos_* [dict get $r cell]] && [dict get $r check] in {unseen grid effort}} {
 	    dict lappend res [dict get $r cell] [list [dict get $r check] [dict get $r item] [dict get $r pass]]
 	}

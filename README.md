@@ -31,7 +31,9 @@ itself:
   (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it),
   and measures the buffers' own figures beside the kit's drivers
   (`out/typ/bicmos/report.md`, `figures.dict`, pictures).
-  `bin/zibel cells` does the cells alone, `bin/zibel hbt ?-corner C?` the
+  `bin/zibel cells ?-cells {...}?` does the cells alone (all of them, or
+  those named, sg13g2_inv_1 among them since it gives tau; the planted
+  faults of the kit cells run on the three kit cells), `bin/zibel hbt ?-corner C?` the
   npn13G2 tables alone (all three corners unless one is named),
   `bin/zibel bicmos ?-corner C?` the buffers' figures and their sign-off
   alone.
@@ -73,7 +75,10 @@ with its value against its allowance, closing with
 knee on both axes, the proofs) with four pictures per Nx under
 `out/CORNER/hbt/plots/`: the Gummel plot with the fitted lines and the knee,
 self-heating off and on; beta against Ic; C_BE and C_BC against bias with
-the fitted laws; fT against Ic with the tauf line.
+the fitted laws; fT against Ic with the tauf line. For the BiCMOS buffers it
+prints V_D and f0 of each, the loads at which each is faster than
+sg13g2_buf_16 and sg13g2_inv_4 per output edge, and every row of their
+sign-off, closing with `BiCMOS figures at CORNER: N passed, N failed`.
 
 Pin capacitance is, per edge, the charge the pin takes while it crosses from
 one slew threshold to the other, over the voltage between them, on a ramp of
