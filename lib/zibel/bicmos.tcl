@@ -373,7 +373,7 @@ proc zibel::bicmos::Common {sub in out corner title} {
 
 # zibel::bicmos::Window --
 #	The times of a deck of both edges at one load.
-# Arguments: th, the thresholds (zibel::char::Thresholds); slew, the
+# Arguments: th, the thresholds (zibel::char thresholds); slew, the
 #	input transition (ns); cl (pF); cin, the cell's input pin
 #	capacitance (pF).
 # Result: dict T1 T2 T3 T4 TEND TLAST TMAX (s, formatted for a deck)
@@ -1190,7 +1190,7 @@ proc zibel::bicmos::run {out corner} {
     set runs [file join $dir runs]
     file mkdir $runs
     set vdd [dict get $c vdd]
-    set th [zibel::char::Thresholds $c]
+    set th [zibel::char thresholds $c]
     set vth [expr {$vdd * [dict get $th out]}]
     set slew [dict get [zibel::spec sdc] input_transition]
     set loads [loads [dict get $sweep min] [dict get $sweep max] [dict get $sweep points]]

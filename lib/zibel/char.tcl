@@ -21,7 +21,7 @@
 #	rise_transition fall_transition.
 
 namespace eval zibel::char {
-    namespace export cell pincap sweep kitindex grid tables arcjobs
+    namespace export cell pincap sweep kitindex grid tables arcjobs thresholds
     namespace ensemble create
 
     variable tables {cell_rise cell_fall rise_transition fall_transition}
@@ -74,6 +74,16 @@ proc zibel::char::Thresholds {corner} {
 	dict set d $k [dict get $d ${k}_rise]
     }
     return $d
+}
+
+# zibel::char::thresholds --
+#	The delay and slew thresholds of a corner, as the characterisation
+#	reads them from the kit's Liberty header (Thresholds), for the other
+#	measurements of the characterisation (zibel::bicmos).
+# Arguments: corner, a corner dict.
+# Result: dict in out lo hi, fractions of the supply.
+proc zibel::char::thresholds {corner} {
+    Thresholds $corner
 }
 
 # zibel::char::kitindex --
