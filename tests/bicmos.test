@@ -499,6 +499,15 @@ test bicmos-6.5 {run at typ: the sizing row of the cell file gives the reference
 	[expr {[dict get $sz coincide] == ([dict get $sz chosen] == [dict get $sz best])}]
 } -result {30 0.25 0.3 1 1 1 1}
 
+test bicmos-6.5.1 {run at typ: the row marked least has the least mean delay of the sweep's unequal rows, not the greatest} -body {
+    set sz [bicmost::Fig sizing]
+    set means [lmap r [dict get $sz rows] {dict get $r mean_ns}]
+    set best [dict get [lindex [dict get $sz rows] [dict get $sz best]] mean_ns]
+    list [expr {$best == [tcl::mathfunc::min {*}$means]}] \
+	[expr {$best < [tcl::mathfunc::max {*}$means]}] \
+	[expr {[llength [lsort -unique -real $means]] > 20}]
+} -result {1 1 1}
+
 test bicmos-6.6 {run at typ: 13 loads or more from 1 fF to 1 pF; five cells; the crossings agree with the delays' signs} -body {
     set loads [bicmost::Fig loads_pF]
     set bad {}
