@@ -9,8 +9,9 @@
 #	               sweep's rows keep the totals, and the row the cell
 #	               file chose gives the file's own widths
 #	    crossings  made-up delays: the buffer first faster then slower
-#	               and the reverse (one crossing each, at a place worked
-#	               out by hand in log load), no crossing, two crossings,
+#	               and the reverse (one crossing each, at a place
+#	               written in the test from the straight line in log
+#	               load), no crossing, two crossings,
 #	               an exact tie at a point; lists with their ends
 #	               swapped (descending loads, min above max) refused;
 #	               resample's log-log interpolation
