@@ -61,6 +61,8 @@ package require zibel::cell
 package require zibel::liberty
 package require zibel::char
 package require zibel::hbt
+package require zibel::file
+package require zibel::plot
 
 namespace eval zibel::bicmos {
     namespace export run cells drivers cell reference loads sizes resize \
@@ -930,45 +932,6 @@ proc zibel::bicmos::f0 {vbe0 vd} {
     expr {1.0 - double($vbe0) / $vd}
 }
 
-# zibel::bicmos::Atomic --
-#	Writes a file whole or not at all (a temporary file renamed).
-proc zibel::bicmos::Atomic {file text} {
-    if {[file isdirectory $file]} {
-	return -code error -errorcode [list ZIBEL BICMOS FILE $file] \
-	    "cannot write $file: it is a folder"
-    }
-    set tmp $file.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $file
-}
-
-# zibel::bicmos::Draw --
-#	Renders a gnuplot template and draws its picture, the PNG written
-#	under a temporary name and renamed when whole.
-# Arguments: gp, the script's file; template; values (PNG is set here);
-#	png, the picture.
-# Result: png.
-# Errors: ZIBEL TOOL gnuplot when gnuplot is missing; ZIBEL PLOT naming
-#	the script when gnuplot fails or draws nothing.
-proc zibel::bicmos::Draw {gp template values png} {
-    if {[auto_execok gnuplot] eq {}} {
-	return -code error -errorcode {ZIBEL TOOL gnuplot} "gnuplot is not on PATH"
-    }
-    set tmp $png.tmp[pid].png
-    dict set values PNG $tmp
-    Atomic $gp [zibel::deck render $template $values]
-    file delete -force $tmp
-    if {[catch {exec gnuplot $gp 2>@1} err] || ![file exists $tmp] || [file size $tmp] == 0} {
-	file delete -force $tmp
-	return -code error -errorcode [list ZIBEL PLOT $gp] \
-	    "gnuplot script $gp drew no picture: $err"
-    }
-    file rename -force $tmp $png
-    return $png
-}
-
 # zibel::bicmos::Cells --
 #	Reads the buffers and the drivers, checks their logic and measures
 #	their input pin capacitance.
@@ -1290,23 +1253,23 @@ proc zibel::bicmos::run {out corner} {
 	}
 	append text "\n\n"
     }
-    Atomic $data $text
+    zibel::file write $data $text
     set pngs {}
     dict for {pic p} $pictures {
 	set png [file join $plots $pic.png]
-	lappend pngs [Draw [file join $plots $pic.gp] bicmos_drive.gp.tmpl [dict create \
+	lappend pngs [zibel::plot draw [file join $plots $pic.gp] [zibel::deck render bicmos_drive.gp.tmpl [dict create \
 	    TITLE "[dict get $p what] at $corner: the BiCMOS buffers and the kit's drivers\
 	    (input transition $slew ns)" \
 	    DATA $data XCOL [dict get $p x] RISECOL [dict get $p rise] \
 	    FALLCOL [dict get $p fall] XLABEL [dict get $p xlabel] \
 	    YLABEL [dict get $p ylabel] NCELL [llength [concat [cells] [drivers]]] \
-	    NBUF [llength [cells]]] $png]
+	    NBUF [llength [cells]] PNG $png]] $png]
     }
     dict set fig pictures $pngs
     set report [file join $dir report.md]
     dict set fig report $report
-    Atomic [file join $dir figures.dict] [Dump $fig]\n
-    Atomic $report [Report $fig]
+    zibel::file write [file join $dir figures.dict] [Dump $fig]\n
+    zibel::file write $report [Report $fig]
     return $fig
 }
 

@@ -22,6 +22,8 @@
 #	    OUT/CORNER/omitted.txt          arcs left out of a Liberty file,
 #	                                    one line "cell view arc error"
 
+package require zibel::file
+
 namespace eval zibel::flow {
     namespace export spine views char tau load libfile datafile save omitted write library libraryfile effort expected
     namespace ensemble create
@@ -209,18 +211,9 @@ proc zibel::flow::expected {{cells {}}} {
 #	spine), sg13g2_inv_1 among them.
 # Result: the file's path.
 proc zibel::flow::effort {out corner {cells {}}} {
-    if {$cells eq {}} {
-	set cells [spine]
-    }
     set tau [tau [load $out $corner sg13g2_inv_1 plain]]
     set lines {}
-    set pairs {}
-    foreach cell $cells {
-	foreach view [views $cell] {
-	    lappend pairs [list $cell $view]
-	}
-    }
-    foreach cv $pairs {
+    foreach cv [expected $cells] {
 	lassign $cv cell view
 	set r [load $out $corner $cell $view]
 	set slew [lindex [dict get $r grid slews] 0]
@@ -234,13 +227,7 @@ proc zibel::flow::effort {out corner {cells {}}} {
 	    }
 	}
     }
-    set file [file join $out $corner effort.txt]
-    set tmp $file.tmp[pid]
-    set f [open $tmp w]
-    puts $f [join $lines \n]
-    close $f
-    file rename -force $tmp $file
-    return $file
+    zibel::file write [file join $out $corner effort.txt] [join $lines \n]\n
 }
 
 # zibel::flow::Cells --

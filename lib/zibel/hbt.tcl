@@ -59,6 +59,8 @@
 #	other figures (windows, residuals, the knee on the external axis) a
 #	dict kept in OUT/CORNER/hbt/fits.dict, one Tcl dict a line.
 
+package require zibel::file
+
 namespace eval zibel::hbt {
     namespace export columns corners corner sweeps rated extract lookup read write rejects \
 	fitideal fitre fitrc fitknee fitbase fitjunction fitft fittauf \
@@ -1027,18 +1029,10 @@ proc zibel::hbt::Sweeps {dir nx sw} {
 # zibel::hbt::Atomic --
 #	Writes a file whole or not at all (a temporary file renamed).
 proc zibel::hbt::Atomic {file text} {
-    if {[file isdirectory $file]} {
-	return -code error -errorcode [list ZIBEL HBT FILE $file] \
-	    "cannot write $file: it is a folder"
-    }
-    set tmp $file.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
     if {$text ne {} && [string index $text end] ne "\n"} {
-	puts $f {}
+	append text \n
     }
-    close $f
-    file rename -force $tmp $file
+    zibel::file write $file $text {ZIBEL HBT}
 }
 
 # zibel::hbt::write --

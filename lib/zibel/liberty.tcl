@@ -14,6 +14,8 @@
 #	    groups  list of child groups
 #	Numbers in strings such as values ("0.1, 0.2") are split by Numbers.
 
+package require zibel::file
+
 namespace eval zibel::liberty {
     namespace export parse read attr attrs groups group numbers cellText \
 	header table write text
@@ -583,24 +585,7 @@ proc zibel::liberty::Cell {c} {
 # Arguments: file; text.
 # Result: the file's path.
 proc zibel::liberty::write {file text} {
-    set tmp $file.tmp[pid]
-    if {[file isdirectory $file]} {
-	return -code error -errorcode [list ZIBEL LIBERTY $file WRITE] \
-	    "cannot write Liberty file $file: it is a folder"
-    }
-    if {[catch {
-	file mkdir [file dirname $file]
-	set f [open $tmp w]
-	puts -nonewline $f $text
-	close $f
-	file rename -force $tmp $file
-    } err opt]} {
-	catch {close $f}
-	catch {file delete -force $tmp}
-	return -code error -errorcode [list ZIBEL LIBERTY $file WRITE] \
-	    "cannot write Liberty file $file: $err"
-    }
-    return $file
+    zibel::file write $file $text {ZIBEL LIBERTY} "Liberty file"
 }
 
 package provide zibel::liberty 0.1

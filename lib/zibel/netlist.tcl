@@ -19,7 +19,7 @@
 #	its nodes, then the device's name, then name=value parameters.
 
 namespace eval zibel::netlist {
-    namespace export read pins mosmodels
+    namespace export read pins
     namespace ensemble create
 
     # Supply pins by name, as the kit names them.
@@ -58,7 +58,6 @@ proc zibel::netlist::Logical {text} {
 # Errors: ZIBEL NETLIST naming the file, when it cannot be read, the cell
 #	is not in it, a .subckt has no .ends, or a line cannot be parsed.
 proc zibel::netlist::read {file cell} {
-    variable mosModels
     if {![file readable $file]} {
 	return -code error -errorcode [list ZIBEL NETLIST $file] \
 	    "netlist file $file cannot be read"

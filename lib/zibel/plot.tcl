@@ -24,7 +24,7 @@ package require zibel::run
 package require zibel::hbt
 
 namespace eval zibel::plot {
-    namespace export effort hbt
+    namespace export effort hbt draw
     namespace ensemble create
 }
 
@@ -416,6 +416,15 @@ proc zibel::plot::Tool {} {
     if {[auto_execok gnuplot] eq {}} {
 	return -code error -errorcode {ZIBEL TOOL gnuplot} "gnuplot is not on PATH"
     }
+}
+
+# zibel::plot::draw --
+#	Draws a picture of another package's making (the BiCMOS buffers'):
+#	checks that gnuplot is there, then Draw.
+# Arguments, result and errors: as Draw's, and ZIBEL TOOL gnuplot.
+proc zibel::plot::draw {gp script png} {
+    Tool
+    Draw $gp $script $png
 }
 
 # zibel::plot::Draw --

@@ -3,7 +3,7 @@
 #	Loads every package of Zibel: the characterisation's and the
 #	sign-off's.
 
-foreach zibel_pkg {spec kit deck netlist extract run cell fit effort table
+foreach zibel_pkg {spec kit file deck netlist extract run cell fit effort table
 		   liberty char flow unmet main bench plot hbt bicmos
 		   ref libread sim sta yosys check hbtcheck bicmoscheck} {
     package require zibel::$zibel_pkg
