@@ -12,15 +12,54 @@
 #	summary, exits non-zero or runs no test counts as one failed test.
 #	The last line printed is "N passed, N failed" alone on its line; the
 #	exit status is 1 when anything failed, 0 otherwise.
+#
+#	The tests never touch the user's results: the main job that some
+#	files need runs into ZIBEL_TEST_OUT (set here to a folder under
+#	TMPDIR when the caller has not set it, and removed at the end), and
+#	one more test, counted with the rest, compares the repository's out/
+#	and its work tree before and after the run, byte for byte.  PDK set
+#	to another kit than ihp-sg13g2 stops the run before any test (the
+#	project's commands refuse it).
 
 namespace eval zibeltest {
     variable here [file dirname [file normalize [info script]]]
 }
 
 # One name for this session: test files that need the main job's results
-# (tests/common.tcl) run it once a session.
+# (tests/common.tcl) run it once a session, into a folder of the tests'.
 if {![info exists ::env(ZIBEL_TEST_SESSION)]} {
     set ::env(ZIBEL_TEST_SESSION) [pid]-[clock seconds]
+}
+set zibeltest::ownOut {}
+if {![info exists ::env(ZIBEL_TEST_OUT)] || $::env(ZIBEL_TEST_OUT) eq {}} {
+    set zibeltest::ownOut [file join \
+	[expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne {} ? $::env(TMPDIR) : "/tmp"}] \
+	zibel-tests-$::env(ZIBEL_TEST_SESSION)]
+    set ::env(ZIBEL_TEST_OUT) [file join $zibeltest::ownOut out]
+}
+
+# zibeltest::Snapshot --
+#	The state of the repository's out/ (each file's SHA-256 and each
+#	folder) and of its work tree (git status), to compare after the run.
+# Result: a string; an error when it cannot be taken.
+proc zibeltest::Snapshot {} {
+    variable here
+    set root [file dirname $here]
+    set out [file join $root out]
+    set s "out/:\n"
+    if {[file exists $out]} {
+	append s [exec sh -c {cd "$1" && find . -print | LC_ALL=C sort | while IFS= read -r p; do
+	    if [ -f "$p" ]; then sha256sum -- "$p"; else echo "dir $p"; fi; done} sh $out]
+    } else {
+	append s "(none)"
+    }
+    append s "\nwork tree:\n"
+    if {[file exists [file join $root .git]]} {
+	append s [exec git -C $root status --porcelain --untracked-files=all]
+    } else {
+	append s "(no git checkout)"
+    }
+    return $s
 }
 
 # zibeltest::Files --
@@ -103,6 +142,12 @@ proc zibeltest::Main {argv} {
 	return 2
     }
     set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
+    if {[info exists ::env(PDK)] && $::env(PDK) ni {{} ihp-sg13g2}} {
+	puts "PDK is set to \"$::env(PDK)\"; Zibel runs only on the kit ihp-sg13g2:\
+	    run the tests as \"PDK=ihp-sg13g2 tclsh tests/all.tcl\" or with PDK unset"
+	puts "0 passed, 1 failed"
+	return 1
+    }
     set files [Files $pattern]
     if {![llength $files]} {
 	puts "no test file matches \"$pattern\""
@@ -112,6 +157,9 @@ proc zibeltest::Main {argv} {
     set rows {}
     set passed 0
     set failed 0
+    if {[catch {Snapshot} before]} {
+	set before "could not be taken: $before"
+    }
     foreach f $files {
 	puts "==== [file tail $f]"
 	flush stdout
@@ -122,6 +170,24 @@ proc zibeltest::Main {argv} {
 	incr failed $bad
 	lappend rows [list [file tail $f] $c $bad]
     }
+    # The user's results and the work tree, as they were.
+    variable ownOut
+    if {$ownOut ne {}} {
+	file delete -force $ownOut
+    }
+    if {[catch {Snapshot} after]} {
+	set after "could not be taken: $after"
+    }
+    set same [expr {$before eq $after && ![string match "could not*" $before]}]
+    set c [dict create total 1 passed $same skipped 0 failed [expr {!$same}] crashed 0 note {}]
+    if {$same} {
+	incr passed
+    } else {
+	incr failed
+	dict set c note "the repository's out/ or work tree changed during the tests"
+	puts "==== all.tcl: out/ and the work tree before the tests:\n$before\n==== after:\n$after"
+    }
+    lappend rows [list "out/ untouched" $c [expr {!$same}]]
     puts ""
     puts "Per file (a skipped test or a crashed file counts as failed):"
     foreach r $rows {

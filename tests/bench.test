@@ -5,8 +5,12 @@
 #	view's netlist copied beside them) so that the project's out/ is not
 #	changed: the report bench.md has a row per cell and view, the brute
 #	force's row with the kit's 7 x 7 = 49 transients, the two ratios,
-#	and the table of worst errors at the unseen points; Grid builds a
-#	table from points on a grid and fails on a missing point.
+#	and the table of worst errors at the unseen points against the
+#	figures computed here from the bench's own inputs (the brute-force
+#	points, the unseen points and the sign-off's direct runs, kept by
+#	execution traces while the bench ran, and the written Liberty file);
+#	Grid builds a table from points on a grid and fails on a missing
+#	point.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -102,11 +106,37 @@ proc benchtest::Rows {text first} {
     return $rows
 }
 
+# benchtest::Keep --
+#	An execution trace (leave) that keeps what a command of the bench
+#	returned, for the tests to recompute the bench's figures from its
+#	own inputs: kept is a dict, command name -> list of {words result}.
+proc benchtest::Keep {name cmd code result op} {
+    variable kept
+    if {$code == 0} {
+	dict lappend kept $name [list $cmd $result]
+    }
+}
+
 namespace eval benchtest {
+    # The bench's inputs, as it takes them: the brute-force points
+    # (zibel::char::Points), the unseen points and the sign-off's direct
+    # runs there (zibel::check unseenpoints, reference).
+    variable kept {}
+    variable traced {
+	::zibel::char::Points points
+	::zibel::check::unseenpoints unseen
+	::zibel::check::reference reference
+    }
+    foreach {cmd name} $traced {
+	trace add execution $cmd leave [list benchtest::Keep $name]
+    }
     variable before [Stamp $out]
     Copy $out $copy
     variable t0 [clock milliseconds]
     variable report [zibel::bench run $copy typ]
+    foreach {cmd name} $traced {
+	trace remove execution $cmd leave [list benchtest::Keep $name]
+    }
     variable seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     variable text [Slurp $report]
 }
@@ -144,15 +174,138 @@ test bench-1.4 {the ratios: two numbers, transients the plain inverter's over 49
     list [expr {$i >= 0}] $ok [expr {$tr == [format %.2f [expr {$runs / 49.0}]]}] [expr {$wt > 0}]
 } -result {1 1 1 1}
 
-test bench-1.5 {the worst errors: four tables, brute force, Zibel and their ratio} -body {
+# benchtest::Written --
+#	One table of the first timing group of a Liberty file, read here
+#	from the text: index_1, index_2 and the rows of values.
+# Result: {index_1 index_2 rows}; an error when the table is not there.
+proc benchtest::Written {file type} {
+    set text [Slurp $file]
+    set at [string first "$type (" $text]
+    if {$at < 0} {
+	error "$file: no $type table"
+    }
+    set end [string first ");" $text [string first "values (" $text $at]]
+    set body [string range $text $at $end]
+    if {![regexp {index_1 \("([^"]*)"\)} $body -> i1]
+	|| ![regexp {index_2 \("([^"]*)"\)} $body -> i2]} {
+	error "$file: $type has no index"
+    }
+    set v [string range $body [string first "values (" $body] end]
+    set rows [lmap r [regexp -all -inline {"[^"]*"} $v] {split [string trim $r {"}] ,}]
+    list [split $i1 ,] [split $i2 ,] $rows
+}
+
+# benchtest::Bilinear --
+#	Bilinear interpolation in a table at a point inside its index.
+# Arguments: i1, i2, rows (rows following i1); x1, x2.
+proc benchtest::Bilinear {i1 i2 rows x1 x2} {
+    set i [expr {[llength $i1] - 2}]
+    while {$i > 0 && $x1 < [lindex $i1 $i]} {
+	incr i -1
+    }
+    set j [expr {[llength $i2] - 2}]
+    while {$j > 0 && $x2 < [lindex $i2 $j]} {
+	incr j -1
+    }
+    set a [expr {($x1 - [lindex $i1 $i]) / double([lindex $i1 $i+1] - [lindex $i1 $i])}]
+    set b [expr {($x2 - [lindex $i2 $j]) / double([lindex $i2 $j+1] - [lindex $i2 $j])}]
+    expr {(1 - $a) * (1 - $b) * [lindex $rows $i $j] + (1 - $a) * $b * [lindex $rows $i $j+1]
+	+ $a * (1 - $b) * [lindex $rows $i+1 $j] + $a * $b * [lindex $rows $i+1 $j+1]}
+}
+
+# benchtest::Brute --
+#	The brute-force table of one type from its points {s c y}: the
+#	axes are the points' own input transitions and loads.
+# Result: {i1 i2 rows}; an error when a pair of the axes has no point.
+proc benchtest::Brute {pts} {
+    set i1 [lsort -real -unique [lmap p $pts {lindex $p 0}]]
+    set i2 [lsort -real -unique [lmap p $pts {lindex $p 1}]]
+    set rows {}
+    foreach s $i1 {
+	set row {}
+	foreach c $i2 {
+	    set y [lmap p $pts {
+		if {[lindex $p 0] != $s || [lindex $p 1] != $c} continue
+		lindex $p 2
+	    }]
+	    if {[llength $y] != 1} {
+		error "[llength $y] brute-force points at $s ns, $c pF"
+	    }
+	    lappend row [lindex $y 0]
+	}
+	lappend rows $row
+    }
+    list $i1 $i2 $rows
+}
+
+# benchtest::Figures --
+#	The worst errors that the bench's report should show, computed here
+#	from the bench's own inputs (kept while it ran): per table, the
+#	greatest over the unseen points of |y - ref| / max(rel |ref|, abs),
+#	y looked up bilinearly in the brute-force 7 x 7 table and in the
+#	written table, ref the sign-off's direct run there.
+# Result: dict type -> {brute written npoints nbrute}.
+proc benchtest::Figures {} {
+    variable kept
+    variable copy
+    set pts [lindex [dict get $kept points] 0 1]
+    set upts [lindex [dict get $kept unseen] 0 1]
+    set sim {}
+    foreach k [dict get $kept reference] {
+	if {[lindex $k 0 end] eq "bench_unseen"} {
+	    set sim [lindex $k 1]
+	}
+    }
+    set rel [zibel::spec limit unseen_worst_rel]
+    set abs [zibel::spec limit unseen_worst_abs]
+    set file [zibel::flow libfile $copy typ sg13g2_inv_1 plain]
+    set res {}
+    foreach type {cell_rise cell_fall rise_transition fall_transition} {
+	set bt [Brute [dict get $pts $type]]
+	set wt [Written $file $type]
+	set b 0.0
+	set w 0.0
+	foreach p $upts ref [dict get $sim $type] {
+	    set allow [expr {max($rel * abs($ref), $abs)}]
+	    set b [expr {max($b, abs([Bilinear {*}$bt {*}$p] - $ref) / $allow)}]
+	    set w [expr {max($w, abs([Bilinear {*}$wt {*}$p] - $ref) / $allow)}]
+	}
+	dict set res $type [list $b $w [llength $upts] [llength [dict get $pts $type]]]
+    }
+    return $res
+}
+
+test bench-1.5 {the worst errors: brute force, Zibel and their ratio as computed here from the bench's own inputs} -body {
+    # The bench ran once (its brute-force points, unseen points and
+    # direct runs were kept while it ran); each table's row must show
+    # the greatest score over the 20 unseen points of bilinear look-up in
+    # the brute-force table built here from the 49 points and in the
+    # written table read here from the Liberty file, and their ratio, as
+    # printed (3 and 2 decimals).  A column of the least score, of
+    # another table, the two columns swapped, or a ratio the other way up
+    # differs.
+    set fig [benchtest::Figures]
     set res {}
     foreach row [benchtest::Rows $benchtest::text table] {
 	lassign $row type b w ratio
-	lappend res [list $type [expr {$b > 0 && $w > 0}] \
-	    [expr {abs($ratio - $b / $w) <= 0.01 * $ratio + 0.01}]]
+	lassign [dict get $fig $type] fb fw n nb
+	lappend res [list $type $n $nb [expr {abs($b - $fb) <= 0.0005 + 1e-9}] \
+	    [expr {abs($w - $fw) <= 0.0005 + 1e-9}] [expr {abs($ratio - $fb / $fw) <= 0.005 + 1e-9}]]
     }
     set res
-} -result {{cell_rise 1 1} {cell_fall 1 1} {rise_transition 1 1} {fall_transition 1 1}}
+} -result {{cell_rise 20 49 1 1 1} {cell_fall 20 49 1 1 1} {rise_transition 20 49 1 1 1} {fall_transition 20 49 1 1 1}}
+
+test bench-1.5.1 {the worst errors computed here differ between the two tables and between the four types, so that a swap shows} -body {
+    # Were the brute force's and Zibel's worst alike, a swap of the
+    # columns would pass bench-1.5; were two types' alike, a swap of
+    # rows.  Printed to 3 decimals, they must differ by more than the
+    # rounding.
+    set fig [benchtest::Figures]
+    set bs [lmap {t v} $fig {format %.3f [lindex $v 0]}]
+    set ws [lmap {t v} $fig {format %.3f [lindex $v 1]}]
+    list [llength [lsort -unique $bs]] [llength [lsort -unique $ws]] \
+	[llength [lmap b $bs w $ws {if {$b eq $w} continue; set b}]]
+} -result {4 4 4}
 
 test bench-1.6 {the report that run printed is the file's text} -body {
     # bench.md starts with its title and the number of unseen points is

@@ -565,11 +565,13 @@ proc bct::Cross {k {sense {}}} {
 test bicmoscheck-5.1 {the first crossing moved just past the bracket on each side fails that row alone; just inside passes} -body {
     lassign $bct::first b r e
     set res {}
-    # The bracket runs at 0.8 and 1.25 times the reported load: a load
-    # 1.25 x 1.06 times the true one puts both runs above the crossing,
-    # 0.8 x 0.94 both below; 1.25 x 0.94 and 0.8 x 1.06 still straddle it
-    # (the reported crossing is within 3 % of the sign-off's own).
-    foreach k {1.325 1.175 0.752 0.848} {
+    # The bracket runs at 1/(1 + crossover_rel) and 1 + crossover_rel
+    # times the reported load (0.909 and 1.1): a load 1.1 x 1.06 times
+    # the true one puts both runs above the crossing, 1/1.1 x 0.94 both
+    # below; 1.1 x 0.94 and 1/1.1 x 1.06 still straddle it (the reported
+    # crossing is within 3 % of the sign-off's own).
+    set hi [expr {1.0 + [zibel::ref limit crossover_rel]}]
+    foreach k [list [expr {$hi * 1.06}] [expr {$hi * 0.94}] [expr {0.94 / $hi}] [expr {1.06 / $hi}]] {
 	set got [bct::Cross $k]
 	lappend res [llength $got] [lrange [lindex $got 0] 0 1]
     }

@@ -1,14 +1,35 @@
 # common.tcl --
 #
 #	Shared by the test files that need the main job's results: runs
-#	"bin/zibel run" once per test session into the project's out/ folder
-#	(the folder that "bin/zibel unmet" reads afterwards) and hands its
-#	exit status and output to every file that asks.  A session is named
-#	by ZIBEL_TEST_SESSION, which tests/all.tcl sets; a file run on its
-#	own gets a session of its own.
+#	"bin/zibel run" once per test session into a folder of the tests'
+#	own, never the project's out/ (the user's results), and hands its
+#	exit status and output to every file that asks.  The folder is
+#	ZIBEL_TEST_OUT when set (tests/all.tcl sets it, and .ci/run reads
+#	the results there afterwards), else one under TMPDIR named by the
+#	session.  A session is named by ZIBEL_TEST_SESSION, which
+#	tests/all.tcl sets; a file run on its own gets a session of its own.
 
 namespace eval zibeltest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# zibeltest::tmp --
+# Result: the folder for the tests' temporary files (TMPDIR or /tmp).
+proc zibeltest::tmp {} {
+    expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne {} ? $::env(TMPDIR) : "/tmp"}
+}
+
+# zibeltest::outdir --
+#	The output folder of this session's main job.
+# Result: an absolute path.
+proc zibeltest::outdir {} {
+    if {![info exists ::env(ZIBEL_TEST_SESSION)]} {
+	set ::env(ZIBEL_TEST_SESSION) [pid]-[clock microseconds]
+    }
+    if {[info exists ::env(ZIBEL_TEST_OUT)] && $::env(ZIBEL_TEST_OUT) ne {}} {
+	return [file normalize $::env(ZIBEL_TEST_OUT)]
+    }
+    file join [tmp] zibel-tests-$::env(ZIBEL_TEST_SESSION) out
 }
 
 # zibeltest::spine --
@@ -20,11 +41,8 @@ proc zibeltest::spine {} {
     if {[info exists spineResult]} {
 	return $spineResult
     }
-    if {![info exists ::env(ZIBEL_TEST_SESSION)]} {
-	set ::env(ZIBEL_TEST_SESSION) [pid]-[clock microseconds]
-    }
-    set out [file join $root out]
-    set marker [file join $out typ session.txt]
+    set out [outdir]
+    set marker [file join $out session.txt]
     set log [file join $out run-output.txt]
     set session $::env(ZIBEL_TEST_SESSION)
     set have {}
@@ -35,9 +53,9 @@ proc zibeltest::spine {} {
     }
     if {[lindex $have 0] ne $session} {
 	file delete -force $out
-	file mkdir [file join $out typ]
-	set status [catch {exec [info nameofexecutable] [file join $root bin zibel] run \
-	    -out $out >& $log} err opt]
+	file mkdir $out
+	set status [catch {exec env PDK=ihp-sg13g2 [info nameofexecutable] \
+	    [file join $root bin zibel] run -out $out >& $log} err opt]
 	set code 0
 	if {$status} {
 	    set ec [dict get $opt -errorcode]
@@ -55,12 +73,14 @@ proc zibeltest::spine {} {
 }
 
 # zibeltest::rows --
-#	The check rows that the main job wrote.
-# Arguments: out.
+#	The check rows that the main job wrote: in place when it passed, in
+#	OUT/failed when it did not (zibel::stage).
+# Arguments: out; where, "place" (OUT/typ) or "failed" (OUT/failed/typ).
 # Result: list of row dicts; an error when checks.txt is missing or
 #	does not end with "end".
-proc zibeltest::rows {out} {
-    set file [file join $out typ checks.txt]
+proc zibeltest::rows {out {where place}} {
+    set file [expr {$where eq "failed" ? [file join $out failed typ checks.txt]
+		    : [file join $out typ checks.txt]}]
     set f [open $file r]
     set lines [split [string trim [read $f]] \n]
     close $f
@@ -76,8 +96,7 @@ proc zibeltest::rows {out} {
 # Result: the folder.
 proc zibeltest::copy {} {
     variable root
-    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-	zibel-copy-[pid]-[clock microseconds]]
+    set dir [file join [tmp] zibel-copy-[pid]-[clock microseconds]]
     file mkdir $dir
     set files [split [string trim [exec git -C $root ls-files]] \n]
     foreach f $files {

@@ -111,10 +111,10 @@ test docs-1.4 {the corner table of 1.2: its header and six rows} -body {
     list [lindex $head 0] [llength $head] $body $ragged
 } -result {corner 6 6 0}
 
-test docs-1.5 {the limit table of 4.1: its header and ten rows} -body {
+test docs-1.5 {the limit table of 4.1: its header and eleven rows} -body {
     lassign [docstest::TableHead [docstest::Paragraph 4.1]] head body ragged
     list $head $body $ragged
-} -result {{name value {what it bounds}} 10 0}
+} -result {{name value {what it bounds}} 11 0}
 
 test docs-1.6 {the fault table of 4.4: its header and at least F1 to F9} -body {
     lassign [docstest::TableHead [docstest::Paragraph 4.4]] head body ragged

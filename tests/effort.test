@@ -3,11 +3,16 @@
 #	Tests of zibel::effort on numbers made here, with no ngspice run:
 #	    basis  its length with the default settings (5 + 15 slope terms),
 #	           its first values, its domain (s > 0, h >= 0)
-#	    fit    recovers a model exactly from its own values on a 7x7
-#	           grid of input transition and electrical effort; weighs
-#	           each point by 1 / max(|y|, y0), shown on pairs of values
-#	           whose weighted mean lies on a known model; accepts negative
-#	           delays; rejects a value that is not a number
+#	    fit    on noisy values of a known surface on a 7x7 grid of input
+#	           transition and electrical effort: off the grid and beyond
+#	           it within four standard errors of the surface, rms inside
+#	           the band of the noise, coefficients within their standard
+#	           errors of the surface's, all equal to a second least
+#	           squares written here; a surface the form cannot take shows
+#	           its miss; weighs each point by 1 / max(|y|, y0), shown on
+#	           pairs of values whose weighted mean lies on a known model;
+#	           accepts negative delays; rejects a value that is not a
+#	           number
 #	    line   a and b of a two-variable least squares computed here;
 #	           worst, the greatest relative residual, in either order of
 #	           the points
@@ -175,6 +180,244 @@ proc efforttest::PairFigures {} {
     list [expr {sqrt($sum / $n)}] $worst
 }
 
+# --- a second least squares, written here -------------------------------------
+#
+# The tests of the fit on values it was never fitted to the form of
+# (effort-2.2 to 2.4.1) judge zibel::effort fit against what follows
+# from the data alone: the noise put on a known surface, and a weighted
+# least squares of this file's own (the basis written again from the
+# header of effort.tcl, modified Gram-Schmidt instead of the fit's
+# Householder QR), which also gives each prediction's and each
+# coefficient's standard error.
+
+namespace eval efforttest {
+    # Relative noise put on the known surfaces (one standard deviation)
+    # and its seed.
+    variable sigma 0.005
+    variable seed 8642
+    # Points beyond the grid: input transitions below 0.0186 ns and above
+    # 2.5 ns, efforts above 80.
+    variable beyond {{0.012 0} {0.012 5} {3.2 0} {3.2 5} {0.3 110} {3.2 110} {0.012 110}}
+}
+
+# efforttest::OwnBasis --
+#	The basis as the header of effort.tcl states it, written here:
+#	1, h, v, h u, h u^2, then s u^i v^j for i + j <= 4 (i outer, j
+#	inner), u = ln(s / 0.2), v = ln((h + 2) / 10).
+# Result: list of 20 values.
+proc efforttest::OwnBasis {s h} {
+    set u [expr {log($s / 0.2)}]
+    set v [expr {log(($h + 2.0) / 10.0)}]
+    set row [list 1.0 $h $v [expr {$h * $u}] [expr {$h * $u * $u}]]
+    for {set i 0} {$i <= 4} {incr i} {
+	for {set j 0} {$j <= 4 - $i} {incr j} {
+	    lappend row [expr {$s * pow($u, $i) * pow($v, $j)}]
+	}
+    }
+    return $row
+}
+
+# efforttest::Surface --
+#	A known delay surface (ns) that the form can take, written in s and
+#	h: 0.06 + 0.0045 h + 0.004 v + 0.0008 h u + 0.0001 h u^2
+#	+ s (0.42 + 0.06 u + 0.01 u^2 - 0.03 v + 0.004 u v + 0.002 v^2).
+#	From 0.061 to 2.15 ns on the grid: every point weighs relatively.
+proc efforttest::Surface {s h} {
+    set u [expr {log($s / 0.2)}]
+    set v [expr {log(($h + 2.0) / 10.0)}]
+    expr {0.06 + 0.0045 * $h + 0.004 * $v + 0.0008 * $h * $u + 0.0001 * $h * $u * $u
+	+ $s * (0.42 + 0.06 * $u + 0.01 * $u * $u - 0.03 * $v + 0.004 * $u * $v
+		+ 0.002 * $v * $v)}
+}
+
+# efforttest::SurfaceX --
+#	Surface's coefficients in the order of the basis.
+proc efforttest::SurfaceX {} {
+    set x {0.06 0.0045 0.004 0.0008 0.0001}
+    set c {0,0 0.42 1,0 0.06 2,0 0.01 0,1 -0.03 1,1 0.004 0,2 0.002}
+    for {set i 0} {$i <= 4} {incr i} {
+	for {set j 0} {$j <= 4 - $i} {incr j} {
+	    lappend x [expr {[dict exists $c $i,$j] ? [dict get $c $i,$j] : 0.0}]
+	}
+    }
+    return $x
+}
+
+# efforttest::Step --
+#	A surface the form cannot take: Surface times a step of +-8 % in h
+#	centred at h = 11, 2 wide, between the grid's efforts 7 and 15.
+proc efforttest::Step {s h} {
+    expr {[Surface $s $h] * (1.0 + 0.08 * tanh(($h - 11.0) / 2.0))}
+}
+
+# efforttest::Noisy --
+#	A surface's values on the 7x7 grid, each times (1 + sigma z), z
+#	normal (Box-Muller on rand() from the fixed seed).
+# Arguments: cmd, a command prefix called with s h.
+# Result: list of {s h y}.
+proc efforttest::Noisy {cmd} {
+    variable slews
+    variable efforts
+    variable sigma
+    variable seed
+    expr {srand($seed)}
+    set pts {}
+    foreach s $slews {
+	foreach h $efforts {
+	    set z [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
+	    lappend pts [list $s $h [expr {[{*}$cmd $s $h] * (1.0 + $sigma * $z)}]]
+	}
+    }
+    return $pts
+}
+
+# efforttest::Lsq --
+#	Weighted least squares of the basis to points, weights
+#	1 / max(|y|, y0): columns of the weighted matrix scaled to unit
+#	norm, orthogonalised by modified Gram-Schmidt, each column twice.
+# Arguments: points, list of {s h y}; y0.
+# Result: dict x (coefficients) R (the triangle, scaled columns) scale
+#	(the column norms) rms worst (weighted residuals, as the fit's).
+proc efforttest::Lsq {points y0} {
+    set rows {}
+    set b {}
+    foreach p $points {
+	lassign $p s h y
+	set w [expr {1.0 / max(abs($y), $y0)}]
+	lappend rows [lmap a [OwnBasis $s $h] {expr {$w * $a}}]
+	lappend b [expr {$w * $y}]
+    }
+    set n [llength [lindex $rows 0]]
+    set scale {}
+    set cols {}
+    for {set j 0} {$j < $n} {incr j} {
+	set c [lmap r $rows {lindex $r $j}]
+	set norm [expr {sqrt([tcl::mathop::+ {*}[lmap a $c {expr {$a * $a}}]])}]
+	lappend scale $norm
+	lappend cols [lmap a $c {expr {$a / $norm}}]
+    }
+    set Q {}
+    set R [lrepeat $n [lrepeat $n 0.0]]
+    for {set j 0} {$j < $n} {incr j} {
+	set q [lindex $cols $j]
+	foreach pass {1 2} {
+	    for {set k 0} {$k < $j} {incr k} {
+		set qk [lindex $Q $k]
+		set d [tcl::mathop::+ {*}[lmap a $qk c $q {expr {$a * $c}}]]
+		set q [lmap a $qk c $q {expr {$c - $d * $a}}]
+		lset R $k $j [expr {[lindex $R $k $j] + $d}]
+	    }
+	}
+	set norm [expr {sqrt([tcl::mathop::+ {*}[lmap c $q {expr {$c * $c}}]])}]
+	lset R $j $j $norm
+	lappend Q [lmap c $q {expr {$c / $norm}}]
+    }
+    set z [lmap qk $Q {tcl::mathop::+ {*}[lmap a $qk c $b {expr {$a * $c}}]}]
+    set xs [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+	set t [lindex $z $k]
+	for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+	    set t [expr {$t - [lindex $R $k $j] * [lindex $xs $j]}]
+	}
+	lset xs $k [expr {$t / [lindex $R $k $k]}]
+    }
+    set l [dict create x [lmap a $xs c $scale {expr {$a / $c}}] R $R scale $scale]
+    set sum 0.0
+    set worst 0.0
+    foreach p $points {
+	lassign $p s h y
+	set r [expr {([Predict $l $s $h] - $y) / max(abs($y), $y0)}]
+	set sum [expr {$sum + $r * $r}]
+	set worst [expr {max($worst, abs($r))}]
+    }
+    dict set l rms [expr {sqrt($sum / [llength $points])}]
+    dict set l worst $worst
+    return $l
+}
+
+# efforttest::Predict --
+#	A least squares' value at a point, with this file's basis.
+proc efforttest::Predict {l s h} {
+    tcl::mathop::+ {*}[lmap a [OwnBasis $s $h] c [dict get $l x] {expr {$a * $c}}]
+}
+
+# efforttest::Spread --
+#	The standard error of a least squares' value at a point, relative
+#	to a value y there, per unit of relative noise on the data:
+#	|R^-T a| / |y|, a the point's basis over the column norms.
+proc efforttest::Spread {l s h y} {
+    set R [dict get $l R]
+    set a [lmap a [OwnBasis $s $h] c [dict get $l scale] {expr {$a / $c}}]
+    set z {}
+    for {set i 0} {$i < [llength $a]} {incr i} {
+	set t [lindex $a $i]
+	for {set k 0} {$k < $i} {incr k} {
+	    set t [expr {$t - [lindex $R $k $i] * [lindex $z $k]}]
+	}
+	lappend z [expr {$t / [lindex $R $i $i]}]
+    }
+    expr {sqrt([tcl::mathop::+ {*}[lmap t $z {expr {$t * $t}}]]) / abs($y)}
+}
+
+# efforttest::CoefSpread --
+#	The standard error of each coefficient per unit of relative noise:
+#	the norm of row j of R^-1 over column j's norm.
+proc efforttest::CoefSpread {l} {
+    set R [dict get $l R]
+    set n [llength $R]
+    set Ri [lrepeat $n [lrepeat $n 0.0]]
+    for {set c 0} {$c < $n} {incr c} {
+	for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+	    set t [expr {$k == $c ? 1.0 : 0.0}]
+	    for {set j [expr {$k + 1}]} {$j < $n} {incr j} {
+		set t [expr {$t - [lindex $R $k $j] * [lindex $Ri $j $c]}]
+	    }
+	    lset Ri $k $c [expr {$t / [lindex $R $k $k]}]
+	}
+    }
+    lmap row $Ri c [dict get $l scale] {
+	expr {sqrt([tcl::mathop::+ {*}[lmap t $row {expr {$t * $t}}]]) / $c}
+    }
+}
+
+# efforttest::Judge --
+#	A fit of a surface's noisy values at points it never saw, against
+#	the surface: the number of points where the fit misses the surface
+#	by more than four standard errors (sigma times Spread), and the
+#	greatest difference, relative, between the fit's value and the
+#	second least squares' there.
+# Arguments: f, the fit; l, the second least squares of the same
+#	points; cmd, the surface; pts, list of {s h}.
+# Result: {past agree}, agree the greatest relative difference.
+proc efforttest::Judge {f l cmd pts} {
+    variable sigma
+    set past 0
+    set agree 0.0
+    foreach p $pts {
+	lassign $p s h
+	set truth [{*}$cmd $s $h]
+	set y [zibel::effort eval $f $s $h]
+	if {abs($y - $truth) > 4.0 * $sigma * [Spread $l $s $h $truth]} {
+	    incr past
+	}
+	set agree [expr {max($agree, abs($y - [Predict $l $s $h]) / abs($y))}]
+    }
+    list $past $agree
+}
+
+# efforttest::Band --
+#	Where the rms of weighted residuals of a form that can take the
+#	surface lies, per the noise alone: N rms^2 / sigma^2 is chi-square
+#	with N - P degrees of freedom (N = 49 points, P = 20 coefficients);
+#	its mean plus and minus three standard deviations, sqrt(2 (N - P)).
+# Result: {lo hi}.
+proc efforttest::Band {} {
+    variable sigma
+    set k 29.0
+    list [expr {$sigma * sqrt(($k - 3.0 * sqrt(2.0 * $k)) / 49.0)}] \
+	[expr {$sigma * sqrt(($k + 3.0 * sqrt(2.0 * $k)) / 49.0)}]
+}
+
 # --- basis --------------------------------------------------------------------
 
 test effort-1.1 {the default settings: degree 4 and the centres of u and v} -body {
@@ -224,18 +467,38 @@ test effort-2.1 {the known model's values span both regimes of the weight} -body
     list [expr {[lindex $ys 0] > 0 && [lindex $ys 0] < $efforttest::y0}] [expr {[lindex $ys end] > 1.0}]
 } -result {1 1}
 
-test effort-2.2 {fit recovers the model from its values on the 7x7 grid} -body {
-    set m [efforttest::Model]
-    set f [zibel::effort fit [efforttest::Points $m] $efforttest::y0]
+test effort-2.2 {fit of noisy values of a known surface: off the grid and beyond it, within four standard errors of the surface, and the value of a second least squares} -body {
+    # The surface (efforttest::Surface) is one the form can take, but
+    # its values carry 0.5 % of normal noise, so the fit cannot return
+    # them: between the grid's lines (36 points) and beyond it (7
+    # points, input transitions 0.012 and 3.2 ns, efforts to 110) it
+    # must stay within four standard errors of the surface, as the
+    # noise and the design give them (0.24 to 0.36 % inside, 0.6 to
+    # 1.3 % beyond), and must equal this file's own least squares of
+    # the same values to 1e-9.  A fit that dropped or misplaced a term,
+    # weighed otherwise, or evaluated otherwise, misses one or the other.
+    set pts [efforttest::Noisy efforttest::Surface]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set l [efforttest::Lsq $pts $efforttest::y0]
     set res {}
-    foreach p [concat [efforttest::Points $m] [efforttest::OffGrid]] {
-	lassign $p s h
-	lappend res [zibel::effort eval $f $s $h]
+    foreach set [list [efforttest::OffGrid] $efforttest::beyond] {
+	lassign [efforttest::Judge $f $l efforttest::Surface $set] past agree
+	lappend res $past [expr {$agree < 1e-9}]
     }
     set res
-} -match close -result [lmap p [concat [efforttest::Points [efforttest::Model]] [efforttest::OffGrid]] {
-    zibel::effort eval [efforttest::Model] {*}[lrange $p 0 1]
-}]
+} -result {0 1 0 1}
+
+test effort-2.2.1 {fit of noisy values of a known surface: rms and worst are the second least squares', the rms inside the band of the noise} -body {
+    # The band (efforttest::Band, 0.0018 to 0.0051) follows from sigma,
+    # 49 points and 20 coefficients alone.
+    set pts [efforttest::Noisy efforttest::Surface]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set l [efforttest::Lsq $pts $efforttest::y0]
+    lassign [efforttest::Band] lo hi
+    list [expr {abs([dict get $f rms] - [dict get $l rms]) <= 1e-9 * [dict get $l rms]}] \
+	[expr {abs([dict get $f worst] - [dict get $l worst]) <= 1e-9 * [dict get $l worst]}] \
+	[expr {[dict get $f rms] > $lo && [dict get $f rms] < $hi}]
+} -result {1 1 1}
 
 test effort-2.3 {fit of exact values: rms and worst near 0, the settings kept} -body {
     set f [zibel::effort fit [efforttest::Points [efforttest::Model]] $efforttest::y0]
@@ -243,9 +506,48 @@ test effort-2.3 {fit of exact values: rms and worst near 0, the settings kept} -
 	[dict get $f deg] [dict get $f s0] [dict get $f h0] [dict get $f h1] [llength [dict get $f x]]
 } -result {1 1 4 0.2 2.0 10.0 20}
 
-test effort-2.4 {fit recovers the coefficients themselves} -body {
-    dict get [zibel::effort fit [efforttest::Points [efforttest::Model]] $efforttest::y0] x
-} -match close -result [dict get [efforttest::Model] x]
+test effort-2.4 {fit's coefficients from noisy values: the second least squares' to a millionth of their standard errors, and each within four standard errors of the surface's own} -body {
+    # The surface's coefficients are known (efforttest::SurfaceX); the
+    # fit's differ from them by the noise, each by at most four of its
+    # standard errors (efforttest::CoefSpread times sigma), and from
+    # those of this file's own least squares by rounding alone.
+    set pts [efforttest::Noisy efforttest::Surface]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set l [efforttest::Lsq $pts $efforttest::y0]
+    set far {}
+    set apart {}
+    set k 0
+    foreach a [dict get $f x] b [dict get $l x] t [efforttest::SurfaceX] \
+	    sd [efforttest::CoefSpread $l] {
+	set e [expr {$efforttest::sigma * $sd}]
+	if {abs($a - $t) > 4.0 * $e} {
+	    lappend far $k
+	}
+	if {abs($a - $b) > 1e-6 * $e} {
+	    lappend apart $k
+	}
+	incr k
+    }
+    list [llength [dict get $f x]] $far $apart
+} -result {20 {} {}}
+
+test effort-2.4.1 {a surface the form cannot take (a step in h between two efforts of the grid): the fit shows its miss} -body {
+    # With the same noise as effort-2.2, the step surface (+-8 % about
+    # h = 11) leaves the fit an rms residual far above the band of the
+    # noise, the least a model of the form can leave (the second least
+    # squares' rms and worst, equal), and off the grid the test that the
+    # smooth surface passed (four standard errors, effort-2.2) fails at
+    # some of the 36 points.
+    set pts [efforttest::Noisy efforttest::Step]
+    set f [zibel::effort fit $pts $efforttest::y0]
+    set l [efforttest::Lsq $pts $efforttest::y0]
+    lassign [efforttest::Band] lo hi
+    lassign [efforttest::Judge $f $l efforttest::Step [efforttest::OffGrid]] past agree
+    list [expr {[dict get $f rms] > 3.0 * $hi}] \
+	[expr {abs([dict get $f rms] - [dict get $l rms]) <= 1e-9 * [dict get $l rms]}] \
+	[expr {abs([dict get $f worst] - [dict get $l worst]) <= 1e-9 * [dict get $l worst]}] \
+	[expr {$past > 0}] [expr {$agree < 1e-9}]
+} -result {1 1 1 1 1}
 
 test effort-2.5 {the pairs of the weight test: all three cases occur, and their plain means are off the model} -body {
     set cases {}

@@ -41,16 +41,19 @@ proc Planted {id {job cells} {cells {}}} {
     if {$cells ne {}} {
 	lappend args -cells $cells
     }
-    set status [catch {exec [info nameofexecutable] [file join $copy bin zibel] $job \
-	{*}$args 2>@1} output]
+    set status [catch {exec env PDK=ihp-sg13g2 [info nameofexecutable] \
+	[file join $copy bin zibel] $job {*}$args 2>@1} output]
+    # A job that failed left its files in OUT/failed and the results in
+    # place as they were (none here); one that passed put them in place.
+    set where [expr {[file isdirectory [file join $out failed]] ? [file join $out failed] : $out}]
     if {$job eq "cells"} {
-	set rows [zibeltest::rows $out]
-	set omitted [zibel::flow omitted $out typ]
+	set rows [zibeltest::rows $where]
+	set omitted [zibel::flow omitted $where typ]
     } else {
 	# The npn13G2 proofs of every corner with a table.
 	set rows {}
 	foreach c [zibel::hbt corners] {
-	    set file [file join $out $c hbt checks.txt]
+	    set file [file join $where $c hbt checks.txt]
 	    set f [open $file r]
 	    set lines [split [string trim [read $f]] \n]
 	    close $f
@@ -64,7 +67,8 @@ proc Planted {id {job cells} {cells {}}} {
 	set omitted {}
     }
     file delete -force $copy
-    dict create status $status rows $rows output $output omitted $omitted
+    dict create status $status rows $rows output $output omitted $omitted \
+	place [file exists [file join $out typ]]
 }
 
 # Caught --

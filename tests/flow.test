@@ -148,15 +148,12 @@ test flow-5.2 {a garbled Liberty file fails the checks with its name and line} -
     file delete -force [file dirname $copy]
 } -result 1
 
-test flow-5.2.1 {bin/zibel cells -cells: an unknown cell, and a list without sg13g2_inv_1 (which gives tau), are errors that name them, before any run} -body {
+test flow-5.2.1 {bin/zibel cells -cells: an unknown cell is an error that names it, before any run} -body {
     set dir [file join /tmp zibel-flow-[pid] cells-subset]
     set a [catch {exec [info nameofexecutable] [file join $root bin zibel] cells \
 	-out $dir -cells {sg13g2_inv_1 nocell}} ma]
-    set b [catch {exec [info nameofexecutable] [file join $root bin zibel] cells \
-	-out $dir -cells {sg13g2_buf_8}} mb]
-    list $a [regexp {unknown cell "nocell"} $ma] $b [regexp {lack sg13g2_inv_1} $mb] \
-	[file exists [file join $dir typ runs]]
-} -result {1 1 1 1 0}
+    list $a [regexp {unknown cell "nocell"} $ma] [file exists $dir]
+} -result {1 1 0}
 
 test flow-5.3 {an unknown corner is an error that names the corner table} -body {
     catch {exec [info nameofexecutable] [file join $root bin zibel] char -corner nocorner -out /tmp/zibel-nowhere} msg
@@ -195,7 +192,9 @@ proc Plant {plants} {
 	zibeltest::entry [zibel::flow libraryfile $copy typ $view] $cell $from $type $pos $f
     }
     set status [catch {exec [info nameofexecutable] [file join $root bin zibel] check -out $copy 2>@1} msg]
-    set rows [zibeltest::rows $copy]
+    # A check that failed leaves its rows in OUT/failed, the results in
+    # place as they were.
+    set rows [zibeltest::rows $copy [expr {$status ? "failed" : "place"}]]
     file delete -force [file dirname $copy]
     dict create status $status rows $rows
 }

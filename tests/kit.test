@@ -2,8 +2,9 @@
 #
 #	Tests of zibel::kit: the kit's folder under $PDK_ROOT and its errors
 #	(an unknown kit, PDK_ROOT unset or empty), kit files by role, the
-#	environment of every ngspice run, and a cell's area from the kit's LEF
-#	(Zibel specification, section 2.1).
+#	environment of every ngspice run, a cell's area from the kit's LEF
+#	(Zibel specification, section 2.1), and the check of PDK (unset,
+#	empty or ihp-sg13g2; the made-up kit nokit is refused).
 
 package require tcltest
 namespace import ::tcltest::*
@@ -134,5 +135,50 @@ test kit-3.3 {area of an unknown cell is an error naming the LEF} -body {
     list [lrange $code 0 2] [expr {[string first [zibel::kit path stdlef] $msg] >= 0}] \
 	[string match *nocell* $msg]
 } -result {{ZIBEL KIT LEF} 1 1}
+
+# kittest::WithPdk --
+#	Runs a script with PDK set to a value, or unset when value is the
+#	one word "unset"; restores PDK afterwards.
+# Result: what kittest::Failure gives.
+proc kittest::WithPdk {value script} {
+    set had [info exists ::env(PDK)]
+    if {$had} {
+	set old $::env(PDK)
+    }
+    if {$value eq "unset"} {
+	unset -nocomplain ::env(PDK)
+    } else {
+	set ::env(PDK) $value
+    }
+    try {
+	uplevel 1 [list kittest::Failure $script]
+    } finally {
+	if {$had} {
+	    set ::env(PDK) $old
+	} else {
+	    unset -nocomplain ::env(PDK)
+	}
+    }
+}
+
+test kit-4.1 {PDK unset, empty or ihp-sg13g2 is the project's kit} -body {
+    lmap v {unset {} ihp-sg13g2} {
+	lindex [kittest::WithPdk $v {zibel::kit pdk}] 1
+    }
+} -result {{no error: ihp-sg13g2} {no error: ihp-sg13g2} {no error: ihp-sg13g2}}
+
+test kit-4.2 {PDK set to another kit is an error ZIBEL KIT PDK naming the value, on one line} -body {
+    kittest::WithPdk nokit {zibel::kit pdk}
+} -result {{ZIBEL KIT PDK nokit} {PDK is set to "nokit"; Zibel runs only on the kit ihp-sg13g2 ($PDK_ROOT/ihp-sg13g2): set PDK=ihp-sg13g2 or unset it}}
+
+test kit-4.3 {PDK is judged whole: a value that holds the kit's name and more is another kit} -body {
+    lmap v {{ihp-sg13g2 } ihp-sg13g2-nokit} {
+	lrange [lindex [kittest::WithPdk $v {zibel::kit pdk}] 0] 0 3
+    }
+} -result {{ZIBEL KIT PDK {ihp-sg13g2 }} {ZIBEL KIT PDK ihp-sg13g2-nokit}}
+
+test kit-4.4 {PDK is restored after the tests above} -body {
+    expr {[info exists ::env(PDK)] ? $::env(PDK) : "unset"}
+} -result [expr {[info exists ::env(PDK)] ? $::env(PDK) : "unset"}]
 
 cleanupTests

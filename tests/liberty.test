@@ -294,13 +294,58 @@ test liberty-4.3 {header: the default operating conditions of the corner} -body 
     list $name [dict get $a temperature] [dict get $a voltage]
 } -result {sg13g2_stdcell_typ_1p20V_25C 25 1.2}
 
-test liberty-4.4 {header holds no table, capacitance or area of the kit} -body {
-    set h [zibel::liberty header [zibel::kit liberty [zibel::spec corner typ]]]
-    lmap a [dict get $h attrs] {
-	if {![regexp {area|capacitance|index|values|default_} [lindex $a 0]]} continue
-	lindex $a 0
+# libertytest::Planted --
+#	Names of the attributes of a group (its own, not its children's)
+#	that a written header must not take from the kit: area,
+#	capacitance, index_*, values and default_* (default_operating_conditions
+#	apart, which names the operating conditions carried over).
+# Arguments: attrs, a list of {name kind value}.
+# Result: the names, in their order.
+proc libertytest::Planted {attrs} {
+    lmap a $attrs {
+	set n [lindex $a 0]
+	if {$n eq "default_operating_conditions"
+	    || ![regexp {^(area|capacitance|index_\d+|values|default_.*)$} $n]} continue
+	set n
     }
-} -result {}
+}
+
+test liberty-4.4 {header of a kit-like file that holds area, capacitance, index, values and default_* at its top: the 19 carried attributes, none of those} -body {
+    # tests/cases/liberty/kit_header.lib holds, as attributes of the
+    # library itself, area, capacitance, index_1, index_2, values and 14
+    # default_* besides the 19 attributes carried over (Zibel
+    # specification, section 2.1); a header that took every attribute of
+    # the library, or every one but default_*, would hold them.
+    set file [libertytest::Case kit_header.lib]
+    set lib [zibel::liberty read $file]
+    set h [zibel::liberty header $file]
+    set a {}
+    foreach x [dict get $h attrs] {
+	dict set a [lindex $x 0] [lindex $x 2]
+    }
+    list [libertytest::Planted [zibel::liberty attrs $lib]] \
+	[lmap x [dict get $h attrs] {lindex $x 0}] \
+	[libertytest::Planted [dict get $h attrs]] \
+	[dict get $a nom_temperature] [dict get $a nom_voltage] \
+	[lindex [dict get $h opcond] 0] [lindex [dict get $h opcond] 1]
+} -result {{area capacitance index_1 index_2 values default_cell_leakage_power default_fanout_load default_inout_pin_cap default_input_pin_cap default_leakage_power_density default_max_capacitance default_max_fanout default_max_transition default_output_pin_cap default_wire_load_area default_wire_load_capacitance default_wire_load_mode default_wire_load_resistance default_wire_load} {delay_model time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library nom_process nom_temperature nom_voltage} {} 27 1.21 zibel_kitlike_typ {{process simple 1} {temperature simple 27} {voltage simple 1.21}}}
+
+test liberty-4.4.1 {a library written on the kit-like header holds none of its planted numbers: every one that must not come out holds the digits 97531} -body {
+    # The written text has the header's 19 attributes (nom_temperature
+    # 27 is this file's) and its operating conditions; the kit's area,
+    # capacitance, indices, values, defaults (a default_max_transition
+    # that Zibel writes is its own), wire loads and templates stay out.
+    # char_inv.dict's own numbers hold no 97531.
+    set file [libertytest::Case kit_header.lib]
+    set kit [libertytest::Slurp $file]
+    set cells [list [libertytest::Slurp [libertytest::Case char_inv.dict]]]
+    set text [zibel::liberty text zibel_test [zibel::liberty header $file] \
+	[zibel::spec corner typ] $cells]
+    set lib [zibel::liberty parse $text written.lib]
+    list [regexp -all {97531} $kit] [regexp -all {97531} [join $cells]] \
+	[regexp -all -inline {[^\s(,"]*97531[^\s),;"]*} $text] \
+	[zibel::liberty attr $lib nom_temperature] [zibel::liberty attr $lib default_operating_conditions]
+} -result {44 0 {} 27 zibel_kitlike_typ}
 
 test liberty-4.5 {header of a file with no cell is an error naming it} -body {
     lassign [libertytest::Failure {zibel::liberty header [libertytest::Case table_rows.lib]}] code msg

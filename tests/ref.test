@@ -214,10 +214,11 @@ test ref-1.7 {an unknown corner is ZIBEL CHECK CORNER naming it, the message the
 
 test ref-2.1 {the limits of section 4.1 in the project's units} -body {
     lmap n {kit_median_plain kit_median_extracted unseen_worst_rel unseen_worst_abs
-	path_worst_rel class_bound_factor cap_rel cap_abs ic_repredict_rel ci_minutes} {
+	path_worst_rel class_bound_factor cap_rel cap_abs ic_repredict_rel crossover_rel
+	ci_minutes} {
 	zibel::ref limit $n
     }
-} -match close -result {0.25 0.10 0.05 0.002 0.10 2 0.05 0.0002 0.05 60}
+} -match close -result {0.25 0.10 0.05 0.002 0.10 2 0.05 0.0002 0.05 0.10 60}
 
 test ref-2.2 {percent, ps and fF are converted; 60 stays 60 and the factor 2} -body {
     list [expr {[zibel::ref limit kit_median_plain] == 0.25}] \

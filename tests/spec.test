@@ -175,9 +175,9 @@ test spec-1.2 {the Markdown reader finds the six corner rows} -body {
     llength [spectest::Corners]
 } -result 6
 
-test spec-1.3 {the Markdown reader finds the ten limit rows} -body {
+test spec-1.3 {the Markdown reader finds the eleven limit rows} -body {
     llength [lrange [spectest::Table [spectest::Section 4.1]] 1 end]
-} -result 10
+} -result 11
 
 test spec-1.4 {quantities convert to the project's units} -body {
     lmap q {{25 %} {2 ps} {0.2 fF} 2 60} {spectest::Quantity $q}

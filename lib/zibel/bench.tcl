@@ -48,7 +48,7 @@ proc zibel::bench::run {out corner} {
     # The brute-force tables and the written ones at the unseen points.
     # The references are the sign-off's direct runs at its unseen points.
     set file [zibel::flow libfile $out $corner sg13g2_inv_1 plain]
-    set j [zibel::check::Prepared [zibel::check judged $out $corner sg13g2_inv_1 plain $file bench]]
+    set j [zibel::check::prepared [zibel::check judged $out $corner sg13g2_inv_1 plain $file bench]]
     set la [lindex [dict get $j info arcs] 0]
     lassign [zibel::check::Indexes $la] i1 i2
     set upts [zibel::check unseenpoints $i1 $i2 $::zibel::check::unseenSeed]

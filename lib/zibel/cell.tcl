@@ -16,7 +16,7 @@
 #	  logic    dict cell view inputs outputs truth functions arcs
 
 namespace eval zibel::cell {
-    namespace export netlist logic function arcs vectors evaluate when level \
+    namespace export netlist logic function arcs vectors evaluate when level term \
 	own ownfile
     namespace ensemble create
 
@@ -238,9 +238,11 @@ proc zibel::cell::level {x vdd} {
     return {}
 }
 
-# zibel::cell::Term --
+# zibel::cell::term --
 #	A product term of a vector, in Liberty's syntax.
-proc zibel::cell::Term {v} {
+# Arguments: v, dict pin -> 0/1.
+# Result: e.g. "!A&B".
+proc zibel::cell::term {v} {
     set t {}
     dict for {p b} $v {
 	lappend t [expr {$b ? $p : "!$p"}]
@@ -260,9 +262,9 @@ proc zibel::cell::function {ins truth out} {
     foreach row $truth {
 	lassign $row v o
 	if {[dict get $o $out]} {
-	    lappend on [Term $v]
+	    lappend on [term $v]
 	} else {
-	    lappend off [Term $v]
+	    lappend off [term $v]
 	}
     }
     if {![llength $on]} {
@@ -337,7 +339,7 @@ proc zibel::cell::when {arc} {
     if {![dict get $arc multi]} {
 	return {}
     }
-    Term [dict get $arc side]
+    term [dict get $arc side]
 }
 
 # zibel::cell::evaluate --

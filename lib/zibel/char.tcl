@@ -3,8 +3,10 @@
 #	Characterisation of one cell in one view at one corner: its logic
 #	(cell.tcl), the capacitance of each input pin, an arc sweep per arc
 #	over a grid of input transitions and loads, the effort fits of each
-#	arc and edge (effort.tcl), and the NLDM tables built from those fits
-#	over the kit's index range for the cell (Zibel specification, 2.5).
+#	arc and edge (effort.tcl), the NLDM tables built from those fits
+#	over the kit's index range for the cell (Zibel specification, 2.5),
+#	and the leakage power of each input state, from one DC operating
+#	point of the cell alone per state (templates/leakage.sp.tmpl).
 #
 #	Data representation: the result is a dict
 #	    cell view corner area logic
@@ -17,11 +19,15 @@
 #	             models: dict table -> effort model (h = C / cin)
 #	             tables: dict table -> table (table.tcl)
 #	    runs     how many ngspice transients the sweep made
+#	    leakage  list of {when value}: the leakage power of each input
+#	             state (W), in the binary order of the inputs; when is the
+#	             state in Liberty's syntax over the inputs, e.g. "!A&B"
 #	Tables are named as Liberty names them: cell_rise cell_fall
 #	rise_transition fall_transition.
 
 namespace eval zibel::char {
-    namespace export cell pincap sweep kitindex grid tables arcjobs thresholds
+    namespace export cell pincap sweep kitindex grid tables arcjobs thresholds \
+	leakage leakjobs leakread
     namespace ensemble create
 
     variable tables {cell_rise cell_fall rise_transition fall_transition}
@@ -47,6 +53,23 @@ namespace eval zibel::char {
     variable lookupBudget 0.25
     # Settling time allowed per unit of h in the arc deck, ns.
     variable settlePerH 0.04
+    # What makes a run of the leakage deck (templates/leakage.sp.tmpl) a
+    # failed run although ngspice exits 0.  With tolerances tightened past
+    # the template's, the operating point of the buffers fell back to a
+    # transient one whose VDD current came out negative; the npn13G2's
+    # model prints a NaN in the first Newton steps of the buffers, which
+    # gmin stepping then solves (and must solve).
+    variable leakReject {
+	{{(?i)transient op} "it fell back to a transient operating point"}
+	{{(?i)singular matrix} "it met a singular matrix and did not converge after it"
+	    {(?i)(gmin|source) stepping completed}}
+	{{(?i)received NaN} "a model met a NaN that no stepping solved"
+	    {(?i)(gmin|source) stepping completed}}
+	{{(?i)iteration limit} "it did not converge"}
+	{{(?i)no convergence} "it did not converge"}
+	{{(?i)timestep too small} "it did not converge"}
+	{{(?i)simulation\(s\) aborted} "it aborted"}
+    }
 }
 
 # zibel::char::Thresholds --
@@ -411,6 +434,129 @@ proc zibel::char::Value {m cin s c} {
     format %.6g [zibel::effort eval $m $s [expr {$c / $cin}]]
 }
 
+# zibel::char::leakjobs --
+#	The leakage decks of a cell (templates/leakage.sp.tmpl): one DC
+#	operating point per input state, every combination of the inputs in
+#	binary order, the inputs held at the state's rails by ideal sources,
+#	the outputs unloaded.
+# Arguments: sub, logic, corner.
+# Result: list of job dicts of zibel::run batch, each also with state
+#	(dict pin -> 0/1) and when (the state in Liberty's syntax).
+proc zibel::char::leakjobs {sub logic corner} {
+    variable leakReject
+    set cell [dict get $sub name]
+    set view [dict get $logic view]
+    set vdd [dict get $corner vdd]
+    set jobs {}
+    set k 0
+    foreach v [zibel::cell vectors [dict get $logic inputs]] {
+	set sources {}
+	dict for {p b} $v {
+	    lappend sources "v_[string tolower $p] [string tolower $p] 0 dc [expr {$b * $vdd}]"
+	}
+	set outs {}
+	set expect {idd pdd}
+	foreach p [dict get $logic outputs] {
+	    set n [string tolower $p]
+	    lappend outs "let vo_$n = v($n)" "echo \"ZIBEL vo_$p \$&vo_$n\""
+	    lappend expect vo_$p
+	}
+	set when [zibel::cell term $v]
+	set deck [zibel::deck render leakage [dict create \
+	    TITLE "$cell ($view) at [dict get $corner name], inputs $when" \
+	    MODELS [zibel::deck models $corner] \
+	    SUBCKT [zibel::netlist::text $sub] VDD $vdd \
+	    SOURCES [join $sources \n] \
+	    INST [zibel::deck instance x1 $sub [zibel::cell::connections $sub]] \
+	    OUTPUTS [join $outs \n]]]
+	lappend jobs [dict create name leak_${cell}_${view}_s$k deck $deck \
+	    expect $expect reject $leakReject state $v when $when]
+	incr k
+    }
+    return $jobs
+}
+
+# zibel::char::leakread --
+#	The leakage power of each input state from the runs of leakjobs:
+#	V(VDD)·I(VDD) as the deck prints it, once the run is checked: its
+#	VDD current finite and not negative, each output at the rail that the
+#	cell's truth table gives for the state.
+# Arguments: jobs (leakjobs), res (zibel::run batch result), logic, vdd,
+#	dir (the run folder, for messages).
+# Result: list of {when value}, value in W, in the order of the jobs.
+# Errors: ZIBEL MEASURE naming the deck.
+proc zibel::char::leakread {jobs res logic vdd dir} {
+    set out {}
+    foreach job $jobs {
+	set name [dict get $job name]
+	set state [dict get $job state]
+	set when [dict get $job when]
+	if {![dict exists $res $name]} {
+	    return -code error -errorcode [list ZIBEL MEASURE $name] \
+		"deck $name.sp in $dir: no result (state $when)"
+	}
+	set r [dict get $res $name]
+	foreach key {idd pdd} {
+	    if {![dict exists $r $key] || ![zibel::run number [dict get $r $key]]} {
+		set got [expr {[dict exists $r $key] ? "\"[dict get $r $key]\"" : "none"}]
+		return -code error -errorcode [list ZIBEL MEASURE $name] \
+		    "deck $name.sp in $dir: $key is not a finite number ($got;\
+		    state $when)"
+	    }
+	}
+	set idd [dict get $r idd]
+	set pdd [dict get $r pdd]
+	if {$idd < 0 || $pdd < 0} {
+	    return -code error -errorcode [list ZIBEL MEASURE $name] \
+		"deck $name.sp in $dir: the current drawn from VDD is $idd A\
+		($pdd W), negative (state $when)"
+	}
+	set row {}
+	foreach t [dict get $logic truth] {
+	    lassign $t v o
+	    set same 1
+	    dict for {p b} $state {
+		if {![dict exists $v $p] || [dict get $v $p] != $b} {
+		    set same 0
+		}
+	    }
+	    if {$same} {
+		set row $o
+		break
+	    }
+	}
+	if {$row eq {}} {
+	    return -code error -errorcode [list ZIBEL MEASURE $name] \
+		"deck $name.sp in $dir: the truth table has no row for the\
+		state $when"
+	}
+	foreach p [dict get $logic outputs] {
+	    set x [expr {[dict exists $r vo_$p] ? [dict get $r vo_$p] : "none"}]
+	    if {![zibel::run number $x] || [zibel::cell level $x $vdd] ne [dict get $row $p]} {
+		return -code error -errorcode [list ZIBEL MEASURE $name] \
+		    "deck $name.sp in $dir: output $p at $x V where the truth\
+		    table gives [dict get $row $p] (state $when): not the state's\
+		    operating point"
+	    }
+	}
+	lappend out [list $when [expr {double($pdd)}]]
+    }
+    return $out
+}
+
+# zibel::char::leakage --
+#	The leakage power of each input state of a cell: the DC power drawn
+#	from the VDD pin at the operating point of the cell alone, at the
+#	corner's supply and temperature (leakjobs, leakread), run in the
+#	cell's run folder.
+# Arguments: sub, logic, corner, dir.
+# Result: list of {when value}, value in W.
+proc zibel::char::leakage {sub logic corner dir} {
+    set jobs [leakjobs $sub $logic $corner]
+    set res [zibel::run batch $jobs -dir $dir -label "leakage [dict get $sub name]"]
+    leakread $jobs $res $logic [dict get $corner vdd] $dir
+}
+
 # zibel::char::cell --
 #	Characterises one cell.
 # Arguments: cell, view, corner (a dict), dir (a run folder).
@@ -419,6 +565,7 @@ proc zibel::char::cell {cell view corner dir} {
     set sub [zibel::cell netlist $cell $view $dir]
     set logic [zibel::cell logic $sub $view $corner $dir]
     set caps [pincap $sub $logic $corner $dir]
+    set leak [leakage $sub $logic $corner $dir]
     set kidx [kitindex $cell $corner]
     set grid [grid $kidx $cell]
     set sw [sweep $sub $logic $caps $corner $grid $dir]
@@ -440,7 +587,7 @@ proc zibel::char::cell {cell view corner dir} {
     dict create cell $cell view $view corner [dict get $corner name] \
 	area $area logic $logic caps $caps kitindex $kidx \
 	grid $grid arcs $arcs runs [dict get $sw runs] \
-	netlist [dict get $sub file]
+	netlist [dict get $sub file] leakage $leak
 }
 
 package provide zibel::char 0.1

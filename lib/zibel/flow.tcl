@@ -21,11 +21,13 @@
 #	                                    that the extracted view was made of
 #	    OUT/CORNER/omitted.txt          arcs left out of a Liberty file,
 #	                                    one line "cell view arc error"
+#	    OUT/CORNER/cells.txt            the cells characterised, one a
+#	                                    line
 
 package require zibel::file
 
 namespace eval zibel::flow {
-    namespace export spine views char tau load libfile datafile save omitted write library libraryfile effort expected
+    namespace export spine views char tau load libfile datafile save omitted write library libraryfile effort expected cellsfile built
     namespace ensemble create
 
     # The cells built now and the views of each: the spine of three kit
@@ -183,7 +185,43 @@ proc zibel::flow::char {out corner {cells {}} {omit {}}} {
 	}
     }
     lappend written [effort $out $corner $cells]
+    lappend written [zibel::file write [cellsfile $out $corner] [join $cells \n]\n]
     return $written
+}
+
+# zibel::flow::cellsfile --
+# Result: path of the list of the cells characterised at a corner, one
+#	a line (OUT/CORNER/cells.txt).
+proc zibel::flow::cellsfile {out corner} {
+    file join $out $corner cells.txt
+}
+
+# zibel::flow::built --
+#	The cells characterised at a corner, as the job that did so listed
+#	them.
+# Arguments: out, corner.
+# Result: list of cells.
+# Errors: ZIBEL DATA naming the file when it is missing or names a cell
+#	that Zibel does not build.
+proc zibel::flow::built {out corner} {
+    set file [cellsfile $out $corner]
+    if {[catch {open $file r} f]} {
+	return -code error -errorcode [list ZIBEL DATA $file] \
+	    "the list of cells characterised, $file, is missing: run \"zibel cells\" first"
+    }
+    set cells [split [string trim [read $f]] \n]
+    close $f
+    foreach c $cells {
+	if {[catch {views $c}]} {
+	    return -code error -errorcode [list ZIBEL DATA $file] \
+		"the list of cells characterised, $file, names \"$c\", which Zibel does not build"
+	}
+    }
+    if {![llength $cells]} {
+	return -code error -errorcode [list ZIBEL DATA $file] \
+	    "the list of cells characterised, $file, is empty"
+    }
+    return $cells
 }
 
 # zibel::flow::expected --

@@ -9,7 +9,7 @@
 #	by the string that PDK is set to for every ngspice run.
 
 namespace eval zibel::kit {
-    namespace export name root path check env area liberty
+    namespace export name pdk root path check env area liberty
     namespace ensemble create
 
     variable kitName ihp-sg13g2
@@ -34,6 +34,23 @@ namespace eval zibel::kit {
 # Result: the kit's name, the value of PDK for every run.
 proc zibel::kit::name {} {
     variable kitName
+    return $kitName
+}
+
+# zibel::kit::pdk --
+#	Checks the environment's PDK before a job that reads the kit.  Unset
+#	or empty is taken as the project's kit (every ngspice run gets
+#	PDK=ihp-sg13g2 from env); any other value names another kit, and a
+#	run under it would mix that kit's setting with this kit's files.
+# Result: the kit's name.
+# Errors: ZIBEL KIT PDK naming the value when PDK names another kit.
+proc zibel::kit::pdk {} {
+    variable kitName
+    if {[info exists ::env(PDK)] && $::env(PDK) ne {} && $::env(PDK) ne $kitName} {
+	return -code error -errorcode [list ZIBEL KIT PDK $::env(PDK)] \
+	    "PDK is set to \"$::env(PDK)\"; Zibel runs only on the kit $kitName\
+	    (\$PDK_ROOT/$kitName): set PDK=$kitName or unset it"
+    }
     return $kitName
 }
 

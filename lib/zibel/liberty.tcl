@@ -15,6 +15,7 @@
 #	Numbers in strings such as values ("0.1, 0.2") are split by Numbers.
 
 package require zibel::file
+package require zibel::stamp
 
 namespace eval zibel::liberty {
     namespace export parse read attr attrs groups group numbers cellText \
@@ -413,7 +414,8 @@ namespace eval zibel::liberty {
 # zibel::liberty::header --
 #	The header of the kit's Liberty of a corner, as written by Zibel.
 # Arguments: file, the kit's Liberty.
-# Result: dict attrs {{name kind value} ...} opcond {name attrs}.
+# Result: dict attrs {{name kind value} ...} opcond {name attrs} file
+#	(the file read, for messages).
 proc zibel::liberty::header {file} {
     variable headerAttrs
     lassign [cellText $file {}] head
@@ -435,7 +437,109 @@ proc zibel::liberty::header {file} {
     }
     set def [attr $g default_operating_conditions]
     set oc [group $g operating_conditions $def]
-    dict create attrs $attrs opcond [list $def [lindex $oc 2]]
+    dict create attrs $attrs opcond [list $def [lindex $oc 2]] file $file
+}
+
+# zibel::liberty::PowerUnit --
+#	The leakage_power_unit of a header, in W.
+# Arguments: head, a header dict (header).
+# Result: the unit in W, e.g. 1e-12 for "1pW".
+# Errors: ZIBEL LIBERTY naming the header's file when the unit is missing
+#	or is not 1, 10 or 100 of W, mW, uW, nW, pW or fW.
+proc zibel::liberty::PowerUnit {head} {
+    set file [expr {[dict exists $head file] ? [dict get $head file] : "(a header without its file)"}]
+    set unit {}
+    foreach a [dict get $head attrs] {
+	if {[lindex $a 0] eq "leakage_power_unit"} {
+	    set unit [lindex $a 2]
+	}
+    }
+    set scale {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^\s*(1|10|100)\s*([munpf]?)W\s*$} $unit -> n prefix]} {
+	return -code error -errorcode [list ZIBEL LIBERTY $file leakage_power_unit] \
+	    "kit Liberty $file: leakage_power_unit \"$unit\" cannot be read\
+	    (Zibel reads 1, 10 or 100 of W, mW, uW, nW, pW or fW)"
+    }
+    expr {$n * [dict get $scale $prefix]}
+}
+
+# zibel::liberty::Greatest --
+#	The greatest value of an index of a table, as the table holds it.
+# Arguments: t, a table dict; key, index_1 or index_2.
+proc zibel::liberty::Greatest {t key} {
+    lindex [lsort -real [dict get $t $key]] end
+}
+
+# zibel::liberty::Covered --
+#	How far every written table of some arcs reaches along an index: the
+#	least, over the tables, of each table's greatest value of the index,
+#	so that every table covers the value.
+# Arguments: arcs, arcs of a char result (each with its tables); key,
+#	index_1 (input transition, ns) or index_2 (load, pF).
+# Result: the value as the table holds it; empty when the arcs hold no
+#	table.
+proc zibel::liberty::Covered {arcs key} {
+    set least {}
+    foreach a $arcs {
+	dict for {type t} [dict get $a tables] {
+	    set g [Greatest $t $key]
+	    if {$least eq {} || $g < $least} {
+		set least $g
+	    }
+	}
+    }
+    return $least
+}
+
+# zibel::liberty::Leakage --
+#	The leakage states of a char result, checked against its inputs.
+# Arguments: c, a char result.
+# Result: list of {when value} (value in W), one per input state.
+# Errors: ZIBEL DATA naming the cell when the result holds no leakage, a
+#	state is missing, named twice or unknown, or a value is not a finite
+#	number of 0 or more.
+proc zibel::liberty::Leakage {c} {
+    set cell "[dict get $c cell] ([dict get $c view])"
+    if {![dict exists $c leakage]} {
+	return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
+	    "char result of $cell holds no leakage: characterise it again"
+    }
+    set ins [dict get $c logic inputs]
+    set want {}
+    foreach v [zibel::cell vectors $ins] {
+	set t {}
+	dict for {p b} $v {
+	    lappend t [expr {$b ? $p : "!$p"}]
+	}
+	lappend want [join $t &]
+    }
+    set seen {}
+    foreach s [dict get $c leakage] {
+	lassign $s when value
+	if {$when ni $want} {
+	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
+		"char result of $cell: leakage state \"$when\" is not an input\
+		state of [join $ins {, }]"
+	}
+	if {$when in $seen} {
+	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
+		"char result of $cell: leakage state \"$when\" is there twice"
+	}
+	if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+	    || $value < 0 || $value > 1.7976931348623157e308} {
+	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
+		"char result of $cell: leakage of state \"$when\" is \"$value\",\
+		not a finite power of 0 W or more"
+	}
+	lappend seen $when
+    }
+    foreach w $want {
+	if {$w ni $seen} {
+	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
+		"char result of $cell: leakage state \"$w\" is missing"
+	}
+    }
+    dict get $c leakage
 }
 
 # zibel::liberty::Value --
@@ -475,19 +579,47 @@ proc zibel::liberty::Table {indent type template t} {
 }
 
 # zibel::liberty::text --
-#	The text of a Liberty library of characterised cells.
+#	The text of a Liberty library of characterised cells: a comment
+#	stamp at the top (zibel::stamp: Zibel, its revision, the date, the
+#	command; and the corner), the kit's header attributes, then
+#	default_max_transition, the input transition that every written
+#	table of every cell covers (the least over the cells of Covered),
+#	the operating conditions, the table templates and the cells (Cell).
 # Arguments: name, the library name; head, a header dict (header);
 #	corner, a corner dict; cells, list of char results (char.tcl).
 # Result: Liberty text.
+# Errors: ZIBEL LIBERTY naming the header's file when its
+#	leakage_power_unit cannot be read; ZIBEL DATA naming the cell when a
+#	char result's leakage is missing or wrong (Leakage).
 proc zibel::liberty::text {name head corner cells} {
-    set out "/* Written by Zibel from its own ngspice runs and effort fits.\n"
+    set unit [PowerUnit $head]
+    set st [zibel::stamp get]
+    # The command goes into a comment: a "*/" in it would end the comment.
+    set cmd [string map {*/ "* /"} [dict get $st command]]
+    set out "/* Written by [dict get $st tool] from its own ngspice runs and effort fits.\n"
     append out "   Corner [dict get $corner name]: [dict get $corner mos],\
 	[dict get $corner vdd] V, [dict get $corner temp] C.\n"
+    append out "   [dict get $st tool] revision [dict get $st revision],\
+	written [dict get $st date] by the command: $cmd\n"
     append out "   Header attributes are the kit's\
-	[dict get $corner kitlib] header's (Zibel specification, 2.1). */\n"
+	[dict get $corner kitlib] header's (Zibel specification, 2.1);\n"
+    append out "   default_max_transition, max_transition, max_capacitance and\
+	leakage are Zibel's. */\n"
     append out "library ($name) \{\n"
     foreach a [dict get $head attrs] {
 	append out [Attr "  " $a]
+    }
+    # The input transition that every table of every cell covers: the
+    # least, over the cells, of the least greatest index_1 of its tables.
+    set dmt {}
+    foreach c $cells {
+	set g [Covered [dict get $c arcs] index_1]
+	if {$g ne {} && ($dmt eq {} || $g < $dmt)} {
+	    set dmt $g
+	}
+    }
+    if {$dmt ne {}} {
+	append out "  default_max_transition : $dmt;\n"
     }
     lassign [dict get $head opcond] ocname ocattrs
     append out "  operating_conditions ($ocname) \{\n"
@@ -520,19 +652,40 @@ proc zibel::liberty::text {name head corner cells} {
 	append out "  \}\n"
     }
     foreach c $cells {
-	append out [Cell $c]
+	append out [Cell $c $unit]
     }
     append out "\}\n"
 }
 
 # zibel::liberty::Cell --
-#	One cell group.
-proc zibel::liberty::Cell {c} {
+#	One cell group: its area, its leakage (cell_leakage_power, the mean
+#	over the input states, each state equally likely, and one
+#	leakage_power group per state), its pins.  An output pin's
+#	max_capacitance and max_transition, and an input pin's
+#	max_transition, are how far every written table of the pin's arcs
+#	reaches along index_2 and index_1 (Covered); a pin with no written
+#	arc takes the reach of the cell's written tables, and a cell with
+#	none (all its arcs left out) gets none.
+# Arguments: c, a char result; unit, the leakage_power_unit in W.
+proc zibel::liberty::Cell {c unit} {
     set logic [dict get $c logic]
+    set leak [Leakage $c]
     set out "  cell ([dict get $c cell]) \{\n"
     # A cell with no layout yet (the project's own) has no area to write.
     if {[dict get $c area] ne {}} {
 	append out "    area : [format %.4f [dict get $c area]];\n"
+    }
+    set sum 0.0
+    foreach s $leak {
+	set sum [expr {$sum + [lindex $s 1]}]
+    }
+    append out "    cell_leakage_power : [format %.6g [expr {$sum / [llength $leak] / $unit}]];\n"
+    foreach s $leak {
+	lassign $s when value
+	append out "    leakage_power () \{\n"
+	append out "      when : \"$when\";\n"
+	append out "      value : [format %.6g [expr {$value / $unit}]];\n"
+	append out "    \}\n"
     }
     append out "    pg_pin (VDD) \{\n      voltage_name : VDD;\n      pg_type : primary_power;\n    \}\n"
     append out "    pg_pin (VSS) \{\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    \}\n"
@@ -545,6 +698,10 @@ proc zibel::liberty::Cell {c} {
 	append out "      capacitance : [format %.6g [dict get $cap max]];\n"
 	append out "      rise_capacitance : [format %.6g [dict get $cap rise]];\n"
 	append out "      fall_capacitance : [format %.6g [dict get $cap fall]];\n"
+	set mt [Covered [Arcs $c in $pin] index_1]
+	if {$mt ne {}} {
+	    append out "      max_transition : $mt;\n"
+	}
 	append out "    \}\n"
     }
     foreach pin [dict get $logic outputs] {
@@ -553,6 +710,12 @@ proc zibel::liberty::Cell {c} {
 	append out "      related_power_pin : VDD;\n"
 	append out "      related_ground_pin : VSS;\n"
 	append out "      function : \"[dict get $logic functions $pin]\";\n"
+	set mc [Covered [Arcs $c out $pin] index_2]
+	set mt [Covered [Arcs $c out $pin] index_1]
+	if {$mc ne {}} {
+	    append out "      max_capacitance : $mc;\n"
+	    append out "      max_transition : $mt;\n"
+	}
 	foreach a [dict get $c arcs] {
 	    set arc [dict get $a arc]
 	    if {[dict get $arc out] ne $pin} {
@@ -577,6 +740,24 @@ proc zibel::liberty::Cell {c} {
 	append out "    \}\n"
     }
     append out "  \}\n"
+}
+
+# zibel::liberty::Arcs --
+#	The written arcs of a cell from or to a pin; when there is none, all
+#	the cell's written arcs.
+# Arguments: c, a char result; end, in or out; pin.
+# Result: a list of arcs of the char result.
+proc zibel::liberty::Arcs {c end pin} {
+    set res {}
+    foreach a [dict get $c arcs] {
+	if {[dict get $a arc $end] eq $pin} {
+	    lappend res $a
+	}
+    }
+    if {![llength $res]} {
+	return [dict get $c arcs]
+    }
+    return $res
 }
 
 # zibel::liberty::write --

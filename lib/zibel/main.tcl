@@ -3,11 +3,12 @@
 #	The jobs of the command line: run (characterise, write, sign off:
 #	the cells at a corner, the npn13G2 tables at their three corners,
 #	and the BiCMOS buffers' figures at the corner), cells (the cells
-#	alone), hbt (the npn13G2 tables and their proofs alone), bicmos (V_D,
-#	f0 and the buffers beside the kit's drivers, and their sign-off),
-#	check
-#	(sign off the files written), unmet (the list of unmet figures) and
-#	bench (runs and time against a brute-force sweep).
+#	alone), char (the cells' Liberty files without the sign-off), hbt
+#	(the npn13G2 tables and their proofs alone), bicmos (V_D, f0 and the
+#	buffers beside the kit's drivers, and their sign-off), check (sign
+#	off the files written), unmet (the list of unmet figures) and bench
+#	(runs and time against a brute-force sweep).  Every job but unmet
+#	writes whole results or none (zibel::stage).
 #
 #	Data representation: check rows as in check.tcl; OUT/CORNER/checks.txt
 #	holds one row a line (a Tcl dict), the last line "end".
@@ -17,38 +18,141 @@ namespace eval zibel::main {
 }
 
 # zibel::main --
-#	Dispatches a job.
-# Arguments: cmd, out, corner; cells, the cells of the cells job
-#	(default: the spine and the buffers).
+#	Runs a job whole or not at all: it writes into a stage (zibel::stage)
+#	and the parts it built are moved into OUT only when it passed; a job
+#	that fails or stops with an error leaves OUT as it was and its files
+#	in OUT/failed, and says so.
+# Arguments: cmd, out, corner; cells, the cells of the cells and char
+#	jobs (default: the spine and the buffers; sg13g2_inv_1, whose effort
+#	lines give tau, is added when missing).
 # Result: exit status (0 when every gate passed).
 proc zibel::main {cmd out corner {cells {}}} {
+    if {$cmd eq "unmet"} {
+	zibel::unmet print $out
+	return 0
+    }
+    if {$cmd in {cells char} && $cells ne {} && "sg13g2_inv_1" ni $cells} {
+	puts stderr "zibel: sg13g2_inv_1 is characterised too: its effort lines give tau"
+	set cells [list sg13g2_inv_1 {*}$cells]
+    }
+    # (In namespace zibel, "file" would be zibel::file.)
+    set out [::file normalize $out]
+    lassign [zibel::main::Plan $cmd $corner] builds seeds
+    package require zibel::stage
+    set st [zibel::stage begin $out $builds $seeds]
+    set dir [zibel::stage dir $st]
+    set zibel::main::shown [list $dir $out]
+    if {[catch {zibel::main::Job $cmd $dir $corner $cells} status opt]} {
+	set where [zibel::stage fail $st]
+	set failed [::file join $out failed]
+	set msg [string map [list $dir $failed] $status]
+	dict set opt -errorinfo [string map [list $dir $failed] [dict get $opt -errorinfo]]
+	return -options $opt "$msg; $where"
+    }
+    if {$status} {
+	puts stderr "zibel: $cmd did not pass: [zibel::stage fail $st]"
+	return $status
+    }
+    zibel::main::Relocate $dir $out $builds
+    foreach place [zibel::stage commit $st] {
+	puts stderr "zibel: $cmd passed; its results are in place in $place"
+    }
+    return 0
+}
+
+# zibel::main::shown --
+#	The stage folder of the running job and the output folder it stands
+#	for: paths printed while the job runs name the place they will have.
+namespace eval zibel::main {
+    variable shown {}
+    # The netlist of the timed path (sta/chain4.v).
+    variable chainFile [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sta chain4.v]
+}
+
+# zibel::main::Shown --
+#	A path of the stage as it will be named once in place.
+# Arguments: path.
+# Result: the path under OUT.
+proc zibel::main::Shown {path} {
+    variable shown
+    if {![llength $shown]} {
+	return $path
+    }
+    string map $shown $path
+}
+
+# zibel::main::Plan --
+#	What a job builds and what it reads of the results in place.
+# Arguments: cmd, corner.
+# Result: {builds seeds}, each a list of {corner part} (zibel::stage).
+proc zibel::main::Plan {cmd corner} {
     switch -- $cmd {
 	run {
-	    zibel::flow char $out $corner
-	    set cells [zibel::main::signoff $out $corner 1]
-	    set hbt [zibel::main::hbt $out [zibel::hbt corners]]
-	    set bicmos [zibel::main::bicmos $out $corner]
-	    return [expr {$cells || $hbt || $bicmos}]
+	    set builds [list [list $corner cells] [list $corner bicmos]]
+	    foreach c [zibel::hbt corners] {
+		lappend builds [list $c hbt]
+	    }
+	    return [list $builds {}]
+	}
+	cells - char {
+	    return [list [list [list $corner cells]] {}]
+	}
+	check {
+	    return [list [list [list $corner cells]] [list [list $corner cells]]]
+	}
+	bench {
+	    return [list [list [list $corner bench]] [list [list $corner cells]]]
 	}
 	bicmos {
-	    return [zibel::main::bicmos $out $corner]
-	}
-	cells {
-	    zibel::flow char $out $corner $cells
-	    return [zibel::main::signoff $out $corner 1 $cells]
+	    return [list [list [list $corner bicmos]] {}]
 	}
 	hbt {
 	    if {$corner eq {}} {
 		set corner [zibel::hbt corners]
 	    }
-	    return [zibel::main::hbt $out $corner]
+	    foreach c $corner {
+		zibel::hbt corner $c
+	    }
+	    return [list [lmap c $corner {list $c hbt}] {}]
+	}
+    }
+    return -code error -errorcode [list ZIBEL USAGE $cmd] "unknown job $cmd"
+}
+
+# zibel::main::Job --
+#	Runs a job's steps into a folder.
+# Arguments: cmd, out (the stage), corner, cells.
+# Result: exit status (0 when every gate passed).
+proc zibel::main::Job {cmd out corner cells} {
+    switch -- $cmd {
+	run {
+	    zibel::flow char $out $corner
+	    set failed [signoff $out $corner 1]
+	    set hbt [hbt $out [zibel::hbt corners]]
+	    set bicmos [bicmos $out $corner]
+	    return [expr {$failed || $hbt || $bicmos}]
+	}
+	bicmos {
+	    return [bicmos $out $corner]
+	}
+	cells {
+	    zibel::flow char $out $corner $cells
+	    return [signoff $out $corner 1 $cells]
+	}
+	char {
+	    foreach f [zibel::flow char $out $corner $cells] {
+		puts "wrote [Shown $f]"
+	    }
+	    return 0
+	}
+	hbt {
+	    if {$corner eq {}} {
+		set corner [zibel::hbt corners]
+	    }
+	    return [hbt $out $corner]
 	}
 	check {
-	    return [zibel::main::signoff $out $corner 0]
-	}
-	unmet {
-	    zibel::unmet print $out
-	    return 0
+	    return [signoff $out $corner 0 [zibel::flow built $out $corner]]
 	}
 	bench {
 	    package require zibel::bench
@@ -57,6 +161,42 @@ proc zibel::main {cmd out corner {cells {}}} {
 	}
     }
     return -code error -errorcode [list ZIBEL USAGE $cmd] "unknown job $cmd"
+}
+
+# zibel::main::Relocate --
+#	Rewrites the stage's folder name in the text files of the parts
+#	built (reports, check rows, results) as the folder they move to;
+#	decks and logs under runs/ keep the names they were run with.
+# Arguments: dir, the stage; out; builds.
+proc zibel::main::Relocate {dir out builds} {
+    foreach cp $builds {
+	lassign $cp corner part
+	set base [file join $dir $corner]
+	set todo [list $base]
+	while {[llength $todo]} {
+	    set d [lindex $todo 0]
+	    set todo [lrange $todo 1 end]
+	    foreach p [glob -nocomplain -directory $d *] {
+		set rel [string range $p [string length $base/] end]
+		if {[file isdirectory $p]} {
+		    if {$rel ne "runs"} {
+			lappend todo $p
+		    }
+		    continue
+		}
+		if {[zibel::stage partof $rel] ne $part
+		    || [file extension $p] ni {.md .txt .dict .tsv}} {
+		    continue
+		}
+		set f [open $p r]
+		set t [read $f]
+		close $f
+		if {[string first $dir $t] >= 0} {
+		    zibel::file write $p [string map [list $dir $out] $t]
+		}
+	    }
+	}
+    }
 }
 
 # zibel::main::signoff --
@@ -119,17 +259,11 @@ proc zibel::main::signoff {out corner omit {cells {}}} {
 	kitmedian {zibel::check kitmedian $out $corner $expect}
 	entries   {zibel::check entries $out $corner $expect}
 	effort    {zibel::check effort $out $corner $expect}
-	path      {zibel::check path $out $corner}
+	path      {Path $out $corner $cells}
 	readers   {Readers $out $corner $expect}
+	rules     {Rules $out $corner $expect $cells}
     } {
-	# A check that cannot run fails: its row says why.
-	if {[catch $script res opt]} {
-	    puts stderr "zibel: the $name check could not run: $res"
-	    lappend rows [dict create check $name cell - view - arc - item "could not run" \
-		value error limit - pass 0 detail $res]
-	} else {
-	    lappend rows {*}$res
-	}
+	lappend rows {*}[Guarded $name $script]
     }
     SaveRows [file join $out $corner checks.txt] $rows
     set pins [PinFigures $out $corner $expect]
@@ -143,16 +277,121 @@ proc zibel::main::signoff {out corner omit {cells {}}} {
     }
     set failed 0
     set left 0
+    set notrun 0
     foreach row $rows {
 	if {[dict exists $row omitted]} {
 	    incr left
+	} elseif {[dict exists $row notrun]} {
+	    incr notrun
 	} elseif {![dict get $row pass]} {
 	    incr failed
 	}
     }
-    puts "checks: [expr {[llength $rows] - $failed - $left}] passed, $failed failed,\
-	$left of arcs left out of the written files (on the unmet list)"
+    puts "checks: [expr {[llength $rows] - $failed - $left - $notrun}] passed, $failed failed,\
+	$left of arcs left out of the written files (on the unmet list),\
+	$notrun not run for want of cells this job did not characterise (on the unmet list)"
     expr {$failed ? 1 : 0}
+}
+
+# zibel::main::Path --
+#	The timed path of sta/chain4.v, judged when the job characterised
+#	every cell of it.  A job on a subset of the cells that lacks one
+#	gives a row "not run" that names the cells missing: it does not fail
+#	the job, and stands on the list of unmet figures of these results.
+# Arguments: out, corner; cells, the cells of the job (empty: all).
+# Result: rows.
+proc zibel::main::Path {out corner cells} {
+    set missing [Missing $cells]
+    if {[llength $missing]} {
+	return [list [NotRun path "the timed path" $missing]]
+    }
+    zibel::check path $out $corner
+}
+
+# zibel::main::NotRun --
+#	The row of a check on the timed path that a job on a subset of the
+#	cells does not run.
+# Arguments: check; what, the words for it; missing, the cells lacking.
+# Result: a row (pass 0, notrun 1).
+proc zibel::main::NotRun {check what missing} {
+    dict create check $check cell - view plain arc - item "not run" value - limit - \
+	pass 0 notrun 1 detail "$what of sta/chain4.v needs [join $missing {, }], which\
+	this job did not characterise (the cells job on all cells judges it)"
+}
+
+# zibel::main::Missing --
+#	The cells of the timed path that a job's cells lack.
+# Arguments: cells, the cells of the job (empty: all that Zibel builds).
+# Result: list of cells, empty when the job has them all.
+proc zibel::main::Missing {cells} {
+    if {$cells eq {}} {
+	return {}
+    }
+    set missing {}
+    foreach c [ChainCells] {
+	if {$c ni $cells} {
+	    lappend missing $c
+	}
+    }
+    return $missing
+}
+
+# zibel::main::Rules --
+#	The sign-off of the entries beyond the timing tables
+#	(zibel::rulecheck): leakage per state, the limits and the runs at
+#	them, the stamp, and OpenSTA's report_power on the timed path, which
+#	a job on a subset of the cells without the path's cells does not run
+#	(a row "not run", as for the path).
+# Arguments: out, corner, expect; cells, the cells of the job.
+# Result: rows.
+proc zibel::main::Rules {out corner expect cells} {
+    package require zibel::rulecheck
+    set rows {}
+    foreach check {leakage limits stamp} {
+	lappend rows {*}[Guarded $check [list zibel::rulecheck $check $out $corner $expect]]
+    }
+    set missing [Missing $cells]
+    if {[llength $missing]} {
+	lappend rows [NotRun power "report_power on the timed path" $missing]
+	return $rows
+    }
+    lappend rows {*}[zibel::rulecheck power $out $corner]
+    return $rows
+}
+
+# zibel::main::ChainCells --
+#	The cells that sta/chain4.v instantiates.
+# Result: list of cell names.
+# Errors: ZIBEL DATA naming the file when it cannot be read or holds
+#	no cell.
+proc zibel::main::ChainCells {} {
+    variable chainFile
+    if {[catch {open $chainFile r} f]} {
+	return -code error -errorcode [list ZIBEL DATA $chainFile] \
+	    "the timed path's netlist $chainFile cannot be read: $f"
+    }
+    set text [read $f]
+    close $f
+    set cells [lsort -unique [lmap {whole c} [regexp -all -inline -line {^\s*((?:sg13g2|zibel)_\w+)\s+\w+\s*\(} $text] {set c}]]
+    if {![llength $cells]} {
+	return -code error -errorcode [list ZIBEL DATA $chainFile] \
+	    "the timed path's netlist $chainFile instantiates no cell"
+    }
+    return $cells
+}
+
+# zibel::main::Guarded --
+#	Runs a check; one that cannot run fails with a row that says why.
+# Arguments: name, the check; cmd, a script that returns its rows,
+#	evaluated in the caller's frame.
+# Result: the rows.
+proc zibel::main::Guarded {name cmd} {
+    if {[catch {uplevel 1 $cmd} res]} {
+	puts stderr "zibel: the $name check could not run: $res"
+	return [list [dict create check $name cell - view - arc - item "could not run" \
+	    value error limit - pass 0 detail $res]]
+    }
+    return $res
 }
 
 # zibel::main::Accuracy --
@@ -162,13 +401,7 @@ proc zibel::main::signoff {out corner omit {cells {}}} {
 proc zibel::main::Accuracy {out corner expect} {
     set rows {}
     foreach name {unseen grid} {
-	if {[catch {zibel::check $name $out $corner $expect} res]} {
-	    puts stderr "zibel: the $name check could not run: $res"
-	    lappend rows [dict create check $name cell - view - arc - item "could not run" \
-		value error limit - pass 0 detail $res]
-	} else {
-	    lappend rows {*}$res
-	}
+	lappend rows {*}[Guarded $name [list zibel::check $name $out $corner $expect]]
     }
     return $rows
 }
@@ -271,6 +504,27 @@ proc zibel::main::Readers {out corner expect} {
 	lappend rows [dict create check opensta cell $cell view $view arc - \
 	    item read_liberty value [llength $bad] limit 0 pass [dict get $r ok] \
 	    detail "lines not understood: [join $bad { | }]"]
+    }
+    # Yosys's abc refuses a library of fewer than three kinds of cell: a
+    # job on a subset of the cells with fewer functions than that does
+    # not map (a row "not run", on the list of unmet figures).
+    set funcs {}
+    foreach cv $expect {
+	lassign $cv cell view
+	if {$view eq "plain"} {
+	    set logic [dict get [zibel::flow load $out $corner $cell $view] logic]
+	    dict for {pin fn} [dict get $logic functions] {
+		dict set funcs $fn 1
+	    }
+	}
+    }
+    if {[dict size $funcs] < 3} {
+	lappend rows [dict create check yosys cell library view plain arc - item "not run" \
+	    value - limit - pass 0 notrun 1 \
+	    detail "the plain view's library holds [dict size $funcs] function(s)\
+	    ([join [dict keys $funcs] {, }]); Yosys's abc -liberty needs three kinds of\
+	    cell (the cells job on all cells maps synth/small.v)"]
+	return $rows
     }
     set y [zibel::yosys map [list [zibel::flow libraryfile $out $corner plain]] \
 	[file join $::zibel::check::root synth small.v] small \
@@ -393,7 +647,7 @@ proc zibel::main::bicmos {out corner} {
 	    }
 	}
     }
-    puts "report: [dict get $fig report]"
+    puts "report: [Shown [dict get $fig report]]"
     figures $rows [join {
 	"BiCMOS figures against the sign-off's own runs: value = worst error / its allowance, at most 1 passes"} \n]
     set bad 0
@@ -415,7 +669,9 @@ proc zibel::main::HbtReport {out corner ext rows} {
     set dir [file join $out $corner hbt]
     set c [zibel::spec corner $corner]
     set t "# npn13G2 at $corner ([dict get $c hbt], [dict get $c temp] °C)\n\n"
-    append t "Made by `bin/zibel hbt -corner $corner` (also run by `bin/zibel run`);\n"
+    set st [zibel::stamp get]
+    append t "Made by `bin/zibel hbt -corner $corner` (also run by `bin/zibel run`); this copy:\n"
+    append t "Zibel [dict get $st revision], [dict get $st date], command `[dict get $st command]`;\n"
     append t "every figure comes from that run's own ngspice runs, self-heating off\n"
     append t "(selft=0) for the fits.  Table file: `npn13G2.tsv`.\n\n"
     append t [HbtTable [dict get $ext rows] [dict get $ext fits]]
@@ -501,11 +757,15 @@ proc zibel::main::RowsTable {rows} {
 }
 
 # zibel::main::Verdict --
-#	A row's verdict as printed: pass, FAIL, or "left out" for an arc
-#	that missed and is not in the written file.
+#	A row's verdict as printed: pass, FAIL, "left out" for an arc that
+#	missed and is not in the written file, or "not run" for a check that
+#	needs cells the job did not characterise.
 proc zibel::main::Verdict {r} {
     if {[dict exists $r omitted]} {
 	return "left out"
+    }
+    if {[dict exists $r notrun]} {
+	return "not run"
     }
     expr {[dict get $r pass] ? "pass" : "FAIL"}
 }
@@ -566,8 +826,12 @@ proc zibel::main::report {out corner rows {pins {}} {expect {}}} {
 	lappend results [zibel::flow load $out $corner {*}$cv]
     }
     set t "# Zibel cells at $corner: the spine and the BiCMOS buffers\n\n"
-    append t "Made by `bin/zibel run -corner $corner` (or `bin/zibel check` on its files);\n"
-    append t "every figure below comes from that run's own ngspice runs.\n\n"
+    set st [zibel::stamp get]
+    append t "Made by `bin/zibel run -corner $corner` (or `bin/zibel cells`, or `bin/zibel check`\n"
+    append t "on its files); every figure below comes from that run's own ngspice runs.\n"
+    append t "This copy: Zibel [dict get $st revision], [dict get $st date], command\n"
+    append t "`[dict get $st command]`.  It is moved into place only when that job passed\n"
+    append t "(a job that fails leaves its report in OUT/failed).\n\n"
     append t [format "tau = %.3f ps (mean slope of sg13g2_inv_1's rise and fall effort lines,\n" [expr {$tau * 1000}]]
     append t "plain netlist, fastest input transition of the sweep).\n\n"
     append t "## Effort numbers, d = tau (g h + p), fastest input transition\n\n"
@@ -677,6 +941,23 @@ proc zibel::main::report {out corner rows {pins {}} {expect {}}} {
     append t "capacitance: the same with cap_rel and cap_abs; kitmedian, path and\n"
     append t "effort: relative error; function, sense and readers: count of misses.\n\n"
     append t [RowsTable $rows]
+    append t "\n## Leakage power per input state\n\n"
+    append t "The DC power drawn from the VDD pin at the operating point of the cell\n"
+    append t "alone (templates/leakage.sp.tmpl), written as leakage_power with its\n"
+    append t "when, and their mean as cell_leakage_power.\n\n"
+    append t "| cell | view | state | pW |\n|---|---|---|---|\n"
+    foreach r $results {
+	set sum 0.0
+	set n 0
+	foreach lk [dict get $r leakage] {
+	    lassign $lk when w
+	    append t [format "| %s | %s | %s | %.4g |\n" [dict get $r cell] [dict get $r view] $when [expr {1e12 * $w}]]
+	    set sum [expr {$sum + $w}]
+	    incr n
+	}
+	append t [format "| %s | %s | mean (cell_leakage_power) | %.4g |\n" [dict get $r cell] \
+	    [dict get $r view] [expr {1e12 * $sum / max(1, $n)}]]
+    }
     append t "\n## Pin capacitance beside the kit's figures\n\n"
     append t "A figure, not a gate: the kit does not say how its figure is defined.\n\n"
     append t "| cell | view | pin | rise fF | fall fF | kit rise fF | kit fall fF | rise vs kit | fall vs kit |\n"

@@ -36,6 +36,7 @@ namespace eval zibel::spec {
 	cap_rel              0.05
 	cap_abs              0.0002
 	ic_repredict_rel     0.05
+	crossover_rel        0.10
 	ci_minutes           60
     }
 

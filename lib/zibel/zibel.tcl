@@ -4,8 +4,8 @@
 #	sign-off's.
 
 foreach zibel_pkg {spec kit file deck netlist extract run cell fit effort table
-		   liberty char flow unmet main bench plot hbt bicmos
-		   ref libread sim sta yosys check hbtcheck bicmoscheck} {
+		   liberty char flow unmet main bench plot hbt bicmos stamp stage
+		   ref libread sim sta yosys check hbtcheck bicmoscheck rulecheck} {
     package require zibel::$zibel_pkg
 }
 unset zibel_pkg

@@ -25,10 +25,12 @@ cload <<OUT>> 0 1f
 .options trtol=1 reltol=1e-5 chgtol=1e-16
 .control
 set num_threads=1
-compose ramps values <<RAMPS>>
-compose loads values <<LOADS>>
-compose widths values <<WIDTHS>>
-let n = length(ramps)
+* Each list ends with a 0 that is no point: compose makes a scalar of a
+* single value, which the loop could not index.
+compose ramps values <<RAMPS>> 0
+compose loads values <<LOADS>> 0
+compose widths values <<WIDTHS>> 0
+let n = length(ramps) - 1
 let k = 0
 while k < n
   let tr = ramps[k]

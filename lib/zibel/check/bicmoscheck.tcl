@@ -55,7 +55,11 @@
 #	                       and output edge: each crossing of the report's
 #	                       "versus" key on the load axis, confirmed by the
 #	                       sign of (buffer delay - rival delay) in the
-#	                       sign-off's runs at 0.8 and 1.25 times its load
+#	                       sign-off's runs at 1/(1 + crossover_rel) and
+#	                       1 + crossover_rel times its load (Zibel
+#	                       specification, section 4.1): a sign change
+#	                       between them puts the true crossing within
+#	                       crossover_rel of the reported one
 #	                       (a "gain" goes from + to -, a "loss" from - to
 #	                       +); where the report has no crossing and says
 #	                       the buffer is never (faster empty) or always
@@ -83,8 +87,10 @@
 #	bicmos-f0 3e-8, bicmos-static 0 (output) and 9e-7 (idle Ic),
 #	bicmos-delay 0.014, bicmos-transition 0.068, bicmos-charge 0.0013;
 #	each reported crossing lay within 3 % of the sign-off's own (found
-#	by runs at 0.85 to 1.15 times its load), so the bracket fails a
-#	crossing reported more than 20 % below or 25 % above the true one.
+#	by runs at 0.85 to 1.15 times its load), so the bracket of
+#	crossover_rel (10 %: runs at 0.909 and 1.1 times the load) fails a
+#	crossing reported more than 10 % from the true one and confirms the
+#	real ones.
 #	A factor of 2 on any figure, rise and fall exchanged (each cell
 #	differs by more than the allowance at 1 pF, as do the pull-up's and
 #	the pull-down's share of Q1), the input states exchanged, and a
@@ -128,9 +134,6 @@ namespace eval zibel::bicmoscheck {
     # Q1's charge share; the idle collector current (A).
     variable tolerance {vd 0.020 f0 0.01 static 0.05 charge 0.05}
     variable idle 1e-9
-    # A reported crossing is confirmed on both sides of it, at these
-    # multiples of its load.
-    variable bracket {0.8 1.25}
     # The time each edge is given to settle: base (ns) plus perPf (ns)
     # per pF of load; a run's output must then be at a rail within
     # railShare of the supply.
@@ -518,8 +521,8 @@ proc zibel::bicmoscheck::Jobs {c info fig} {
     variable buffers
     variable drivers
     variable rivals
-    variable bracket
     variable reject
+    set bracket [Bracket]
     set vdd [dict get $c vdd]
     set th [zibel::ref thresholds $c]
     set tr [dict get [zibel::ref sdc] input_transition]
@@ -743,16 +746,24 @@ proc zibel::bicmoscheck::Ahead {d} {
     return "as fast"
 }
 
+# zibel::bicmoscheck::Bracket --
+#	The multiples of a reported crossing's load at which the sign-off
+#	runs both cells: 1/(1 + crossover_rel) and 1 + crossover_rel.
+# Result: {below above}.
+proc zibel::bicmoscheck::Bracket {} {
+    set r [zibel::ref limit crossover_rel]
+    list [expr {1.0 / (1.0 + $r)}] [expr {1.0 + $r}]
+}
+
 # zibel::bicmoscheck::Crossings --
 #	The rows of one buffer against one rival on one output edge.
 # Arguments: fig, m, b (buffer), r (rival), edge.
 # Result: rows: one per reported crossing, or one for the ends of the
 #	sweep when the report has none.
 proc zibel::bicmoscheck::Crossings {fig m b r edge} {
-    variable bracket
     set v [dict get $fig versus $b $r load $edge]
     set rows {}
-    lassign $bracket fa fb
+    lassign [Bracket] fa fb
     foreach x [dict get $v crossings] {
 	set at [dict get $x at]
 	set sense [dict get $x sense]

@@ -54,6 +54,7 @@ package require zibel::sta
 
 namespace eval zibel::check {
     namespace export within score files unseen unseenpoints grid kitmedian \
+	vectors evaluate level prepared chain \
 	entries effort path judged reference
     namespace ensemble create
 
@@ -240,9 +241,9 @@ proc zibel::check::Inst {j} {
     return "xdut [join $nodes { }] [dict get $j cell]"
 }
 
-# zibel::check::Vectors --
+# zibel::check::vectors --
 #	Every input vector of a list of pins, in binary order.
-proc zibel::check::Vectors {pins} {
+proc zibel::check::vectors {pins} {
     set n [llength $pins]
     set out {}
     for {set k 0} {$k < (1 << $n)} {incr k} {
@@ -255,13 +256,27 @@ proc zibel::check::Vectors {pins} {
     return $out
 }
 
-# zibel::check::Evaluate --
+# zibel::check::level --
+#	The logic level of a node voltage: within a tenth of the supply of
+#	a rail.
+# Arguments: x, the voltage; vdd, the supply (V).
+# Result: 1, 0, or empty when it is at no rail.
+proc zibel::check::level {x vdd} {
+    if {$x > 0.9 * $vdd} {
+	return 1
+    } elseif {$x < 0.1 * $vdd} {
+	return 0
+    }
+    return {}
+}
+
+# zibel::check::evaluate --
 #	A Liberty function or when condition for one input vector: the
 #	operators ! ' & * | + ^, parentheses, the constants 0 and 1.
 # Arguments: func; v, dict pin -> 0/1.
 # Result: 0 or 1.
 # Errors: ZIBEL CHECK FUNCTION for anything else.
-proc zibel::check::Evaluate {func v} {
+proc zibel::check::evaluate {func v} {
     set e {}
     foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $func] {
 	if {[regexp {^[A-Za-z_]} $tok]} {
@@ -302,7 +317,7 @@ proc zibel::check::Walk {j} {
     set vdd [dict get $c vdd]
     set ins [dict keys [dict get $j info inputs]]
     set outs [dict keys [dict get $j info outputs]]
-    set vecs [Vectors $ins]
+    set vecs [vectors $ins]
     set sources {}
     foreach p $ins {
 	set pwl {}
@@ -343,15 +358,13 @@ proc zibel::check::Walk {j} {
 	set o {}
 	foreach p $outs {
 	    set x [dict get $res y_${p}_$k]
-	    if {$x > 0.9 * $vdd} {
-		dict set o $p 1
-	    } elseif {$x < 0.1 * $vdd} {
-		dict set o $p 0
-	    } else {
+	    set b [level $x $vdd]
+	    if {$b eq {}} {
 		return -code error -errorcode [list ZIBEL CHECK LEVEL $name] \
 		    "sign-off deck $name in [dict get $j dir]: output $p at $x V\
 		    for inputs $v, at no rail"
 	    }
+	    dict set o $p $b
 	}
 	lappend truth [list $v $o]
 	incr k
@@ -377,7 +390,7 @@ proc zibel::check::States {truth from to when} {
 	if {[dict get $v $from] != 0} {
 	    continue
 	}
-	if {$when ne {} && ![Evaluate $when $v]} {
+	if {$when ne {} && ![evaluate $when $v]} {
 	    continue
 	}
 	set v1 $v
@@ -472,7 +485,7 @@ proc zibel::check::PinCap {j pin side sense} {
     dict create rise [expr {[dict get $res cr] * 1e12}] fall [expr {[dict get $res cf] * 1e12}]
 }
 
-# zibel::check::Prepared --
+# zibel::check::prepared --
 #	A judged cell with what every check of its arcs needs: its truth
 #	table, the sensitising states of each written arc and each input
 #	pin's measured capacitance (PinCap, in the first state of the first
@@ -480,7 +493,7 @@ proc zibel::check::PinCap {j pin side sense} {
 # Arguments: j.
 # Result: j with keys truth, states (dict "from to when" -> states) and
 #	cin (dict pin -> dict rise fall, pF).
-proc zibel::check::Prepared {j} {
+proc zibel::check::prepared {j} {
     set truth [Walk $j]
     set states {}
     set cin {}
@@ -505,7 +518,7 @@ proc zibel::check::Prepared {j} {
 #	sensitive; where there are several (an arc without a when condition
 #	over a cell with more than one), each value is the greatest over
 #	the states, as the state-independent group stands for all of them.
-# Arguments: j (Prepared); la, the Liberty arc; pts, list of {s c} (ns,
+# Arguments: j (prepared); la, the Liberty arc; pts, list of {s c} (ns,
 #	pF); tag, a name for the decks.
 # Result: dict table -> list of values (ns) in the order of pts.
 # Errors: ZIBEL CHECK LEVEL naming the deck when an output does not go
@@ -713,7 +726,7 @@ proc zibel::check::Indexes {la} {
 #	go on; a check that gave no row at all fails with a row that says it
 #	judged nothing.
 # Arguments: check, its name; out, corner; expect, list of {cell view};
-#	cmd, a command prefix called with a judged cell (Prepared when
+#	cmd, a command prefix called with a judged cell (prepared when
 #	prepare is 1) that returns rows; what, what the check judges (for
 #	the empty row).
 # Result: rows.
@@ -724,7 +737,7 @@ proc zibel::check::EachCell {check out corner expect cmd what {prepare 1}} {
 	if {[catch {
 	    set j [judged $out $corner $cell $view $file $check]
 	    if {$prepare} {
-		set j [Prepared $j]
+		set j [prepared $j]
 	    }
 	    {*}$cmd $j
 	} res opt]} {
@@ -953,7 +966,7 @@ proc zibel::check::EntryCell {j} {
 	set bad {}
 	foreach row [dict get $j truth] {
 	    lassign $row v o
-	    if {[Evaluate $func $v] != [dict get $o $pin]} {
+	    if {[evaluate $func $v] != [dict get $o $pin]} {
 		lappend bad $v
 	    }
 	}
@@ -1146,7 +1159,7 @@ proc zibel::check::EffortCell {j} {
     return $rows
 }
 
-# zibel::check::Chain --
+# zibel::check::chain --
 #	The stages of a structural Verilog netlist of kit cells with named
 #	port connections; 1'b1 and 1'b0 become the supply nodes.  Every
 #	statement of the module must be a port or wire declaration or such
@@ -1156,7 +1169,7 @@ proc zibel::check::EffortCell {j} {
 #	conn a dict pin -> net.
 # Errors: ZIBEL CHECK VERILOG naming the file (and line) for anything
 #	else.
-proc zibel::check::Chain {file} {
+proc zibel::check::chain {file} {
     if {![file readable $file]} {
 	return -code error -errorcode [list ZIBEL CHECK VERILOG $file] \
 	    "Verilog file $file cannot be read"
@@ -1208,7 +1221,7 @@ proc zibel::check::Chain {file} {
 #	(templates/check/chain.sp.tmpl): the whole path from its input, or
 #	its part from one stage on, driven at that stage's input by a linear
 #	ramp.
-# Arguments: stages (Chain, those to simulate), outputs (dict cell ->
+# Arguments: stages (chain, those to simulate), outputs (dict cell ->
 #	dict pin -> function, from the written files), corner (a dict), dir;
 #	drive, a dict net (the first stage's input net), v0 (its level
 #	before the first event, V), slew1 and slew2 (its times between the
@@ -1325,7 +1338,7 @@ proc zibel::check::path {out corner {verilog {}}} {
     set c [zibel::ref corner $corner]
     set limit [zibel::ref limit path_worst_rel]
     set classLimit [expr {[zibel::ref limit class_bound_factor] * $limit}]
-    set chain [Chain $verilog]
+    set chain [chain $verilog]
     set stages [dict get $chain stages]
     set libs {}
     set outputs {}

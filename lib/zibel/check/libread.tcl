@@ -21,7 +21,7 @@
 #	tables a dict of the four NLDM tables by Liberty name).
 
 namespace eval zibel::libread {
-    namespace export file kitcell cells cellinfo attr table canonical
+    namespace export file kitcell cells children cellinfo attr table canonical
     namespace ensemble create
 
     variable tables {cell_rise cell_fall rise_transition fall_transition}
@@ -292,12 +292,12 @@ proc zibel::libread::kitcell {path cell} {
 # zibel::libread::cells --
 # Result: the cell groups of a library group.
 proc zibel::libread::cells {lib} {
-    Children $lib cell
+    children $lib cell
 }
 
-# zibel::libread::Children --
+# zibel::libread::children --
 # Result: the child groups of a type.
-proc zibel::libread::Children {g type} {
+proc zibel::libread::children {g type} {
     set out {}
     foreach c [dict get $g groups] {
 	if {[dict get $c type] eq $type} {
@@ -375,7 +375,7 @@ proc zibel::libread::cellinfo {c file} {
     set outs {}
     set arcs {}
     if {[catch {
-	foreach pin [Children $c pin] {
+	foreach pin [children $c pin] {
 	    set name [dict get $pin name]
 	    switch -- [attr $pin direction] {
 		input {
@@ -391,10 +391,10 @@ proc zibel::libread::cellinfo {c file} {
 		}
 		output {
 		    dict set outs $name [attr $pin function]
-		    foreach t [Children $pin timing] {
+		    foreach t [children $pin timing] {
 			set tb {}
 			foreach type $tables {
-			    set tg [Children $t $type]
+			    set tg [children $t $type]
 			    if {[llength $tg] != 1} {
 				error "pin $name, timing of [attr $t related_pin {}]:\
 				    [llength $tg] $type tables"

@@ -16,13 +16,26 @@ conditions) is carried over (Zibel specification, section 2.1). A run or
 ## Commands
 
 On a fresh machine of this project's kind, each of these does all of its set-up
-itself:
+itself. The machine's environment may set `PDK` to another kit (this kind's
+image sets `sky130A`); Zibel refuses any `PDK` but `ihp-sg13g2` (or unset),
+so the commands set it:
 
-| job | command |
-|---|---|
-| main job | `bash .ci/setup && bin/zibel run` |
-| tests | `bash .ci/setup && tclsh tests/all.tcl` |
-| what CI runs | `bash .ci/run` |
+| job | command | time here (8 cores) | time on 2 cores |
+|---|---|---|---|
+| main job | `bash .ci/setup && PDK=ihp-sg13g2 bin/zibel run` | @RUN8@ | @RUN2@ |
+| tests | `bash .ci/setup && PDK=ihp-sg13g2 tclsh tests/all.tcl` | @TEST8@ | @TEST2@ |
+| what CI runs | `bash .ci/run` | @CI8@ | @CI2@ |
+
+`.ci/setup` (also run by `.ci/run`) installs Debian packages with `apt-get`:
+it needs root, or `sudo` for a user who has it; nothing else needs root.
+It installs tcl, tcllib, gnuplot-nox, patch, git, coreutils, diffutils and
+findutils. ngspice, OpenSTA (`sta`), Yosys, Magic and the kit under
+`$PDK_ROOT/ihp-sg13g2` come with the machine image; `.ci/run` checks that
+they are there and prints their versions. The times are wall times of
+@TIMEREV@ (@TIMEHOW@).
+
+`bin/zibel help` describes every subcommand and option, `bin/zibel JOB -help`
+one subcommand (help runs nothing and writes nothing). In short:
 
 - `bin/zibel run` characterises the cells at the typ corner (the spine of
   three kit cells and the project's two BiCMOS buffers), writes their
@@ -31,33 +44,68 @@ itself:
   (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it),
   and measures the buffers' own figures beside the kit's drivers
   (`out/typ/bicmos/report.md`, `figures.dict`, pictures).
-  `bin/zibel cells ?-cells {...}?` does the cells alone (all of them, or
-  those named, sg13g2_inv_1 among them since it gives tau; the planted
-  faults of the kit cells run on the three kit cells), `bin/zibel hbt ?-corner C?` the
-  npn13G2 tables alone (all three corners unless one is named),
-  `bin/zibel bicmos ?-corner C?` the buffers' figures and their sign-off
-  alone.
+- `bin/zibel cells ?-cells {...}?` does the cells alone: all of them, or any
+  subset (sg13g2_inv_1, whose effort lines give tau, is added when the list
+  lacks it, and the job says so). The checks that need cells outside the
+  subset (the timed path of `sta/chain4.v`, Yosys's mapping of
+  `synth/small.v`, which needs three kinds of cell, and OpenSTA's
+  report_power on the path) are rows "not run" that do not fail the job and
+  stand on the list of unmet figures of those results. The planted faults
+  of the kit cells run on the three kit cells.
+- `bin/zibel char` characterises and writes the Liberty files only (any
+  subset, as cells); `bin/zibel check` runs the sign-off again on the files
+  written; `bin/zibel hbt ?-corner C?` makes the npn13G2 tables alone (all
+  three corners unless one is named); `bin/zibel bicmos` the buffers'
+  figures and their sign-off alone; `bin/zibel bench` (after a run) prints
+  runs and wall time per cell beside a brute-force sweep, and their ratios.
+  All take `-corner` (a job refuses a corner of the table it has not built
+  yet: only typ, and for hbt typ, slow and fast) and `-out` (default
+  `out/`).
+- `bin/zibel unmet` prints the list of unmet figures (Zibel specification,
+  section 4.7) of the results in `-out`, after the jobs that made them.
+- `bin/zibel spec` refreshes the copy of the specification in `docs/`.
 - `tclsh tests/all.tcl` runs every `tests/*.test` file, each in a tclsh of its
   own, and ends with the line `N passed, N failed`; a glob picks a subset
   (`tclsh tests/all.tcl kit*`). A skipped test counts as failed. The tests
-  read the project's copy of the Zibel specification, `docs/SPECIFICATION.md`;
-  `.ci/run` first checks that this copy equals `../shared/SPECIFICATION.md`
-  and fails when that file is missing or differs (`bin/zibel spec` refreshes
-  the copy).
-- `bin/zibel char` characterises and writes the Liberty files only;
-  `bin/zibel check` runs the sign-off on files already written; both take
-  `-corner` (only typ is built) and `-out` (default `out/`).
-- `bin/zibel bench` (after a run) prints runs and wall time per cell beside a
-  brute-force sweep, and their ratios.
-- `bin/zibel unmet` prints the list of unmet figures (Zibel specification,
-  section 4.7).
-- `bin/zibel spec` refreshes the copy of the specification in `docs/`.
+  that need the main job's results run it once per test run into a folder
+  of their own (`ZIBEL_TEST_OUT`, by default one under `/tmp` that is
+  removed at the end), never into `out/`: one more test, counted with the
+  rest, compares `out/` and the work tree before and after, byte for byte.
+  The tests read the project's copy of the Zibel specification,
+  `docs/SPECIFICATION.md`; `.ci/run` first checks that this copy equals
+  `../shared/SPECIFICATION.md` and fails when that file is missing or
+  differs.
+- `.ci/run` prints its wall time and cores against the specification's
+  ci_minutes and fails when over, then the list of unmet figures of the
+  results its test run made.
 
-`.ci/setup` installs the Debian packages used (tcl, tcllib, gnuplot-nox,
-patch, git, coreutils, diffutils, findutils). `.ci/run` prints its wall time
-against the specification's ci_minutes and fails when over. ngspice, OpenSTA (`sta`), Yosys, Magic and the kit
-under `$PDK_ROOT/ihp-sg13g2` come with the machine image; `.ci/run` checks
-that they are there and prints their versions.
+Every error caused by the environment or the user (an unknown subcommand,
+option, corner or cell, a corner not built yet, `PDK` set to another kit,
+`PDK_ROOT` unset, a tool not on `PATH`, an `-out` that is empty, a file, or
+cannot be made or written, a broken pipe) is one line on standard error that
+names the value or file, with exit status 2 for a usage error and 1 for the
+rest (141, silently, for a closed pipe); never a Tcl stack trace
+(`ZIBEL_DEBUG=1` prints one for an internal error). `tests/cli.test` runs
+each case.
+
+## Whole results or none
+
+A job writes into a stage, `OUT/.stage-PID`, laid out as `OUT`, and moves
+the parts it built into place only when every step passed: the cells
+(everything in `OUT/CORNER/` but the rest), `hbt/`, `bicmos/` and the
+bench. Each corner folder is replaced by one rename, carrying over the
+parts that the job did not build; `OUT/CORNER/stamp.txt` names the job
+(Zibel's revision, the date, the command) that made each part in place. A
+job that fails, on an error or on a gate, leaves the results in place
+byte for byte as they were, moves its own files (decks, logs, its report)
+to `OUT/failed`, and says so in one line naming both; an error names the
+deck as it lies in `OUT/failed`. A killed or interrupted job leaves its
+stage behind; the next job on the same `OUT` reports it and removes it,
+and `bin/zibel unmet` notes it. One job at a time writes an `OUT`
+(`OUT/.lock` holds its process id). So a report in place never speaks for
+a run that did not end. `tests/stage.test` kills a job part-way, fails one
+part-way (a stand-in for ngspice refuses one cell's decks) and runs a subset
+into a fresh folder.
 
 ## What a run shows
 
@@ -243,12 +291,19 @@ re-measures those figures with decks of its own. At typ
 V_D is 0.821 V (x1) and 0.823 V (x4); f0 is 1 to within 1e-7, because MN1 and
 MN4 hold Q1's base and the output at VSS while the input is high; Q1
 carries about 40 % of the pull-up charge at the reference loads and Q2
-hardly conducts at 1.2 V (its base stays below about 0.5 V). x1 beats
-sg13g2_buf_16 only below 39 fF (rising output) and 81 fF (falling); x4 beats
-it at every load from 1 fF to 1 pF, with 2.7 times its input capacitance;
-at equal electrical effort sg13g2_buf_16 is faster above h = 4.4 to 10.6,
-and sg13g2_inv_4, of the same input width as x1, is faster than x1 on the
-falling output at every load and on the rising output below 161 fF.
+hardly conducts at 1.2 V (its base stays below about 0.5 V). The
+comparisons with the kit's drivers are made under an ideal ramp into each
+cell, which costs a cell of larger input capacitance nothing: they are
+labelled so and answer nothing alone (Zibel specification, section 3.6,
+asks for a real driving stage and equal input capacitance; not built yet,
+on the list of unmet figures). Under that ramp x1 is faster than
+sg13g2_buf_16 only below 39 fF (rising output) and 81 fF (falling), and x4
+at every load from 1 fF to 1 pF, with 2.7 times buf_16's input
+capacitance; at equal electrical effort sg13g2_buf_16 is faster above
+h = 4.4 to 10.6, and sg13g2_inv_4, of the same input width as x1, is faster
+than x1 on the falling output at every load and on the rising output below
+161 fF. The sign-off confirms each reported crossing by runs at
+1/(1 + crossover_rel) and 1 + crossover_rel times its load.
 
 ## How the models are made and judged
 
@@ -271,9 +326,25 @@ models, the sign-off judges the files it wrote.
   that the model passes through every swept point and bends between them as
   the data bend. The written index starts from the kit's and gets points
   where bilinear look-up would miss the model by more than a quarter of the
-  unseen-point allowance; tables therefore hold 11 to 21 values an axis. Its results are the Liberty
-  files, `out/CORNER/effort.txt` (g, p and tau of every arc and edge) and the
-  extracted netlists in `out/CORNER/netlists/`.
+  unseen-point allowance; tables therefore hold 11 to 21 values an axis.
+  Each file also carries what OpenROAD relies on beyond the tables (Zibel
+  specification, section 3.7): `max_capacitance` and `max_transition` on
+  every output pin and `max_transition` on every input pin, each the least,
+  over the pin's tables, of each table's greatest index (so that no table is
+  extrapolated within the limit), and `default_max_transition`, the least
+  over the file's cells; `cell_leakage_power` and one `leakage_power` group
+  per input state with its `when`, in the kit header's `leakage_power_unit`.
+  The leakage of a state is the DC power drawn from the VDD pin,
+  V(VDD)·I(VDD), at the operating point of the cell alone at the corner's
+  supply and temperature, inputs held at the state's rails, outputs
+  unloaded (`templates/leakage.sp.tmpl`; `gmin` 1e-18 and `abstol` 1e-15,
+  as its header says why: ngspice's default `gmin` adds 2 to 3 % to the
+  BiCMOS buffers' leakage); `cell_leakage_power` is the mean over the
+  states, as the kit's own. A comment at the top of each file names Zibel,
+  its revision, the date, the corner and the command that wrote it. Its
+  results are the Liberty files, `out/CORNER/effort.txt` (g, p and tau of
+  every arc and edge), `out/CORNER/cells.txt` (the cells characterised) and
+  the extracted netlists in `out/CORNER/netlists/`.
 - **Sign-off** (`lib/zibel/check/*.tcl`, templates `templates/check/*.tmpl`):
   reads only those files and the kit's netlists. Its corner rows and limits
   come from the text of `docs/SPECIFICATION.md` (`zibel::ref`), its thresholds
@@ -306,8 +377,20 @@ models, the sign-off judges the files it wrote.
   library file's cells equal to the cell files; the four-stage path of
   `sta/chain4.v` against ngspice, the whole path and each stage's delay and
   output transition (path_worst_rel); capacitance, timing_sense, function and
-  the effort numbers against the sign-off's own runs. A check that judged
-  nothing fails with a row that says so.
+  the effort numbers against the sign-off's own runs. The entries beyond the
+  tables (`zibel::rulecheck`, its own operating-point deck
+  `templates/check/leakage.sp.tmpl`): each state's leakage against the
+  sign-off's own operating point (1 % of the value: two independent
+  operating points agree within 2.5e-4, a swap of the largest and the
+  smallest state of sg13g2_inv_1 is an error of 25 % and more, a factor of 2
+  one of 50 %), `cell_leakage_power` against the mean of its own states;
+  each limit against the least of its tables' greatest index, and a direct
+  run of each arc at its limits against the tables' corner entries
+  (unseen-point limits); the stamp; and OpenSTA's `report_power` on the
+  path of `sta/chain4.v`, its input held at 0 and then at 1
+  (`set_case_analysis`), against the written leakage of the state of each
+  instance and against the sum of the sign-off's own operating points,
+  within 1 %. A check that judged nothing fails with a row that says so.
 - An arc that misses the unseen-point or grid limits is left out of the
   written file and stands on the list of unmet figures with its error; a cell
   and view whose arcs were all left out fails the run.
@@ -318,10 +401,12 @@ models, the sign-off judges the files it wrote.
 bin/zibel          command line: one subcommand per job
 lib/zibel/         the characterisation, one namespace per file (zibel::kit,
                    zibel::spec, zibel::deck, zibel::run, zibel::cell,
-                   zibel::fit, zibel::table, zibel::liberty, zibel::hbt, ...)
+                   zibel::fit, zibel::table, zibel::liberty, zibel::hbt, ...),
+                   the command line (zibel::cli), whole results (zibel::stage,
+                   zibel::stamp) and the list of unmet figures (zibel::unmet)
 lib/zibel/check/   the sign-off, apart from it (zibel::ref, zibel::libread,
                    zibel::sim, zibel::check, zibel::sta, zibel::yosys,
-                   zibel::hbtcheck, zibel::bicmoscheck)
+                   zibel::hbtcheck, zibel::bicmoscheck, zibel::rulecheck)
 cells/             the project's own cells (the BiCMOS buffers), one .subckt
                    a file
 templates/         SPICE deck templates of the characterisation (*.sp.tmpl)
@@ -337,5 +422,26 @@ docs/              the copy of the Zibel specification, short reports,
 .ci/               setup (Debian packages) and run (what CI runs)
 ```
 
-Results of runs go to `out/`, which is written afresh by every run and never
-committed.
+Results of runs go to `out/` (or `-out`), whole or not at all (see "Whole
+results or none"), and are never committed.
+
+## The list of unmet figures
+
+`bin/zibel unmet ?-out DIR?` computes the list (`lib/zibel/unmet.tcl`) from
+the specification's deliverables against what the results in `DIR` and the
+repository hold: each cell of section 3.4 in each view (plain, extracted)
+at each corner of section 1.2 that has no written Liberty file with its
+arcs, or that the sign-off has no row of; each arc left out of a written
+file, with its measured error; each check "not run" for want of cells; the
+entries of section 3.7 that written files lack (leakage, limits, CCS
+tables, area of a cell without layout), the transients per arc (measured
+from the char results) against 16, the kit's combinational cells written at
+typ against all of them; Yosys on each library written; the eight-stage
+chain, the SPEF, the predictor, the sweeps of section 3.6, the layouts and
+the npn13G2 played back, each judged by a probe of the results or the
+repository; the npn13G2 table at each HBT corner and each row not
+extracted; the buffers' figures at each corner; each fault of section 4.4
+without its patch; and ci_minutes, which holds only for a run on 2 cores
+that `.ci/run` reports with `-ci-seconds` and `-ci-cores`. A test compares
+the table with the project's copy of the specification, and removes and
+adds built items to see their rows come and go (`tests/unmet.test`).
