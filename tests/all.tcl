@@ -163,7 +163,9 @@ proc zibeltest::Main {argv} {
     foreach f $files {
 	puts "==== [file tail $f]"
 	flush stdout
+	set t0 [clock milliseconds]
 	set c [RunFile $f]
+	dict set c seconds [expr {([clock milliseconds] - $t0) / 1000}]
 	set bad [expr {[dict get $c failed] + [dict get $c skipped]
 		       + [dict get $c crashed]}]
 	incr passed [dict get $c passed]
@@ -189,12 +191,13 @@ proc zibeltest::Main {argv} {
     }
     lappend rows [list "out/ untouched" $c [expr {!$same}]]
     puts ""
-    puts "Per file (a skipped test or a crashed file counts as failed):"
+    puts "Per file (a skipped test or a crashed file counts as failed; wall time):"
     foreach r $rows {
 	lassign $r name c bad
-	set line [format "  %-16s total %4d  passed %4d  skipped %2d  failed %4d" \
+	set line [format "  %-16s total %4d  passed %4d  skipped %2d  failed %4d  %5s s" \
 		      $name [dict get $c total] [dict get $c passed] \
-		      [dict get $c skipped] $bad]
+		      [dict get $c skipped] $bad \
+		      [expr {[dict exists $c seconds] ? [dict get $c seconds] : "-"}]]
 	if {[dict get $c note] ne {}} {
 	    append line "  ([dict get $c note])"
 	}

@@ -1,6 +1,8 @@
 /* Written by Zibel from its own ngspice runs and effort fits.
    Corner typ: mos_tt, 1.20 V, 25 C.
-   Header attributes are the kit's sg13g2_stdcell_typ_1p20V_25C header's (Zibel specification, 2.1). */
+   Zibel revision b817671, written 2026-12-18T02:33:52Z by the command: bin/zibel run -out /tmp/me/doc2/out
+   Header attributes are the kit's sg13g2_stdcell_typ_1p20V_25C header's (Zibel specification, 2.1);
+   default_max_transition, max_transition, max_capacitance and leakage are Zibel's. */
 library (zibel_sg13g2_inv_1_plain_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -21,6 +23,7 @@ library (zibel_sg13g2_inv_1_plain_typ) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
+  default_max_transition : 2.5074;
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -55,6 +58,15 @@ library (zibel_sg13g2_inv_1_plain_typ) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
+    cell_leakage_power : 47.3768;
+    leakage_power () {
+      when : "!A";
+      value : 40.6588;
+    }
+    leakage_power () {
+      when : "A";
+      value : 54.0947;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -70,12 +82,15 @@ library (zibel_sg13g2_inv_1_plain_typ) {
       capacitance : 0.00275561;
       rise_capacitance : 0.00275561;
       fall_capacitance : 0.00271128;
+      max_transition : 2.5074;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

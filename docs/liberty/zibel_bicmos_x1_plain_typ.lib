@@ -1,6 +1,8 @@
 /* Written by Zibel from its own ngspice runs and effort fits.
    Corner typ: mos_tt, 1.20 V, 25 C.
-   Header attributes are the kit's sg13g2_stdcell_typ_1p20V_25C header's (Zibel specification, 2.1). */
+   Zibel revision b817671, written 2026-12-18T02:34:40Z by the command: bin/zibel run -out /tmp/me/doc2/out
+   Header attributes are the kit's sg13g2_stdcell_typ_1p20V_25C header's (Zibel specification, 2.1);
+   default_max_transition, max_transition, max_capacitance and leakage are Zibel's. */
 library (zibel_zibel_bicmos_x1_plain_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -21,6 +23,7 @@ library (zibel_zibel_bicmos_x1_plain_typ) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 1.2;
+  default_max_transition : 2.5074;
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -48,6 +51,15 @@ library (zibel_zibel_bicmos_x1_plain_typ) {
     index_2 ("0.001, 0.0039095, 0.006819, 0.012638, 0.018457, 0.024275, 0.035912, 0.04755, 0.070825, 0.0941, 0.11738, 0.14065, 0.1872, 0.2496, 0.312, 0.4152, 0.5184, 0.864, 1.44, 2.4");
   }
   cell (zibel_bicmos_x1) {
+    cell_leakage_power : 194.745;
+    leakage_power () {
+      when : "!A";
+      value : 173.107;
+    }
+    leakage_power () {
+      when : "A";
+      value : 216.383;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -63,12 +75,15 @@ library (zibel_zibel_bicmos_x1_plain_typ) {
       capacitance : 0.0100729;
       rise_capacitance : 0.0100729;
       fall_capacitance : 0.0099295;
+      max_transition : 2.5074;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A";
+      max_capacitance : 2.4;
+      max_transition : 2.5074;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -20,19 +20,23 @@ itself. The machine's environment may set `PDK` to another kit (this kind's
 image sets `sky130A`); Zibel refuses any `PDK` but `ihp-sg13g2` (or unset),
 so the commands set it:
 
-| job | command | time here (8 cores) | time on 2 cores |
-|---|---|---|---|
-| main job | `bash .ci/setup && PDK=ihp-sg13g2 bin/zibel run` | @RUN8@ | @RUN2@ |
-| tests | `bash .ci/setup && PDK=ihp-sg13g2 tclsh tests/all.tcl` | @TEST8@ | @TEST2@ |
-| what CI runs | `bash .ci/run` | @CI8@ | @CI2@ |
+| job | command | wall time measured here |
+|---|---|---|
+| main job | `bash .ci/setup && PDK=ihp-sg13g2 bin/zibel run` | 3 min 52 s on 8 cores; 7 min 0 s on 2 cores (`taskset -c 0,1`, while a CI run used the other six) |
+| tests | `bash .ci/setup && PDK=ihp-sg13g2 tclsh tests/all.tcl` | 40 min 49 s on 6 cores (`taskset -c 2-7`, the CI run below; the planted faults take the most) |
+| what CI runs | `bash .ci/run` | 40 min 54 s on 6 cores (2454 s; `taskset -c 2-7` on a clean clone with an empty HOME) |
 
 `.ci/setup` (also run by `.ci/run`) installs Debian packages with `apt-get`:
 it needs root, or `sudo` for a user who has it; nothing else needs root.
 It installs tcl, tcllib, gnuplot-nox, patch, git, coreutils, diffutils and
 findutils. ngspice, OpenSTA (`sta`), Yosys, Magic and the kit under
 `$PDK_ROOT/ihp-sg13g2` come with the machine image; `.ci/run` checks that
-they are there and prints their versions. The times are wall times of
-@TIMEREV@ (@TIMEHOW@).
+they are there and prints their versions. The times are of revision
+b817671 on this project's kind of machine (8 cores, 24 GiB); the tests and
+CI were not timed on 2 cores at that revision (the last 2-core CI run, at
+58d569a, before this revision's tests of whole results, the command line
+and the new Liberty entries, took 2757 s). `tests/all.tcl` prints each
+file's wall time.
 
 `bin/zibel help` describes every subcommand and option, `bin/zibel JOB -help`
 one subcommand (help runs nothing and writes nothing). In short:

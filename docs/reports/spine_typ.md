@@ -1,9 +1,12 @@
-<!-- Copied from out/typ/report.md of `bin/zibel run -out /tmp/docrun` (commit aa842c0), run on 2026-12-17 on six cores of this machine (taskset -c 2-7) while a CI run used the other two; wall times are of that run only. Four of the pictures listed below are copied to docs/reports/plots and linked; the others are drawn in out/typ/plots by every run. -->
+<!-- Copied from out/typ/report.md of `PDK=ihp-sg13g2 taskset -c 0,1 bin/zibel run -out /tmp/me/doc2/out` (commit b817671), run on 2026-12-18 on two cores of this machine while a CI run used the other six; wall times are of that run only. Four of the pictures listed below are copied to docs/reports/plots and linked (from this run); the others are drawn in out/typ/plots by every run. -->
 
 # Zibel cells at typ: the spine and the BiCMOS buffers
 
-Made by `bin/zibel run -corner typ` (or `bin/zibel check` on its files);
-every figure below comes from that run's own ngspice runs.
+Made by `bin/zibel run -corner typ` (or `bin/zibel cells`, or `bin/zibel check`
+on its files); every figure below comes from that run's own ngspice runs.
+This copy: Zibel b817671, 2026-12-18T02:39:14Z, command
+`bin/zibel run -out /tmp/me/doc2/out`.  It is moved into place only when that job passed
+(a job that fails leaves its report in OUT/failed).
 
 tau = 6.820 ps (mean slope of sg13g2_inv_1's rise and fall effort lines,
 plain netlist, fastest input transition of the sweep).
@@ -12,20 +15,20 @@ plain netlist, fastest input transition of the sweep).
 
 | cell | view | arc | edge | g | p | line worst | C_in fF | sweep runs | seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | plain | A_Y | rise | 1.114 | 2.593 | 5.3 % | 2.756 | 49 | 4.4 |
-| sg13g2_inv_1 | plain | A_Y | fall | 0.886 | 2.458 | 5.0 % | 2.756 | 49 | 4.4 |
-| sg13g2_inv_1 | extracted | A_Y | rise | 1.255 | 2.831 | 4.9 % | 3.106 | 49 | 3.2 |
-| sg13g2_inv_1 | extracted | A_Y | fall | 0.999 | 2.650 | 4.5 % | 3.106 | 49 | 3.2 |
-| sg13g2_buf_8 | plain | A_X | rise | 0.369 | 7.110 | 10.1 % | 7.294 | 49 | 4.8 |
-| sg13g2_buf_8 | plain | A_X | fall | 0.296 | 8.651 | 14.6 % | 7.294 | 49 | 4.8 |
-| sg13g2_nand2_2 | plain | A_Y | rise | 0.985 | 2.647 | 6.8 % | 4.880 | 98 | 5.8 |
-| sg13g2_nand2_2 | plain | A_Y | fall | 1.499 | 3.395 | 7.4 % | 4.880 | 98 | 5.8 |
-| sg13g2_nand2_2 | plain | B_Y | rise | 1.046 | 3.147 | 5.9 % | 5.181 | 98 | 5.8 |
-| sg13g2_nand2_2 | plain | B_Y | fall | 1.591 | 4.100 | 4.5 % | 5.181 | 98 | 5.8 |
-| zibel_bicmos_x1 | plain | A_Y | rise | 0.714 | 4.530 | 64.3 % | 10.073 | 99 | 9.6 |
-| zibel_bicmos_x1 | plain | A_Y | fall | 0.971 | 2.173 | 8.2 % | 10.073 | 99 | 9.6 |
-| zibel_bicmos_x4 | plain | A_Y | rise | 0.719 | 3.600 | 42.6 % | 38.248 | 99 | 6.8 |
-| zibel_bicmos_x4 | plain | A_Y | fall | 0.914 | 2.155 | 4.1 % | 38.248 | 99 | 6.8 |
+| sg13g2_inv_1 | plain | A_Y | rise | 1.114 | 2.593 | 5.3 % | 2.756 | 49 | 5.6 |
+| sg13g2_inv_1 | plain | A_Y | fall | 0.886 | 2.458 | 5.0 % | 2.756 | 49 | 5.6 |
+| sg13g2_inv_1 | extracted | A_Y | rise | 1.255 | 2.831 | 4.9 % | 3.106 | 49 | 5.8 |
+| sg13g2_inv_1 | extracted | A_Y | fall | 0.999 | 2.650 | 4.5 % | 3.106 | 49 | 5.8 |
+| sg13g2_buf_8 | plain | A_X | rise | 0.369 | 7.110 | 10.1 % | 7.294 | 49 | 8.0 |
+| sg13g2_buf_8 | plain | A_X | fall | 0.296 | 8.651 | 14.6 % | 7.294 | 49 | 8.0 |
+| sg13g2_nand2_2 | plain | A_Y | rise | 0.985 | 2.647 | 6.8 % | 4.880 | 98 | 13.5 |
+| sg13g2_nand2_2 | plain | A_Y | fall | 1.499 | 3.395 | 7.4 % | 4.880 | 98 | 13.5 |
+| sg13g2_nand2_2 | plain | B_Y | rise | 1.046 | 3.147 | 5.9 % | 5.181 | 98 | 13.5 |
+| sg13g2_nand2_2 | plain | B_Y | fall | 1.591 | 4.100 | 4.5 % | 5.181 | 98 | 13.5 |
+| zibel_bicmos_x1 | plain | A_Y | rise | 0.714 | 4.530 | 64.3 % | 10.073 | 99 | 20.4 |
+| zibel_bicmos_x1 | plain | A_Y | fall | 0.971 | 2.173 | 8.2 % | 10.073 | 99 | 20.4 |
+| zibel_bicmos_x4 | plain | A_Y | rise | 0.719 | 3.600 | 42.6 % | 38.248 | 99 | 13.5 |
+| zibel_bicmos_x4 | plain | A_Y | fall | 0.914 | 2.155 | 4.1 % | 38.248 | 99 | 13.5 |
 
 ## Why the input-slope term
 
@@ -227,12 +230,12 @@ effort: relative error; function, sense and readers: count of misses.
 | capacitance | zibel_bicmos_x4 | plain | A | fall_capacitance | 0.0000 | 1 | pass | written 0.0373357 pF, measured 0.0373357 pF (+0.00 %) |
 | function | zibel_bicmos_x4 | plain | Y | function | 0 | 0 | pass | "!A" against 2 vectors; wrong at:  |
 | sense | zibel_bicmos_x4 | plain | A->Y | timing_sense | 0 | 0 | pass | written negative_unate, measured negative_unate |
-| library | sg13g2_inv_1 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_inv_1.lib |
-| library | sg13g2_buf_8 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_buf_8.lib |
-| library | sg13g2_nand2_2 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/sg13g2_nand2_2.lib |
-| library | zibel_bicmos_x1 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/zibel_bicmos_x1.lib |
-| library | zibel_bicmos_x4 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/plain/zibel_bicmos_x4.lib |
-| library | sg13g2_inv_1 | extracted | - | zibel_extracted_typ.lib | 0 | 0 | pass | equal to /tmp/docrun/typ/extracted/sg13g2_inv_1.lib |
+| library | sg13g2_inv_1 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/plain/sg13g2_inv_1.lib |
+| library | sg13g2_buf_8 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/plain/sg13g2_buf_8.lib |
+| library | sg13g2_nand2_2 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/plain/sg13g2_nand2_2.lib |
+| library | zibel_bicmos_x1 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/plain/zibel_bicmos_x1.lib |
+| library | zibel_bicmos_x4 | plain | - | zibel_plain_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/plain/zibel_bicmos_x4.lib |
+| library | sg13g2_inv_1 | extracted | - | zibel_extracted_typ.lib | 0 | 0 | pass | equal to /tmp/me/doc2/out/typ/extracted/sg13g2_inv_1.lib |
 | effort | sg13g2_inv_1 | plain | A->Y | g, p rise | 0.0005 | 0.05 | pass | tau 6.820 ps, g 1.114, p 2.593; worst at 0.161 pF: line 0.46145 ns, ngspice 0.46169 ns |
 | effort | sg13g2_inv_1 | plain | A->Y | g, p fall | 0.0005 | 0.05 | pass | tau 6.820 ps, g 0.886, p 2.458; worst at 0.161 pF: line 0.36997 ns, ngspice 0.37016 ns |
 | effort | sg13g2_inv_1 | extracted | A->Y | g, p rise | 0.0005 | 0.05 | pass | tau 6.820 ps, g 1.255, p 2.831; worst at 0.161 pF: line 0.46308 ns, ngspice 0.46333 ns |
@@ -287,6 +290,164 @@ effort: relative error; function, sense and readers: count of misses.
 | opensta | library | plain | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | opensta | library | extracted | - | read_liberty | 0 | 0 | pass | lines not understood:  |
 | yosys | library | plain | - | abc -liberty | 0 | 0 | pass | mapped cells: zibel_bicmos_x1 6 sg13g2_nand2_2 10; not written:  |
+| leakage | sg13g2_inv_1 | plain | !A | leakage_power | 0.0000 | 1 | pass | when "!A": written 40.6588, ngspice 40.6588 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_inv_1 | plain | A | leakage_power | 0.0000 | 1 | pass | when "A": written 54.0947, ngspice 54.0947 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_inv_1 | plain | - | cell_leakage_power | 0.0001 | 1 | pass | written 47.3768, mean of the 2 states in ngspice 47.3768 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_inv_1 | extracted | !A | leakage_power | 0.0000 | 1 | pass | when "!A": written 40.6588, ngspice 40.6588 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_inv_1 | extracted | A | leakage_power | 0.0000 | 1 | pass | when "A": written 54.0947, ngspice 54.0947 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_inv_1 | extracted | - | cell_leakage_power | 0.0001 | 1 | pass | written 47.3768, mean of the 2 states in ngspice 47.3768 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_buf_8 | plain | !A | leakage_power | 0.0000 | 1 | pass | when "!A": written 761.686, ngspice 761.686 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_buf_8 | plain | A | leakage_power | 0.0000 | 1 | pass | when "A": written 483.541, ngspice 483.541 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_buf_8 | plain | - | cell_leakage_power | 0.0001 | 1 | pass | written 622.614, mean of the 2 states in ngspice 622.614 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_nand2_2 | plain | !A&!B | leakage_power | 0.0000 | 1 | pass | when "!A&!B": written 92.9225, ngspice 92.9225 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_nand2_2 | plain | !A&B | leakage_power | 0.0000 | 1 | pass | when "!A&B": written 79.3996, ngspice 79.3996 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_nand2_2 | plain | A&!B | leakage_power | 0.0000 | 1 | pass | when "A&!B": written 74.8628, ngspice 74.8628 (unit 1pW; -0.000 %) |
+| leakage | sg13g2_nand2_2 | plain | A&B | leakage_power | 0.0000 | 1 | pass | when "A&B": written 216.376, ngspice 216.376 (unit 1pW; +0.000 %) |
+| leakage | sg13g2_nand2_2 | plain | - | cell_leakage_power | 0.0002 | 1 | pass | written 115.89, mean of the 4 states in ngspice 115.89 (unit 1pW; -0.000 %) |
+| leakage | zibel_bicmos_x1 | plain | !A | leakage_power | 0.0000 | 1 | pass | when "!A": written 173.107, ngspice 173.107 (unit 1pW; -0.000 %) |
+| leakage | zibel_bicmos_x1 | plain | A | leakage_power | 0.0000 | 1 | pass | when "A": written 216.383, ngspice 216.383 (unit 1pW; +0.000 %) |
+| leakage | zibel_bicmos_x1 | plain | - | cell_leakage_power | 0.0000 | 1 | pass | written 194.745, mean of the 2 states in ngspice 194.745 (unit 1pW; +0.000 %) |
+| leakage | zibel_bicmos_x4 | plain | !A | leakage_power | 0.0000 | 1 | pass | when "!A": written 730.641, ngspice 730.641 (unit 1pW; +0.000 %) |
+| leakage | zibel_bicmos_x4 | plain | A | leakage_power | 0.0000 | 1 | pass | when "A": written 865.523, ngspice 865.523 (unit 1pW; +0.000 %) |
+| leakage | zibel_bicmos_x4 | plain | - | cell_leakage_power | 0.0000 | 1 | pass | written 798.082, mean of the 2 states in ngspice 798.082 (unit 1pW; +0.000 %) |
+| leakage | library | plain | - | leakage_power_unit | 0 | 0 | pass | zibel_plain_typ.lib: 1pW; cell files with another unit: none |
+| leakage | library | extracted | - | leakage_power_unit | 0 | 0 | pass | zibel_extracted_typ.lib: 1pW; cell files with another unit: none |
+| limits | sg13g2_inv_1 | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_inv_1) 2.5074 |
+| limits | sg13g2_inv_1 | plain | Y | max_capacitance | 0.0000 | 1e-6 | pass | written 0.3, the least over its tables of each table's greatest index_2 0.3 |
+| limits | sg13g2_inv_1 | plain | Y | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | sg13g2_inv_1 | plain | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | sg13g2_inv_1 | plain | A->Y | cell_rise | 0.0002 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.92456 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.92454 ns (-0.00 %) |
+| limit-run | sg13g2_inv_1 | plain | A->Y | cell_fall | 0.0004 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.79123 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.79119 ns (-0.00 %) |
+| limit-run | sg13g2_inv_1 | plain | A->Y | rise_transition | 0.0018 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.44396 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.44409 ns (+0.01 %) |
+| limit-run | sg13g2_inv_1 | plain | A->Y | fall_transition | 0.0029 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.17063 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.17080 ns (+0.01 %) |
+| limits | sg13g2_inv_1 | extracted | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_inv_1) 2.5074 |
+| limits | sg13g2_inv_1 | extracted | Y | max_capacitance | 0.0000 | 1e-6 | pass | written 0.3, the least over its tables of each table's greatest index_2 0.3 |
+| limits | sg13g2_inv_1 | extracted | Y | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | sg13g2_inv_1 | extracted | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | sg13g2_inv_1 | extracted | A->Y | cell_rise | 0.0002 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.92625 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.92623 ns (-0.00 %) |
+| limit-run | sg13g2_inv_1 | extracted | A->Y | cell_fall | 0.0003 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.79271 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.79268 ns (-0.00 %) |
+| limit-run | sg13g2_inv_1 | extracted | A->Y | rise_transition | 0.0011 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.44525 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.44533 ns (+0.01 %) |
+| limit-run | sg13g2_inv_1 | extracted | A->Y | fall_transition | 0.0027 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.3 pF) 1.17143 ns; the table's corner entry (2.5074 ns, 0.3 pF) 1.17159 ns (+0.01 %) |
+| limits | sg13g2_buf_8 | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_buf_8) 2.5074 |
+| limits | sg13g2_buf_8 | plain | X | max_capacitance | 0.0000 | 1e-6 | pass | written 2.4, the least over its tables of each table's greatest index_2 2.4 |
+| limits | sg13g2_buf_8 | plain | X | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | sg13g2_buf_8 | plain | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | sg13g2_buf_8 | plain | A->X | cell_rise | 0.0095 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.21972 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.22030 ns (+0.05 %) |
+| limit-run | sg13g2_buf_8 | plain | A->X | cell_fall | 0.0110 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.03823 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.03880 ns (+0.05 %) |
+| limit-run | sg13g2_buf_8 | plain | A->X | rise_transition | 0.0048 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.21043 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.21072 ns (+0.02 %) |
+| limit-run | sg13g2_buf_8 | plain | A->X | fall_transition | 0.0110 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 0.90617 ns; the table's corner entry (2.5074 ns, 2.4 pF) 0.90667 ns (+0.06 %) |
+| limits | sg13g2_nand2_2 | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_nand2_2) 2.5074 |
+| limits | sg13g2_nand2_2 | plain | Y | max_capacitance | 0.0000 | 1e-6 | pass | written 0.6, the least over its tables of each table's greatest index_2 0.6 |
+| limits | sg13g2_nand2_2 | plain | Y | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | sg13g2_nand2_2 | plain | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limits | sg13g2_nand2_2 | plain | B | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | sg13g2_nand2_2 | plain | A->Y | cell_rise | 0.0004 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.92406 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.92402 ns (-0.00 %) |
+| limit-run | sg13g2_nand2_2 | plain | A->Y | cell_fall | 0.0001 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 2.28725 ns; the table's corner entry (2.5074 ns, 0.6 pF) 2.28724 ns (-0.00 %) |
+| limit-run | sg13g2_nand2_2 | plain | A->Y | rise_transition | 0.0024 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.44520 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.44537 ns (+0.01 %) |
+| limit-run | sg13g2_nand2_2 | plain | A->Y | fall_transition | 0.0017 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.80266 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.80281 ns (+0.01 %) |
+| limit-run | sg13g2_nand2_2 | plain | B->Y | cell_rise | 0.0004 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.92876 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.92872 ns (-0.00 %) |
+| limit-run | sg13g2_nand2_2 | plain | B->Y | cell_fall | 0.0000 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 2.20418 ns; the table's corner entry (2.5074 ns, 0.6 pF) 2.20418 ns (+0.00 %) |
+| limit-run | sg13g2_nand2_2 | plain | B->Y | rise_transition | 0.0025 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.44786 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.44804 ns (+0.01 %) |
+| limit-run | sg13g2_nand2_2 | plain | B->Y | fall_transition | 0.0017 | 1 | pass | ngspice at the written limits (2.5074 ns, 0.6 pF) 1.77627 ns; the table's corner entry (2.5074 ns, 0.6 pF) 1.77642 ns (+0.01 %) |
+| limits | zibel_bicmos_x1 | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (zibel_bicmos_x1) 2.5074 |
+| limits | zibel_bicmos_x1 | plain | Y | max_capacitance | 0.0000 | 1e-6 | pass | written 2.4, the least over its tables of each table's greatest index_2 2.4 |
+| limits | zibel_bicmos_x1 | plain | Y | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | zibel_bicmos_x1 | plain | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | zibel_bicmos_x1 | plain | A->Y | cell_rise | 0.0048 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 2.04195 ns; the table's corner entry (2.5074 ns, 2.4 pF) 2.04146 ns (-0.02 %) |
+| limit-run | zibel_bicmos_x1 | plain | A->Y | cell_fall | 0.0001 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 2.72295 ns; the table's corner entry (2.5074 ns, 2.4 pF) 2.72294 ns (-0.00 %) |
+| limit-run | zibel_bicmos_x1 | plain | A->Y | rise_transition | 0.0133 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 3.43779 ns; the table's corner entry (2.5074 ns, 2.4 pF) 3.43550 ns (-0.07 %) |
+| limit-run | zibel_bicmos_x1 | plain | A->Y | fall_transition | 0.0025 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 2.18906 ns; the table's corner entry (2.5074 ns, 2.4 pF) 2.18933 ns (+0.01 %) |
+| limits | zibel_bicmos_x4 | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (zibel_bicmos_x4) 2.5074 |
+| limits | zibel_bicmos_x4 | plain | Y | max_capacitance | 0.0000 | 1e-6 | pass | written 2.4, the least over its tables of each table's greatest index_2 2.4 |
+| limits | zibel_bicmos_x4 | plain | Y | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its tables of each table's greatest index_1 2.5074 |
+| limits | zibel_bicmos_x4 | plain | A | max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over the tables of the arcs from it of each table's greatest index_1 2.5074 |
+| limit-run | zibel_bicmos_x4 | plain | A->Y | cell_rise | 0.0108 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.05453 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.05396 ns (-0.05 %) |
+| limit-run | zibel_bicmos_x4 | plain | A->Y | cell_fall | 0.0004 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.39673 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.39670 ns (-0.00 %) |
+| limit-run | zibel_bicmos_x4 | plain | A->Y | rise_transition | 0.0128 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 1.45355 ns; the table's corner entry (2.5074 ns, 2.4 pF) 1.45262 ns (-0.06 %) |
+| limit-run | zibel_bicmos_x4 | plain | A->Y | fall_transition | 0.0027 | 1 | pass | ngspice at the written limits (2.5074 ns, 2.4 pF) 0.97198 ns; the table's corner entry (2.5074 ns, 2.4 pF) 0.97211 ns (+0.01 %) |
+| limits | library | plain | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_inv_1) 2.5074 |
+| limits | library | extracted | - | default_max_transition | 0.0000 | 1e-6 | pass | written 2.5074, the least over its cells of each cell's greatest index_1 (sg13g2_inv_1) 2.5074 |
+| stamp | sg13g2_inv_1 | plain | sg13g2_inv_1.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | sg13g2_inv_1 | plain | sg13g2_inv_1.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | sg13g2_inv_1 | plain | sg13g2_inv_1.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | sg13g2_inv_1 | plain | sg13g2_inv_1.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | sg13g2_inv_1 | plain | sg13g2_inv_1.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | sg13g2_inv_1 | extracted | sg13g2_inv_1.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | sg13g2_inv_1 | extracted | sg13g2_inv_1.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | sg13g2_inv_1 | extracted | sg13g2_inv_1.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | sg13g2_inv_1 | extracted | sg13g2_inv_1.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | sg13g2_inv_1 | extracted | sg13g2_inv_1.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | sg13g2_buf_8 | plain | sg13g2_buf_8.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | sg13g2_buf_8 | plain | sg13g2_buf_8.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | sg13g2_buf_8 | plain | sg13g2_buf_8.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | sg13g2_buf_8 | plain | sg13g2_buf_8.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | sg13g2_buf_8 | plain | sg13g2_buf_8.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | sg13g2_nand2_2 | plain | sg13g2_nand2_2.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | sg13g2_nand2_2 | plain | sg13g2_nand2_2.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | sg13g2_nand2_2 | plain | sg13g2_nand2_2.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | sg13g2_nand2_2 | plain | sg13g2_nand2_2.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | sg13g2_nand2_2 | plain | sg13g2_nand2_2.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | zibel_bicmos_x1 | plain | zibel_bicmos_x1.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | zibel_bicmos_x1 | plain | zibel_bicmos_x1.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | zibel_bicmos_x1 | plain | zibel_bicmos_x1.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | zibel_bicmos_x1 | plain | zibel_bicmos_x1.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | zibel_bicmos_x1 | plain | zibel_bicmos_x1.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | zibel_bicmos_x4 | plain | zibel_bicmos_x4.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | zibel_bicmos_x4 | plain | zibel_bicmos_x4.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | zibel_bicmos_x4 | plain | zibel_bicmos_x4.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | zibel_bicmos_x4 | plain | zibel_bicmos_x4.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | zibel_bicmos_x4 | plain | zibel_bicmos_x4.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | library | plain | zibel_plain_typ.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | library | plain | zibel_plain_typ.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | library | plain | zibel_plain_typ.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | library | plain | zibel_plain_typ.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | library | plain | zibel_plain_typ.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| stamp | library | extracted | zibel_extracted_typ.lib | Zibel | 0 | 0 | pass | the stamp names the name Zibel |
+| stamp | library | extracted | zibel_extracted_typ.lib | revision | 0 | 0 | pass | the stamp names a revision (after "revision") |
+| stamp | library | extracted | zibel_extracted_typ.lib | date | 0 | 0 | pass | the stamp names a date YYYY-MM-DD |
+| stamp | library | extracted | zibel_extracted_typ.lib | corner | 0 | 0 | pass | the stamp names the corner typ (after "corner") |
+| stamp | library | extracted | zibel_extracted_typ.lib | command | 0 | 0 | pass | the stamp names a command of Zibel (after "command", on its line) |
+| power | sg13g2_inv_1 | plain | u1 in=0 | leakage | 0.0000 | 0.01 | pass | in state !A: OpenSTA 4.06588e-11 W, written 40.6588 (unit 1pW; +0.000 %) |
+| power | sg13g2_nand2_2 | plain | u2 in=0 | leakage | 0.0000 | 0.01 | pass | in state A&B: OpenSTA 2.16376e-10 W, written 216.376 (unit 1pW; +0.000 %) |
+| power | sg13g2_buf_8 | plain | u3 in=0 | leakage | 0.0000 | 0.01 | pass | in state !A: OpenSTA 7.61686e-10 W, written 761.686 (unit 1pW; +0.000 %) |
+| power | sg13g2_inv_1 | plain | u4 in=0 | leakage | 0.0000 | 0.01 | pass | in state !A: OpenSTA 4.06588e-11 W, written 40.6588 (unit 1pW; +0.000 %) |
+| power | chain4 | plain | in=0 | leakage, written states | 0.0000 | 0.01 | pass | OpenSTA 1.05938e-09 W, sum of the written states 1.05938e-09 W (+0.000 %) |
+| power | chain4 | plain | in=0 | leakage, ngspice states | 0.0000 | 0.01 | pass | OpenSTA 1.05938e-09 W, sum of the sign-off's operating points of the states 1.05938e-09 W (+0.000 %) |
+| power | sg13g2_inv_1 | plain | u1 in=1 | leakage | 0.0000 | 0.01 | pass | in state A: OpenSTA 5.40947e-11 W, written 54.0947 (unit 1pW; +0.000 %) |
+| power | sg13g2_nand2_2 | plain | u2 in=1 | leakage | 0.0000 | 0.01 | pass | in state !A&B: OpenSTA 7.93996e-11 W, written 79.3996 (unit 1pW; -0.000 %) |
+| power | sg13g2_buf_8 | plain | u3 in=1 | leakage | 0.0000 | 0.01 | pass | in state A: OpenSTA 4.83541e-10 W, written 483.541 (unit 1pW; +0.000 %) |
+| power | sg13g2_inv_1 | plain | u4 in=1 | leakage | 0.0000 | 0.01 | pass | in state A: OpenSTA 5.40947e-11 W, written 54.0947 (unit 1pW; +0.000 %) |
+| power | chain4 | plain | in=1 | leakage, written states | 0.0000 | 0.01 | pass | OpenSTA 6.7113e-10 W, sum of the written states 6.7113e-10 W (+0.000 %) |
+| power | chain4 | plain | in=1 | leakage, ngspice states | 0.0000 | 0.01 | pass | OpenSTA 6.7113e-10 W, sum of the sign-off's operating points of the states 6.7113e-10 W (+0.000 %) |
+
+## Leakage power per input state
+
+The DC power drawn from the VDD pin at the operating point of the cell
+alone (templates/leakage.sp.tmpl), written as leakage_power with its
+when, and their mean as cell_leakage_power.
+
+| cell | view | state | pW |
+|---|---|---|---|
+| sg13g2_inv_1 | plain | !A | 40.66 |
+| sg13g2_inv_1 | plain | A | 54.09 |
+| sg13g2_inv_1 | plain | mean (cell_leakage_power) | 47.38 |
+| sg13g2_inv_1 | extracted | !A | 40.66 |
+| sg13g2_inv_1 | extracted | A | 54.09 |
+| sg13g2_inv_1 | extracted | mean (cell_leakage_power) | 47.38 |
+| sg13g2_buf_8 | plain | !A | 761.7 |
+| sg13g2_buf_8 | plain | A | 483.5 |
+| sg13g2_buf_8 | plain | mean (cell_leakage_power) | 622.6 |
+| sg13g2_nand2_2 | plain | !A&!B | 92.92 |
+| sg13g2_nand2_2 | plain | !A&B | 79.4 |
+| sg13g2_nand2_2 | plain | A&!B | 74.86 |
+| sg13g2_nand2_2 | plain | A&B | 216.4 |
+| sg13g2_nand2_2 | plain | mean (cell_leakage_power) | 115.9 |
+| zibel_bicmos_x1 | plain | !A | 173.1 |
+| zibel_bicmos_x1 | plain | A | 216.4 |
+| zibel_bicmos_x1 | plain | mean (cell_leakage_power) | 194.7 |
+| zibel_bicmos_x4 | plain | !A | 730.6 |
+| zibel_bicmos_x4 | plain | A | 865.5 |
+| zibel_bicmos_x4 | plain | mean (cell_leakage_power) | 798.1 |
 
 ## Pin capacitance beside the kit's figures
 
