@@ -37,7 +37,9 @@ namespace eval clitest {
     variable cases [file join $root tests cases cli]
     variable zibel [file join $root bin zibel]
     variable tmp [file join /tmp zibel-cli-test-[pid]]
-    variable pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    # The kit's root as the machine sets it: the tests that need the kit
+    # fail with Tcl's own error when PDK_ROOT is not set.
+    variable pdkRoot $::env(PDK_ROOT)
     variable count 0
     file delete -force $tmp
     file mkdir $tmp

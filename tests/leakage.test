@@ -425,14 +425,14 @@ test leakage-4.2 {leakjobs: the deck holds the inputs at the state's rails, VDD 
     set d [dict get [lindex [zibel::char leakjobs $sub $logic [zibel::spec corner typ]] 2] deck]
     # The deck's own elements: outside the .subckt and the .control block.
     set elems {}
-    set skip 0
+    set inside 0
     foreach line [split $d \n] {
 	set w [string tolower [lindex $line 0]]
 	if {$w in {.subckt .control}} {
-	    set skip 1
+	    set inside 1
 	} elseif {$w in {.ends .endc}} {
-	    set skip 0
-	} elseif {!$skip && $w ne {} && ![string match {[*.]*} $w]} {
+	    set inside 0
+	} elseif {!$inside && $w ne {} && ![string match {[*.]*} $w]} {
 	    lappend elems $line
 	}
     }

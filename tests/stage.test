@@ -190,6 +190,21 @@ test stage-1.8 {a garbled stamp file is an error that names it} -body {
     list $code [string match "*[file join $out typ stamp.txt]*" $msg]
 } -result {1 1}
 
+test stage-1.9 {on commit the text files of the parts built name the place they move to, not the stage; decks under runs/ and parts not built keep their text} -body {
+    set out [stagetest::Dir out]
+    stagetest::Old $out typ
+    stagetest::Put [file join $out typ bicmos report.md] "old [file join $out .stage-1 typ]\n"
+    set st [zibel::stage begin $out {{typ cells}}]
+    set s [zibel::stage dir $st]
+    stagetest::Put [file join $s typ checks.txt] "row [file join $s typ plain x.lib]\n"
+    stagetest::Put [file join $s typ data x.dict] "netlist [file join $s typ netlists x.spice]\n"
+    stagetest::Put [file join $s typ runs x w1 a.sp] "* [file join $s typ runs x]\n"
+    zibel::stage commit $st
+    list [stagetest::Get [file join $out typ checks.txt]] [stagetest::Get [file join $out typ data x.dict]] \
+	[stagetest::Get [file join $out typ runs x w1 a.sp]] [stagetest::Get [file join $out typ bicmos report.md]]
+} -match glob -result [list "row */out/typ/plain/x.lib\n" "netlist */out/typ/netlists/x.spice\n" \
+			    "* */out/.stage-*/typ/runs/x\n" "old */out/.stage-1/typ\n"]
+
 # --- 2. real jobs ----------------------------------------------------------
 
 variable realOut [stagetest::Dir real]

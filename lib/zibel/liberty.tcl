@@ -507,11 +507,7 @@ proc zibel::liberty::Leakage {c} {
     set ins [dict get $c logic inputs]
     set want {}
     foreach v [zibel::cell vectors $ins] {
-	set t {}
-	dict for {p b} $v {
-	    lappend t [expr {$b ? $p : "!$p"}]
-	}
-	lappend want [join $t &]
+	lappend want [zibel::cell term $v]
     }
     set seen {}
     foreach s [dict get $c leakage] {
@@ -525,8 +521,7 @@ proc zibel::liberty::Leakage {c} {
 	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
 		"char result of $cell: leakage state \"$when\" is there twice"
 	}
-	if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-	    || $value < 0 || $value > 1.7976931348623157e308} {
+	if {![zibel::run number $value] || $value < 0} {
 	    return -code error -errorcode [list ZIBEL DATA [dict get $c cell]] \
 		"char result of $cell: leakage of state \"$when\" is \"$value\",\
 		not a finite power of 0 W or more"

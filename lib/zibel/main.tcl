@@ -35,6 +35,9 @@ proc zibel::main {cmd out corner {cells {}}} {
 	puts stderr "zibel: sg13g2_inv_1 is characterised too: its effort lines give tau"
 	set cells [list sg13g2_inv_1 {*}$cells]
     }
+    if {$cmd eq "hbt" && $corner eq {}} {
+	set corner [zibel::hbt corners]
+    }
     # (In namespace zibel, "file" would be zibel::file.)
     set out [::file normalize $out]
     lassign [zibel::main::Plan $cmd $corner] builds seeds
@@ -53,7 +56,6 @@ proc zibel::main {cmd out corner {cells {}}} {
 	puts stderr "zibel: $cmd did not pass: [zibel::stage fail $st]"
 	return $status
     }
-    zibel::main::Relocate $dir $out $builds
     foreach place [zibel::stage commit $st] {
 	puts stderr "zibel: $cmd passed; its results are in place in $place"
     }
@@ -83,7 +85,7 @@ proc zibel::main::Shown {path} {
 
 # zibel::main::Plan --
 #	What a job builds and what it reads of the results in place.
-# Arguments: cmd, corner.
+# Arguments: cmd, corner (for hbt, a list of corners).
 # Result: {builds seeds}, each a list of {corner part} (zibel::stage).
 proc zibel::main::Plan {cmd corner} {
     switch -- $cmd {
@@ -107,9 +109,6 @@ proc zibel::main::Plan {cmd corner} {
 	    return [list [list [list $corner bicmos]] {}]
 	}
 	hbt {
-	    if {$corner eq {}} {
-		set corner [zibel::hbt corners]
-	    }
 	    foreach c $corner {
 		zibel::hbt corner $c
 	    }
@@ -146,9 +145,6 @@ proc zibel::main::Job {cmd out corner cells} {
 	    return 0
 	}
 	hbt {
-	    if {$corner eq {}} {
-		set corner [zibel::hbt corners]
-	    }
 	    return [hbt $out $corner]
 	}
 	check {
@@ -161,42 +157,6 @@ proc zibel::main::Job {cmd out corner cells} {
 	}
     }
     return -code error -errorcode [list ZIBEL USAGE $cmd] "unknown job $cmd"
-}
-
-# zibel::main::Relocate --
-#	Rewrites the stage's folder name in the text files of the parts
-#	built (reports, check rows, results) as the folder they move to;
-#	decks and logs under runs/ keep the names they were run with.
-# Arguments: dir, the stage; out; builds.
-proc zibel::main::Relocate {dir out builds} {
-    foreach cp $builds {
-	lassign $cp corner part
-	set base [file join $dir $corner]
-	set todo [list $base]
-	while {[llength $todo]} {
-	    set d [lindex $todo 0]
-	    set todo [lrange $todo 1 end]
-	    foreach p [glob -nocomplain -directory $d *] {
-		set rel [string range $p [string length $base/] end]
-		if {[file isdirectory $p]} {
-		    if {$rel ne "runs"} {
-			lappend todo $p
-		    }
-		    continue
-		}
-		if {[zibel::stage partof $rel] ne $part
-		    || [file extension $p] ni {.md .txt .dict .tsv}} {
-		    continue
-		}
-		set f [open $p r]
-		set t [read $f]
-		close $f
-		if {[string first $dir $t] >= 0} {
-		    zibel::file write $p [string map [list $dir $out] $t]
-		}
-	    }
-	}
-    }
 }
 
 # zibel::main::signoff --

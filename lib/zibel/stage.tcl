@@ -23,6 +23,7 @@
 #	A stage is a dict out dir builds (list of {corner part}).
 
 package require zibel::stamp
+package require zibel::file
 
 namespace eval zibel::stage {
     namespace export begin dir commit fail parts partof stamps leftovers
@@ -221,10 +222,50 @@ proc zibel::stage::Unlock {stage} {
     }
 }
 
+# zibel::stage::Relocate --
+#	Names the place the files of a stage move to: the stage's folder is
+#	written as OUT in the text files of the parts built (reports, check
+#	rows, results: .md .txt .dict .tsv); decks and logs under runs/ keep
+#	the names they were run with.
+# Arguments: stage.
+proc zibel::stage::Relocate {stage} {
+    set dir [dict get $stage dir]
+    set out [dict get $stage out]
+    foreach cp [dict get $stage builds] {
+	lassign $cp corner part
+	set base [file join $dir $corner]
+	foreach rel [Members $base $part] {
+	    set todo [list $rel]
+	    while {[llength $todo]} {
+		set todo [lassign $todo r]
+		set p [file join $base $r]
+		if {[file isdirectory $p]} {
+		    if {[lindex [file split $r] 0] ne "runs"} {
+			foreach q [glob -nocomplain -tails -directory $p *] {
+			    lappend todo [file join $r $q]
+			}
+		    }
+		    continue
+		}
+		if {[file extension $p] ni {.md .txt .dict .tsv}} {
+		    continue
+		}
+		set f [open $p r]
+		set t [read $f]
+		close $f
+		if {[string first $dir $t] >= 0} {
+		    zibel::file write $p [string map [list $dir $out] $t]
+		}
+	    }
+	}
+    }
+}
+
 # zibel::stage::commit --
-#	Moves the parts that a job built into place: per corner, a new
-#	corner folder is made of the stage's parts and the parts in place
-#	that the job did not build, and renamed over the old one.
+#	Moves the parts that a job built into place: their text files name
+#	the place (Relocate), then per corner a new corner folder is made of
+#	the stage's parts and the parts in place that the job did not build,
+#	and renamed over the old one.
 # Arguments: stage.
 # Result: list of the corner folders replaced.
 proc zibel::stage::commit {stage} {
@@ -236,6 +277,7 @@ proc zibel::stage::commit {stage} {
 	lassign $cp corner part
 	dict lappend byCorner $corner $part
     }
+    Relocate $stage
     set done {}
     dict for {corner built} $byCorner {
 	set new [file join $dir $corner]
