@@ -1,8 +1,8 @@
 # dcalc.tcl --
 #
-#	OpenSTA script of zibel::sta lookup (lib/zibel/sta.tcl): the delay
-#	calculator's values of one arc of one cell instance at a list of
-#	points.  Run as
+#	OpenSTA script of zibel::sta lookup
+#	(lib/zibel/check/cells/stalookup.tcl): the delay calculator's values
+#	of one arc of one cell instance at a list of points.  Run as
 #	    sta -no_init -exit dcalc.tcl
 #	with these environment variables:
 #	    ZIBEL_LIBS     Tcl list of Liberty files

@@ -1,11 +1,11 @@
 # path.tcl --
 #
-#	OpenSTA script of zibel::sta path (lib/zibel/sta.tcl): times the path
-#	from one input port to one output port for a rising and a falling
-#	edge at the input, with the constraints of an SDC file (Zibel
-#	specification, section 4.6: sta/chain.sdc), then prints the delay
-#	calculation of every stage of each path: report_checks for the path,
-#	report_dcalc per stage.  No parasitics are read and no derate is
+#	OpenSTA script of zibel::sta path (lib/zibel/check/path/stapath.tcl):
+#	times the path from one input port to one output port for a rising and
+#	a falling edge at the input, with the constraints of an SDC file
+#	(Zibel specification, section 4.6: sta/chain.sdc), then prints the
+#	delay calculation of every stage of each path: report_checks for the
+#	path, report_dcalc per stage.  No parasitics are read and no derate is
 #	set.  Run as
 #	    sta -no_init -exit path.tcl
 #	with these environment variables:

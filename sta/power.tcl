@@ -1,12 +1,13 @@
 # power.tcl --
 #
-#	OpenSTA script of zibel::sta power (lib/zibel/check/sta.tcl): the
-#	power report of a netlist with one input port held at each of a list
-#	of constants by set_case_analysis, so that every pin of the netlist
-#	is a constant and each instance's leakage is that of one input state
-#	(how OpenSTA weighs leakage_power groups is told in the header of
-#	lib/zibel/check/rulecheck.tcl).  No parasitics, no clock, no activity
-#	file.  Run as
+#	OpenSTA script of zibel::sta power
+#	(lib/zibel/check/rules/stapower.tcl): the power report of a netlist
+#	with one input port held at each of a list of constants by
+#	set_case_analysis, so that every pin of the netlist is a constant and
+#	each instance's leakage is that of one input state (how OpenSTA weighs
+#	leakage_power groups is told in the header of
+#	lib/zibel/check/rules/power.tcl).  No parasitics, no clock, no
+#	activity file.  Run as
 #	    sta -no_init -exit power.tcl
 #	with these environment variables:
 #	    ZIBEL_LIBS     Tcl list of Liberty files

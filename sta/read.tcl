@@ -1,7 +1,8 @@
 # read.tcl --
 #
-#	OpenSTA script of zibel::sta readcheck (lib/zibel/sta.tcl): reads one
-#	Liberty file and names the library and its cells.  Run as
+#	OpenSTA script of zibel::sta readcheck
+#	(lib/zibel/check/readers/staread.tcl): reads one Liberty file and
+#	names the library and its cells.  Run as
 #	    sta -no_init -exit read.tcl
 #	with the environment variable ZIBEL_LIBERTY holding the file's path.
 #	A reader error is caught and printed as OpenSTA words it, so that the

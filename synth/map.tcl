@@ -1,8 +1,9 @@
 # map.tcl --
 #
-#	Yosys script of zibel::yosys map (lib/zibel/yosys.tcl): maps a small
-#	design onto the cells of Liberty files Zibel writes (Zibel
-#	specification, section 4.2) with ABC, and reports the area.  Run as
+#	Yosys script of zibel::yosys map (lib/zibel/check/readers/yosys.tcl):
+#	maps a small design onto the cells of Liberty files Zibel writes
+#	(Zibel specification, section 4.2) with ABC, and reports the area.
+#	Run as
 #	    yosys -c map.tcl
 #	with these environment variables:
 #	    ZIBEL_LIBS     Tcl list of Liberty files

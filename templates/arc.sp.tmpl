@@ -16,11 +16,11 @@ vin @INNODE@ 0 pwl(0 0 1n 0 1.1n @VDD@)
 cl @OUTNODE@ 0 1f
 .control
 set num_threads=1
-let ramp = @SLEW@e-9 / (@SLEW_HI@ - @SLEW_LO@)
-let vth_in = @VDD@ * @IN_TH@
-let vth_out = @VDD@ * @OUT_TH@
-let vlo = @VDD@ * @SLEW_LO@
-let vhi = @VDD@ * @SLEW_HI@
+let ramp = @RAMP@e-9
+let vth_in = @VTHIN@
+let vth_out = @VTHOUT@
+let vlo = @VLO@
+let vhi = @VHI@
 let k = 0
 foreach c @LOADS@
   alter cl = $c

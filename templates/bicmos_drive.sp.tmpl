@@ -11,15 +11,7 @@
 *   s1, s2     output transition between the slew thresholds
 *   v0 v1 v2   the output before each input edge and at the end, for the
 *              caller to check that it settled at a rail
-@MODELS@
-@SUBCKT@
-vdd vdd 0 @VDD@
-vss vss 0 0
-vin @INNODE@ 0 pwl(0 @VDD@ @T1@ @VDD@ @T2@ 0 @T3@ 0 @T4@ @VDD@)
-@INST@
-cl @OUTNODE@ 0 @CLOAD@
-.control
-set num_threads=1
+@include fragments/bicmos_bench.sp.tmpl@
 tran 0.1p @TEND@ 0 @TMAX@
 meas tran d1 trig v(@INNODE@) val=@VTHIN@ fall=1 targ v(@OUTNODE@) val=@VTHOUT@ cross=1
 meas tran d2 trig v(@INNODE@) val=@VTHIN@ rise=1 targ v(@OUTNODE@) val=@VTHOUT@ cross=2

@@ -28,15 +28,7 @@
 *                     ie1 (both as ngspice gives them: into the terminal),
 *                     Q1's base-emitter voltage vbe1, Q2's collector
 *                     current ic2.  The caller integrates them.
-@MODELS@
-@SUBCKT@
-vdd vdd 0 @VDD@
-vss vss 0 0
-vin @INNODE@ 0 pwl(0 @VDD@ @T1@ @VDD@ @T2@ 0 @T3@ 0 @T4@ @VDD@)
-@INST@
-cl @OUTNODE@ 0 @CLOAD@
-.control
-set num_threads=1
+@include fragments/bicmos_bench.sp.tmpl@
 save all @@Q1@[ic] @@Q1@[ie] @@Q2@[ic]
 tran 0.1p @TEND@ 0 @TMAX@
 let vo = v(@OUTNODE@)

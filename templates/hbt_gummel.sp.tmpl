@@ -8,8 +8,8 @@
 * converges); each point prints Vbe, Ic and Ib.  Options: @OPTIONS@.  The
 * defaults (1e-12) distort the base current below 0.5 V.  gmin 1e-18 keeps
 * it right; abstol 1e-18 made the operating point fail at -40 C (Nx = 9)
-* where 1e-15 did not, and moved currents by about 1 % only below 1e-15 A
-* (the fits use none below a hundred times abstol).  With self-heating on,
+* where 1e-15 did not, and moves only currents below 1e-15 A (the fits use
+* none below a hundred times abstol).  With self-heating on,
 * at 125 C, gmin 1e-18 gave negative collector currents below 0.4 V and
 * 1e-15 did not.
 @MODELS@

@@ -12,11 +12,8 @@
 #	Grid builds a table from points on a grid and fails on a missing
 #	point.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require zibel
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require zibel
 
 namespace eval benchtest {
     variable tmp [file join /tmp zibel-bench-test-[pid]]
@@ -63,24 +60,6 @@ proc benchtest::Stamp {out} {
     }
 }
 
-# benchtest::Slurp --
-# Result: the text of a file.
-proc benchtest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# benchtest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc benchtest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # benchtest::Rows --
 #	The rows of the Markdown table in a report whose header starts with
@@ -119,11 +98,11 @@ proc benchtest::Keep {name cmd code result op} {
 
 namespace eval benchtest {
     # The bench's inputs, as it takes them: the brute-force points
-    # (zibel::char::Points), the unseen points and the sign-off's direct
+    # (zibel::char points), the unseen points and the sign-off's direct
     # runs there (zibel::check unseenpoints, reference).
     variable kept {}
     variable traced {
-	::zibel::char::Points points
+	::zibel::char::points points
 	::zibel::check::unseenpoints unseen
 	::zibel::check::reference reference
     }
@@ -133,12 +112,12 @@ namespace eval benchtest {
     variable before [Stamp $out]
     Copy $out $copy
     variable t0 [clock milliseconds]
-    variable report [zibel::bench run $copy typ]
+    variable report [zibel::bench run [zibeltest::corner typ $copy]]
     foreach {cmd name} $traced {
 	trace remove execution $cmd leave [list benchtest::Keep $name]
     }
     variable seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-    variable text [Slurp $report]
+    variable text [zibeltest::slurp $report]
 }
 
 test bench-1.1 {run returns OUT/typ/bench.md of the copy; the project's out/ is not changed} -body {
@@ -179,7 +158,7 @@ test bench-1.4 {the ratios: two numbers, transients the plain inverter's over 49
 #	from the text: index_1, index_2 and the rows of values.
 # Result: {index_1 index_2 rows}; an error when the table is not there.
 proc benchtest::Written {file type} {
-    set text [Slurp $file]
+    set text [zibeltest::slurp $file]
     set at [string first "$type (" $text]
     if {$at < 0} {
 	error "$file: no $type table"
@@ -328,13 +307,13 @@ test bench-2.2 {Grid: a load that differs by rounding only still finds its point
 
 test bench-2.3 {Grid: a missing grid point is ZIBEL BENCH GRID naming it} -body {
     set pts {{0.1 0.01 1.0} {0.1 0.05 2.0} {0.2 0.01 4.0}}
-    benchtest::Failure {zibel::bench::Grid $pts {0.1 0.2} {0.01 0.05}}
-} -result {{ZIBEL BENCH GRID} {no brute-force point at 0.2 ns, 0.05 pF}}
+    zibel::bench::Grid $pts {0.1 0.2} {0.01 0.05}
+} -returnCodes error -errorCode {ZIBEL BENCH GRID} -result {no brute-force point at 0.2 ns, 0.05 pF}
 
 test bench-2.4 {Grid: a point at a load off the grid by more than rounding is missing} -body {
     set pts {{0.1 0.01 1.0} {0.1 0.0501 2.0}}
-    lindex [benchtest::Failure {zibel::bench::Grid $pts {0.1} {0.01 0.05}}] 0
-} -result {ZIBEL BENCH GRID}
+    zibel::bench::Grid $pts {0.1} {0.01 0.05}
+} -returnCodes error -errorCode {ZIBEL BENCH GRID} -match glob -result *
 
 file delete -force $benchtest::tmp
 cleanupTests

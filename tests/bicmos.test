@@ -1,14 +1,16 @@
 # bicmos.test --
 #
-#	Tests of zibel::bicmos (lib/zibel/bicmos.tcl), the BiCMOS buffers
-#	against the kit's drivers:
+#	Tests of zibel::bicmos (lib/zibel/bicmos/*.tcl), the BiCMOS buffers
+#	against the kit's drivers, and of zibel::wave
+#	(lib/zibel/bicmos/wave.tcl), the arithmetic on sampled curves:
 #	    resize     the subckt rewriter: widths, finger counts and Nx
 #	               written, a line's missing parameter added, an
 #	               instance the subckt does not hold refused, a key or
 #	               value its device does not take refused; the sizing
 #	               sweep's rows keep the totals, and the row the cell
 #	               file chose gives the file's own widths
-#	    crossings  made-up delays: the buffer first faster then slower
+#	    crossings  (zibel::wave) made-up delays: the buffer first faster
+#	               then slower
 #	               and the reverse (one crossing each, at a place
 #	               written in the test from the straight line in log
 #	               load), no crossing, two crossings,
@@ -20,21 +22,29 @@
 #	               a start between samples); an output that does not
 #	               cross refused
 #	    vd, f0     V_D and f0 on made-up numbers
-#	    errors     an unknown cell and an unknown corner; a level off
-#	               its rail and a missing figure name the deck
+#	    errors     an unknown cell; an unknown corner refused at the
+#	               job's boundary before any run; a level off its rail
+#	               and a missing figure name the deck
+#	    decks      the edge and driver decks take their levels and ramp
+#	               from zibel::stim edge and share one bench block
+#	               (templates/fragments/bicmos_bench.sp.tmpl); interp,
+#	               integral and crossing of zibel::wave
 #	    ngspice    the test's own deck (tests/cases/bicmos/ammeter_x1.sp:
 #	               0 V sources in Q1's emitter and Q2's collector); one
-#	               zibel::bicmos run at typ into a temporary folder,
+#	               zibel::bicmos run at typ into a temporary folder (the
+#	               corner dict built as the job's boundary builds it),
 #	               judged on physical ranges (V_D, f0, rails, x4 against
 #	               x1), its report, pictures and figures file, and the
 #	               sizing row of the cell file against the reference run
 #	Every file is written under a fresh folder in /tmp; nothing goes into
 #	the project's out/.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::bicmos
+package require zibel::wave
+package require zibel::spec
+package require zibel::kit
+package require zibel::stim
 
 namespace eval bicmost {
     variable here [file dirname [file normalize [info script]]]
@@ -48,44 +58,7 @@ namespace eval bicmost {
     variable signature [binary format H* 89504e470d0a1a0a]
 }
 
-# bicmost::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc bicmost::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# bicmost::Near --
-#	customMatch "near": the expected result is a list of {value tol}
-#	pairs, the actual a list of as many items; each number must lie
-#	within tol times |value| of value (within tol when value is 0); a
-#	value that is not a number must be equal.
-proc bicmost::Near {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	lassign $e v tol
-	if {![string is double -strict $v]} {
-	    if {$a ne $v} {
-		return 0
-	    }
-	    continue
-	}
-	if {![string is double -strict $a]} {
-	    return 0
-	}
-	set lim [expr {$v == 0 ? $tol : $tol * abs($v)}]
-	if {abs($a - $v) > $lim} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch near bicmost::Near
+customMatch near zibeltest::near
 
 # bicmost::Dir --
 # Result: a fresh folder under the test's temporary folder.
@@ -95,15 +68,6 @@ proc bicmost::Dir {} {
     set d [file join $tmp d[incr count]]
     file mkdir $d
     return $d
-}
-
-# bicmost::Slurp --
-# Result: the text of a file.
-proc bicmost::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
 }
 
 # bicmost::X1 --
@@ -135,6 +99,20 @@ proc bicmost::Param {sub inst name} {
     error "$inst has no $name"
 }
 
+# bicmost::Corner --
+#	A corner dict as the job's boundary (zibel::main) builds it: the
+#	corner table's row, the corner's output folder and the kit Liberty
+#	header.
+# Arguments: out, the output folder; name, a corner.
+# Result: the corner dict.
+proc bicmost::Corner {out name} {
+    set c [zibel::spec corner $name]
+    dict set c out $out
+    dict set c dir [file join $out $name]
+    dict set c header [zibel::kit header $c]
+    return $c
+}
+
 # bicmost::Figures --
 #	One zibel::bicmos run at typ into a temporary folder, once.
 # Result: dict out fig (the returned figures), or dict out error.
@@ -142,7 +120,7 @@ proc bicmost::Figures {} {
     variable figures
     if {![info exists figures]} {
 	set out [file join [Dir] out]
-	if {[catch {zibel::bicmos run $out typ} fig opt]} {
+	if {[catch {zibel::bicmos run [Corner $out typ]} fig opt]} {
 	    set figures [dict create out $out error "$fig ([dict get $opt -errorcode])"]
 	} else {
 	    set figures [dict create out $out fig $fig]
@@ -177,8 +155,9 @@ test bicmos-1.2 {resize: Nx of both npn13G2 written in the lines and the bjt lis
 } -result {{XQ1 VDD b1 Y VSS npn13G2 Nx=2} {XQ2 Y b2 VSS VSS npn13G2 Nx=2} {2 2} 1}
 
 test bicmos-1.3 {resize: an instance the subckt does not hold is refused} -body {
-    bicmost::Failure {zibel::bicmos resize [bicmost::X1] {XMN9 {w 1.0}}}
-} -match glob -result {{ZIBEL BICMOS INSTANCE zibel_bicmos_x1 XMN9} {zibel_bicmos_x1 (*zibel_bicmos_x1.spice) holds no instance XMN9: it holds XMP1, XMN1, XMN2, XMN3, XMP2, XMN4, XQ1, XQ2}}
+    zibel::bicmos resize [bicmost::X1] {XMN9 {w 1.0}}
+} -returnCodes error -errorCode {ZIBEL BICMOS INSTANCE zibel_bicmos_x1 XMN9} -match glob \
+    -result {zibel_bicmos_x1 (*zibel_bicmos_x1.spice) holds no instance XMN9: it holds XMP1, XMN1, XMN2, XMN3, XMP2, XMN4, XQ1, XQ2}
 
 test bicmos-1.4 {resize: keys and values a device does not take are refused} -body {
     set out {}
@@ -186,7 +165,7 @@ test bicmos-1.4 {resize: keys and values a device does not take are refused} -bo
 	{XQ1 {w 1.0}} {XMN1 {Nx 2}} {XQ1 {Nx 11}} {XQ1 {Nx 1.5}} {XMN1 {w -0.3}}
 	{XMN1 {w nan}} {XMN1 {ng 0}} {XMN1 {ng 1.5}} {XMN1 {w}} {XMN1 {}}
     } {
-	lappend out [lrange [lindex [bicmost::Failure {zibel::bicmos resize [bicmost::X1] $ch}] 0] 0 2]
+	lappend out [lrange [lindex [zibeltest::failure {zibel::bicmos resize [bicmost::X1] $ch}] 0] 0 2]
     }
     lsort -unique $out
 } -result {{ZIBEL BICMOS INSTANCE}}
@@ -242,8 +221,8 @@ test bicmos-1.7 {sizes: every row of the sweep keeps 4.48 um PMOS and 2.96 um NM
 } -result {}
 
 test bicmos-1.8 {sizes: a share outside 0..1 or an MN2 that leaves MN4 nothing is refused} -body {
-    list [lindex [bicmost::Failure {zibel::bicmos sizes 1.0 0.3 1}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos sizes 0.25 2.66 1}] 0]
+    list [lindex [zibeltest::failure {zibel::bicmos sizes 1.0 0.3 1}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos sizes 0.25 2.66 1}] 0]
 } -result {{ZIBEL BICMOS SIZE} {ZIBEL BICMOS SIZE}}
 
 # ------------------------------------------------------------- crossings
@@ -251,16 +230,16 @@ test bicmos-1.8 {sizes: a share outside 0..1 or an MN2 that leaves MN4 nothing i
 test bicmos-2.1 {crossings: buffer first faster, then slower (one loss, in log load)} -body {
     # d = a - b = {-1 -1 5 80}: the sign changes between 10 and 100, at
     # ln x = ln 10 + ln 10 * 1/6.
-    set c [zibel::bicmos crossings {1 10 100 1000} {1 2 10 100} {2 3 5 20}]
-    set f [zibel::bicmos faster {1 10 100 1000} {1 2 10 100} {2 3 5 20}]
+    set c [zibel::wave crossings {1 10 100 1000} {1 2 10 100} {2 3 5 20}]
+    set f [zibel::wave faster {1 10 100 1000} {1 2 10 100} {2 3 5 20}]
     list [llength $c] [dict get [lindex $c 0] sense] [dict get [lindex $c 0] at] \
 	[llength $f] {*}[lindex $f 0]
 } -match near -result [list {1 0} {loss 0} [list [expr {10 ** (1 + 1.0 / 6)}] 1e-12] {1 0} {1 0} \
     [list [expr {10 ** (1 + 1.0 / 6)}] 1e-12]]
 
 test bicmos-2.2 {crossings: the reverse, buffer first slower then faster (one gain)} -body {
-    set c [zibel::bicmos crossings {1 10 100 1000} {2 3 5 20} {1 2 10 100}]
-    set f [zibel::bicmos faster {1 10 100 1000} {2 3 5 20} {1 2 10 100}]
+    set c [zibel::wave crossings {1 10 100 1000} {2 3 5 20} {1 2 10 100}]
+    set f [zibel::wave faster {1 10 100 1000} {2 3 5 20} {1 2 10 100}]
     list [llength $c] [dict get [lindex $c 0] sense] [dict get [lindex $c 0] at] \
 	[llength $f] {*}[lindex $f 0]
 } -match near -result [list {1 0} {gain 0} [list [expr {10 ** (1 + 1.0 / 6)}] 1e-12] {1 0} \
@@ -270,52 +249,52 @@ test bicmos-2.3 {crossings: a buffer slower everywhere never beats it, and the r
     set xs {0.001 0.01 0.1 1}
     set a {3 4 5 6}
     set b {1 2 3 4}
-    set v [dict create crossings [zibel::bicmos crossings $xs $a $b] \
-	faster [zibel::bicmos faster $xs $a $b]]
+    set v [dict create crossings [zibel::wave crossings $xs $a $b] \
+	faster [zibel::wave faster $xs $a $b]]
     list [dict get $v crossings] [dict get $v faster] \
 	[zibel::bicmos::Say buf other rise $v load 0.001 1] \
-	[zibel::bicmos faster $xs $b $a]
+	[zibel::wave faster $xs $b $a]
 } -result {{} {} {buf never beats other on the rising output in 1 fF to 1 pF: it is slower at every point.} {{0.001 1}}}
 
 test bicmos-2.4 {crossings: two crossings, both reported, in order} -body {
     # d = {1 -1 -3 2}: a gain between 1 and 10 at the middle in log, a
     # loss between 100 and 1000 at ln x = ln 100 + 3/5 ln 10.
-    set c [zibel::bicmos crossings {1 10 100 1000} {2 1 1 4} {1 2 4 2}]
-    set f [zibel::bicmos faster {1 10 100 1000} {2 1 1 4} {1 2 4 2}]
+    set c [zibel::wave crossings {1 10 100 1000} {2 1 1 4} {1 2 4 2}]
+    set f [zibel::wave faster {1 10 100 1000} {2 1 1 4} {1 2 4 2}]
     list [lmap x $c {dict get $x sense}] [lmap x $c {dict get $x at}] $f
 } -match glob -result {{gain loss} {3.162277660168* 398.1071705534*} {{3.162277660168* 398.1071705534*}}}
 
 test bicmos-2.5 {crossings: an exact tie between opposite signs is a crossing there; a touch is none} -body {
-    list [zibel::bicmos crossings {1 10 100} {2 1 1} {1 1 2}] \
-	[zibel::bicmos crossings {1 10 100} {2 1 2} {1 1 1}] \
-	[zibel::bicmos crossings {1 10 100 1000} {2 1 1 1} {1 1 1 2}]
+    list [zibel::wave crossings {1 10 100} {2 1 1} {1 1 2}] \
+	[zibel::wave crossings {1 10 100} {2 1 2} {1 1 1}] \
+	[zibel::wave crossings {1 10 100 1000} {2 1 1 1} {1 1 1 2}]
 } -match glob -result {{{at 10.0* sense gain}} {} {{at 31.62277660168*sense gain}}}
 
 test bicmos-2.6 {crossings: loads with min and max swapped (descending) are refused} -body {
-    list [bicmost::Failure {zibel::bicmos crossings {1000 100 10 1} {1 2 10 100} {2 3 5 20}}] \
-	[lindex [bicmost::Failure {zibel::bicmos faster {1 100 10} {1 2 3} {3 2 1}}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos resample {1 100 10} {1 2 3} {5}}] 0]
-} -result {{{ZIBEL BICMOS CROSS} {crossings: 1000 is followed by 100; they must rise from the least to the greatest (are the ends swapped?)}} {ZIBEL BICMOS CROSS} {ZIBEL BICMOS CROSS}}
+    list [zibeltest::failure {zibel::wave crossings {1000 100 10 1} {1 2 10 100} {2 3 5 20}}] \
+	[lindex [zibeltest::failure {zibel::wave faster {1 100 10} {1 2 3} {3 2 1}}] 0] \
+	[lindex [zibeltest::failure {zibel::wave resample {1 100 10} {1 2 3} {5}}] 0]
+} -result {{{ZIBEL WAVE CROSS} {crossings: 1000 is followed by 100; they must rise from the least to the greatest (are the ends swapped?)}} {ZIBEL WAVE CROSS} {ZIBEL WAVE CROSS}}
 
 test bicmos-2.7 {loads: geometric from min to max; min and max swapped are refused} -body {
     set l [zibel::bicmos loads 0.001 1.0 16]
     list [llength $l] [lindex $l 0] [lindex $l 5] [lindex $l end] \
-	[bicmost::Failure {zibel::bicmos loads 1.0 0.001 16}] \
-	[lindex [bicmost::Failure {zibel::bicmos loads 0 1 16}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos loads 0.001 1 1}] 0]
+	[zibeltest::failure {zibel::bicmos loads 1.0 0.001 16}] \
+	[lindex [zibeltest::failure {zibel::bicmos loads 0 1 16}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos loads 0.001 1 1}] 0]
 } -result {16 0.001 0.01 1 {{ZIBEL BICMOS LOADS} {loads from 1.0 to 0.001: the least must be below the greatest (are they swapped?)}} {ZIBEL BICMOS LOADS} {ZIBEL BICMOS LOADS}}
 
 test bicmos-2.8 {crossings: unequal lengths, one point, a value that is not finite, x not positive} -body {
     lsort -unique [list \
-	[lindex [bicmost::Failure {zibel::bicmos crossings {1 10} {1 2 3} {1 2 3}}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos crossings {1} {1} {2}}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos crossings {1 10} {1 nan} {2 3}}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos crossings {0 10} {1 2} {2 1}}] 0]]
-} -result {{ZIBEL BICMOS CROSS}}
+	[lindex [zibeltest::failure {zibel::wave crossings {1 10} {1 2 3} {1 2 3}}] 0] \
+	[lindex [zibeltest::failure {zibel::wave crossings {1} {1} {2}}] 0] \
+	[lindex [zibeltest::failure {zibel::wave crossings {1 10} {1 nan} {2 3}}] 0] \
+	[lindex [zibeltest::failure {zibel::wave crossings {0 10} {1 2} {2 1}}] 0]]
+} -result {{ZIBEL WAVE CROSS}}
 
 test bicmos-2.9 {resample: linear in log x and log y, points outside left out} -body {
     # y = x^2 is a straight line on log-log axes: resampling is exact.
-    set r [zibel::bicmos resample {1 10 100} {1 100 10000} {0.5 3.16227766016838 50 100 200}]
+    set r [zibel::wave resample {1 10 100} {1 100 10000} {0.5 3.16227766016838 50 100 200}]
     list [llength $r] {*}[lmap p $r {lindex $p 1}]
 } -match near -result {{3 0} {10 1e-12} {2500 1e-12} {10000 1e-12}}
 
@@ -358,11 +337,11 @@ test bicmos-3.3 {charge: a start between samples is interpolated (trapezoids)} -
 
 test bicmos-3.4 {charge: an output that does not cross the threshold the edge's way is refused} -body {
     set w [dict create t {0 1e-10 2e-10} v {0 0.2 0.4} ie1 {0 0 0} ic2 {0 0 0}]
-    list [bicmost::Failure {zibel::bicmos charge $w 0.0 1e-12 0.6 up}] \
-	[lindex [bicmost::Failure {zibel::bicmos charge $w 0.0 1e-12 0.2 down}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos charge $w 5e-10 1e-12 0.2 up}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos charge $w 0.0 0 0.2 up}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos charge $w 0.0 1e-12 0.2 sideways}] 0]
+    list [zibeltest::failure {zibel::bicmos charge $w 0.0 1e-12 0.6 up}] \
+	[lindex [zibeltest::failure {zibel::bicmos charge $w 0.0 1e-12 0.2 down}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos charge $w 5e-10 1e-12 0.2 up}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos charge $w 0.0 0 0.2 up}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos charge $w 0.0 1e-12 0.2 sideways}] 0]
 } -result {{{ZIBEL BICMOS WAVE} {the output does not rise through 0.6 V within the samples of the pull-up}} {ZIBEL BICMOS WAVE} {ZIBEL BICMOS WAVE} {ZIBEL BICMOS WAVE} {ZIBEL BICMOS WAVE}}
 
 # ----------------------------------------------------------------- V_D, f0
@@ -373,9 +352,9 @@ test bicmos-4.1 {f0 = 1 - V_BE1(0) / V_D on made-up numbers} -body {
 } -match near -result {{1.0 1e-15} {0.6 1e-12} {1.1 1e-12} {0.4 1e-12}}
 
 test bicmos-4.2 {f0: a V_D that is not positive, or not a number, is refused} -body {
-    list [lindex [bicmost::Failure {zibel::bicmos f0 0.1 0}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos f0 0.1 -0.8}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos f0 nan 0.8}] 0]
+    list [lindex [zibeltest::failure {zibel::bicmos f0 0.1 0}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos f0 0.1 -0.8}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos f0 nan 0.8}] 0]
 } -result {{ZIBEL BICMOS VD} {ZIBEL BICMOS VD} {ZIBEL BICMOS VD}}
 
 test bicmos-4.3 {vd: Vbe when Ic first reaches a tenth of its peak, on a sample and between two} -body {
@@ -388,21 +367,26 @@ test bicmos-4.3 {vd: Vbe when Ic first reaches a tenth of its peak, on a sample 
 test bicmos-4.4 {vd: a current that never reaches a tenth of the peak, or starts above it, is refused} -body {
     set w [dict create t {0 1 2} ic1 {0 1e-5 1e-4} vbe1 {0 0.5 0.7}]
     set w2 [dict create t {0 1 2} ic1 {1e-4 1e-5 1e-3} vbe1 {0 0.5 0.7}]
-    list [lindex [bicmost::Failure {zibel::bicmos vd $w 1e-2}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos vd $w2 1e-3}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos vd $w 0}] 0]
+    list [lindex [zibeltest::failure {zibel::bicmos vd $w 1e-2}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos vd $w2 1e-3}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos vd $w 0}] 0]
 } -result {{ZIBEL BICMOS VD} {ZIBEL BICMOS VD} {ZIBEL BICMOS VD}}
 
 # ---------------------------------------------------------------- errors
 
-test bicmos-5.1 {run: a corner the specification does not have is refused before any run} -body {
+test bicmos-5.1 {bicmos job: a corner the specification does not have is refused at the job's boundary, before any run} -body {
+    # zibel::bicmos run takes the corner dict that the job's boundary
+    # builds: the name is resolved there, and a wrong one goes no further.
     set out [file join [bicmost::Dir] out]
-    list [bicmost::Failure {zibel::bicmos run $out typical}] [file exists $out]
-} -match glob -result {{{ZIBEL CORNER typical} {unknown corner "typical": the corner table*}} 0}
+    set status [catch {exec env PDK=ihp-sg13g2 [info nameofexecutable] \
+	[file join $bicmost::root bin zibel] bicmos -corner typical -out $out 2>@1} msg]
+    list [zibeltest::failure {bicmost::Corner $out typical}] $status \
+	[string match {*unknown corner "typical"*} $msg] [file exists $out]
+} -match glob -result {{{ZIBEL CORNER typical} {unknown corner "typical": the corner table*}} 1 1 0}
 
 test bicmos-5.2 {cell, reference: an unknown cell is refused by name} -body {
-    list [bicmost::Failure {zibel::bicmos cell sg13g2_nand2_2}] \
-	[lindex [bicmost::Failure {zibel::bicmos reference sg13g2_inv_4}] 0] \
+    list [zibeltest::failure {zibel::bicmos cell sg13g2_nand2_2}] \
+	[lindex [zibeltest::failure {zibel::bicmos reference sg13g2_inv_4}] 0] \
 	[dict get [zibel::bicmos cell sg13g2_buf_16] out] [dict get [zibel::bicmos cell sg13g2_inv_4] out] \
 	[dict get [zibel::bicmos cell zibel_bicmos_x4] kind] [zibel::bicmos reference zibel_bicmos_x4]
 } -result {{{ZIBEL BICMOS CELL sg13g2_nand2_2} {unknown cell "sg13g2_nand2_2": zibel::bicmos measures the buffers zibel_bicmos_x1, zibel_bicmos_x4 and the kit's drivers sg13g2_inv_4, sg13g2_buf_8, sg13g2_buf_16}} {ZIBEL BICMOS CELL sg13g2_inv_4} X Y buffer 1.2}
@@ -426,16 +410,16 @@ test bicmos-5.3 {edges: an output off its rail, a missing figure, a short sample
     set neg [dict replace $r d_down -1e-12]
     set flat [dict replace $r up_v {0 0.1 0.2}]
     list [dict get $ok vd_V] [dict get $ok up share_q1] \
-	[bicmost::Failure {zibel::bicmos::Edges $job $off 1.2 0.6}] \
-	[lindex [bicmost::Failure {zibel::bicmos::Edges $job $neg 1.2 0.6}] 0] \
-	[lindex [bicmost::Failure {zibel::bicmos::Edges $job $flat 1.2 0.6}] 0]
+	[zibeltest::failure {zibel::bicmos::Edges $job $off 1.2 0.6}] \
+	[lindex [zibeltest::failure {zibel::bicmos::Edges $job $neg 1.2 0.6}] 0] \
+	[lindex [zibeltest::failure {zibel::bicmos::Edges $job $flat 1.2 0.6}] 0]
 } -match glob -result {0.8 * {{ZIBEL MEASURE bicmos_ref_made_up.sp *} {deck bicmos_ref_made_up.sp: output before the pull-down (v1) at 0.5 V where 1.2 V was due*}} {ZIBEL MEASURE bicmos_ref_made_up.sp d_down} {ZIBEL MEASURE bicmos_ref_made_up.sp charge}}
 
 # ---------------------------------------------------------------- ngspice
 
 test bicmos-6.1 {ngspice: -[ie] of Q1 carries what a 0 V source in its emitter sees (1 %); Q2's lead sees more than [ic]} -body {
     # The test's deck holds x1's devices: check them against the cell file.
-    set deck [bicmost::Slurp [file join $bicmost::cases ammeter_x1.sp]]
+    set deck [zibeltest::slurp [file join $bicmost::cases ammeter_x1.sp]]
     set file [bicmost::X1]
     set same 1
     foreach l [dict get $file lines] {
@@ -557,8 +541,8 @@ test bicmos-6.8 {run at typ: figures.dict, report.md and the PNG pictures are wr
     set out [dict get [bicmost::Figures] out]
     set dir [file join $out typ bicmos]
     set fig [bicmost::Fig]
-    set back [bicmost::Slurp [file join $dir figures.dict]]
-    set report [bicmost::Slurp [file join $dir report.md]]
+    set back [zibeltest::slurp [file join $dir figures.dict]]
+    set report [zibeltest::slurp [file join $dir report.md]]
     set sections {}
     foreach s {"V_D and f0" "Static levels" "Sizing sweep" "Against the kit's drivers"
 	"Crossover loads" "Where the buffers lose" "Share of the load charge" "Pictures"} {
@@ -581,6 +565,69 @@ test bicmos-6.8 {run at typ: figures.dict, report.md and the PNG pictures are wr
 	[glob -nocomplain -directory [file join $dir plots] -tails *.tmp*] \
 	[file tail [lindex [dict get $fig pictures] 0]]
 } -result {1 {1 1 1 1 1 1 1 1} 1 3 {1 1 1} {} {} delay_load.png}
+
+test bicmos-6.9 {run at typ: the ramp of the figures and of every deck is that of zibel::stim edge} -body {
+    set c [bicmost::Corner [dict get [bicmost::Figures] out] typ]
+    set slew [bicmost::Fig input_transition_ns]
+    set th [dict get $c header thresholds]
+    list [expr {[bicmost::Fig ramp_ns] == [dict get [zibel::stim edge $c $slew] RAMP]}] \
+	[expr {[bicmost::Fig ramp_ns] == $slew / ([dict get $th hi] - [dict get $th lo])}] \
+	[expr {[bicmost::Fig thresholds] eq $th}] [expr {[bicmost::Fig corner] eq [zibel::spec corner typ]}]
+} -result {1 1 1 1}
+
+# ----------------------------------------------------------------- decks
+
+test bicmos-7.1 {decks: a buffer's and a driver's edge decks take the levels and the ramp of zibel::stim edge} -body {
+    set c [bicmost::Corner [file join [bicmost::Dir] out] typ]
+    set stim [zibel::stim edge $c 0.05]
+    set out {}
+    foreach {cmd cell} {EdgeJob zibel_bicmos_x1 DriveJob sg13g2_inv_4} {
+	set x [zibel::bicmos cell $cell]
+	set j [zibel::bicmos::$cmd t_$cell [dict get $x sub] [dict get $x in] [dict get $x out] \
+	    $c $stim 0.05 0.3 0.01]
+	set w [dict get $j window]
+	set deck [dict get $j deck]
+	lappend out [expr {[dict get $w ramp] == [dict get $stim RAMP] * 1e-9}] \
+	    [expr {abs([dict get $w T2] - [dict get $w T1] - [dict get $stim RAMP] * 1e-9) < 1e-15}] \
+	    [regexp -line "^vdd vdd 0 [dict get $stim VDD]\$" $deck] \
+	    [regexp -line "^vin \\S+ 0 pwl\\(0 [dict get $stim VDD] [dict get $w T1] [dict get $stim VDD]\
+		[dict get $w T2] 0 [dict get $w T3] 0 [dict get $w T4] [dict get $stim VDD]\\)\$" $deck] \
+	    [string match "*val=[dict get $stim VTHIN] *val=[dict get $stim VTHOUT] *" $deck] \
+	    [string match "*=[dict get $stim VLO] *=[dict get $stim VHI] *" $deck]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test bicmos-7.2 {decks: the edge and driver templates include one bench block and hold no copy of it} -body {
+    set out {}
+    set frag [zibeltest::slurp [file join $bicmost::root templates fragments bicmos_bench.sp.tmpl]]
+    foreach t {bicmos_edge bicmos_drive} {
+	set text [zibeltest::slurp [file join $bicmost::root templates $t.sp.tmpl]]
+	lappend out [regexp -all -line {^@include fragments/bicmos_bench.sp.tmpl@$} $text] \
+	    [regexp -all -line {^vin } $text] [regexp -all -line {^vin } $frag]
+    }
+    set out
+} -result {1 0 1 1 0 1}
+
+test bicmos-7.3 {wave: interp, integral and crossing on a made-up waveform} -body {
+    set ts {0.0 1.0 2.0}
+    set ys {0.0 10.0 30.0}
+    list [zibel::wave interp $ts $ys 1.5] [zibel::wave integral $ts $ys 0 2] \
+	[zibel::wave integral $ts $ys 0.5 1.5] [zibel::wave crossing $ts $ys 0 15 1] \
+	[zibel::wave crossing $ts $ys 0 15 0] [zibel::wave crossing $ts $ys 1.5 15 1] \
+	[zibel::wave crossing $ts {30.0 10.0 0.0} 0.5 15 0]
+} -match near -result {{20 1e-12} {25 1e-12} {11.25 1e-12} {1.25 1e-12} {{} 0} {{} 0} {0.75 1e-12}}
+
+test bicmos-7.4 {wave: a time outside the samples is refused} -body {
+    zibel::wave interp {0 1 2} {0 10 30} 3
+} -returnCodes error -errorCode {ZIBEL WAVE SAMPLES} -result {time 3 lies outside the samples (0 to 2)}
+
+test bicmos-7.5 {wave: numbers and rising raise the caller's error code} -body {
+    list [zibeltest::failure {zibel::wave numbers {ZIBEL X} what {1 2} {1 nan}}] \
+	[zibeltest::failure {zibel::wave numbers {ZIBEL X} what {1 2} {1 2 3}}] \
+	[zibeltest::failure {zibel::wave rising {ZIBEL X} what {1 2 2}}] \
+	[zibel::wave rising {ZIBEL X} what {1 2 2} 0] [zibel::wave numbers {ZIBEL X} what {1 2} {3 4}]
+} -result {{{ZIBEL X} {what: "nan" is not a finite number}} {{ZIBEL X} {what: lists of unequal length}} {{ZIBEL X} {what: 2 is followed by 2; they must rise from the least to the greatest (are the ends swapped?)}} {} {}}
 
 cleanupTests
 file delete -force $bicmost::tmp

@@ -1,7 +1,7 @@
 # bicmoscheck.test --
 #
 #	Tests of the sign-off of the BiCMOS figures
-#	(lib/zibel/check/bicmoscheck.tcl), with the limits of the Zibel
+#	(lib/zibel/check/bicmos/), with the limits of the Zibel
 #	specification, section 4.1, read from docs/SPECIFICATION.md:
 #	    reader   the figures file: missing, not a dict
 #	             (tests/cases/bicmoscheck/not_a_dict.dict), each key the
@@ -16,9 +16,9 @@
 #	             4.6's input transition, a step of at most a tenth of the
 #	             ramp and 10 ps, tolerances tightened, the save line of
 #	             Q1's internal currents
-#	    real     the real figures, made once in this file by
-#	             zibel::bicmos run at typ in a tclsh of its own into a
-#	             folder under /tmp, pass every row
+#	    real     the real figures, made once in this file by the
+#	             bicmos job at typ ("bin/zibel bicmos") in a process of
+#	             its own into a folder under /tmp, pass every row
 #	    planted  a figure of each row kind planted at 1.02 and 0.98 of
 #	             its allowance on each side of the sign-off's own value
 #	             fails that row alone, or passes; a factor of 2, a swapped
@@ -34,9 +34,7 @@
 #	the process, so a planted file reruns only decks it changes (the
 #	crossings').  Every file is written under a fresh folder in /tmp.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::bicmoscheck
 
 namespace eval bct {
@@ -49,25 +47,6 @@ namespace eval bct {
     variable count 0
     variable spec0 $zibel::ref::specFile
     variable pdk0 $::env(PDK_ROOT)
-}
-
-# bct::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc bct::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# bct::Slurp --
-# Result: the text of a file.
-proc bct::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
 }
 
 # bct::Out --
@@ -158,21 +137,18 @@ proc bct::Allow {own} {
     expr {max([zibel::ref limit unseen_worst_rel] * $own, [zibel::ref limit unseen_worst_abs])}
 }
 
-# The real figures: zibel::bicmos run at typ, once, in a tclsh of its own
-# (the characterisation is not loaded into this process).
+# The real figures: the bicmos job at typ ("bin/zibel bicmos"), once, in
+# a process of its own (the characterisation is not loaded into this
+# process).
 namespace eval bct {
     variable real [file join $tmp real]
     variable realLog [file join $tmp real.log]
     variable realStatus [catch {
-	exec [info nameofexecutable] << [string map [list @LIB@ [list [file join $root lib]] \
-	    @OUT@ [list $real]] {
-	    lappend auto_path @LIB@
-	    package require zibel::bicmos
-	    zibel::bicmos run @OUT@ typ
-	}] >& $realLog
+	exec env PDK=ihp-sg13g2 [info nameofexecutable] [file join $root bin zibel] bicmos \
+	    -out $real >& $realLog
     } realError]
     variable text {}
-    catch {set text [Slurp [Figfile $real]]}
+    catch {set text [zibeltest::slurp [Figfile $real]]}
     variable info [zibel::bicmoscheck cells]
     variable fig {}
     variable m {}
@@ -198,14 +174,14 @@ test bicmoscheck-1.1 {the real figures were made and read} -body {
 test bicmoscheck-1.2 {a missing figures file is an error naming the file} -body {
     set out [bct::Out none]
     set f [bct::Figfile $out]
-    lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+    lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
     list [lrange $code 0 2] [expr {[lindex $code 3] eq $f}] [expr {[string first $f $msg] >= 0}]
 } -result {{ZIBEL CHECK BICMOS} 1 1}
 
 test bicmoscheck-1.3 {a figures file that is not a dict is an error naming the file} -body {
-    set out [bct::Out [bct::Slurp [file join $bct::cases not_a_dict.dict]]]
+    set out [bct::Out [zibeltest::slurp [file join $bct::cases not_a_dict.dict]]]
     set f [bct::Figfile $out]
-    lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+    lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
     list [lrange $code 0 2] [expr {[lindex $code 3] eq $f}] [expr {[string first $f $msg] >= 0}] $msg
 } -match glob -result {{ZIBEL CHECK BICMOS} 1 1 {*is not a Tcl dict}}
 
@@ -224,7 +200,7 @@ test bicmoscheck-1.4 {each key the rows need, removed, is an error naming the fi
 	dict unset f {*}$path
 	set out [bct::Out $f]
 	set file [bct::Figfile $out]
-	lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+	lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
 	if {[lrange $code 0 2] ne {ZIBEL CHECK BICMOS} || [lindex $code 3] ne $file
 	    || [string first $file $msg] < 0 || ![string match "*lack the key*" $msg]} {
 	    lappend res "$path: $code: $msg"
@@ -262,7 +238,7 @@ test bicmoscheck-1.5 {a number replaced by text, a garbled list or crossing, is 
 	}
 	set out [bct::Out $f]
 	set file [bct::Figfile $out]
-	lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+	lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
 	if {[lrange $code 0 2] ne {ZIBEL CHECK BICMOS} || [lindex $code 3] ne $file
 	    || [lindex $code 4] ne $path || [string first $file $msg] < 0} {
 	    lappend res "$path = $value: $code: $msg"
@@ -282,7 +258,7 @@ test bicmoscheck-1.6 {loads that do not rise and lists of the wrong length are e
 	dict set f {*}$path $value
 	set out [bct::Out $f]
 	set file [bct::Figfile $out]
-	lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+	lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
 	lappend res [list [lrange $code 0 2] [expr {[lindex $code 3] eq $file}] \
 	    [expr {[string first $file $msg] >= 0}]]
     }
@@ -299,8 +275,8 @@ test bicmoscheck-1.7 {the netlists as the sign-off reads them: pins, Q1, Q2, Q1'
 
 test bicmoscheck-1.8 {a buffer netlist without Q2, or without the cell, is an error naming the file} -body {
     set f [file join $bct::cases no_q2.spice]
-    lassign [bct::Failure {zibel::bicmoscheck::Cell zibel_bicmos_x1 $f 1}] c1 m1
-    lassign [bct::Failure {zibel::bicmoscheck::Cell zibel_bicmos_x4 $f 1}] c2 m2
+    lassign [zibeltest::failure {zibel::bicmoscheck::Cell zibel_bicmos_x1 $f 1}] c1 m1
+    lassign [zibeltest::failure {zibel::bicmoscheck::Cell zibel_bicmos_x4 $f 1}] c2 m2
     list [lrange $c1 0 3] [string match "*$f*lacks Q1*or Q2*" $m1] [lrange $c2 0 3] [string match "*$f has no .subckt*" $m2]
 } -result [list [list ZIBEL CHECK NETLIST [file join $bct::cases no_q2.spice]] 1 \
 	       [list ZIBEL CHECK NETLIST [file join $bct::cases no_q2.spice]] 1]
@@ -316,8 +292,10 @@ test bicmoscheck-1.9 {the judged loads: the first, the middle (n/2) and the last
 test bicmoscheck-2.1 {every deck: one thread, the corner's model lines, tightened tolerances, a step of at most ramp/10 and 10 ps} -body {
     set c [zibel::ref corner typ]
     set th [zibel::ref thresholds $c]
-    set ramp [expr {[dict get [zibel::ref sdc] input_transition] / ([dict get $th hi] - [dict get $th lo])}]
-    set jobs [zibel::bicmoscheck::Jobs $c $bct::info $bct::fig]
+    set tr [dict get [zibel::ref sdc] input_transition]
+    set ramp [expr {$tr / ([dict get $th hi] - [dict get $th lo])}]
+    set edge [zibel::sim edge [dict get $c vdd] $th $tr]
+    set jobs [zibel::bicmoscheck::Jobs $c $tr $edge $bct::info $bct::fig]
     set res {}
     dict for {name j} $jobs {
 	set d [dict get $j deck]
@@ -344,7 +322,8 @@ test bicmoscheck-2.2 {the input ramp: its time between the kit header's slew thr
     set c [zibel::ref corner typ]
     set th [zibel::ref thresholds $c]
     set tr [dict get [zibel::ref sdc] input_transition]
-    set jobs [zibel::bicmoscheck::Jobs $c $bct::info $bct::fig]
+    set jobs [zibel::bicmoscheck::Jobs $c $tr [zibel::sim edge [dict get $c vdd] $th $tr] \
+		  $bct::info $bct::fig]
     set res {}
     foreach name {bicmos_arc_sg13g2_inv_4_0p001 bicmos_pullup_zibel_bicmos_x1_0p3} {
 	set d [dict get $jobs $name deck]
@@ -358,6 +337,22 @@ test bicmoscheck-2.2 {the input ramp: its time between the kit header's slew thr
     }
     set res
 } -result {1 1 1 1}
+
+test bicmoscheck-2.3 {the decks' threshold voltages are those of zibel::sim edge, the input's and the output's} -body {
+    set c [zibel::ref corner typ]
+    set th [zibel::ref thresholds $c]
+    set tr [dict get [zibel::ref sdc] input_transition]
+    set edge [zibel::sim edge [dict get $c vdd] $th $tr]
+    set jobs [zibel::bicmoscheck::Jobs $c $tr $edge $bct::info $bct::fig]
+    set arc [dict get $jobs bicmos_arc_sg13g2_inv_4_0p001 deck]
+    set up [dict get $jobs bicmos_pullup_zibel_bicmos_x1_0p3 deck]
+    list [regexp -line "^meas tran ti1 when v\\(in\\)=[dict get $edge VTHIN] rise=1\$" $arc] \
+	[regexp -line "^meas tran to1 when v\\(out\\)=[dict get $edge VTHOUT] cross=1\$" $arc] \
+	[regexp -line "^meas tran ta1 when v\\(out\\)=[dict get $edge VLO] cross=1\$" $arc] \
+	[regexp -line "^meas tran tb1 when v\\(out\\)=[dict get $edge VHI] cross=1\$" $arc] \
+	[regexp -line "^meas tran t50 when v\\(out\\)=[dict get $edge VTHOUT] rise=1\$" $up] \
+	[regexp {<<|@[A-Z]} $arc$up]
+} -result {1 1 1 1 1 0}
 
 # --- the real figures -------------------------------------------------------
 
@@ -656,7 +651,7 @@ test bicmoscheck-6.1 {decks that fail (a kit whose HBT corner file lacks the cor
     set ::env(PDK_ROOT) [file join $bct::tmp fakekit]
 } -body {
     set out [bct::Out $bct::text]
-    lassign [bct::Failure {zibel::bicmoscheck run $out typ}] code msg
+    lassign [zibeltest::failure {zibel::bicmoscheck run $out typ}] code msg
     list [lrange $code 0 2] [regexp {^sign-off deck \S+/runs/signoff_bicmos/bicmos_\w+/deck\.sp: } $msg]
 } -cleanup {
     set ::env(PDK_ROOT) $bct::pdk0

@@ -6,9 +6,7 @@
 #	side-input states (Zibel specification, section 2.4), their "when"
 #	conditions, and the function evaluator's errors.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::cell
 
 namespace eval celltest {
@@ -98,15 +96,6 @@ proc celltest::Arcs {cell} {
     }
 }
 
-# celltest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc celltest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # --- vectors ------------------------------------------------------------------
 
@@ -219,24 +208,24 @@ test cell-4.3 {evaluate: the constants 0 and 1} -body {
 } -result {0 1 1}
 
 test cell-4.4 {evaluate: a function that names an unknown pin} -body {
-    celltest::Failure {zibel::cell evaluate {A&C} {A 1 B 0}}
-} -result {{ZIBEL FUNCTION A&C} {function "A&C" names C, which is not an input}}
+    zibel::cell evaluate {A&C} {A 1 B 0}
+} -returnCodes error -errorCode {ZIBEL FUNCTION A&C} -result {function "A&C" names C, which is not an input}
 
 test cell-4.5 {evaluate: characters that no function holds} -body {
     lmap f {{A$B} {A;B} {A[B]} {A-B}} {
-	lindex [celltest::Failure {zibel::cell evaluate $f {A 1 B 1}}] 0 0
+	lindex [zibeltest::failure {zibel::cell evaluate $f {A 1 B 1}}] 0 0
     }
 } -result {ZIBEL ZIBEL ZIBEL ZIBEL}
 
 test cell-4.6 {evaluate: operators out of place} -body {
     lmap f {{A&} {(A} {A)} {A&&B} {|A} {!} {A B} {}} {
-	lrange [lindex [celltest::Failure {zibel::cell evaluate $f {A 1 B 1}}] 0] 0 1
+	lrange [lindex [zibeltest::failure {zibel::cell evaluate $f {A 1 B 1}}] 0] 0 1
     }
 } -result {{ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION}}
 
 test cell-4.7 {evaluate: a digit other than the constants 0 and 1 is garbled} -body {
     lmap f {{A&2B} {10} {A 2}} {
-	lrange [lindex [celltest::Failure {zibel::cell evaluate $f {A 1 B 1}}] 0] 0 1
+	lrange [lindex [zibeltest::failure {zibel::cell evaluate $f {A 1 B 1}}] 0] 0 1
     }
 } -result {{ZIBEL FUNCTION} {ZIBEL FUNCTION} {ZIBEL FUNCTION}}
 
@@ -252,15 +241,12 @@ namespace eval celltest {
 }
 
 # celltest::Named --
-#	Runs a script that should fail, as Failure does, and says whether the
-#	message names a file.
-# Result: {errorcode names-file message}.
+#	Runs a script that should fail, as zibeltest::failure does, and says
+#	whether the message names a file.
+# Result: {errorcode names-file message}, the errorcode's first two words.
 proc celltest::Named {file script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [lrange [dict get $opt -errorcode] 0 1] \
-		    [expr {[string first $file $msg] >= 0}] $msg]
-    }
-    return [list {} 0 "no error: $msg"]
+    lassign [uplevel 1 [list zibeltest::failure $script]] code msg
+    list [lrange $code 0 1] [expr {[string first $file $msg] >= 0}] $msg
 }
 
 test cell-7.1 {the project's own cells, their pins and the kit index their tables cover} -body {

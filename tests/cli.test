@@ -23,9 +23,7 @@
 #	kernel's; a file or folder cannot be created in them), and folders
 #	under them that cannot be made.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::spec
 package require zibel::kit
 package require zibel::flow
@@ -125,14 +123,6 @@ proc clitest::Status {failed opt} {
     return "not run: $code"
 }
 
-# clitest::Slurp --
-# Result: the text of a file.
-proc clitest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # clitest::Zibel --
 #	Runs bin/zibel (or a script of tests/cases/cli given as -script) as
@@ -164,7 +154,7 @@ proc clitest::Zibel {changes args} {
     } finally {
 	cd $here
     }
-    dict create status [Status $failed $opt] out [Slurp $o] err [Slurp $e]
+    dict create status [Status $failed $opt] out [zibeltest::slurp $o] err [zibeltest::slurp $e]
 }
 
 # clitest::Refused --
@@ -211,7 +201,7 @@ proc clitest::Q {s} {
 # clitest::Snapshot --
 # Result: {mtime size text} of a file, to tell that it was not written.
 proc clitest::Snapshot {file} {
-    list [file mtime $file] [file size $file] [Slurp $file]
+    list [file mtime $file] [file size $file] [zibeltest::slurp $file]
 }
 
 # ---- The children's environment ------------------------------------------
@@ -579,7 +569,7 @@ proc clitest::Closed {changes args} {
     set failed [catch {exec {*}[Env $changes] [info nameofexecutable] $zibel {*}$args \
 	</dev/null >@ $w 2>$e} msg opt]
     close $w
-    dict create status [Status $failed $opt] err [Slurp $e]
+    dict create status [Status $failed $opt] err [zibeltest::slurp $e]
 }
 
 test cli-8.1 {help and unmet into a closed pipe: nothing on stderr, status 141 (as a tool that SIGPIPE ends)} -body {
@@ -600,7 +590,7 @@ test cli-8.2 {bin/zibel help | head -1 and bin/zibel unmet | head -1 through sh:
 	set cmd "[list [info nameofexecutable] $clitest::zibel {*}$words] 2>[list $e] | head -1"
 	set got [exec {*}[clitest::Env [list PATH [file dirname [auto_execok head]]]] \
 	    {*}$sh -c $cmd </dev/null]
-	lappend res [llength [split $got \n]] [clitest::Slurp $e]
+	lappend res [llength [split $got \n]] [zibeltest::slurp $e]
     }
     set res
 } -result {1 {} 1 {}}

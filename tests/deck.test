@@ -6,9 +6,7 @@
 #	value has no placeholder; a missing template; the model lines of a
 #	corner and an instance line.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::spec
 package require zibel::deck
 
@@ -18,15 +16,6 @@ namespace eval decktest {
     variable truth [file join $root templates truth.sp.tmpl]
 }
 
-# decktest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc decktest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # decktest::Placeholders --
 #	The placeholders of a template file, each once, in order.
@@ -54,19 +43,18 @@ c1 out 0 1p
 }
 
 test deck-1.2 {a placeholder left without a value is an error naming the template and it} -body {
-    decktest::Failure {zibel::deck render $decktest::small {TITLE x R 1k}}
-} -result [list [list ZIBEL DECK $decktest::small @C@] \
-	       "deck template $decktest::small: placeholder @C@ has no value"]
+    zibel::deck render $decktest::small {TITLE x R 1k}
+} -returnCodes error -errorCode [list ZIBEL DECK $decktest::small @C@] \
+    -result "deck template $decktest::small: placeholder @C@ has no value"
 
 test deck-1.3 {a value for a placeholder the template lacks is an error naming both} -body {
-    decktest::Failure {zibel::deck render $decktest::small {TITLE x R 1k C 1p L 1n}}
-} -result [list [list ZIBEL DECK $decktest::small L] \
-	       "deck template $decktest::small has no placeholder @L@"]
+    zibel::deck render $decktest::small {TITLE x R 1k C 1p L 1n}
+} -returnCodes error -errorCode [list ZIBEL DECK $decktest::small L] \
+    -result "deck template $decktest::small has no placeholder @L@"
 
 test deck-1.4 {a missing template is an error naming it} -body {
-    lassign [decktest::Failure {zibel::deck render notemplate {TITLE x}}] code msg
-    list [lrange $code 0 1] [string match *notemplate* $msg]
-} -result {{ZIBEL DECK} 1}
+    zibel::deck render notemplate {TITLE x}
+} -returnCodes error -errorCode {ZIBEL DECK *} -match glob -result *notemplate*
 
 test deck-1.5 {template finds a template by its procedure name} -body {
     expr {[zibel::deck template truth] eq $decktest::truth}
@@ -89,15 +77,15 @@ test deck-2.2 {the truth template with one placeholder left: an error naming it}
     }
     set last [lindex [dict keys $values] end]
     dict unset values $last
-    lassign [decktest::Failure {zibel::deck render truth $values}] code msg
-    list $code [string match "deck template $decktest::truth: *" $msg]
-} -result [list [list ZIBEL DECK $decktest::truth @[lindex [decktest::Placeholders $decktest::truth] end]@] 1]
+    zibel::deck render truth $values
+} -returnCodes error \
+    -errorCode [list ZIBEL DECK $decktest::truth @[lindex [decktest::Placeholders $decktest::truth] end]@] \
+    -match glob -result "deck template $decktest::truth: *"
 
 test deck-2.3 {the truth template with a key it lacks: an error naming the template} -body {
-    lassign [decktest::Failure {zibel::deck render truth {NOSUCHKEY x}}] code msg
-    list $code $msg
-} -result [list [list ZIBEL DECK $decktest::truth NOSUCHKEY] \
-	       "deck template $decktest::truth has no placeholder @NOSUCHKEY@"]
+    zibel::deck render truth {NOSUCHKEY x}
+} -returnCodes error -errorCode [list ZIBEL DECK $decktest::truth NOSUCHKEY] \
+    -result "deck template $decktest::truth has no placeholder @NOSUCHKEY@"
 
 test deck-3.1 {model lines of the typ corner} -body {
     zibel::deck models [zibel::spec corner typ]

@@ -8,8 +8,7 @@
 #	in shared/ beside the repository, byte for byte, is checked by .ci/run
 #	before the tests.
 
-package require tcltest
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval docstest {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -19,9 +19,7 @@
 #	    gp     g = b / tau and p = a / tau
 #	Units: s and y in ns, h dimensionless.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel
 
 namespace eval efforttest {
@@ -37,32 +35,9 @@ namespace eval efforttest {
     variable efforts {0 1 3 7 15 35 80}
 }
 
-# efforttest::Close --
-#	customMatch "close": lists of numbers equal within a relative 1e-9
-#	plus an absolute 1e-12.
-proc efforttest::Close {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {![string is double -strict $a]
-	    || abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-12} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch close efforttest::Close
-
-# efforttest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc efforttest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
+# customMatch "close": lists of numbers equal within a relative 1e-9 plus
+# an absolute 1e-12.
+customMatch close {zibeltest::within 1e-9 1e-12}
 
 # efforttest::Model --
 #	A known model: the default settings with a coefficient vector made
@@ -444,9 +419,9 @@ test effort-1.4 {basis: the length follows the degree: 5 + (deg+1)(deg+2)/2} -bo
 
 test effort-1.5 {basis outside its domain: s = 0, s < 0, h < 0 are ZIBEL EFFORT DOMAIN} -body {
     set m [zibel::effort settings]
-    list [lindex [efforttest::Failure {zibel::effort basis 0 1 $m}] 0] \
-	[lindex [efforttest::Failure {zibel::effort basis -0.1 1 $m}] 0] \
-	[lindex [efforttest::Failure {zibel::effort basis 0.1 -0.5 $m}] 0]
+    list [lindex [zibeltest::failure {zibel::effort basis 0 1 $m}] 0] \
+	[lindex [zibeltest::failure {zibel::effort basis -0.1 1 $m}] 0] \
+	[lindex [zibeltest::failure {zibel::effort basis 0.1 -0.5 $m}] 0]
 } -result {{ZIBEL EFFORT DOMAIN 0 1} {ZIBEL EFFORT DOMAIN -0.1 1} {ZIBEL EFFORT DOMAIN 0.1 -0.5}}
 
 test effort-1.6 {basis at h = 0 is inside the domain} -body {
@@ -454,8 +429,8 @@ test effort-1.6 {basis at h = 0 is inside the domain} -body {
 } -result 20
 
 test effort-1.7 {eval outside the domain is the same error} -body {
-    lrange [lindex [efforttest::Failure {zibel::effort eval [efforttest::Model] 0.0 5}] 0] 0 2
-} -result {ZIBEL EFFORT DOMAIN}
+    zibel::effort eval [efforttest::Model] 0.0 5
+} -returnCodes error -errorCode {ZIBEL EFFORT DOMAIN *} -match glob -result *
 
 # --- fit --------------------------------------------------------------------
 
@@ -605,25 +580,22 @@ test effort-2.8 {negative delays are accepted: a model below zero at small h is 
 test effort-2.9 {a value that is not a number is ZIBEL EFFORT DATA naming the point} -body {
     set pts [efforttest::Points [efforttest::Model]]
     lset pts 10 2 0.05x
-    lassign [efforttest::Failure {zibel::effort fit $pts $efforttest::y0}] code msg
-    list [lrange $code 0 2] [string match "*not a number (* 0.05x)" $msg]
-} -result {{ZIBEL EFFORT DATA} 1}
+    zibel::effort fit $pts $efforttest::y0
+} -returnCodes error -errorCode {ZIBEL EFFORT DATA *} -match glob -result "*not a number (* 0.05x)"
 
 test effort-2.10 {an empty value is not a number either} -body {
     set pts [efforttest::Points [efforttest::Model]]
-    lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 3 3 {0.1 2 {}}] 0.04}] 0] 0 2
-} -result {ZIBEL EFFORT DATA}
+    zibel::effort fit [lreplace $pts 3 3 {0.1 2 {}}] 0.04
+} -returnCodes error -errorCode {ZIBEL EFFORT DATA *} -match glob -result *
 
 test effort-2.11 {fewer points than the basis has values is an error of the least squares} -body {
-    lrange [lindex [efforttest::Failure {
-	zibel::effort fit [lrange [efforttest::Points [efforttest::Model]] 0 18] 0.04
-    }] 0] 0 2
-} -result {ZIBEL FIT UNDER}
+    zibel::effort fit [lrange [efforttest::Points [efforttest::Model]] 0 18] 0.04
+} -returnCodes error -errorCode {ZIBEL FIT UNDER} -match glob -result *
 
 test effort-2.12 {a point outside the domain is ZIBEL EFFORT DOMAIN} -body {
     set pts [efforttest::Points [efforttest::Model]]
-    lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 0 0 {0.1 -1 0.02}] 0.04}] 0] 0 2
-} -result {ZIBEL EFFORT DOMAIN}
+    zibel::effort fit [lreplace $pts 0 0 {0.1 -1 0.02}] 0.04
+} -returnCodes error -errorCode {ZIBEL EFFORT DOMAIN *} -match glob -result *
 
 test effort-2.13 {nan and inf values are ZIBEL EFFORT DATA naming the point} -body {
     # Bug documented here: the check of zibel::effort fit is
@@ -632,7 +604,7 @@ test effort-2.13 {nan and inf values are ZIBEL EFFORT DATA naming the point} -bo
     # error that names no point.
     set pts [efforttest::Points [efforttest::Model]]
     lmap bad {nan inf} {
-	lrange [lindex [efforttest::Failure {zibel::effort fit [lreplace $pts 3 3 [list 0.1 2 $bad]] 0.04}] 0] 0 2
+	lrange [lindex [zibeltest::failure {zibel::effort fit [lreplace $pts 3 3 [list 0.1 2 $bad]] 0.04}] 0] 0 2
     }
 } -result {{ZIBEL EFFORT DATA} {ZIBEL EFFORT DATA}}
 
@@ -809,14 +781,14 @@ test effort-5.3 {follow: the fitted form's rms and worst stay as they were} -bod
 
 test effort-5.4 {follow: a point missing from the grid is ZIBEL EFFORT GRID} -body {
     set pts [lrange [efforttest::BentPoints] 1 end]
-    lindex [efforttest::Failure {zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts}] 0
-} -result {ZIBEL EFFORT GRID}
+    zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts
+} -returnCodes error -errorCode {ZIBEL EFFORT GRID} -match glob -result *
 
 test effort-5.5 {follow: two points at one pair of the grid (and one missing) is ZIBEL EFFORT GRID} -body {
     set pts [efforttest::BentPoints]
     lset pts 0 [lreplace [lindex $pts 1] 2 2 0.5]
-    lindex [efforttest::Failure {zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts}] 0
-} -result {ZIBEL EFFORT GRID}
+    zibel::effort follow [zibel::effort fit $pts $efforttest::y0] $pts
+} -returnCodes error -errorCode {ZIBEL EFFORT GRID} -match glob -result *
 
 test effort-5.6 {follow: fewer than three efforts is ZIBEL EFFORT GRID} -body {
     set pts {}
@@ -825,7 +797,7 @@ test effort-5.6 {follow: fewer than three efforts is ZIBEL EFFORT GRID} -body {
 	    lappend pts $p
 	}
     }
-    lindex [efforttest::Failure {zibel::effort follow [zibel::effort::fit [efforttest::BentPoints] $efforttest::y0] $pts}] 0
-} -result {ZIBEL EFFORT GRID}
+    zibel::effort follow [zibel::effort::fit [efforttest::BentPoints] $efforttest::y0] $pts
+} -returnCodes error -errorCode {ZIBEL EFFORT GRID} -match glob -result *
 
 cleanupTests

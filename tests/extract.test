@@ -7,9 +7,7 @@
 #	sg13g2_inv_1.spice and sg13g2_nand2_2.spice are Magic's output, the
 #	other files are edits of them, each named for its edit.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::extract
 
 namespace eval extracttest {
@@ -37,11 +35,11 @@ proc extracttest::Inv {name} {
 # Result: list {errorcode-head-3 file-named}: the first three words of
 #	the error code, and 1 when the message names the file.
 proc extracttest::Error {script file} {
-    if {![catch {uplevel 1 $script} msg opt]} {
-	return "no error: $msg"
+    lassign [uplevel 1 [list zibeltest::failure $script]] code msg
+    if {$code eq {}} {
+	return $msg
     }
-    list [lrange [dict get $opt -errorcode] 0 2] \
-	[expr {[lindex [dict get $opt -errorcode] 3] eq $file}] \
+    list [lrange $code 0 2] [expr {[lindex $code 3] eq $file}] \
 	[expr {[string first $file $msg] >= 0}]
 }
 

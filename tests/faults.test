@@ -12,11 +12,8 @@
 #	buffer, knee fit, corner loader, threshold reader); the sign-off
 #	shares none of that code.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require zibel
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require zibel
 
 set root $zibeltest::root
 
@@ -54,9 +51,7 @@ proc Planted {id {job cells} {cells {}}} {
 	set rows {}
 	foreach c [zibel::hbt corners] {
 	    set file [file join $where $c hbt checks.txt]
-	    set f [open $file r]
-	    set lines [split [string trim [read $f]] \n]
-	    close $f
+	    set lines [split [string trim [zibeltest::slurp $file]] \n]
 	    if {[lindex $lines end] ne "end"} {
 		error "$file does not end with \"end\""
 	    }

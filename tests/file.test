@@ -4,35 +4,17 @@
 #	The Liberty writer, the npn13G2 tables and the BiCMOS figures go
 #	through it (liberty.test and hbt.test test it as they use it).
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::file
 
 namespace eval filetest {
     variable tmp [file join [tcltest::temporaryDirectory] zibel-file-[pid]]
 }
 
-# filetest::Failure --
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc filetest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# filetest::Slurp --
-proc filetest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 test file-1.1 {write: the text as given, its folder made, nothing else left beside it} -body {
     set f [file join $filetest::tmp a b c.txt]
-    list [expr {[zibel::file write $f "one\ntwo"] eq $f}] [filetest::Slurp $f] \
+    list [expr {[zibel::file write $f "one\ntwo"] eq $f}] [zibeltest::slurp $f] \
 	[lmap x [glob -directory [file dirname $f] *] {file tail $x}]
 } -result {1 {one
 two} c.txt}
@@ -41,13 +23,13 @@ test file-1.2 {write over an old file replaces it whole} -body {
     set f [file join $filetest::tmp d.txt]
     zibel::file write $f old\n
     zibel::file write $f new\n
-    filetest::Slurp $f
+    zibeltest::slurp $f
 } -result "new\n"
 
 test file-2.1 {a path that is a folder: the error names it with the code given, and nothing is put in the folder} -body {
     set f [file join $filetest::tmp e.txt]
     file mkdir $f
-    lassign [filetest::Failure {zibel::file write $f x {ZIBEL TEST} "test file"}] code msg
+    lassign [zibeltest::failure {zibel::file write $f x {ZIBEL TEST} "test file"}] code msg
     list $code $msg [glob -nocomplain -directory $f *]
 } -result [list [list ZIBEL TEST [file join $filetest::tmp e.txt] WRITE] \
     "cannot write test file [file join $filetest::tmp e.txt]: it is a folder" {}]
@@ -56,8 +38,8 @@ test file-2.2 {a folder that cannot be made (a file lies where it would be): the
     set base [file join $filetest::tmp g]
     zibel::file write $base keep
     set f [file join $base h.txt]
-    lassign [filetest::Failure {zibel::file write $f x}] code msg
-    list [lrange $code 0 1] [string match "cannot write file $f: *" $msg] [filetest::Slurp $base] \
+    lassign [zibeltest::failure {zibel::file write $f x}] code msg
+    list [lrange $code 0 1] [string match "cannot write file $f: *" $msg] [zibeltest::slurp $base] \
 	[lsort [lmap x [glob -directory $filetest::tmp g*] {file tail $x}]]
 } -result {{ZIBEL FILE} 1 keep g}
 

@@ -5,29 +5,15 @@
 #	normal equations solved by Cramer's rule), its errors, and the median
 #	and worst of lists.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::fit
+
 
 namespace eval fittest {}
 
-# fittest::Close --
-#	customMatch "close": lists of numbers equal within a relative 1e-9
-#	plus an absolute 1e-12.
-proc fittest::Close {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {![string is double -strict $a]
-	    || abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-12} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch close fittest::Close
+# customMatch "close": lists of numbers equal within a relative 1e-9 plus
+# an absolute 1e-12.
+customMatch close {zibeltest::within 1e-9 1e-12}
 
 # fittest::Det3 --
 #	Determinant of a 3x3 matrix (list of rows).
@@ -103,7 +89,7 @@ test fit-1.3 {lsq with weights equals the weighted normal equations} -body {
     }
     set got [zibel::fit lsq $A $y $w]
     set want [fittest::Normal3 $A $y $w]
-    fittest::Close $want $got
+    zibeltest::within 1e-9 1e-12 $want $got
 } -result 1
 
 test fit-1.4 {weights change the answer on inconsistent data} -body {
@@ -127,7 +113,7 @@ test fit-1.5 {lsq on noisy overdetermined data equals the normal equations} -bod
     }
     set got [zibel::fit lsq $A $y]
     set want [fittest::Normal3 $A $y [lrepeat 25 1.0]]
-    fittest::Close $want $got
+    zibeltest::within 1e-9 1e-12 $want $got
 } -result 1
 
 test fit-1.6 {lsq keeps accuracy on badly scaled columns} -body {
@@ -146,19 +132,16 @@ test fit-1.7 {line fits a + b x} -body {
 } -match close -result {1 2}
 
 test fit-2.1 {fewer points than coefficients is an error} -body {
-    list [catch {zibel::fit lsq {{1 2 3} {4 5 6}} {1 2}} msg opt] \
-	[dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT UNDER}}
+    zibel::fit lsq {{1 2 3} {4 5 6}} {1 2}
+} -returnCodes error -errorCode {ZIBEL FIT UNDER} -match glob -result *
 
 test fit-2.2 {a value count that differs from the row count is an error} -body {
-    list [catch {zibel::fit lsq {{1 0} {0 1} {1 1}} {1 2}} msg opt] \
-	[dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT SIZE}}
+    zibel::fit lsq {{1 0} {0 1} {1 1}} {1 2}
+} -returnCodes error -errorCode {ZIBEL FIT SIZE} -match glob -result *
 
 test fit-2.3 {a weight count that differs from the row count is an error} -body {
-    list [catch {zibel::fit lsq {{1 0} {0 1} {1 1}} {1 2 3} {1 1}} msg opt] \
-	[dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT SIZE}}
+    zibel::fit lsq {{1 0} {0 1} {1 1}} {1 2 3} {1 1}
+} -returnCodes error -errorCode {ZIBEL FIT SIZE} -match glob -result *
 
 test fit-2.4 {dependent columns are an error} -body {
     # The third column is the first plus twice the second.
@@ -166,18 +149,16 @@ test fit-2.4 {dependent columns are an error} -body {
     foreach x {0 1 2 3 4} {
 	lappend A [list 1.0 $x [expr {1.0 + 2.0 * $x}]]
     }
-    list [catch {zibel::fit lsq $A {1 2 3 4 6}} msg opt] \
-	[dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT SINGULAR}}
+    zibel::fit lsq $A {1 2 3 4 6}
+} -returnCodes error -errorCode {ZIBEL FIT SINGULAR} -match glob -result *
 
 test fit-2.5 {a zero column is an error} -body {
-    list [catch {zibel::fit lsq {{1 0} {1 0} {1 0}} {1 2 3}} msg opt] \
-	[dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT SINGULAR}}
+    zibel::fit lsq {{1 0} {1 0} {1 0}} {1 2 3}
+} -returnCodes error -errorCode {ZIBEL FIT SINGULAR} -match glob -result *
 
 test fit-2.6 {no data is an error} -body {
-    list [catch {zibel::fit lsq {} {}} msg opt] [dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT EMPTY}}
+    zibel::fit lsq {} {}
+} -returnCodes error -errorCode {ZIBEL FIT EMPTY} -match glob -result *
 
 # --- median -----------------------------------------------------------------
 
@@ -203,8 +184,8 @@ test fit-3.5 {median of one value} -body {
 } -match close -result 0.07
 
 test fit-3.6 {median of no values is an error} -body {
-    list [catch {zibel::fit median {}} msg opt] [dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT EMPTY}}
+    zibel::fit median {}
+} -returnCodes error -errorCode {ZIBEL FIT EMPTY} -match glob -result *
 
 # --- worst ------------------------------------------------------------------
 
@@ -229,7 +210,7 @@ test fit-4.5 {worst of negative values} -body {
 } -result {-1 1}
 
 test fit-4.6 {worst of no values is an error} -body {
-    list [catch {zibel::fit worst {}} msg opt] [dict get $opt -errorcode]
-} -result {1 {ZIBEL FIT EMPTY}}
+    zibel::fit worst {}
+} -returnCodes error -errorCode {ZIBEL FIT EMPTY} -match glob -result *
 
 cleanupTests

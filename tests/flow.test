@@ -6,11 +6,8 @@
 #	figures; the gates of every check are read back from the rows it
 #	wrote.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require zibel
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require zibel
 
 set run [zibeltest::spine]
 set out [dict get $run out]
@@ -80,9 +77,7 @@ test flow-2.2 {every gate row passed (rows of arcs left out excepted)} -body {
 } -result {}
 
 test flow-2.3 {the report names tau and g and p of every arc and edge} -body {
-    set f [open [file join $out typ report.md] r]
-    set t [read $f]
-    close $f
+    set t [zibeltest::slurp [file join $out typ report.md]]
     list [regexp {tau = [0-9.]+ ps} $t] [regexp -all {\| (rise|fall) \| [0-9.-]+ \| [0-9.-]+ \|} $t]
 } -result {1 14}
 
@@ -135,9 +130,7 @@ test flow-5.2 {a garbled Liberty file fails the checks with its name and line} -
     set copy [file join [zibeltest::copy] out]
     file copy $out $copy
     set lib [zibel::flow libfile $copy typ sg13g2_buf_8 plain]
-    set f [open $lib r]
-    set t [read $f]
-    close $f
+    set t [zibeltest::slurp $lib]
     set f [open $lib w]
     puts $f [string range $t 0 [expr {[string length $t] / 2}]]
     close $f
@@ -243,9 +236,7 @@ test flow-6.2 {bin/zibel check fails when one entry is times 0.1 (corners first/
 
 test flow-7.1 {the main job writes the npn13G2 table afresh at typ, slow and fast, each with the header of the issue and ten rows} -body {
     lmap c {typ slow fast} {
-	set f [open [file join $out $c hbt npn13G2.tsv] r]
-	set lines [split [string trim [read $f]] \n]
-	close $f
+	set lines [split [string trim [zibeltest::slurp [file join $out $c hbt npn13G2.tsv]]] \n]
 	list $c [expr {[lindex $lines 0] eq [join {Nx Is_A n Ik_A beta0 C2 Ne Re_ohm Rc_ohm Cje0_F Vje_V Mje Cjc0_F Vjc_V Mjc tauf_s} \t]}] \
 	    [lmap l [lrange $lines 1 end] {lindex [split $l \t] 0}]
     }
@@ -262,9 +253,7 @@ test flow-7.3 {every proof of every corner and Nx has its row and passed: Ic re-
     set bad {}
     set count {}
     foreach c {typ slow fast} {
-	set f [open [file join $out $c hbt checks.txt] r]
-	set lines [split [string trim [read $f]] \n]
-	close $f
+	set lines [split [string trim [zibeltest::slurp [file join $out $c hbt checks.txt]]] \n]
 	foreach r [lrange $lines 0 end-1] {
 	    dict incr count [dict get $r check]
 	    if {![dict get $r pass]} {
@@ -278,9 +267,7 @@ test flow-7.3 {every proof of every corner and Nx has its row and passed: Ic re-
 
 test flow-7.4 {the report of each corner holds the table and the pictures: Gummel, beta, capacitances and fT per Nx} -body {
     lmap c {typ slow fast} {
-	set f [open [file join $out $c hbt report.md] r]
-	set t [read $f]
-	close $f
+	set t [zibeltest::slurp [file join $out $c hbt report.md]]
 	list [regexp {## Look-up table} $t] [regexp -all {plots/nx\d+_(gummel|beta|cap|ft)\.png} $t] \
 	    [llength [glob -nocomplain -directory [file join $out $c hbt plots] *.png]]
     }
@@ -289,13 +276,12 @@ test flow-7.4 {the report of each corner holds the table and the pictures: Gumme
 test flow-7.5 {zibel::hbt lookup reads a figure of the written table} -body {
     set ik [zibel::hbt lookup typ 4 Ik_A $out]
     set row {}
-    set f [open [file join $out typ hbt npn13G2.tsv] r]
-    foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
+    set t [zibeltest::slurp [file join $out typ hbt npn13G2.tsv]]
+    foreach line [lrange [split [string trim $t] \n] 1 end] {
 	if {[lindex [split $line \t] 0] eq "4"} {
 	    set row [split $line \t]
 	}
     }
-    close $f
     expr {$ik == [lindex $row 3] && $ik > 0}
 } -result 1
 
@@ -347,7 +333,7 @@ test flow-7.7 {the proofs over the three corners: one Nx of one corner planted a
 # The BiCMOS buffers (Zibel specification, sections 3.2, 3.4, 3.5).
 
 test flow-8.1 {each buffer's Liberty file: pg_pin, function !A, related_pin A, negative_unate, the four tables over at least sg13g2_buf_8's index range, no area} -body {
-    set k [zibel::char kitindex sg13g2_buf_8 [zibel::spec corner typ]]
+    set k [zibel::char kitindex sg13g2_buf_8 [zibeltest::corner typ]]
     lmap cell {zibel_bicmos_x1 zibel_bicmos_x4} {
 	set lib [zibel::liberty read [zibel::flow libfile $out typ $cell plain]]
 	set c [zibel::liberty group $lib cell $cell]
@@ -380,9 +366,7 @@ test flow-8.2 {the buffers' gates: unseen points (20 a table), every grid entry 
 } -result {zibel_bicmos_x1 {10 1} zibel_bicmos_x4 {10 1}}
 
 test flow-8.3 {the main job measures the buffers' figures and their sign-off passes every row, each kind present} -body {
-    set f [open [file join $out typ bicmos checks.txt] r]
-    set lines [split [string trim [read $f]] \n]
-    close $f
+    set lines [split [string trim [zibeltest::slurp [file join $out typ bicmos checks.txt]]] \n]
     set kinds {}
     set bad {}
     foreach r [lrange $lines 0 end-1] {

@@ -1,7 +1,7 @@
 # hbtcheck.test --
 #
 #	Tests of the sign-off of the npn13G2 look-up table
-#	(lib/zibel/check/hbtcheck.tcl), with the limits of the Zibel
+#	(lib/zibel/check/hbt/), with the limits of the Zibel
 #	specification, section 4.1, read from docs/SPECIFICATION.md:
 #	    table      the reader: the table of tests/cases/hbt/typ.tsv, a
 #	               table with a row absent, and garbled tables (bad
@@ -30,9 +30,7 @@
 #	typ.tsv come from a development fit (tests/cases/hbt/README.md says
 #	how); they pass with the sign-off's own decks at typ.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::hbtcheck
 
 namespace eval hbttest {
@@ -43,26 +41,6 @@ namespace eval hbttest {
     variable count 0
     variable spec0 $zibel::ref::specFile
     variable pdk0 $::env(PDK_ROOT)
-}
-
-# hbttest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc hbttest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# hbttest::Slurp --
-# Result: the text of a file.
-proc hbttest::Slurp {file} {
-    set f [open $file r]
-    fconfigure $f -encoding utf-8
-    set t [read $f]
-    close $f
-    return $t
 }
 
 # hbttest::Case --
@@ -289,10 +267,9 @@ test hbtcheck-1.4 {a table of the header alone reads as no row} -body {
 } -result 0
 
 test hbtcheck-1.5 {a missing table is ZIBEL CHECK HBT naming the file} -body {
-    set f [file join $hbttest::tmp nofile.tsv]
-    lassign [hbttest::Failure {zibel::hbtcheck table $f}] code msg
-    list [expr {$code eq [list ZIBEL CHECK HBT $f]}] [expr {[string first $f $msg] >= 0}]
-} -result {1 1}
+    zibel::hbtcheck table [file join $hbttest::tmp nofile.tsv]
+} -returnCodes error -errorCode [list ZIBEL CHECK HBT [file join $hbttest::tmp nofile.tsv]] \
+    -match glob -result "*[file join $hbttest::tmp nofile.tsv]*"
 
 test hbtcheck-1.6 {each garbled table is an error naming the file and the line} -body {
     set res {}
@@ -300,7 +277,7 @@ test hbtcheck-1.6 {each garbled table is an error naming the file and the line} 
 	not_number.tsv 3 nan.tsv 3 nx11.tsv 3 nx0.tsv 3 nx_fraction.tsv 3 duplicate.tsv 4
 	blank_line.tsv 3} {
 	set f [hbttest::Case $name]
-	lassign [hbttest::Failure {zibel::hbtcheck table $f}] code msg
+	lassign [zibeltest::failure {zibel::hbtcheck table $f}] code msg
 	lappend res [list $name [expr {$code eq [list ZIBEL CHECK HBT $f $line]}] \
 	    [expr {[string first "$f, line $line:" $msg] >= 0}]]
     }
@@ -309,13 +286,13 @@ test hbtcheck-1.6 {each garbled table is an error naming the file and the line} 
 
 test hbtcheck-1.7 {the messages say what is wrong} -body {
     lmap name {short_row.tsv not_number.tsv nx11.tsv duplicate.tsv bad_header.tsv} {
-	lindex [hbttest::Failure {zibel::hbtcheck table [hbttest::Case $name]}] 1
+	lindex [zibeltest::failure {zibel::hbtcheck table [hbttest::Case $name]}] 1
     }
 } -match glob -result {{*line 3: 15 fields, not 16} {*line 3: Re_ohm is "14.46O2", not a number} {*line 3: Nx is "11", not an integer from 1 to 10} {*line 4: a second row of Nx = 1} {*line 1: the header is "Nx*Rc*", not the columns*}}
 
 test hbtcheck-1.8 {numbers in other forms than decimal are refused, decimal forms read} -body {
-    set row [lindex [split [hbttest::Slurp [hbttest::Case typ.tsv]] \n] 1]
-    set head [lindex [split [hbttest::Slurp [hbttest::Case typ.tsv]] \n] 0]
+    set row [lindex [split [zibeltest::slurp [hbttest::Case typ.tsv]] \n] 1]
+    set head [lindex [split [zibeltest::slurp [hbttest::Case typ.tsv]] \n] 0]
     set res {}
     foreach v {inf -Inf NaN 0x1c " 28.9" "28.9 " 1e 1,5 1e400 "" 28.9196 2.89196E+01 +28.9 .5 5. -1e-3} {
 	set f [split $row \t]
@@ -383,7 +360,7 @@ test hbtcheck-2.6 {Ic from figures out of the law's domain is ZIBEL CHECK HBT VA
     foreach {col v} {Is_A 0 n -1 Ik_A 0 beta0 0 Re_ohm -1} {
 	set r $row
 	dict set r $col $v
-	lappend res [lindex [hbttest::Failure {zibel::hbtcheck icpredict $r 25 0.7}] 0]
+	lappend res [lindex [zibeltest::failure {zibel::hbtcheck icpredict $r 25 0.7}] 0]
     }
     dict set row Re_ohm 0
     lappend res [expr {[zibel::hbtcheck icpredict $row 25 0.7] > 0}]
@@ -397,35 +374,35 @@ test hbtcheck-2.7 {Ib = Is/beta0 (e^(V/(n Vt)) - 1) + C2 Is (e^(V/(Ne Vt)) - 1);
     dict set row C2 0
     set b [expr {abs([zibel::hbtcheck ibpredict $row 25 0.5] / (1e-17 / 500 * (exp(0.5 / $vt) - 1)) - 1) < 1e-12}]
     dict set row Ne 0
-    list $a $b [lindex [hbttest::Failure {zibel::hbtcheck ibpredict $row 25 0.5}] 0]
+    list $a $b [lindex [zibeltest::failure {zibel::hbtcheck ibpredict $row 25 0.5}] 0]
 } -result {1 1 {ZIBEL CHECK HBT VALUE Ne}}
 
 test hbtcheck-2.8 {the junction law C0/(1 - V/Vj)^M, and where it has no value} -body {
     list [format %.6e [zibel::hbtcheck cap 2e-15 0.9 0.5 -0.9]] \
 	[format %.6e [zibel::hbtcheck cap 2e-15 0.9 0 0.5]] \
-	[lindex [hbttest::Failure {zibel::hbtcheck cap 2e-15 0.9 0.1 0.9}] 0] \
-	[lindex [hbttest::Failure {zibel::hbtcheck cap 2e-15 0.3 0.1 0.37}] 1] \
-	[lindex [hbttest::Failure {zibel::hbtcheck cap 0 0.9 0.1 0}] 0] \
-	[lindex [hbttest::Failure {zibel::hbtcheck cap 2e-15 -0.9 0.1 0}] 0] \
-	[lindex [hbttest::Failure {zibel::hbtcheck cap 2e-15 0.9 -0.1 0}] 0]
+	[lindex [zibeltest::failure {zibel::hbtcheck cap 2e-15 0.9 0.1 0.9}] 0] \
+	[lindex [zibeltest::failure {zibel::hbtcheck cap 2e-15 0.3 0.1 0.37}] 1] \
+	[lindex [zibeltest::failure {zibel::hbtcheck cap 0 0.9 0.1 0}] 0] \
+	[lindex [zibeltest::failure {zibel::hbtcheck cap 2e-15 -0.9 0.1 0}] 0] \
+	[lindex [zibeltest::failure {zibel::hbtcheck cap 2e-15 0.9 -0.1 0}] 0]
 } -result {1.414214e-15 2.000000e-15 {ZIBEL CHECK HBT VALUE cap} {the law with Vj = 0.3 V has no value at 0.37 V} {ZIBEL CHECK HBT VALUE cap} {ZIBEL CHECK HBT VALUE cap} {ZIBEL CHECK HBT VALUE cap}}
 
 test hbtcheck-2.9 {worst: the greatest and its index, in any order; the first of a tie} -body {
     list [zibel::sim worst {1 3 2}] [zibel::sim worst {3 1 2}] \
 	[zibel::sim worst {1 2 3}] [zibel::sim worst {0.2 0.9 0.9}] \
-	[zibel::sim worst {0.5}] [lindex [hbttest::Failure {zibel::sim worst {}}] 0]
+	[zibel::sim worst {0.5}] [lindex [zibeltest::failure {zibel::sim worst {}}] 0]
 } -result {{3 1} {3 0} {3 2} {0.9 1} {0.5 0} {ZIBEL CHECK EMPTY}}
 
 test hbtcheck-2.10 {line: the least-squares line; fewer than 3 points or one abscissa is an error} -body {
     lassign [zibel::hbtcheck line {1 2 3 4} {3 5 7 9}] a b
     lassign [zibel::hbtcheck line {0 1 2} {0 1 0}] c d
     list [format %.9f $a] [format %.9f $b] [format %.9f $c] [format %.9f $d] \
-	[lindex [hbttest::Failure {zibel::hbtcheck line {1 2} {1 2}}] 0] \
-	[lindex [hbttest::Failure {zibel::hbtcheck line {1 1 1} {1 2 3}}] 0]
+	[lindex [zibeltest::failure {zibel::hbtcheck line {1 2} {1 2}}] 0] \
+	[lindex [zibeltest::failure {zibel::hbtcheck line {1 1 1} {1 2 3}}] 0]
 } -result {2.000000000 1.000000000 0.000000000 0.333333333 {ZIBEL CHECK HBT POINTS} {ZIBEL CHECK HBT POINTS}}
 
-test hbtcheck-2.11 {the tolerances of the proofs made another way: under 40 %, and as the file header states them} -body {
-    set text [hbttest::Slurp [file join [file dirname [file dirname [file normalize [info script]]]] lib zibel check hbtcheck.tcl]]
+test hbtcheck-2.11 {the tolerances of the proofs made another way: under 40 %, and as the header of check/hbt/judge.tcl states them} -body {
+    set text [zibeltest::slurp [file join [file dirname [file dirname [file normalize [info script]]]] lib zibel check hbt judge.tcl]]
     lmap name {beta-c2-ne re rc tauf} {
 	set t [zibel::hbtcheck tolerance $name]
 	list $name [expr {$t > 0 && $t < 0.4}] \
@@ -692,7 +669,7 @@ test hbtcheck-4.1 {each deck: one device, selft=0, one thread, gmin and abstol 1
     set res {}
     foreach corner {typ slow fast} {
 	set c [zibel::ref corner $corner]
-	foreach j [zibel::hbtcheck::Jobs $c 3] {
+	foreach j [zibel::hbtcheck::Jobs $c [zibel::hbtcheck::Kit $c 3] 3] {
 	    set d [dict get $j deck]
 	    lappend res [list [regexp -all -line {^X\S*\s} $d] \
 		[regexp -all -line {^X1 \S+ \S+ \S+ 0 npn13G2 Nx=3 selft=0$} $d] \
@@ -724,7 +701,7 @@ test hbtcheck-4.2 {held-out biases: no Gummel Vbe on a 5 mV grid, no capacitance
 
 # The real runs of typ, Nx 1 to 3 (decks run once: zibel::sim keeps
 # their results for the process).
-set typText [hbttest::Slurp [hbttest::Case typ.tsv]]
+set typText [zibeltest::slurp [hbttest::Case typ.tsv]]
 
 test hbtcheck-4.3 {the rows of typ.tsv pass every proof with the sign-off's own decks at typ} -body {
     set rows [zibel::hbtcheck run [hbttest::Out $typText] typ]
@@ -769,7 +746,7 @@ test hbtcheck-4.5 {each figure times 2 and times 0.5 in Nx = 1 fails the proofs 
 } -result {}
 
 test hbtcheck-4.6 {a table with a row absent judges the rows there are} -body {
-    set rows [zibel::hbtcheck run [hbttest::Out [hbttest::Slurp [hbttest::Case typ_gap.tsv]]] typ]
+    set rows [zibel::hbtcheck run [hbttest::Out [zibeltest::slurp [hbttest::Case typ_gap.tsv]]] typ]
     list [llength $rows] [hbttest::Failing $rows] [lsort -unique [lmap r $rows {dict get $r view}]]
 } -result {14 {} {Nx=1 Nx=3}}
 
@@ -781,7 +758,7 @@ test hbtcheck-4.7 {a removed table is one failing row that names the file} -body
 } -result {1 {{hbt-table - {could not run}}} 1}
 
 test hbtcheck-4.8 {a table of no row judged nothing and fails} -body {
-    set rows [zibel::hbtcheck run [hbttest::Out [hbttest::Slurp [hbttest::Case header_only.tsv]]] typ]
+    set rows [zibel::hbtcheck run [hbttest::Out [zibeltest::slurp [hbttest::Case header_only.tsv]]] typ]
     hbttest::Failing $rows
 } -result {{hbt-table - {judged nothing}}}
 
@@ -789,7 +766,7 @@ test hbtcheck-4.9 {each garbled table is one failing row naming the file and its
     set res {}
     foreach name {bad_header.tsv short_row.tsv long_row.tsv not_number.tsv nan.tsv nx11.tsv
 	nx0.tsv nx_fraction.tsv duplicate.tsv blank_line.tsv} {
-	set out [hbttest::Out [hbttest::Slurp [hbttest::Case $name]]]
+	set out [hbttest::Out [zibeltest::slurp [hbttest::Case $name]]]
 	set rows [zibel::hbtcheck run $out typ]
 	set f [file join $out typ hbt npn13G2.tsv]
 	lappend res [list [llength $rows] [hbttest::Failing $rows] \
@@ -811,7 +788,7 @@ test hbtcheck-4.10 {decks that fail (a kit without the corner's section) give ro
     close $f
     set ::env(PDK_ROOT) $root
 } -body {
-    set out [hbttest::Out [hbttest::Slurp [hbttest::Case typ_gap.tsv]]]
+    set out [hbttest::Out [zibeltest::slurp [hbttest::Case typ_gap.tsv]]]
     set rows [zibel::hbtcheck run $out typ]
     list [llength $rows] [lsort -unique [lmap r $rows {list [dict get $r item] [dict get $r pass]}]] \
 	[lsort -unique [lmap r $rows {regexp {^sign-off deck \S+/hbt_(gummel|cap|flyback|tauf)_nx[13]/deck\.sp: } [dict get $r detail]}]]

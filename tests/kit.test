@@ -6,28 +6,17 @@
 #	(Zibel specification, section 2.1), and the check of PDK (unset,
 #	empty or ihp-sg13g2; the made-up kit nokit is refused).
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::spec
 package require zibel::kit
 
 namespace eval kittest {}
 
-# kittest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc kittest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # kittest::WithPdkRoot --
 #	Runs a script with PDK_ROOT set to a value, or unset when value is
 #	the one word "unset"; restores PDK_ROOT afterwards.
-# Result: what kittest::Failure gives.
+# Result: what zibeltest::failure gives.
 proc kittest::WithPdkRoot {value script} {
     set had [info exists ::env(PDK_ROOT)]
     if {$had} {
@@ -39,7 +28,7 @@ proc kittest::WithPdkRoot {value script} {
 	set ::env(PDK_ROOT) $value
     }
     try {
-	uplevel 1 [list kittest::Failure $script]
+	uplevel 1 [list zibeltest::failure $script]
     } finally {
 	if {$had} {
 	    set ::env(PDK_ROOT) $old
@@ -49,13 +38,8 @@ proc kittest::WithPdkRoot {value script} {
     }
 }
 
-# kittest::Close --
-#	customMatch "close": numbers within a relative 1e-12.
-proc kittest::Close {expected actual} {
-    expr {[string is double -strict $actual]
-	  && abs($expected - $actual) <= 1e-12 * abs($expected)}
-}
-customMatch close kittest::Close
+# customMatch "close": numbers within a relative 1e-12.
+customMatch close {zibeltest::close 1e-12}
 
 test kit-1.1 {the kit's name} -body {
     zibel::kit name
@@ -66,7 +50,7 @@ test kit-1.2 {the kit's folder is $PDK_ROOT/ihp-sg13g2} -body {
 } -result [list [file join $::env(PDK_ROOT) ihp-sg13g2] 1]
 
 test kit-1.3 {an unknown kit is an error ZIBEL KIT naming the path it looked for} -body {
-    lassign [kittest::Failure {zibel::kit root nokit}] code msg
+    lassign [zibeltest::failure {zibel::kit root nokit}] code msg
     list [lrange $code 0 1] [expr {[string first [file join $::env(PDK_ROOT) nokit] $msg] >= 0}]
 } -result {{ZIBEL KIT} 1}
 
@@ -104,13 +88,14 @@ test kit-2.2 {every kit file of the table is there} -body {
 } -result {}
 
 test kit-2.3 {an unknown role is an error} -body {
-    lindex [kittest::Failure {zibel::kit path norole}] 0
-} -result {ZIBEL KIT ROLE norole}
+    zibel::kit path norole
+} -returnCodes error -errorCode {ZIBEL KIT ROLE norole} -match glob -result *
 
 test kit-2.4 {a missing kit file is an error naming it} -body {
-    kittest::Failure {zibel::kit path stdlib nofile.lib}
-} -result [list [list ZIBEL KIT MISSING [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib nofile.lib]] \
-	       "kit file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib nofile.lib] does not exist"]
+    zibel::kit path stdlib nofile.lib
+} -returnCodes error \
+    -errorCode [list ZIBEL KIT MISSING [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib nofile.lib]] \
+    -result "kit file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref/sg13g2_stdcell/lib nofile.lib] does not exist"
 
 test kit-2.5 {the kit's Liberty of every corner is there} -body {
     lmap c [zibel::spec corners] {
@@ -131,7 +116,7 @@ test kit-3.2 {area of a cell whose name begins another's: sg13g2_inv_1 is not sg
 } -result 1
 
 test kit-3.3 {area of an unknown cell is an error naming the LEF} -body {
-    lassign [kittest::Failure {zibel::kit area nocell}] code msg
+    lassign [zibeltest::failure {zibel::kit area nocell}] code msg
     list [lrange $code 0 2] [expr {[string first [zibel::kit path stdlef] $msg] >= 0}] \
 	[string match *nocell* $msg]
 } -result {{ZIBEL KIT LEF} 1 1}
@@ -139,7 +124,7 @@ test kit-3.3 {area of an unknown cell is an error naming the LEF} -body {
 # kittest::WithPdk --
 #	Runs a script with PDK set to a value, or unset when value is the
 #	one word "unset"; restores PDK afterwards.
-# Result: what kittest::Failure gives.
+# Result: what zibeltest::failure gives.
 proc kittest::WithPdk {value script} {
     set had [info exists ::env(PDK)]
     if {$had} {
@@ -151,7 +136,7 @@ proc kittest::WithPdk {value script} {
 	set ::env(PDK) $value
     }
     try {
-	uplevel 1 [list kittest::Failure $script]
+	uplevel 1 [list zibeltest::failure $script]
     } finally {
 	if {$had} {
 	    set ::env(PDK) $old

@@ -10,9 +10,7 @@
 #	reading of their runs, on made-up results and on real ngspice runs of
 #	sg13g2_inv_1 at typ; OpenSTA reading what is written.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel
 package require zibel::stamp
 
@@ -27,10 +25,7 @@ namespace eval leaktest {
 # Result: a char result of tests/cases/leakage/ (inv or nand2).
 proc leaktest::Char {name} {
     variable cases
-    set f [open [file join $cases $name.dict] r]
-    set r [read $f]
-    close $f
-    return $r
+    zibeltest::slurp [file join $cases $name.dict]
 }
 
 # leaktest::Head --
@@ -67,15 +62,6 @@ proc leaktest::Pin {lib cell pin} {
     zibel::liberty group [zibel::liberty group $lib cell $cell] pin $pin
 }
 
-# leaktest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc leaktest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # leaktest::Leak --
 #	The leakage states of a written cell.
@@ -86,29 +72,9 @@ proc leaktest::Leak {lib cell} {
     }
 }
 
-# leaktest::Near --
-#	customMatch "near": lists of numbers (and words) alike, numbers within
-#	a relative 1e-9.
-proc leaktest::Near {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {[llength $e] > 1 || [llength $a] > 1} {
-	    if {![Near $e $a]} {
-		return 0
-	    }
-	} elseif {[string is double -strict $e]} {
-	    if {![string is double -strict $a] || abs($e - $a) > 1e-9 * max(abs($e), abs($a))} {
-		return 0
-	    }
-	} elseif {$e ne $a} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch near leaktest::Near
+# customMatch "near": lists of numbers (and words) alike, numbers within a
+# relative 1e-9.
+customMatch near {zibeltest::close 1e-9}
 
 # --- where the writer puts each entry ----------------------------------------
 
@@ -161,9 +127,9 @@ test leakage-1.5 {text: the tables and the kit's header attributes are as before
     foreach t [zibel::liberty groups [leaktest::Pin $lib sg13g2_nand2_2 Y] timing] a [dict get $r arcs] {
 	foreach type {cell_rise rise_transition cell_fall fall_transition} {
 	    set got [zibel::liberty table [zibel::liberty group $t $type]]
-	    if {![leaktest::Near [dict get $a tables $type index_1] [dict get $got index_1]]
-		|| ![leaktest::Near [dict get $a tables $type index_2] [dict get $got index_2]]
-		|| ![leaktest::Near [dict get $a tables $type values] [dict get $got values]]} {
+	    if {![zibeltest::close 1e-9 [dict get $a tables $type index_1] [dict get $got index_1]]
+		|| ![zibeltest::close 1e-9 [dict get $a tables $type index_2] [dict get $got index_2]]
+		|| ![zibeltest::close 1e-9 [dict get $a tables $type values] [dict get $got values]]} {
 		set ok 0
 	    }
 	}
@@ -327,7 +293,7 @@ test leakage-3.6 {text: 10pW and 100uW are read as such} -body {
 test leakage-3.7 {text: a leakage_power_unit that cannot be read is an error naming the kit file} -body {
     set file [zibel::kit liberty [zibel::spec corner typ]]
     lmap u {1qW 2pW pW 1pJ} {
-	lassign [leaktest::Failure {leaktest::Text [list [leaktest::Char inv]] [leaktest::Head $u]}] code msg
+	lassign [zibeltest::failure {leaktest::Text [list [leaktest::Char inv]] [leaktest::Head $u]}] code msg
 	list [lrange $code 0 1] [expr {[string first $file $msg] >= 0}] [expr {[string first $u $msg] >= 0}]
     }
 } -result {{{ZIBEL LIBERTY} 1 1} {{ZIBEL LIBERTY} 1 1} {{ZIBEL LIBERTY} 1 1} {{ZIBEL LIBERTY} 1 1}}
@@ -335,7 +301,7 @@ test leakage-3.7 {text: a leakage_power_unit that cannot be read is an error nam
 test leakage-3.7.1 {text: a header without leakage_power_unit is an error naming the kit file} -body {
     set h [leaktest::Head]
     dict set h attrs [lsearch -all -inline -not -index 0 [dict get $h attrs] leakage_power_unit]
-    lassign [leaktest::Failure {leaktest::Text [list [leaktest::Char inv]] $h}] code msg
+    lassign [zibeltest::failure {leaktest::Text [list [leaktest::Char inv]] $h}] code msg
     list [lrange $code 0 1] [expr {[string first [zibel::kit liberty [zibel::spec corner typ]] $msg] >= 0}] \
 	[expr {[string first leakage_power_unit $msg] >= 0}]
 } -result {{ZIBEL LIBERTY} 1 1}
@@ -361,7 +327,7 @@ test leakage-3.9 {text: a char result without leakage, with a state missing, twi
     } {
 	set r [leaktest::Char nand2]
 	eval $script
-	lassign [leaktest::Failure {leaktest::Text [list $r]}] code msg
+	lassign [zibeltest::failure {leaktest::Text [list $r]}] code msg
 	lappend res $what [lrange $code 0 1] [expr {[string first sg13g2_nand2_2 $msg] >= 0}]
     }
     set res
@@ -495,7 +461,7 @@ test leakage-4.5 {leakread: a negative current or power, in either state, is an 
 	{{3.4e-11 4.08e-11 1.2} {-1e-15 -1.2e-15 5e-8}}
 	{{3.4e-11 4.08e-11 1.2} {4.5e-11 -5.4e-11 5e-8}}
     } want {s0 s1 s1} {
-	lassign [leaktest::Failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
+	lassign [zibeltest::failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
 	lappend res [lrange $code 0 1] [expr {[string first "deck leak_sg13g2_inv_1_plain_$want.sp in /tmp/rundir" $msg] >= 0}]
     }
     set res
@@ -511,7 +477,7 @@ test leakage-4.6 {leakread: a current or power not finite, or missing, is an err
 	{{3.4e-11 4.08e-11 1.2} {1e999 5.4e-11 5e-8}}
 	{{3.4e-11 {} 1.2} {4.5e-11 5.4e-11 5e-8}}
     } want {s0 s1 s1 s0} {
-	lassign [leaktest::Failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
+	lassign [zibeltest::failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
 	lappend res [lrange $code 0 1] [expr {[string first "deck leak_sg13g2_inv_1_plain_$want.sp" $msg] >= 0}]
     }
     set res
@@ -528,7 +494,7 @@ test leakage-4.7 {leakread: an output off the rail that the truth table gives, o
 	{{3.4e-11 4.08e-11 1.2} {4.5e-11 5.4e-11 0.13}}
 	{{3.4e-11 4.08e-11 -} {4.5e-11 5.4e-11 5e-8}}
     } want {s0 s1 s0 s1 s0} {
-	lassign [leaktest::Failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
+	lassign [zibeltest::failure {zibel::char leakread $jobs [leaktest::Res $jobs $values] $logic 1.2 /tmp/rundir}] code msg
 	lappend res [lrange $code 0 1] [expr {[string first "deck leak_sg13g2_inv_1_plain_$want.sp" $msg] >= 0}]
     }
     set res
@@ -546,7 +512,7 @@ test leakage-4.9 {leakread: a state whose run gave no result is an error naming 
     set jobs [zibel::char leakjobs $sub $logic [zibel::spec corner typ]]
     set res [leaktest::Res $jobs {{3.4e-11 4.08e-11 1.2} {4.5e-11 5.4e-11 5e-8}}]
     dict unset res leak_sg13g2_inv_1_plain_s1
-    lassign [leaktest::Failure {zibel::char leakread $jobs $res $logic 1.2 /tmp/rundir}] code msg
+    lassign [zibeltest::failure {zibel::char leakread $jobs $res $logic 1.2 /tmp/rundir}] code msg
     list [lrange $code 0 1] [expr {[string first "deck leak_sg13g2_inv_1_plain_s1.sp" $msg] >= 0}]
 } -result {{ZIBEL MEASURE} 1}
 
@@ -556,7 +522,7 @@ test leakage-5.1 {leakage: a run that fails (a device ngspice does not know) is 
     lassign [leaktest::Inv] sub logic
     dict lappend sub lines "XBAD Y A VSS VSS nokit_device"
     set dir [file join $leaktest::tmp failed]
-    lassign [leaktest::Failure {zibel::char leakage $sub $logic [zibel::spec corner typ] $dir}] code msg
+    lassign [zibeltest::failure {zibel::char leakage $sub $logic [zibel::spec corner typ] $dir}] code msg
     list [lrange $code 0 1] [regexp [string cat {deck } [file join $dir w\\d+ leak_sg13g2_inv_1_plain_s\[01\]\\.sp] {: ngspice failed}] $msg]
 } -result {{ZIBEL RUN} 1}
 
@@ -592,12 +558,12 @@ test leakage-5.2 {leakage of sg13g2_inv_1 at typ: two states, A high leaks more 
 } -result {{!A A} 1 1 1 1}
 
 test leakage-5.3 {char cell: the result of sg13g2_inv_1 at typ holds its leakage; it is saved and loaded back, written, and read by OpenSTA with every line understood} -body {
-    set corner [zibel::spec corner typ]
     set out [file join $leaktest::tmp out]
+    set corner [zibeltest::corner typ $out]
     set r [zibel::char cell sg13g2_inv_1 plain $corner [file join $out typ runs sg13g2_inv_1_plain]]
     zibel::flow save $out $r
     set back [zibel::flow load $out typ sg13g2_inv_1 plain]
-    set f [zibel::flow write $out typ $back]
+    set f [lindex [zibel::flow write $corner [list $back]] 0]
     set lib [zibel::liberty read $f]
     set c [zibel::liberty group $lib cell sg13g2_inv_1]
     set leak [dict get $r leakage]
@@ -605,7 +571,7 @@ test leakage-5.3 {char cell: the result of sg13g2_inv_1 at typ holds its leakage
     set sta [zibel::sta readcheck $f [file join $leaktest::tmp sta-inv]]
     list [lmap s $leak {lindex $s 0}] [expr {[dict get $back leakage] eq $leak}] \
 	[expr {abs([zibel::liberty attr $c cell_leakage_power] - $mean) <= 1e-5 * $mean}] \
-	[leaktest::Near [lmap s $leak {list [lindex $s 0] [format %.6g [expr {[lindex $s 1] * 1e12}]]}] \
+	[zibeltest::close 1e-9 [lmap s $leak {list [lindex $s 0] [format %.6g [expr {[lindex $s 1] * 1e12}]]}] \
 	     [leaktest::Leak $lib sg13g2_inv_1]] \
 	[expr {[zibel::liberty attr [leaktest::Pin $lib sg13g2_inv_1 Y] max_capacitance] == 0.3}] \
 	[expr {[zibel::liberty attr [leaktest::Pin $lib sg13g2_inv_1 A] max_transition] == 2.5074}] \

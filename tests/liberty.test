@@ -9,9 +9,7 @@
 #	library written from char results made for the test (tests/cases/liberty/
 #	char_*.dict) as it parses back.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::spec
 package require zibel::kit
 package require zibel::liberty
@@ -31,15 +29,6 @@ proc libertytest::Case {name} {
     file join $cases $name
 }
 
-# libertytest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc libertytest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # libertytest::Garbled --
 #	Reads a garbled case.
@@ -48,36 +37,14 @@ proc libertytest::Failure {script} {
 #	number that the message names.
 proc libertytest::Garbled {name} {
     set file [Case $name]
-    lassign [Failure {zibel::liberty read $file}] code msg
+    lassign [zibeltest::failure {zibel::liberty read $file}] code msg
     set line {}
     regexp {, line (\d+):} $msg -> line
     list [lrange $code 0 1] [expr {[string first $file $msg] >= 0}] $line
 }
 
-# libertytest::Slurp --
-# Result: the text of a file.
-proc libertytest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# libertytest::Close --
-#	customMatch "close": lists of numbers within a relative 1e-12.
-proc libertytest::Close {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {![string is double -strict $a]
-	    || abs($e - $a) > 1e-12 * max(abs($e), abs($a))} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch close libertytest::Close
+# customMatch "close": lists of numbers within a relative 1e-12.
+customMatch close {zibeltest::close 1e-12}
 
 # --- parse: the constructs --------------------------------------------------
 
@@ -133,22 +100,22 @@ test liberty-1.8 {line continuations, inside a string and between arguments} -bo
 test liberty-1.9 {an absent attribute: its default, or an error} -body {
     set g [zibel::liberty read [libertytest::Case small.lib]]
     list [zibel::liberty attr $g nothing 7] \
-	[lindex [libertytest::Failure {zibel::liberty attr $g nothing}] 0]
+	[lindex [zibeltest::failure {zibel::liberty attr $g nothing}] 0]
 } -result {7 {ZIBEL LIBERTY ATTR nothing}}
 
 test liberty-1.10 {an absent group is an error} -body {
     set g [zibel::liberty read [libertytest::Case small.lib]]
-    lindex [libertytest::Failure {zibel::liberty group $g cell nocell}] 0
-} -result {ZIBEL LIBERTY GROUP cell nocell}
+    zibel::liberty group $g cell nocell
+} -returnCodes error -errorCode {ZIBEL LIBERTY GROUP cell nocell} -match glob -result *
 
 test liberty-1.11 {parse of a text names <text> in errors when no file is given} -body {
-    lindex [libertytest::Failure {zibel::liberty parse "library (x) \{ a : ; \}"}] 1
-} -match glob -result {Liberty file <text>, line 1: *}
+    zibel::liberty parse "library (x) \{ a : ; \}"
+} -returnCodes error -match glob -result {Liberty file <text>, line 1: *}
 
 test liberty-1.12 {line numbers count comment and continuation lines} -body {
     set text "/* one\n two\n three */\nlibrary (x) \{\n  a (\"1, \\\n 2\");\n  b : 1; // c\n\}\n\njunk : 1;\n"
-    lindex [libertytest::Failure {zibel::liberty parse $text counted.lib}] 1
-} -result {Liberty file counted.lib, line 10: text after the end of the top group}
+    zibel::liberty parse $text counted.lib
+} -returnCodes error -result {Liberty file counted.lib, line 10: text after the end of the top group}
 
 test liberty-1.13 {an expression value of several words} -body {
     zibel::liberty attr [zibel::liberty parse "library (x) \{ v : 1.2 * 0.5 ; \}"] v
@@ -156,7 +123,7 @@ test liberty-1.13 {an expression value of several words} -body {
 
 test liberty-1.14 {a file that cannot be read is an error naming it} -body {
     set f [file join $libertytest::tmp nofile.lib]
-    lassign [libertytest::Failure {zibel::liberty read $f}] code msg
+    lassign [zibeltest::failure {zibel::liberty read $f}] code msg
     list [lrange $code 0 1] [expr {[string first $f $msg] >= 0}]
 } -result {{ZIBEL LIBERTY} 1}
 
@@ -168,8 +135,8 @@ test liberty-2.1 {an unclosed group names the file and a line} -body {
 } -result {{ZIBEL LIBERTY} 1 1}
 
 test liberty-2.2 {an unclosed group's message names the group} -body {
-    lindex [libertytest::Failure {zibel::liberty read [libertytest::Case unclosed_group.lib]}] 1
-} -match glob -result {*group library (broken) is not closed}
+    zibel::liberty read [libertytest::Case unclosed_group.lib]
+} -returnCodes error -match glob -result {*group library (broken) is not closed}
 
 test liberty-2.3 {a missing value names the file and a line} -body {
     lassign [libertytest::Garbled missing_value.lib] code named line
@@ -197,16 +164,16 @@ test liberty-2.7 {a stray "\}" after the top group names the file and a line} -b
 } -result {{ZIBEL LIBERTY} 1 1}
 
 test liberty-2.8 {an empty text is an error} -body {
-    lrange [lindex [libertytest::Failure {zibel::liberty parse "  /* only a comment */ " empty.lib}] 0] 0 2
-} -result {ZIBEL LIBERTY empty.lib}
+    zibel::liberty parse "  /* only a comment */ " empty.lib
+} -returnCodes error -errorCode {ZIBEL LIBERTY empty.lib *} -match glob -result *
 
 test liberty-2.9 {an attribute at the top, not a group, is an error} -body {
-    lindex [libertytest::Failure {zibel::liberty parse "a : 1;" top.lib}] 1
-} -result {Liberty file top.lib, line 1: expected a group at the top}
+    zibel::liberty parse "a : 1;" top.lib
+} -returnCodes error -result {Liberty file top.lib, line 1: expected a group at the top}
 
 test liberty-2.10 {a name followed by neither ":" nor "(" is an error} -body {
-    lindex [libertytest::Failure {zibel::liberty parse "library (x) \{\n  a ; \n\}" semi.lib}] 1
-} -match glob -result {Liberty file semi.lib, line *: after a expected ":" or "(", found ";"}
+    zibel::liberty parse "library (x) \{\n  a ; \n\}" semi.lib
+} -returnCodes error -match glob -result {Liberty file semi.lib, line *: after a expected ":" or "(", found ";"}
 
 test liberty-2.11 {a missing value: the line of the attribute} -body {
     lindex [libertytest::Garbled missing_value.lib] 2
@@ -238,22 +205,16 @@ test liberty-3.1 {table reads index_1, index_2 and rows following index_1} -body
 } -result {{0.01 0.1} {0.001 0.01 0.1} {{0.011 0.022 0.033} {0.044 0.055 0.066}}}
 
 test liberty-3.2 {fewer rows than index_1 values is an error} -body {
-    lindex [libertytest::Failure {
-	zibel::liberty table [zibel::liberty read [libertytest::Case table_rows.lib]]
-    }] 0
-} -result {ZIBEL LIBERTY TABLE cell_rise}
+    zibel::liberty table [zibel::liberty read [libertytest::Case table_rows.lib]]
+} -returnCodes error -errorCode {ZIBEL LIBERTY TABLE cell_rise} -match glob -result *
 
 test liberty-3.3 {a row shorter than index_2 is an error} -body {
-    lindex [libertytest::Failure {
-	zibel::liberty table [zibel::liberty read [libertytest::Case table_columns.lib]]
-    }] 0
-} -result {ZIBEL LIBERTY TABLE cell_rise}
+    zibel::liberty table [zibel::liberty read [libertytest::Case table_columns.lib]]
+} -returnCodes error -errorCode {ZIBEL LIBERTY TABLE cell_rise} -match glob -result *
 
 test liberty-3.4 {a word where a number belongs is an error} -body {
-    lindex [libertytest::Failure {
-	zibel::liberty table [zibel::liberty read [libertytest::Case table_number.lib]]
-    }] 0
-} -result {ZIBEL LIBERTY NUMBER x4}
+    zibel::liberty table [zibel::liberty read [libertytest::Case table_number.lib]]
+} -returnCodes error -errorCode {ZIBEL LIBERTY NUMBER x4} -match glob -result *
 
 test liberty-3.5 {numbers of a string and of a list of strings} -body {
     list [zibel::liberty numbers "0.1, 0.2,0.3"] [zibel::liberty numbers {{1, 2} {3e-3}}]
@@ -337,8 +298,8 @@ test liberty-4.4.1 {a library written on the kit-like header holds none of its p
     # that Zibel writes is its own), wire loads and templates stay out.
     # char_inv.dict's own numbers hold no 97531.
     set file [libertytest::Case kit_header.lib]
-    set kit [libertytest::Slurp $file]
-    set cells [list [libertytest::Slurp [libertytest::Case char_inv.dict]]]
+    set kit [zibeltest::slurp $file]
+    set cells [list [zibeltest::slurp [libertytest::Case char_inv.dict]]]
     set text [zibel::liberty text zibel_test [zibel::liberty header $file] \
 	[zibel::spec corner typ] $cells]
     set lib [zibel::liberty parse $text written.lib]
@@ -348,7 +309,7 @@ test liberty-4.4.1 {a library written on the kit-like header holds none of its p
 } -result {44 0 {} 27 zibel_kitlike_typ}
 
 test liberty-4.5 {header of a file with no cell is an error naming it} -body {
-    lassign [libertytest::Failure {zibel::liberty header [libertytest::Case table_rows.lib]}] code msg
+    lassign [zibeltest::failure {zibel::liberty header [libertytest::Case table_rows.lib]}] code msg
     list [lrange $code 0 1] [expr {[string first table_rows.lib $msg] >= 0}]
 } -result {{ZIBEL LIBERTY} 1}
 
@@ -357,14 +318,14 @@ test liberty-4.5 {header of a file with no cell is an error naming it} -body {
 test liberty-5.1 {write makes the folder and the file, and leaves no temporary} -body {
     set dir [file join $libertytest::tmp w1 sub]
     set f [file join $dir a.lib]
-    set text [libertytest::Slurp [libertytest::Case small.lib]]
+    set text [zibeltest::slurp [libertytest::Case small.lib]]
     zibel::liberty write $f $text
-    list [expr {[libertytest::Slurp $f] eq $text}] [lmap x [glob -directory $dir *] {file tail $x}]
+    list [expr {[zibeltest::slurp $f] eq $text}] [lmap x [glob -directory $dir *] {file tail $x}]
 } -result {1 a.lib}
 
 test liberty-5.2 {what write wrote reads back as what was parsed} -body {
     set f [file join $libertytest::tmp w2 a.lib]
-    zibel::liberty write $f [libertytest::Slurp [libertytest::Case small.lib]]
+    zibel::liberty write $f [zibeltest::slurp [libertytest::Case small.lib]]
     expr {[zibel::liberty read $f] eq [zibel::liberty read [libertytest::Case small.lib]]}
 } -result 1
 
@@ -372,7 +333,7 @@ test liberty-5.3 {an existing file is replaced on success} -body {
     set f [file join $libertytest::tmp w3 a.lib]
     zibel::liberty write $f "library (old) \{ \}\n"
     zibel::liberty write $f "library (new) \{ \}\n"
-    list [libertytest::Slurp $f] [llength [glob -directory [file dirname $f] *]]
+    list [zibeltest::slurp $f] [llength [glob -directory [file dirname $f] *]]
 } -result {{library (new) { }
 } 1}
 
@@ -402,8 +363,8 @@ test liberty-5.5 {a write that fails leaves an existing file as it was} -body {
     zibel::liberty write $f "library (old) \{ \}\n"
     # A folder where the temporary file would go makes the write fail.
     file mkdir $f.tmp[pid]
-    lassign [libertytest::Failure {zibel::liberty write $f "library (new) \{ \}\n"}] code msg
-    list [lrange $code 0 1] [libertytest::Slurp $f] \
+    lassign [zibeltest::failure {zibel::liberty write $f "library (new) \{ \}\n"}] code msg
+    list [lrange $code 0 1] [zibeltest::slurp $f] \
 	[lmap x [glob -directory $dir *] {file tail $x}]
 } -result {{ZIBEL LIBERTY} {library (old) { }
 } a.lib}
@@ -411,13 +372,13 @@ test liberty-5.5 {a write that fails leaves an existing file as it was} -body {
 test liberty-5.6 {writing onto a path that is a folder is an error and leaves nothing in it} -body {
     set dir [file join $libertytest::tmp w6 a.lib]
     file mkdir $dir
-    lassign [libertytest::Failure {zibel::liberty write $dir "library (x) \{ \}\n"}] code msg
+    lassign [zibeltest::failure {zibel::liberty write $dir "library (x) \{ \}\n"}] code msg
     list [lrange $code 0 1] [glob -nocomplain -directory $dir *]
 } -result {{ZIBEL LIBERTY} {}}
 
 test liberty-5.7 {a folder that cannot be made: the error is ZIBEL LIBERTY naming the file} -body {
     lassign [libertytest::UnderFile w7] base target
-    lassign [libertytest::Failure {zibel::liberty write $target "library (x) \{ \}\n"}] code msg
+    lassign [zibeltest::failure {zibel::liberty write $target "library (x) \{ \}\n"}] code msg
     list [lrange $code 0 1] [string match "cannot write Liberty file $target: *" $msg]
 } -result {{ZIBEL LIBERTY} 1}
 
@@ -430,7 +391,7 @@ test liberty-5.7 {a folder that cannot be made: the error is ZIBEL LIBERTY namin
 #	corners all differ; char_xnor2.dict, two arcs of A, one per state
 #	of B (multi 1).
 proc libertytest::Char {name} {
-    Slurp [Case $name]
+    zibeltest::slurp [Case $name]
 }
 
 # libertytest::Head --
@@ -528,10 +489,10 @@ test liberty-6.7 {text: the four tables read back with the index and values give
 	set got [zibel::liberty table [zibel::liberty group $t $type]]
 	set ok 1
 	foreach k {index_1 index_2} {
-	    set ok [expr {$ok && [libertytest::Close [dict get $want tables $type $k] [dict get $got $k]]}]
+	    set ok [expr {$ok && [zibeltest::close 1e-12 [dict get $want tables $type $k] [dict get $got $k]]}]
 	}
 	set ok [expr {$ok && [llength [dict get $got values]] == 3
-		      && [libertytest::Close [concat {*}[dict get $want tables $type values]] \
+		      && [zibeltest::close 1e-12 [concat {*}[dict get $want tables $type values]] \
 			      [concat {*}[dict get $got values]]]}]
 	lappend res $type $ok
     }
@@ -592,7 +553,7 @@ test liberty-6.13 {text: each state's tables are its own} -body {
     set lib [libertytest::Written {char_xnor2.dict}]
     set arcs [dict get [libertytest::Char char_xnor2.dict] arcs]
     lmap t [libertytest::Timing $lib sg13g2_xnor2_1 Y] a $arcs {
-	libertytest::Close [concat {*}[dict get $a tables cell_rise values]] \
+	zibeltest::close 1e-12 [concat {*}[dict get $a tables cell_rise values]] \
 	    [concat {*}[dict get [zibel::liberty table [zibel::liberty group $t cell_rise]] values]]
     }
 } -result {1 1}

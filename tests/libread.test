@@ -10,9 +10,7 @@
 #	kit's typ Liberty read one at a time (kitcell); and canonical, under
 #	which two texts that say the same thing compare equal.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::libread
 
 namespace eval libreadtest {
@@ -31,15 +29,6 @@ proc libreadtest::Case {name} {
     file join $cases $name
 }
 
-# libreadtest::Slurp --
-# Result: the text of a file.
-proc libreadtest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # libreadtest::Write --
 #	Writes a file in the test's folder.
 # Result: its path.
@@ -52,16 +41,6 @@ proc libreadtest::Write {name text} {
     return $file
 }
 
-# libreadtest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc libreadtest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
 # libreadtest::Garbled --
 #	Reads a case of tests/cases/liberty/ that must fail.
 # Result: {code-head code-file named line}: the first three words of
@@ -69,7 +48,7 @@ proc libreadtest::Failure {script} {
 #	names the file, and the line that the message names.
 proc libreadtest::Garbled {name} {
     set file [Case $name]
-    lassign [Failure {zibel::libread file $file}] code msg
+    lassign [zibeltest::failure {zibel::libread file $file}] code msg
     set line {}
     regexp {, line (\d+):} $msg -> line
     list [lrange $code 0 2] [expr {[lindex $code 3] eq $file}] \
@@ -103,7 +82,7 @@ proc libreadtest::Small {} {
 # Result: the group.
 proc libreadtest::Bare {name} {
     set file [Case $name]
-    zibel::libread::Parse [zibel::libread::Tokens [Slurp $file] $file] $file
+    zibel::libread::Parse [zibel::libread::Tokens [zibeltest::slurp $file] $file] $file
 }
 
 # libreadtest::Cell --
@@ -132,7 +111,7 @@ proc libreadtest::Cell {name rise} {
 #	the index_1 of the first cell_rise group after it.
 proc libreadtest::KitText {cell} {
     variable kit
-    set text [Slurp $kit]
+    set text [zibeltest::slurp $kit]
     set i [string first "cell ($cell)" $text]
     if {$i < 0} {
 	error "no cell $cell in $kit"
@@ -191,14 +170,14 @@ test libread-1.7 {a table: index_1, index_2 and rows following index_1, continua
 
 test libread-1.8 {an absent attribute: its default, or an error naming the group and its line} -body {
     set g [libreadtest::Small]
-    lassign [libreadtest::Failure {zibel::libread attr $g nothing}] code msg
+    lassign [zibeltest::failure {zibel::libread attr $g nothing}] code msg
     list [zibel::libread attr $g nothing 7] [lrange $code 0 2] $msg
 } -result {7 {ZIBEL CHECK LIBERTY} {library zibel_small (line 5) has no nothing}}
 
 test libread-1.9 {cellinfo of small.lib's cell: the pin lacks rise_capacitance, an error naming the file} -body {
     set f [libreadtest::Case small.lib]
     set c [libreadtest::Child [zibel::libread file $f] cell]
-    lassign [libreadtest::Failure {zibel::libread cellinfo $c $f}] code msg
+    lassign [zibeltest::failure {zibel::libread cellinfo $c $f}] code msg
     list [expr {$code eq [list ZIBEL CHECK LIBERTY $f]}] [expr {[string first $f $msg] >= 0}] \
 	[string match "*cell inv_test: pin A (line 18) has no rise_capacitance" $msg]
 } -result {1 1 1}
@@ -216,7 +195,7 @@ test libread-2.2 {an unclosed string: the file and the line where it opens} -bod
 test libread-2.3 {an unclosed group: the file and the group's line, the message names the group} -body {
     set f [libreadtest::Case unclosed_group.lib]
     list [libreadtest::Garbled unclosed_group.lib] \
-	[string match "*group library is not closed" [lindex [libreadtest::Failure {zibel::libread file $f}] 1]]
+	[string match "*group library is not closed" [lindex [zibeltest::failure {zibel::libread file $f}] 1]]
 } -result {{{ZIBEL CHECK LIBERTY} 1 1 1} 1}
 
 test libread-2.4 {a stray ";": the file and the line it stands on} -body {
@@ -236,7 +215,7 @@ test libread-2.7 {the line is in the error code too} -body {
     foreach {name line} {unclosed_comment.lib 3 unclosed_string.lib 3 unclosed_group.lib 1
 	stray_char.lib 4 extra_close.lib 4 missing_value.lib 3} {
 	set f [libreadtest::Case $name]
-	lappend res [expr {[lindex [libreadtest::Failure {zibel::libread file $f}] 0]
+	lappend res [expr {[lindex [zibeltest::failure {zibel::libread file $f}] 0]
 			   eq [list ZIBEL CHECK LIBERTY $f $line]}]
     }
     set res
@@ -246,7 +225,7 @@ test libread-2.8 {a file whose top group is not a library is an error naming it}
     set res {}
     foreach name {table_rows.lib table_columns.lib table_number.lib} {
 	set f [libreadtest::Case $name]
-	lassign [libreadtest::Failure {zibel::libread file $f}] code msg
+	lassign [zibeltest::failure {zibel::libread file $f}] code msg
 	lappend res [expr {$code eq [list ZIBEL CHECK LIBERTY $f]}] \
 	    [string match "Liberty file $f: its top group is cell_rise, not library" $msg]
     }
@@ -256,8 +235,8 @@ test libread-2.8 {a file whose top group is not a library is an error naming it}
 test libread-2.9 {a file that cannot be read, and one with no group, are errors naming them} -body {
     set none [file join $libreadtest::tmp nofile.lib]
     set empty [libreadtest::Write empty.lib "  /* only a comment */\n"]
-    lassign [libreadtest::Failure {zibel::libread file $none}] c1 m1
-    lassign [libreadtest::Failure {zibel::libread file $empty}] c2 m2
+    lassign [zibeltest::failure {zibel::libread file $none}] c1 m1
+    lassign [zibeltest::failure {zibel::libread file $empty}] c2 m2
     list [expr {$c1 eq [list ZIBEL CHECK LIBERTY $none]}] [expr {[string first $none $m1] >= 0}] \
 	[lrange $c2 0 3] [expr {[lindex $c2 3] eq $empty}] [expr {[string first $empty $m2] >= 0}]
 } -match glob -result {1 1 {ZIBEL CHECK LIBERTY /tmp/zibel-libread-test-*/empty.lib} 1 1}
@@ -276,7 +255,7 @@ test libread-2.10 {more garbled texts: each an error naming the file and a line}
 	"library (x) \{\n  a : 1; \\ b : 2;\n\}\n"
     } {
 	set f [libreadtest::Write garbled[incr k].lib $text]
-	lassign [libreadtest::Failure {zibel::libread file $f}] code msg
+	lassign [zibeltest::failure {zibel::libread file $f}] code msg
 	lappend res [list [lrange $code 0 2] [expr {[lindex $code 3] eq $f}] \
 	    [expr {[string first "Liberty file $f" $msg] == 0}]]
     }
@@ -286,7 +265,7 @@ test libread-2.10 {more garbled texts: each an error naming the file and a line}
 test libread-2.11 {line numbers count comment and continuation lines} -body {
     set f [libreadtest::Write counted.lib \
 	"/* one\n two\n three */\nlibrary (x) \{\n  a (\"1, \\\n 2\");\n  b : 1; // c\n\}\n\njunk : 1;\n"]
-    lindex [libreadtest::Failure {zibel::libread file $f}] 0
+    lindex [zibeltest::failure {zibel::libread file $f}] 0
 } -match glob -result {ZIBEL CHECK LIBERTY /tmp/zibel-libread-test-*/counted.lib 10}
 
 test libread-2.12 {a file that ends just after a name in a group is an error naming the file} -body {
@@ -297,7 +276,7 @@ test libread-2.12 {a file that ends just after a name in a group is an error nam
 	"library (x) \{\n  a : 1;\n  b ("
     } {
 	set f [libreadtest::Write cut[incr k].lib $text]
-	lassign [libreadtest::Failure {zibel::libread file $f}] code msg
+	lassign [zibeltest::failure {zibel::libread file $f}] code msg
 	lappend res [lrange $code 0 2] [expr {[lindex $code 3] eq $f}] \
 	    [expr {[string first "Liberty file $f" $msg] == 0}]
     }
@@ -307,24 +286,24 @@ test libread-2.12 {a file that ends just after a name in a group is an error nam
 # --- tables -----------------------------------------------------------------
 
 test libread-3.1 {fewer rows than index_1 values: an error naming the table and its line} -body {
-    libreadtest::Failure {zibel::libread table [libreadtest::Bare table_rows.lib]}
-} -result {{ZIBEL CHECK LIBERTY} {cell_rise at line 2: 2 rows for 3 index_1 values}}
+    zibel::libread table [libreadtest::Bare table_rows.lib]
+} -returnCodes error -errorCode {ZIBEL CHECK LIBERTY} -result {cell_rise at line 2: 2 rows for 3 index_1 values}
 
 test libread-3.2 {a row shorter than index_2: an error naming the table and its line} -body {
-    libreadtest::Failure {zibel::libread table [libreadtest::Bare table_columns.lib]}
-} -result {{ZIBEL CHECK LIBERTY} {cell_rise at line 2: a row of 2 values for 3 index_2 values}}
+    zibel::libread table [libreadtest::Bare table_columns.lib]
+} -returnCodes error -errorCode {ZIBEL CHECK LIBERTY} -result {cell_rise at line 2: a row of 2 values for 3 index_2 values}
 
 test libread-3.3 {a word where a number belongs: an error naming it} -body {
-    libreadtest::Failure {zibel::libread table [libreadtest::Bare table_number.lib]}
-} -result {{ZIBEL CHECK LIBERTY} {cell_rise at line 2, values: "x4" is not a number}}
+    zibel::libread table [libreadtest::Bare table_number.lib]
+} -returnCodes error -errorCode {ZIBEL CHECK LIBERTY} -result {cell_rise at line 2, values: "x4" is not a number}
 
 test libread-3.4 {the table cases inside a cell: cellinfo's error names the file} -body {
     set res {}
     foreach name {table_rows.lib table_columns.lib table_number.lib} {
-	set text [libreadtest::Slurp [libreadtest::Case $name]]
+	set text [zibeltest::slurp [libreadtest::Case $name]]
 	set f [libreadtest::Cell wrapped_$name $text]
 	set c [libreadtest::Child [zibel::libread file $f] cell]
-	lassign [libreadtest::Failure {zibel::libread cellinfo $c $f}] code msg
+	lassign [zibeltest::failure {zibel::libread cellinfo $c $f}] code msg
 	lappend res [expr {$code eq [list ZIBEL CHECK LIBERTY $f]}] \
 	    [string match "Liberty file $f, cell c: cell_rise at line *" $msg]
     }
@@ -345,7 +324,7 @@ test libread-3.5 {the same cell with a good table: cellinfo reads it} -body {
 test libread-3.6 {a timing group without one of the four tables is an error naming the file} -body {
     set f [libreadtest::Cell wrapped_none.lib ""]
     set c [libreadtest::Child [zibel::libread file $f] cell]
-    lassign [libreadtest::Failure {zibel::libread cellinfo $c $f}] code msg
+    lassign [zibeltest::failure {zibel::libread cellinfo $c $f}] code msg
     list [expr {$code eq [list ZIBEL CHECK LIBERTY $f]}] [string match "*0 cell_rise tables" $msg]
 } -result {1 1}
 
@@ -408,23 +387,24 @@ test libread-4.4 {kitcell: input capacitances are numbers, rise and fall near th
 } -result {A 1 1 B 1 1}
 
 test libread-4.5 {a cell that the kit lacks is an error naming the file and the cell} -body {
-    lassign [libreadtest::Failure {zibel::libread kitcell $libreadtest::kit sg13g2_nosuch_1}] code msg
+    lassign [zibeltest::failure {zibel::libread kitcell $libreadtest::kit sg13g2_nosuch_1}] code msg
     list [expr {$code eq [list ZIBEL CHECK LIBERTY $libreadtest::kit sg13g2_nosuch_1]}] \
 	[expr {[string first $libreadtest::kit $msg] >= 0}] [string match *sg13g2_nosuch_1* $msg]
 } -result {1 1 1}
 
 test libread-4.6 {a cell name that is only a prefix of the kit's is not found} -body {
-    lindex [libreadtest::Failure {zibel::libread kitcell $libreadtest::kit sg13g2_inv}] 0
-} -result [list ZIBEL CHECK LIBERTY $libreadtest::kit sg13g2_inv]
+    zibel::libread kitcell $libreadtest::kit sg13g2_inv
+} -returnCodes error -errorCode [list ZIBEL CHECK LIBERTY $libreadtest::kit sg13g2_inv] \
+    -match glob -result {kit Liberty * has no cell sg13g2_inv}
 
 test libread-4.7 {kitcell of a file that cannot be read is an error naming it} -body {
     set f [file join $libreadtest::tmp nokit.lib]
-    lindex [libreadtest::Failure {zibel::libread kitcell $f sg13g2_inv_1}] 0
+    lindex [zibeltest::failure {zibel::libread kitcell $f sg13g2_inv_1}] 0
 } -result [list ZIBEL CHECK LIBERTY [file join $libreadtest::tmp nokit.lib]]
 
 test libread-4.8 {kitcell of a cell that is not closed is an error naming the file} -body {
     set f [libreadtest::Write open.lib "library (x) \{\n  cell (c) \{\n    area : 1;\n"]
-    lindex [libreadtest::Failure {zibel::libread kitcell $f c}] 0
+    lindex [zibeltest::failure {zibel::libread kitcell $f c}] 0
 } -result [list ZIBEL CHECK LIBERTY [file join $libreadtest::tmp open.lib] c]
 
 # --- canonical --------------------------------------------------------------

@@ -5,9 +5,7 @@
 #	telling pins apart, and the errors on garbled netlists, which name
 #	the file.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::kit
 package require zibel::netlist
 
@@ -28,11 +26,11 @@ proc netlisttest::Case {name} {
 #	code, whether the message names the file, and the message; or
 #	{{} 0 "no error: result"}.
 proc netlisttest::Failure {file script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [lrange [dict get $opt -errorcode] 0 1] \
-		    [expr {[string first $file $msg] >= 0}] $msg]
+    lassign [uplevel 1 [list zibeltest::failure $script]] code msg
+    if {$code eq {}} {
+	return [list {} 0 $msg]
     }
-    return [list {} 0 "no error: $msg"]
+    list [lrange $code 0 1] [expr {[string first $file $msg] >= 0}] $msg
 }
 
 # --- the kit's netlist --------------------------------------------------------

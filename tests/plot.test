@@ -12,9 +12,7 @@
 #	folder first: a missing or garbled data file is an error naming it,
 #	a gnuplot that fails or draws nothing one naming the script.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel
 
 namespace eval plottest {
@@ -34,9 +32,7 @@ namespace eval plottest {
 # Result: a char result dict.
 proc plottest::Result {} {
     variable here
-    set f [open [file join $here cases plot char_inv.dict] r]
-    set r [read $f]
-    close $f
+    set r [zibeltest::slurp [file join $here cases plot char_inv.dict]]
     set y0 [expr {[zibel::spec limit unseen_worst_abs] / [zibel::spec limit unseen_worst_rel]}]
     set arcs {}
     foreach a [dict get $r arcs] {
@@ -76,37 +72,10 @@ proc plottest::Head {file n} {
     return $b
 }
 
-# plottest::Slurp --
-# Result: the text of a file.
-proc plottest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# plottest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc plottest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # plottest::WithPath --
-#	Runs a script with PATH set to a value, then puts PATH back.
-#	auto_execok's cache is cleared before and after.
-proc plottest::WithPath {path script} {
-    set old $::env(PATH)
-    set ::env(PATH) $path
-    array unset ::auto_execs
-    set rc [catch {uplevel 1 $script} res opt]
-    set ::env(PATH) $old
-    array unset ::auto_execs
-    return -options $opt $res
-}
+#	Runs a script with PATH set to a value (zibeltest::withpath).
+interp alias {} plottest::WithPath {} zibeltest::withpath
 
 # plottest::FakeGnuplot --
 #	A folder holding a shell script named gnuplot.
@@ -134,7 +103,7 @@ proc plottest::HbtCase {} {
     file copy [file join $here cases hbt_plot typ] $top
     set dir [file join $top typ hbt]
     set row [lindex [zibel::hbt read [file join $dir npn13G2.tsv]] 0]
-    set more [lindex [Slurp [file join $dir fits.dict]] 1]
+    set more [lindex [zibeltest::slurp [file join $dir fits.dict]] 1]
     dict create dir $dir row $row more $more
 }
 
@@ -179,7 +148,7 @@ test plot-1.4 {beside each picture its gnuplot script and data files} -body {
 test plot-1.5 {the points file: a block per input transition, h = C / cin and the delay} -body {
     set dir [plottest::Dir]
     zibel::plot effort [plottest::Result] $dir
-    set text [plottest::Slurp [file join $dir sg13g2_inv_1_plain_A_Y_cell_rise.points]]
+    set text [zibeltest::slurp [file join $dir sg13g2_inv_1_plain_A_Y_cell_rise.points]]
     set titles [regexp -all -inline -line {^"input \S+ ns"$} $text]
     # The first block: input 0.0186 ns, the load 0.0189 pF over cin 0.0037 pF.
     set first [lindex [split $text \n] 3]
@@ -192,7 +161,7 @@ test plot-1.6 {the script draws the effort line of the char result} -body {
     set r [plottest::Result]
     zibel::plot effort $r $dir
     set l [dict get [lindex [dict get $r arcs] 0] lines cell_fall]
-    set gp [plottest::Slurp [file join $dir sg13g2_inv_1_plain_A_Y_cell_fall.gp]]
+    set gp [zibeltest::slurp [file join $dir sg13g2_inv_1_plain_A_Y_cell_fall.gp]]
     list [expr {[string first "[dict get $l a] + [dict get $l b] * x" $gp] >= 0}] \
 	[expr {[string first "set output \"[file join $dir sg13g2_inv_1_plain_A_Y_cell_fall.png]\"" $gp] >= 0}]
 } -result {1 1}
@@ -202,7 +171,7 @@ test plot-2.1 {gnuplot not on PATH is ZIBEL TOOL gnuplot, and no folder is made}
     file mkdir $empty
     set dir [plottest::Dir]
     plottest::WithPath $empty {
-	set code [lindex [plottest::Failure {zibel::plot effort [plottest::Result] $dir}] 0]
+	set code [lindex [zibeltest::failure {zibel::plot effort [plottest::Result] $dir}] 0]
     }
     list $code [file exists $dir]
 } -result {{ZIBEL TOOL gnuplot} 0}
@@ -211,7 +180,7 @@ test plot-2.2 {a gnuplot that fails is ZIBEL PLOT naming its script} -body {
     set bin [plottest::FakeGnuplot fail {echo "line 1: no such terminal" >&2; exit 1}]
     set dir [plottest::Dir]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {zibel::plot effort [plottest::Result] $dir}] code msg
+	lassign [zibeltest::failure {zibel::plot effort [plottest::Result] $dir}] code msg
     }
     set gp [file join $dir sg13g2_inv_1_plain_A_Y_cell_rise.gp]
     list [expr {$code eq [list ZIBEL PLOT $gp]}] [expr {[string first $gp $msg] >= 0}] \
@@ -222,7 +191,7 @@ test plot-2.3 {a gnuplot that exits 0 but draws nothing is ZIBEL PLOT naming its
     set bin [plottest::FakeGnuplot quiet {exit 0}]
     set dir [plottest::Dir]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {zibel::plot effort [plottest::Result] $dir}] code msg
+	lassign [zibeltest::failure {zibel::plot effort [plottest::Result] $dir}] code msg
     }
     set gp [file join $dir sg13g2_inv_1_plain_A_Y_cell_rise.gp]
     list [expr {$code eq [list ZIBEL PLOT $gp]}] [string match "*$gp drew no picture*" $msg]
@@ -233,7 +202,7 @@ test plot-2.4 {a picture left from an earlier run is not taken for a new one} -b
     zibel::plot effort [plottest::Result] $dir
     set bin [plottest::FakeGnuplot quiet2 {exit 0}]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {zibel::plot effort [plottest::Result] $dir}] code msg
+	lassign [zibeltest::failure {zibel::plot effort [plottest::Result] $dir}] code msg
     }
     list [lrange $code 0 1] [file exists [file join $dir sg13g2_inv_1_plain_A_Y_cell_rise.png]]
 } -result {{ZIBEL PLOT} 0}
@@ -250,10 +219,10 @@ test plot-3.1 {hbt: four PNG pictures in the corner's plots folder} -body {
 test plot-3.2 {hbt: beside the pictures their scripts and the knee model's curve; the sweeps untouched} -body {
     set case [plottest::HbtCase]
     set sweeps [file join [dict get $case dir] sweeps]
-    set before [lmap f [lsort [glob -directory $sweeps *]] {plottest::Slurp $f}]
+    set before [lmap f [lsort [glob -directory $sweeps *]] {zibeltest::slurp $f}]
     plottest::Hbt $case
     list [lsort [glob -tails -directory [file join [dict get $case dir] plots] *]] \
-	[expr {[lmap f [lsort [glob -directory $sweeps *]] {plottest::Slurp $f}] eq $before}]
+	[expr {[lmap f [lsort [glob -directory $sweeps *]] {zibeltest::slurp $f}] eq $before}]
 } -result {{nx1_beta.gp nx1_beta.png nx1_cap.gp nx1_cap.png nx1_ft.gp nx1_ft.png nx1_gummel.gp nx1_gummel.model nx1_gummel.png} 1}
 
 test plot-3.3 {hbt: the titles name the corner (the hbt folder's parent) and Nx; the scripts read the sweeps} -body {
@@ -261,7 +230,7 @@ test plot-3.3 {hbt: the titles name the corner (the hbt folder's parent) and Nx;
     plottest::Hbt $case
     set dir [dict get $case dir]
     lmap {w dat} {gummel gummel0 beta gummel1 cap cbe ft ft} {
-	set gp [plottest::Slurp [file join $dir plots nx1_$w.gp]]
+	set gp [zibeltest::slurp [file join $dir plots nx1_$w.gp]]
 	list $w [regexp {set multiplot layout 1,2 title "typ npn13G2 Nx=1: |set title "typ npn13G2 Nx=1: } $gp] \
 	    [expr {[string first "\"[file join $dir sweeps nx1_$dat.dat]\"" $gp] >= 0}]
     }
@@ -272,7 +241,7 @@ test plot-3.4 {hbt: the knee model's curve: Ic of the model at Vint, Vbe = Vint 
     plottest::Hbt $case
     set row [dict get $case row]
     set more [dict get $case more]
-    set lines [split [string trim [plottest::Slurp [file join [dict get $case dir] plots nx1_gummel.model]]] \n]
+    set lines [split [string trim [zibeltest::slurp [file join [dict get $case dir] plots nx1_gummel.model]]] \n]
     set worst 0.0
     set last 0.0
     foreach line [lrange $lines 1 end] {
@@ -290,7 +259,7 @@ test plot-4.1 {hbt: a missing data file is ZIBEL PLOT naming it, and nothing is 
     set case [plottest::HbtCase]
     set dat [file join [dict get $case dir] sweeps nx1_cbc.dat]
     file delete $dat
-    lassign [plottest::Failure {plottest::Hbt $case}] code msg
+    lassign [zibeltest::failure {plottest::Hbt $case}] code msg
     list [expr {$code eq [list ZIBEL PLOT $dat]}] [expr {[string first $dat $msg] >= 0}] \
 	[string match *missing* $msg] [file exists [file join [dict get $case dir] plots]]
 } -result {1 1 1 0}
@@ -298,11 +267,11 @@ test plot-4.1 {hbt: a missing data file is ZIBEL PLOT naming it, and nothing is 
 test plot-4.2 {hbt: a data file with other columns is ZIBEL PLOT naming it} -body {
     set case [plottest::HbtCase]
     set dat [file join [dict get $case dir] sweeps nx1_ft.dat]
-    set text [plottest::Slurp $dat]
+    set text [zibeltest::slurp $dat]
     set f [open $dat w]
     puts -nonewline $f [string map {"# ic_A ft_Hz vbe_V" "# ft_Hz ic_A vbe_V"} $text]
     close $f
-    lassign [plottest::Failure {plottest::Hbt $case}] code msg
+    lassign [zibeltest::failure {plottest::Hbt $case}] code msg
     list [expr {$code eq [list ZIBEL PLOT $dat]}] [string match "*$dat does not start with*ic_A ft_Hz vbe_V*" $msg]
 } -result {1 1}
 
@@ -311,7 +280,7 @@ test plot-4.3 {hbt: gnuplot not on PATH is ZIBEL TOOL gnuplot, and nothing is dr
     set empty [file join $plottest::tmp emptybin]
     file mkdir $empty
     plottest::WithPath $empty {
-	set code [lindex [plottest::Failure {plottest::Hbt $case}] 0]
+	set code [lindex [zibeltest::failure {plottest::Hbt $case}] 0]
     }
     list $code [file exists [file join [dict get $case dir] plots]]
 } -result {{ZIBEL TOOL gnuplot} 0}
@@ -320,7 +289,7 @@ test plot-4.4 {hbt: a gnuplot that fails is ZIBEL PLOT naming its script} -body 
     set case [plottest::HbtCase]
     set bin [plottest::FakeGnuplot hbtfail {echo "line 3: undefined variable: Is" >&2; exit 1}]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {plottest::Hbt $case}] code msg
+	lassign [zibeltest::failure {plottest::Hbt $case}] code msg
     }
     set gp [file join [dict get $case dir] plots nx1_gummel.gp]
     list [expr {$code eq [list ZIBEL PLOT $gp]}] [expr {[string first $gp $msg] >= 0}] \
@@ -331,7 +300,7 @@ test plot-4.5 {hbt: a gnuplot that writes an empty picture is ZIBEL PLOT naming 
     set case [plottest::HbtCase]
     set bin [plottest::FakeGnuplot hbtempty {out=$(sed -n 's/^set output "\(.*\)"$/\1/p' "$1"); : > "$out"}]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {plottest::Hbt $case}] code msg
+	lassign [zibeltest::failure {plottest::Hbt $case}] code msg
     }
     set gp [file join [dict get $case dir] plots nx1_gummel.gp]
     list [expr {$code eq [list ZIBEL PLOT $gp]}] [string match "*$gp drew an empty picture*" $msg]
@@ -341,7 +310,7 @@ test plot-4.6 {hbt: a gnuplot that exits 0 but draws nothing is ZIBEL PLOT namin
     set case [plottest::HbtCase]
     set bin [plottest::FakeGnuplot hbtquiet {exit 0}]
     plottest::WithPath $bin:$::env(PATH) {
-	lassign [plottest::Failure {plottest::Hbt $case}] code msg
+	lassign [zibeltest::failure {plottest::Hbt $case}] code msg
     }
     set gp [file join [dict get $case dir] plots nx1_gummel.gp]
     list [expr {$code eq [list ZIBEL PLOT $gp]}] [string match "*$gp drew no picture*" $msg]
@@ -350,9 +319,9 @@ test plot-4.6 {hbt: a gnuplot that exits 0 but draws nothing is ZIBEL PLOT namin
 test plot-4.7 {hbt: a figure missing from the other figures is ZIBEL PLOT naming it} -body {
     set case [plottest::HbtCase]
     dict unset case more tauf
-    lassign [plottest::Failure {plottest::Hbt $case}] code msg
-    list $code $msg
-} -result {{ZIBEL PLOT more {tauf a}} {npn13G2 plot: the fit's other figures have no "tauf a"}}
+    plottest::Hbt $case
+} -returnCodes error -errorCode {ZIBEL PLOT more {tauf a}} \
+    -result {npn13G2 plot: the fit's other figures have no "tauf a"}
 
 file delete -force $plottest::tmp
 cleanupTests

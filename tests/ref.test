@@ -12,9 +12,7 @@
 #	PDK_ROOT (headers from tests/cases/ref/) must be errors that name
 #	their file.  Every variable changed here is put back.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::ref
 
 namespace eval reftest {
@@ -29,26 +27,6 @@ namespace eval reftest {
     variable count 0
 }
 
-# reftest::Slurp --
-# Result: the text of a file.
-proc reftest::Slurp {file} {
-    set f [open $file r]
-    fconfigure $f -encoding utf-8
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# reftest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc reftest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
 # reftest::Named --
 #	Runs a script that should fail with an error naming a file.
 # Arguments: file; script.
@@ -56,7 +34,7 @@ proc reftest::Failure {script} {
 #	follow the file in it), and whether the code holds the file right
 #	after the head and the message names it.
 proc reftest::Named {file script} {
-    lassign [uplevel 1 [list reftest::Failure $script]] code msg
+    lassign [uplevel 1 [list zibeltest::failure $script]] code msg
     set i [lsearch -exact $code $file]
     if {$i < 0} {
 	return [list $code 0]
@@ -72,7 +50,7 @@ proc reftest::Named {file script} {
 proc reftest::Spec {name args} {
     variable tmp
     variable spec0
-    set text [Slurp $spec0]
+    set text [zibeltest::slurp $spec0]
     foreach {from to} $args {
 	if {[string first $from $text] < 0} {
 	    error "\"$from\" is not in $spec0"
@@ -206,7 +184,7 @@ test ref-1.6 {a temperature written with the minus sign U+2212 reads as a number
 } -result -40
 
 test ref-1.7 {an unknown corner is ZIBEL CHECK CORNER naming it, the message the file} -body {
-    lassign [reftest::Failure {zibel::ref corner nocorner}] code msg
+    lassign [zibeltest::failure {zibel::ref corner nocorner}] code msg
     list $code [expr {[string first $reftest::spec0 $msg] >= 0}]
 } -result {{ZIBEL CHECK CORNER nocorner} 1}
 
@@ -274,9 +252,9 @@ test ref-3.5 {PDK_ROOT unset or empty is an error ZIBEL CHECK KIT PDK_ROOT} -bod
     set res {}
     foreach v {unset {}} {
 	reftest::WithPdk $v {
-	    lappend res [lindex [reftest::Failure {zibel::ref kitroot}] 0] \
-		[lindex [reftest::Failure {zibel::ref kitfile spiceinit}] 0] \
-		[lindex [reftest::Failure {zibel::ref thresholds [zibel::ref corner typ]}] 0]
+	    lappend res [lindex [zibeltest::failure {zibel::ref kitroot}] 0] \
+		[lindex [zibeltest::failure {zibel::ref kitfile spiceinit}] 0] \
+		[lindex [zibeltest::failure {zibel::ref thresholds [zibel::ref corner typ]}] 0]
 	}
     }
     set res
@@ -309,7 +287,7 @@ test ref-4.3 {thresholds are the header's, not defaults: a fake kit with 40/60 a
 test ref-4.4 {a header lacking a threshold is an error naming the kit file} -body {
     set root [reftest::FakeKit header_missing.lib]
     reftest::WithPdk $root {
-	lassign [reftest::Failure {zibel::ref thresholds [zibel::ref corner typ]}] code msg
+	lassign [zibeltest::failure {zibel::ref thresholds [zibel::ref corner typ]}] code msg
     }
     list [expr {$code eq [list ZIBEL CHECK KIT [reftest::KitLib $root]]}] \
 	[expr {[string first [reftest::KitLib $root] $msg] >= 0}] \
@@ -319,7 +297,7 @@ test ref-4.4 {a header lacking a threshold is an error naming the kit file} -bod
 test ref-4.5 {a threshold whose rise and fall differ is an error naming the kit file} -body {
     set root [reftest::FakeKit header_differ.lib]
     reftest::WithPdk $root {
-	lassign [reftest::Failure {zibel::ref thresholds [zibel::ref corner typ]}] code msg
+	lassign [zibeltest::failure {zibel::ref thresholds [zibel::ref corner typ]}] code msg
     }
     list [expr {$code eq [list ZIBEL CHECK KIT [reftest::KitLib $root]]}] \
 	[expr {[string first [reftest::KitLib $root] $msg] >= 0}] \
@@ -375,7 +353,7 @@ test ref-5.3 {a kit without the HBT corner file is an error naming it} -body {
 # Result: the corner table of the project's specification, as text.
 proc reftest::Table {} {
     variable spec0
-    if {![regexp {\n(\| corner \|[^\n]*\n(?:\|[^\n]*\n)+)} [Slurp $spec0] -> t]} {
+    if {![regexp {\n(\| corner \|[^\n]*\n(?:\|[^\n]*\n)+)} [zibeltest::slurp $spec0] -> t]} {
 	error "no corner table in $spec0"
     }
     return $t
@@ -391,7 +369,7 @@ test ref-6.1 {a specification without the corner table: corner and corners are e
 test ref-6.2 {a row with a supply that is not a number is an error naming the file} -body {
     set f [reftest::Spec supply.md "| hbt_typ | 1.20 | 25 |" "| hbt_typ | 1.2O | 25 |"]
     reftest::WithSpec $f {
-	lassign [reftest::Failure {zibel::ref corner typ}] code msg
+	lassign [zibeltest::failure {zibel::ref corner typ}] code msg
 	list $code [expr {[string first $f $msg] >= 0}] [string match {*"1.2O"*} $msg] \
 	    [dict get [zibel::ref corner slow] vdd]
     }
@@ -410,7 +388,7 @@ test ref-6.4 {a row with a cell short is an error naming the file} -body {
 test ref-6.5 {a limit with an unknown unit is an error naming the file and the limit} -body {
     set f [reftest::Spec unit.md "| unseen_worst_abs | 2 ps |" "| unseen_worst_abs | 2 ns |"]
     reftest::WithSpec $f {
-	lassign [reftest::Failure {zibel::ref limit unseen_worst_abs}] code msg
+	lassign [zibeltest::failure {zibel::ref limit unseen_worst_abs}] code msg
 	list $code [expr {[string first $f $msg] >= 0}] [string match *unseen_worst_abs* $msg] \
 	    [zibel::ref limit cap_rel]
     }
@@ -431,7 +409,7 @@ test ref-6.6 {garbled limit values are errors naming the file} -body {
 test ref-6.7 {a specification without section 4.6: sdc is an error naming the file} -body {
     set f [reftest::Spec no46.md "\n4.6 Timed paths" "\nTimed paths"]
     reftest::WithSpec $f {
-	lassign [reftest::Failure {zibel::ref sdc}] code msg
+	lassign [zibeltest::failure {zibel::ref sdc}] code msg
 	list $code [expr {[string first $f $msg] >= 0}] [string match "*no section 4.6*" $msg]
     }
 } -match glob -result {{ZIBEL CHECK SPEC /tmp/zibel-ref-test-*/spec/no46.md} 1 1}
@@ -459,7 +437,7 @@ test ref-6.10 {a specification that cannot be read is an error naming it} -body 
 test ref-6.11 {an unknown corner in a copy is ZIBEL CHECK CORNER naming the copy} -body {
     set f [reftest::Spec copy.md]
     reftest::WithSpec $f {
-	lassign [reftest::Failure {zibel::ref corner nokit}] code msg
+	lassign [zibeltest::failure {zibel::ref corner nokit}] code msg
 	list $code [expr {[string first $f $msg] >= 0}]
     }
 } -result {{ZIBEL CHECK CORNER nokit} 1}
@@ -553,7 +531,7 @@ test ref-8.5 {a kit without the HBT model file is an error naming it} -body {
 } -result {{ZIBEL CHECK KIT} 1}
 
 test ref-8.6 {an emitter multiplier that is not a positive integer is an error naming it} -body {
-    lmap nx {0 -1 2.5 x " 3"} {lindex [reftest::Failure {zibel::ref hbtrated $nx}] 0}
+    lmap nx {0 -1 2.5 x " 3"} {lindex [zibeltest::failure {zibel::ref hbtrated $nx}] 0}
 } -result {{ZIBEL CHECK NX 0} {ZIBEL CHECK NX -1} {ZIBEL CHECK NX 2.5} {ZIBEL CHECK NX x} {ZIBEL CHECK NX { 3}}}
 
 test ref-8.7 {the HBT model lines of a corner: its cornerHBT section by full path, and .temp} -body {
@@ -577,6 +555,40 @@ test ref-8.9 {a kit without the HBT corner file: hbtmodels is an error naming it
 } -result {{ZIBEL CHECK KIT} 1}
 
 # --- nothing left changed ---------------------------------------------------
+
+# --- facts ------------------------------------------------------------------
+
+test ref-9.1 {facts of a corner: its row, the kit header's thresholds, the model lines and the constraints, each as its own command gives it} -body {
+    set f [zibel::ref facts typ]
+    set c [zibel::ref corner typ]
+    list [lsort [dict keys $f]] [dict get $f name] [expr {[dict get $f corner] eq $c}] \
+	[expr {[dict get $f th] eq [zibel::ref thresholds $c]}] \
+	[expr {[dict get $f models] eq [zibel::ref models $c]}] \
+	[expr {[dict get $f sdc] eq [zibel::ref sdc]}]
+} -result {{corner models name sdc th} typ 1 1 1 1}
+
+test ref-9.2 {facts of facts are the same facts; cornername of a name or of facts} -body {
+    set f [zibel::ref facts slow]
+    list [expr {[zibel::ref facts $f] eq $f}] [zibel::ref cornername $f] [zibel::ref cornername fast]
+} -result {1 slow fast}
+
+test ref-9.3 {facts of a corner not in the table: the error of corner} -body {
+    zibel::ref facts nocorner
+} -returnCodes error -errorCode {ZIBEL CHECK CORNER nocorner} -match glob -result {corner "nocorner" is not in the corner table of *}
+
+test ref-9.4 {facts of a list that is neither a name nor facts: an error} -body {
+    zibel::ref facts {a b c d}
+} -returnCodes error -errorCode {ZIBEL CHECK CORNER *} -match glob -result {*is neither a corner's name nor its facts}
+
+test ref-9.6 {facts of a job's corner dict: its name alone is taken, the facts are the sign-off's own} -body {
+    set job [dict create name typ vdd 99 mos nothing out /nowhere header {thresholds {in 0.1}}]
+    list [expr {[zibel::ref facts $job] eq [zibel::ref facts typ]}] [zibel::ref cornername $job]
+} -result {1 typ}
+
+test ref-9.5 {repo is the repository: it holds the specification and sta/chain4.v} -body {
+    list [expr {[file join [zibel::ref repo] docs SPECIFICATION.md] eq $reftest::spec0}] \
+	[file exists [file join [zibel::ref repo] sta chain4.v]]
+} -result {1 1}
 
 test ref-7.1 {specFile and PDK_ROOT are as they were} -body {
     list [expr {$zibel::ref::specFile eq $reftest::spec0}] \

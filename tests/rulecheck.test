@@ -41,9 +41,7 @@
 #	memory, so the plants cost no new ngspice runs.  A planted case asks
 #	that the set of failing rows is exactly the planted one.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::rulecheck
 
 namespace eval rctest {
@@ -82,26 +80,11 @@ proc rctest::Restore {} {
 	[file join $typ netlists sg13g2_inv_1_extracted.spice]
 }
 
-# rctest::Slurp --
-proc rctest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# rctest::Put --
-proc rctest::Put {file text} {
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
-}
-
 # rctest::Edit --
 #	Replaces text in a file: every occurrence, of which there must be n
 #	(default 1).
 proc rctest::Edit {file from to {n 1}} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set k 0
     set at 0
     while {[set at [string first $from $t $at]] >= 0} {
@@ -111,7 +94,7 @@ proc rctest::Edit {file from to {n 1}} {
     if {$k != $n} {
 	error "\"$from\" is $k times in $file, not $n"
     }
-    Put $file [string map [list $from $to] $t]
+    zibeltest::put $file [string map [list $from $to] $t]
 }
 
 # rctest::Quote --
@@ -123,7 +106,7 @@ proc rctest::Quote {s} {
 # rctest::Group --
 #	The text of the leakage_power group of a when condition in a file.
 proc rctest::Group {file when} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set re "\n    leakage_power \\(\\) \\{\n      when : \"[Quote $when]\";\n      value : \[^;\]*;\n    \\}"
     if {![regexp -- $re $t g]} {
 	error "$file has no leakage_power group of \"$when\""
@@ -146,43 +129,10 @@ proc rctest::Written {file when} {
     return $v
 }
 
-# rctest::Key --
-# Result: what a row judged: {check cell view arc item}.
-proc rctest::Key {row} {
-    lmap k {check cell view arc item} {dict get $row $k}
-}
-
-# rctest::Failing --
-# Result: the sorted keys of the rows that failed.
-proc rctest::Failing {rows} {
-    set bad {}
-    foreach r $rows {
-	if {![dict get $r pass]} {
-	    lappend bad [Key $r]
-	}
-    }
-    lsort $bad
-}
-
-# rctest::Row --
-# Result: the one row with a key; an error when there is not one.
-proc rctest::Row {rows key} {
-    set hits {}
-    foreach r $rows {
-	if {[Key $r] eq $key} {
-	    lappend hits $r
-	}
-    }
-    if {[llength $hits] != 1} {
-	error "[llength $hits] rows are $key"
-    }
-    lindex $hits 0
-}
-
-# rctest::Near --
-# Result: 1 when x is within tol of want, else x itself (shown on failure).
-proc rctest::Near {x want tol} {
-    expr {abs($x - $want) <= $tol ? 1 : $x}
+# rctest::Key, Failing, Row, Near --
+#	The shared helpers of check rows (tests/common.tcl).
+foreach {mine shared} {Key key Failing failing Row row Near nearby} {
+    interp alias {} rctest::$mine {} zibeltest::$shared
 }
 
 # rctest::Leakage, Limits, Stamp, Power --
@@ -207,29 +157,11 @@ proc rctest::Power {} {
     zibel::rulecheck power $out typ
 }
 
-# rctest::WithPath --
-#	Runs a script with PATH set to a value, then puts PATH back.
-proc rctest::WithPath {path script} {
-    set old $::env(PATH)
-    set ::env(PATH) $path
-    array unset ::auto_execs
-    set rc [catch {uplevel 1 $script} res opt]
-    set ::env(PATH) $old
-    array unset ::auto_execs
-    return -options $opt $res
-}
-
 # rctest::FakeSta --
 #	A folder holding a shell script named sta.
 proc rctest::FakeSta {name body} {
     variable tmp
-    set dir [file join $tmp $name]
-    file mkdir $dir
-    set f [open [file join $dir sta] w]
-    puts $f "#!/bin/sh\n$body"
-    close $f
-    file attributes [file join $dir sta] -permissions 0755
-    return $dir
+    zibeltest::fakeprogram [file join $tmp $name] sta $body
 }
 
 set L $zibel::rulecheck::leakRel
@@ -335,9 +267,9 @@ proc rctest::Swap {file w1 w2 {reorder 0}} {
     regsub {value : [^;]*;} $g1 "value : $v2;" n1
     regsub {value : [^;]*;} $g2 "value : $v1;" n2
     if {$reorder} {
-	Put $file [string map [list $g1 $n2 $g2 $n1] [Slurp $file]]
+	zibeltest::put $file [string map [list $g1 $n2 $g2 $n1] [zibeltest::slurp $file]]
     } else {
-	Put $file [string map [list $g1 $n1 $g2 $n2] [Slurp $file]]
+	zibeltest::put $file [string map [list $g1 $n1 $g2 $n2] [zibeltest::slurp $file]]
     }
 }
 
@@ -350,7 +282,7 @@ test rulecheck-1.11 {leakage: the largest and smallest states of sg13g2_nand2_2 
 test rulecheck-1.12 {leakage: the same swap with the two groups in the other order in the file: the groups are matched by their when, not their place} -body {
     rctest::Restore
     rctest::Swap $nand A&B A&!B 1
-    set t [rctest::Slurp $nand]
+    set t [zibeltest::slurp $nand]
     list [expr {[string first {"A&B"} $t] < [string first {"A&!B"} $t]}] [rctest::Failing [rctest::Leakage]]
 } -result {1 {{leakage sg13g2_nand2_2 plain A&!B leakage_power} {leakage sg13g2_nand2_2 plain A&B leakage_power}}}
 
@@ -415,7 +347,7 @@ test rulecheck-1.18 {leakage: a value that is no number fails its state alone} -
 #	Sets cell_leakage_power of a file to a value and runs the check.
 proc rctest::CellCase {file v} {
     Restore
-    Edit $file [lindex [regexp -inline {cell_leakage_power : [^;]*;} [Slurp $file]] 0] \
+    Edit $file [lindex [regexp -inline {cell_leakage_power : [^;]*;} [zibeltest::slurp $file]] 0] \
 	"cell_leakage_power : [format %.9g $v];"
     set rows [Leakage]
     list [Failing $rows] [dict get [Row $rows {leakage sg13g2_nand2_2 plain - cell_leakage_power}] value]
@@ -443,7 +375,7 @@ test rulecheck-1.21 {cell_leakage_power removed, or no number, fails alone} -bod
     set res {}
     foreach to {{} {cell_leakage_power : many;}} {
 	rctest::Restore
-	rctest::Edit $nand [lindex [regexp -inline {cell_leakage_power : [^;]*;} [rctest::Slurp $nand]] 0] $to
+	rctest::Edit $nand [lindex [regexp -inline {cell_leakage_power : [^;]*;} [zibeltest::slurp $nand]] 0] $to
 	set rows [rctest::Leakage]
 	lappend res [rctest::Failing $rows] [dict get [rctest::Row $rows $ck] detail]
     }
@@ -534,7 +466,7 @@ set lrows [rctest::Limits]
 #	Sets a pin's attribute (max_capacitance or max_transition) in a
 #	file, or removes it (value empty).
 proc rctest::Attr {file pin attr v} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set i [string first "    pin ($pin) \{" $t]
     set a [string first "      $attr : " $t $i]
     set e [string first "\n" $t $a]
@@ -542,7 +474,7 @@ proc rctest::Attr {file pin attr v} {
 	error "$file: no $attr on pin $pin"
     }
     set line [expr {$v eq {} ? {} : "      $attr : $v;"}]
-    Put $file "[string range $t 0 [expr {$a - 1}]]$line[string range $t $e end]"
+    zibeltest::put $file "[string range $t 0 [expr {$a - 1}]]$line[string range $t $e end]"
 }
 
 # rctest::LimCase --
@@ -615,7 +547,7 @@ proc rctest::Default {file v} {
 #	cell in a file at 1.8852 instead of 2.5074 (the values stay: this
 #	plants the index, not a model); types, the tables to change.
 proc rctest::Short {file cell from types} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set c [string first "  cell ($cell) \{" $t]
     set a [string first "related_pin : \"$from\";" $t $c]
     foreach type $types {
@@ -623,7 +555,7 @@ proc rctest::Short {file cell from types} {
 	set x [string first "2.5074\");" $t $i]
 	set t [string replace $t $x [expr {$x + 5}] 1.8852]
     }
-    Put $file $t
+    zibeltest::put $file $t
 }
 
 test rulecheck-2.12 {an input's max_transition is the least of its arcs' tables' greatest index_1: with one table of B->Y ending at 1.8852 (the first or the last in the file), 1.8852 (the least) passes and 2.5074 (the greatest) fails} -body {
@@ -647,11 +579,11 @@ test rulecheck-2.12 {an input's max_transition is the least of its arcs' tables'
 #	Ends the index_2 of one table of the arc from a pin of
 #	sg13g2_nand2_2's file at 0.48 instead of 0.6 (the values stay).
 proc rctest::ShortLoad {file from type} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set a [string first "related_pin : \"$from\";" $t]
     set i [string first "        $type (" $t $a]
     set x [string first "0.6\");" $t $i]
-    Put $file [string replace $t $x [expr {$x + 2}] 0.48]
+    zibeltest::put $file [string replace $t $x [expr {$x + 2}] 0.48]
 }
 
 test rulecheck-2.12.1 {max_capacitance is the least of the output's tables' greatest index_2: with one table of A->Y ending at 0.48 (the first or the last in the group), 0.48 (the least) passes and 0.6 (the greatest) fails} -body {
@@ -671,13 +603,13 @@ test rulecheck-2.12.1 {max_capacitance is the least of the output's tables' grea
 #	Moves a cell's group to the end of a library file (before its
 #	closing brace).
 proc rctest::Move {file cell} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set i [string first "  cell ($cell) \{" $t]
     set j [string first "\n  \}\n" $t $i]
     set g [string range $t $i [expr {$j + 4}]]
     set t [string replace $t $i [expr {$j + 4}] {}]
     set e [string last "\}" $t]
-    Put $file "[string range $t 0 [expr {$e - 1}]]$g\}\n"
+    zibeltest::put $file "[string range $t 0 [expr {$e - 1}]]$g\}\n"
 }
 
 set dK {limits library plain - default_max_transition}
@@ -692,7 +624,7 @@ test rulecheck-2.13 {default_max_transition of a library whose cell sg13g2_buf_8
 		rctest::Move $lib sg13g2_buf_8
 	    }
 	    rctest::Default $lib $v
-	    set t [rctest::Slurp $lib]
+	    set t [zibeltest::slurp $lib]
 	    lappend res [expr {[string first "cell (sg13g2_buf_8)" $t] < [string first "cell (sg13g2_nand2_2)" $t]}] \
 		[lsearch -all -inline [rctest::Failing [rctest::Limits]] {limits library *}]
 	}
@@ -716,12 +648,12 @@ test rulecheck-2.14 {default_max_transition of a cell file a factor of 2 off, or
 #	Sets the corner entry of one table of an arc (by its related pin)
 #	of a cell file.
 proc rctest::Corner {file from type v} {
-    set t [Slurp $file]
+    set t [zibeltest::slurp $file]
     set a [string first "related_pin : \"$from\";" $t]
     set i [string first "        $type (" $t $a]
     set e [string first "\" \\\n          );" $t $i]
     set s [string last ", " $t $e]
-    Put $file "[string range $t 0 [expr {$s + 1}]]$v[string range $t $e end]"
+    zibeltest::put $file "[string range $t 0 [expr {$s + 1}]]$v[string range $t $e end]"
 }
 
 set rel [zibel::ref limit unseen_worst_rel]
@@ -797,10 +729,10 @@ test rulecheck-3.3.1 {stamp: the revision of a source tree that is no git checko
 
 test rulecheck-3.4 {stamp: the stamp not at the top (a line of Liberty before it) fails the file's five rows} -body {
     rctest::Restore
-    rctest::Put $inv "/* */\n[rctest::Slurp $inv]"
+    zibeltest::put $inv "/* */\n[zibeltest::slurp $inv]"
     set a [rctest::Failing [rctest::Stamp]]
     rctest::Restore
-    rctest::Put $inv "library (x) \{\n[rctest::Slurp $inv]"
+    zibeltest::put $inv "library (x) \{\n[zibeltest::slurp $inv]"
     list [llength $a] [lsort -unique [lmap k $a {lrange $k 0 3}]] [llength [rctest::Failing [rctest::Stamp]]]
 } -result {5 {{stamp sg13g2_inv_1 plain sg13g2_inv_1.lib}} 5}
 
@@ -880,7 +812,7 @@ test rulecheck-4.7 {power: sta missing from PATH (ngspice there) fails with a ro
     set bin [rctest::FakeSta nosta {exit 0}]
     file delete [file join $bin sta]
     file link -symbolic [file join $bin ngspice] [auto_execok ngspice]
-    set rows [rctest::WithPath $bin:/usr/bin:/bin {rctest::Power}]
+    set rows [zibeltest::withpath $bin:/usr/bin:/bin {rctest::Power}]
     list [rctest::Failing $rows] [dict get [lindex $rows 0] detail]
 } -result {{{power chain4 plain - {could not run}}} {sta (OpenSTA) is not on PATH}}
 
@@ -891,16 +823,16 @@ proc rctest::Log {} {
     variable out
     Restore
     Power
-    Slurp [file join $out typ runs signoff_power sta sta.log]
+    zibeltest::slurp [file join $out typ runs signoff_power sta sta.log]
 }
 
 test rulecheck-4.8 {power: an OpenSTA that prints a line of its report the reader does not know fails with a row naming the line} -body {
     set log [rctest::Log]
     set bad [string map {"Total                " "Totals               "} $log]
     set f [file join $rctest::tmp fake.log]
-    rctest::Put $f $bad
+    zibeltest::put $f $bad
     set bin [rctest::FakeSta garbled "cat $f"]
-    set rows [rctest::WithPath $bin:$::env(PATH) {rctest::Power}]
+    set rows [zibeltest::withpath $bin:$::env(PATH) {rctest::Power}]
     list [rctest::Failing $rows] [string match {*cannot read "Totals*} [dict get [lindex $rows 0] detail]]
 } -result {{{power chain4 plain - {could not run}}} 1}
 
@@ -945,18 +877,22 @@ test rulecheck-5.1 {run on the untouched cases: every check's rows, all pass} -b
     list [rctest::Failing $rows] $n
 } -result {{} {leakage 16 limits 19 limit-run 20 stamp 30 power 12}}
 
-test rulecheck-5.2 {rulecheck.tcl names no package of the characterisation, and its deck is a template file} -body {
+test rulecheck-5.2 {the files of zibel::rulecheck (lib/zibel/check/rules/) name no package of the characterisation, and its deck is a template file} -body {
     set hits {}
-    set n 0
-    foreach l [split [rctest::Slurp [file join $rctest::root lib zibel check rulecheck.tcl]] \n] {
-	incr n
-	if {[regexp {zibel::(spec|kit|deck|run|netlist|extract|cell|char|fit|effort|table|liberty|flow|main|plot|bench|unmet|hbt|bicmos|file|stamp|cli|stage)\M} $l -> pkg]} {
-	    lappend hits "$n $pkg"
+    set files [zibeltest::sources lib zibel check rules]
+    foreach f $files {
+	set n 0
+	foreach l [split [zibeltest::slurp $f] \n] {
+	    incr n
+	    if {[regexp {zibel::(spec|kit|deck|run|netlist|extract|cell|char|fit|effort|table|liberty|flow|main|plot|bench|unmet|hbt|bicmos|file|stamp|cli|stage|stim|report|jobs)\M} $l -> pkg]} {
+		lappend hits "[file tail $f]:$n $pkg"
+	    }
 	}
     }
-    list $hits [file exists [file join $rctest::root templates check leakage.sp.tmpl]] \
+    list [expr {[llength $files] >= 5}] $hits \
+	[file exists [file join $rctest::root templates check leakage.sp.tmpl]] \
 	[file exists [file join $rctest::root sta power.tcl]]
-} -result {{} 1 1}
+} -result {1 {} 1 1}
 
 file delete -force $rctest::tmp
 cleanupTests

@@ -14,9 +14,7 @@
 #	run folder and exit-status helpers (rundir, ended) are the
 #	sign-off's now (zibel::sim, tests/sim.test): zibel::run has none.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::kit
 package require zibel::run
 
@@ -33,9 +31,7 @@ namespace eval runtest {
 # Arguments: name, a deck in tests/cases/decks/; r, the resistance.
 proc runtest::Deck {name {r 1k}} {
     variable decks
-    set f [open [file join $decks $name] r]
-    set text [read $f]
-    close $f
+    set text [zibeltest::slurp [file join $decks $name]]
     string map [list "r1 in out 1k" "r1 in out $r"] $text
 }
 
@@ -49,15 +45,6 @@ proc runtest::Dir {} {
     return $d
 }
 
-# runtest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc runtest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
 
 # runtest::Within --
 #	Dicts key -> number whose keys agree and whose numbers agree within
@@ -121,20 +108,23 @@ test run-1.4 {a ".measure" line of a key not expected is ignored} -body {
 } -result {a 1.0}
 
 test run-1.5 {a missing key is an error ZIBEL MEASURE naming the deck and key} -body {
-    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a 1\n" {a b}}
-} -result {{ZIBEL MEASURE /x/d.sp b} {deck /x/d.sp: measurement b failed (not printed)}}
+    zibel::run parse /x/d.sp "ZIBEL a 1\n" {a b}
+} -returnCodes error -errorCode {ZIBEL MEASURE /x/d.sp b} \
+    -result {deck /x/d.sp: measurement b failed (not printed)}
 
 test run-1.6 {an empty value is an error} -body {
-    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a \n" {a}}
-} -result {{ZIBEL MEASURE /x/d.sp a} {deck /x/d.sp: measurement a failed (value "")}}
+    zibel::run parse /x/d.sp "ZIBEL a \n" {a}
+} -returnCodes error -errorCode {ZIBEL MEASURE /x/d.sp a} \
+    -result {deck /x/d.sp: measurement a failed (value "")}
 
 test run-1.7 {a value that is not a number is an error} -body {
-    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL a 1.2V\n" {a}}
-} -result {{ZIBEL MEASURE /x/d.sp a} {deck /x/d.sp: measurement a failed (value "1.2V")}}
+    zibel::run parse /x/d.sp "ZIBEL a 1.2V\n" {a}
+} -returnCodes error -errorCode {ZIBEL MEASURE /x/d.sp a} \
+    -result {deck /x/d.sp: measurement a failed (value "1.2V")}
 
 test run-1.8 {a ".measure" that printed "failed" is an error} -body {
-    lindex [runtest::Failure {zibel::run parse /x/d.sp "tdel = failed\n" {tdel}}] 0
-} -result {ZIBEL MEASURE /x/d.sp tdel}
+    zibel::run parse /x/d.sp "tdel = failed\n" {tdel}
+} -returnCodes error -errorCode {ZIBEL MEASURE /x/d.sp tdel} -match glob -result *
 
 test run-1.9 {no key expected, no result} -body {
     zibel::run parse d.sp "ZIBEL a 1\n" {}
@@ -146,7 +136,7 @@ test run-1.10 {a ".measure" key comes back as it was asked for, in any case} -bo
 
 test run-1.11 {a value of nan or inf is an error that names the deck} -body {
     lmap v {nan NaN inf -inf} {
-	runtest::Failure [list zibel::run parse /x/d.sp "ZIBEL a $v\n" {a}]
+	zibeltest::failure [list zibel::run parse /x/d.sp "ZIBEL a $v\n" {a}]
     }
 } -result [lmap v {nan NaN inf -inf} {
     list {ZIBEL MEASURE /x/d.sp a} "deck /x/d.sp: measurement a failed (value \"$v\")"
@@ -191,7 +181,7 @@ test run-2.3 {one job on one worker reads the ".measure" line of a real run} -bo
 
 test run-2.4 {a deck that ngspice refuses: ZIBEL RUN naming the deck} -body {
     set d [runtest::Dir]
-    lassign [runtest::Failure {
+    lassign [zibeltest::failure {
 	zibel::run batch [list [dict create name bad deck [runtest::Deck rc_syntax.sp] expect {vend}]] \
 	    -dir $d -workers 1 -progress 0
     }] code msg
@@ -201,7 +191,7 @@ test run-2.4 {a deck that ngspice refuses: ZIBEL RUN naming the deck} -body {
 
 test run-2.5 {a deck whose .measure fails: ZIBEL MEASURE naming the deck, no value} -body {
     set d [runtest::Dir]
-    lassign [runtest::Failure {
+    lassign [zibeltest::failure {
 	zibel::run batch [list [dict create name meas deck [runtest::Deck rc_measure.sp] expect {vend tdel}]] \
 	    -dir $d -workers 1 -progress 0
     }] code msg
@@ -215,7 +205,7 @@ test run-2.6 {one failed job among good ones fails the batch, naming the failed 
 	[dict create name good1 deck [runtest::Deck rc.sp] expect {vend}] \
 	[dict create name bad deck [runtest::Deck rc_syntax.sp] expect {vend}] \
 	[dict create name good2 deck [runtest::Deck rc.sp 2k] expect {vend}]]
-    lassign [runtest::Failure {zibel::run batch $jobs -dir $d -workers 2 -progress 0}] code msg
+    lassign [zibeltest::failure {zibel::run batch $jobs -dir $d -workers 2 -progress 0}] code msg
     list [lrange $code 0 1] [file tail [lindex $code 2]] [string match *bad.sp* $msg] \
 	[llength [glob -directory $d */*.log]]
 } -result {{ZIBEL RUN} bad.sp 1 3}
@@ -227,26 +217,27 @@ test run-2.7 {an empty batch gives no results} -body {
 # --- options ----------------------------------------------------------------------
 
 test run-3.1 {an odd option list is an error} -body {
-    lindex [runtest::Failure {zibel::run batch {} -dir}] 0
-} -result {ZIBEL USAGE}
+    zibel::run batch {} -dir
+} -returnCodes error -errorCode {ZIBEL USAGE} -match glob -result *
 
 test run-3.2 {an unknown option is an error listing the known ones} -body {
-    runtest::Failure {zibel::run batch {} -dir /tmp -speed 2}
-} -result {{ZIBEL USAGE} {unknown option -speed: known options are -dir, -workers, -label, -progress}}
+    zibel::run batch {} -dir /tmp -speed 2
+} -returnCodes error -errorCode {ZIBEL USAGE} \
+    -result {unknown option -speed: known options are -dir, -workers, -label, -progress}
 
 test run-3.3 {no -dir is an error} -body {
-    lindex [runtest::Failure {zibel::run batch {} -workers 1}] 0
-} -result {ZIBEL USAGE}
+    zibel::run batch {} -workers 1
+} -returnCodes error -errorCode {ZIBEL USAGE} -match glob -result *
 
 test run-3.4 {a worker count that is not 1 or more is an error} -body {
-    list [lindex [runtest::Failure {zibel::run batch {} -dir [runtest::Dir] -workers 0}] 0] \
-	[lindex [runtest::Failure {zibel::run batch {} -dir [runtest::Dir] -workers two}] 0]
+    list [lindex [zibeltest::failure {zibel::run batch {} -dir [runtest::Dir] -workers 0}] 0] \
+	[lindex [zibeltest::failure {zibel::run batch {} -dir [runtest::Dir] -workers two}] 0]
 } -result {{ZIBEL USAGE} {ZIBEL USAGE}}
 
 test run-3.5 {two jobs of one name are an error} -body {
     set j [dict create name same deck [runtest::Deck rc.sp] expect {vend}]
-    lindex [runtest::Failure {zibel::run batch [list $j $j] -dir [runtest::Dir] -progress 0}] 0
-} -result {ZIBEL RUN same}
+    zibel::run batch [list $j $j] -dir [runtest::Dir] -progress 0
+} -returnCodes error -errorCode {ZIBEL RUN same} -match glob -result *
 
 test run-3.6 {cores is a count of 1 or more} -body {
     set n [zibel::run cores]
@@ -275,18 +266,19 @@ test run-4.2 {vectors beside scalars; a name that only ends like another is not 
 } -result {ic {0.001 0.002} vbe {0.7 0.8} n 3.0}
 
 test run-4.3 {a vector with an index missing is an error naming the deck, the vector and the index} -body {
-    list [runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_2 3\n" {v_*}}] \
-	[runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_1 1\nZIBEL v_2 3\n" {v_*}}]
+    list [zibeltest::failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_2 3\n" {v_*}}] \
+	[zibeltest::failure {zibel::run parse /x/d.sp "ZIBEL v_1 1\nZIBEL v_2 3\n" {v_*}}]
 } -result {{{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v lacks point 1}} {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v lacks point 0}}}
 
 test run-4.4 {a vector point that is not a number is an error naming the point} -body {
-    list [runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 nan\nZIBEL v_2 3\n" {v_*}}] \
-	[runtest::Failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 \n" {v_*}}]
+    list [zibeltest::failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 nan\nZIBEL v_2 3\n" {v_*}}] \
+	[zibeltest::failure {zibel::run parse /x/d.sp "ZIBEL v_0 1\nZIBEL v_1 \n" {v_*}}]
 } -result {{{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v point 1 failed (value "nan")}} {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v point 1 failed (value "")}}}
 
 test run-4.5 {a vector with no point is an error naming the deck} -body {
-    runtest::Failure {zibel::run parse /x/d.sp "ZIBEL w_0 1\nZIBEL v 2\n" {v_*}}
-} -result {{ZIBEL MEASURE /x/d.sp v} {deck /x/d.sp: vector v failed (not printed)}}
+    zibel::run parse /x/d.sp "ZIBEL w_0 1\nZIBEL v 2\n" {v_*}
+} -returnCodes error -errorCode {ZIBEL MEASURE /x/d.sp v} \
+    -result {deck /x/d.sp: vector v failed (not printed)}
 
 # --- rejected output lines ----------------------------------------------------------
 
@@ -355,7 +347,7 @@ test run-6.1 {batch: a deck that prints a rejected line fails naming the deck, t
     set d [runtest::Dir]
     set job [dict create name rej deck [runtest::Echo {{Note: Transient op started} {ZIBEL x 1}}] \
 		 expect {x} reject $runtest::reject]
-    lassign [runtest::Failure {zibel::run batch [list $job] -dir $d -workers 1 -progress 0}] code msg
+    lassign [zibeltest::failure {zibel::run batch [list $job] -dir $d -workers 1 -progress 0}] code msg
     set deck [file join $d w1 rej.sp]
     set log [file join $d w1 rej.log]
     list [expr {$code eq [list ZIBEL RUN $deck]}] \
@@ -377,7 +369,7 @@ test run-6.3 {batch: a vector printed by a real run, and one with a point missin
     set good [dict create name vec expect {v_*} deck [runtest::Echo {{ZIBEL v_2 30} {ZIBEL v_0 10} {ZIBEL v_1 20}}]]
     set bad [dict create name gap expect {v_*} deck [runtest::Echo {{ZIBEL v_0 10} {ZIBEL v_2 30}}]]
     set res [zibel::run batch [list $good] -dir $d -workers 1 -progress 0]
-    lassign [runtest::Failure {zibel::run batch [list $bad] -dir [runtest::Dir] -workers 1 -progress 0}] code msg
+    lassign [zibeltest::failure {zibel::run batch [list $bad] -dir [runtest::Dir] -workers 1 -progress 0}] code msg
     list $res [lrange $code 0 1] [file tail [lindex $code 2]] [string match "deck */gap.sp: vector v lacks point 1; log *gap.log" $msg]
 } -result {{vec {v {10.0 20.0 30.0}}} {ZIBEL MEASURE} gap.sp 1}
 

@@ -10,11 +10,10 @@
 #	run again.  Needs ngspice and the kit under $PDK_ROOT (run copies
 #	its .spiceinit).  Every variable changed here is put back.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::ref
 package require zibel::sim
+customMatch close {zibeltest::close 1e-9}
 
 namespace eval simtest {
     variable cases [file join [file dirname [file normalize [info script]]] cases sim]
@@ -23,25 +22,6 @@ namespace eval simtest {
     file mkdir $tmp
     variable dir0 $zibel::sim::dir
     variable count 0
-}
-
-# simtest::Slurp --
-# Result: the text of a file.
-proc simtest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# simtest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc simtest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
 }
 
 # simtest::WithDir --
@@ -65,6 +45,7 @@ proc simtest::Templates {args} {
     set dir [file join $tmp tmpl[incr count]]
     file mkdir $dir
     foreach {name text} $args {
+	file mkdir [file dirname [file join $dir $name]]
 	set f [open [file join $dir $name.sp.tmpl] w]
 	puts -nonewline $f $text
 	close $f
@@ -123,7 +104,7 @@ proc simtest::Within {expected actual} {
 #	and the message.
 proc simtest::Failed {name deck expect} {
     set dir [Dir]
-    lassign [Failure {
+    lassign [zibeltest::failure {
 	zibel::sim run [list [dict create name $name deck $deck expect $expect]] $dir test
     }] code msg
     set path [file join [file normalize $dir] $name deck.sp]
@@ -151,31 +132,89 @@ test sim-1.3 {values are put in as they are: Tcl's special characters, empty val
 
 test sim-1.4 {a placeholder without a value is an error naming the template and the placeholder} -body {
     set d [simtest::Templates t "<<A>> <<B_2>>\n"]
-    set f [file join $d t.sp.tmpl]
-    lassign [simtest::WithDir $d {simtest::Failure {zibel::sim render t {A 1}}}] code msg
-    list [expr {$code eq [list ZIBEL CHECK DECK $f]}] [expr {[string first $f $msg] >= 0}] \
-	[string match *<<B_2>>* $msg]
-} -result {1 1 1}
+    simtest::WithDir $d {zibel::sim render t {A 1}}
+} -returnCodes error -errorCode [list ZIBEL CHECK DECK [file join $simtest::tmp tmpl* t.sp.tmpl]] \
+    -match glob -result "sign-off deck template [file join $simtest::tmp tmpl* t.sp.tmpl]: <<B_2>> has no value"
 
 test sim-1.5 {a value without a placeholder is an error naming the template and the name} -body {
     set d [simtest::Templates t "<<A>>\n"]
-    set f [file join $d t.sp.tmpl]
-    lassign [simtest::WithDir $d {simtest::Failure {zibel::sim render t {A 1 C 2}}}] code msg
-    list [expr {$code eq [list ZIBEL CHECK DECK $f]}] [expr {[string first $f $msg] >= 0}] \
-	[string match *<<C>>* $msg]
-} -result {1 1 1}
+    simtest::WithDir $d {zibel::sim render t {A 1 C 2}}
+} -returnCodes error -errorCode [list ZIBEL CHECK DECK [file join $simtest::tmp tmpl* t.sp.tmpl]] \
+    -match glob -result "sign-off deck template [file join $simtest::tmp tmpl* t.sp.tmpl] has no placeholder <<C>>"
 
 test sim-1.6 {a template that does not exist is an error naming it} -body {
     set d [simtest::Templates]
-    set f [file join $d none.sp.tmpl]
-    lassign [simtest::WithDir $d {simtest::Failure {zibel::sim render none {}}}] code msg
-    list [expr {$code eq [list ZIBEL CHECK DECK $f]}] [expr {[string first $f $msg] >= 0}]
-} -result {1 1}
+    simtest::WithDir $d {zibel::sim render none {}}
+} -returnCodes error -errorCode [list ZIBEL CHECK DECK [file join $simtest::tmp tmpl* none.sp.tmpl]] \
+    -match glob -result "sign-off deck template [file join $simtest::tmp tmpl* none.sp.tmpl] cannot be read"
 
 test sim-1.7 {the test deck of tests/cases/sim/ renders with no placeholder left} -body {
     set t [simtest::Deck 1k]
     list [regexp {<<} $t] [regexp -line {^r1 in out 1k$} $t] [regexp -line {^c1 out 0 1p$} $t]
 } -result {0 1 1}
+
+test sim-1.9 {an include line is replaced by the fragment's text before the placeholders are filled} -body {
+    set d [simtest::Templates t "* <<A>>\n<<include fragments/m.sp.tmpl>>\n.end\n" \
+	fragments/m "meas tran x when v(<<A>>)=<<B>>\necho <<A>>\n"]
+    simtest::WithDir $d {zibel::sim render t {A out B 0.6}}
+} -result "* out\nmeas tran x when v(out)=0.6\necho out\n.end\n"
+
+test sim-1.10 {a fragment may include another; an indented include line; a fragment without a final newline} -body {
+    set d [simtest::Templates t "a\n  <<include f1.sp.tmpl>>\nz\n" \
+	f1 "b\n<<include f2.sp.tmpl>>\nc\n" f2 "<<X>>"]
+    simtest::WithDir $d {zibel::sim render t {X y}}
+} -result "a\nb\ny\nc\nz\n"
+
+test sim-1.11 {a placeholder that only a fragment holds takes a value; one left without is an error naming the deck template} -body {
+    set d [simtest::Templates t "<<include f.sp.tmpl>>\n" f "<<A>> <<B>>\n"]
+    set f [file join $d t.sp.tmpl]
+    list [simtest::WithDir $d {zibel::sim render t {A 1 B 2}}] \
+	{*}[simtest::WithDir $d {zibeltest::failure {zibel::sim render t {A 1}}}]
+} -match glob -result [list "1 2\n" [list ZIBEL CHECK DECK [file join /tmp * t.sp.tmpl]] "*<<B>> has no value"]
+
+test sim-1.12 {a missing fragment is an error naming the deck template and the fragment} -body {
+    set d [simtest::Templates t "x\n<<include fragments/none.sp.tmpl>>\n"]
+    simtest::WithDir $d {zibel::sim render t {}}
+} -returnCodes error -errorCode [list ZIBEL CHECK DECK [file join $simtest::tmp tmpl* t.sp.tmpl] \
+	[file join $simtest::tmp tmpl* fragments none.sp.tmpl]] \
+    -match glob -result "sign-off deck template */t.sp.tmpl: included template */fragments/none.sp.tmpl cannot be read"
+
+test sim-1.13 {inclusion four deep renders; five deep is an error naming the deck template} -body {
+    set d [simtest::Templates t4 "<<include f1.sp.tmpl>>\n" t5 "<<include f0.sp.tmpl>>\n" \
+	f0 "<<include f1.sp.tmpl>>\n" f1 "<<include f2.sp.tmpl>>\n" \
+	f2 "<<include f3.sp.tmpl>>\n" f3 "<<include f4.sp.tmpl>>\n" f4 "deep\n"]
+    set ok [simtest::WithDir $d {zibel::sim render t4 {}}]
+    lassign [simtest::WithDir $d {zibeltest::failure {zibel::sim render t5 {}}}] code msg
+    list $ok [lrange $code 0 2] [expr {[lindex $code 3] eq [file join $d t5.sp.tmpl]}] \
+	[string match "*f3.sp.tmpl includes f4.sp.tmpl deeper than four inclusions" $msg]
+} -result [list "deep\n" {ZIBEL CHECK DECK} 1 1]
+
+test sim-1.14 {a template that includes itself is an error, not an endless loop} -body {
+    set d [simtest::Templates t "<<include t.sp.tmpl>>\n"]
+    simtest::WithDir $d {zibel::sim render t {}}
+} -returnCodes error -errorCode [list ZIBEL CHECK DECK [file join $simtest::tmp tmpl* t.sp.tmpl] \
+	[file join $simtest::tmp tmpl* t.sp.tmpl]] -match glob -result {*deeper than four inclusions}
+
+# --- the stimulus ---------------------------------------------------------------
+
+test sim-6.1 {levels: the threshold voltages of a supply, named as the placeholders} -body {
+    zibel::sim levels 1.2 {in 0.5 out 0.5 lo 0.3 hi 0.7}
+} -match close -result {VDD 1.2 VLO 0.36 VHI 0.84 VTHIN 0.6 VTHOUT 0.6}
+
+test sim-6.2 {edge: the levels and the rail-to-rail time of the ramp, slew / (hi - lo)} -body {
+    zibel::sim edge 1.5 {in 0.4 out 0.6 lo 0.2 hi 0.8} 0.03
+} -match close -result {VDD 1.5 VLO 0.3 VHI 1.2 VTHIN 0.6 VTHOUT 0.9 RAMP 0.05}
+
+test sim-6.3 {edge: the same numbers as the arithmetic it stands for, to the last digit} -body {
+    set th {in 0.5 out 0.5 lo 0.2 hi 0.8}
+    set e [zibel::sim edge 1.2 $th 0.0753]
+    list [expr {[dict get $e RAMP] eq [expr {0.0753 / (0.8 - 0.2)}]}] \
+	[expr {[dict get $e VLO] eq [expr {1.2 * 0.2}]}] [expr {[dict get $e VHI] eq [expr {1.2 * 0.8}]}]
+} -result {1 1 1}
+
+test sim-6.4 {edge: thresholds without a key are an error} -body {
+    zibel::sim edge 1.2 {in 0.5 out 0.5 lo 0.2} 0.1
+} -returnCodes error -match glob -result {*hi*}
 
 test sim-1.8 {zibel::sim::dir is as it was} -body {
     expr {$zibel::sim::dir eq $simtest::dir0}
@@ -249,10 +288,10 @@ test sim-5.2 {a folder per deck: the kit's .spiceinit, the deck, its log and sta
     zibel::sim run [list [dict create name one deck $deck expect {vend}]] $d test
     set j [file join $d one]
     list [lsort [glob -tails -directory $j * .spiceinit]] \
-	[expr {[simtest::Slurp [file join $j .spiceinit]] eq [simtest::Slurp [zibel::ref kitfile spiceinit]]}] \
-	[expr {[simtest::Slurp [file join $j deck.sp]] eq $deck}] \
-	[string trim [simtest::Slurp [file join $j status]]] \
-	[regexp -line {^REF vend \S+$} [simtest::Slurp [file join $j deck.log]]]
+	[expr {[zibeltest::slurp [file join $j .spiceinit]] eq [zibeltest::slurp [zibel::ref kitfile spiceinit]]}] \
+	[expr {[zibeltest::slurp [file join $j deck.sp]] eq $deck}] \
+	[string trim [zibeltest::slurp [file join $j status]]] \
+	[regexp -line {^REF vend \S+$} [zibeltest::slurp [file join $j deck.log]]]
 } -result {{.spiceinit deck.err deck.log deck.sp run.sh status} 1 1 0 1}
 
 test sim-5.3 {only the keys expected come back} -body {
@@ -286,7 +325,7 @@ test sim-5.8 {one failed deck among good ones fails the batch, naming the failed
     set d [simtest::Dir]
     set jobs [list [dict create name good deck [simtest::Deck 700] expect {vend}] \
 	[dict create name bad deck [simtest::Deck 700 { nosuchparameter}] expect {vend}]]
-    lassign [simtest::Failure {zibel::sim run $jobs $d test}] code msg
+    lassign [zibeltest::failure {zibel::sim run $jobs $d test}] code msg
     list [expr {$code eq [list ZIBEL CHECK RUN [file join [file normalize $d] bad deck.sp]]}] \
 	[file exists [file join $d good status]]
 } -result {1 1}
@@ -295,7 +334,7 @@ test sim-5.16 {a deck whose output has a line of its reject pattern fails, namin
     set reject {{(?i)transient op|warning} {^Warning: gmin stepping failed$}}
     set bad [simtest::Deck 910 {} {echo "Note: Transient op started"}]
     set ok [simtest::Deck 920 {} {echo "Warning: gmin stepping failed"}]
-    lassign [simtest::Failure {zibel::sim run [list [dict create name bad deck $bad \
+    lassign [zibeltest::failure {zibel::sim run [list [dict create name bad deck $bad \
 	expect {vend} reject $reject]] [simtest::Dir] test}] code msg
     set fine [zibel::sim run [list [dict create name ok deck $ok expect {vend} reject $reject]] \
 	[simtest::Dir] test]
@@ -336,7 +375,7 @@ test sim-5.11 {a deck that failed is not remembered: it runs again and fails aga
     set deck [simtest::Deck 10k { nosuchparameter}]
     set a [lindex [simtest::Failed again [simtest::Deck 10k { nosuchparameter}] {vend}] 0]
     set d [simtest::Dir]
-    lassign [simtest::Failure {
+    lassign [zibeltest::failure {
 	zibel::sim run [list [dict create name again deck $deck expect {vend}]] $d test
     }] code msg
     list $a [lrange $code 0 2] [file exists [file join $d again status]]
@@ -344,7 +383,7 @@ test sim-5.11 {a deck that failed is not remembered: it runs again and fails aga
 
 test sim-5.12 {two decks of one name are an error} -body {
     set j [dict create name same deck [simtest::Deck 11k] expect {vend}]
-    lindex [simtest::Failure {zibel::sim run [list $j $j] [simtest::Dir] test}] 0
+    lindex [zibeltest::failure {zibel::sim run [list $j $j] [simtest::Dir] test}] 0
 } -result {ZIBEL CHECK RUN same}
 
 test sim-5.13 {no decks, no results} -body {
@@ -357,7 +396,7 @@ test sim-5.14 {ngspice not on PATH is an error ZIBEL TOOL ngspice} -body {
     set old $::env(PATH)
     set ::env(PATH) $empty
     array unset ::auto_execs
-    set r [simtest::Failure {
+    set r [zibeltest::failure {
 	zibel::sim run [list [dict create name x deck [simtest::Deck 12k] expect {vend}]] [simtest::Dir] test
     }]
     set ::env(PATH) $old
@@ -368,7 +407,7 @@ test sim-5.14 {ngspice not on PATH is an error ZIBEL TOOL ngspice} -body {
 test sim-5.15 {PDK_ROOT unset: run cannot copy the kit's .spiceinit, an error} -body {
     set old $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
-    set r [simtest::Failure {
+    set r [zibeltest::failure {
 	zibel::sim run [list [dict create name x deck [simtest::Deck 13k] expect {vend}]] [simtest::Dir] test
     }]
     set ::env(PDK_ROOT) $old

@@ -9,9 +9,7 @@
 #	Every row is compared both ways: none missing from the project, none
 #	extra in it.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::spec
 
 namespace eval spectest {
@@ -94,25 +92,9 @@ proc spectest::Quantity {value} {
     error "cannot read the quantity \"$value\""
 }
 
-# spectest::Close --
-#	customMatch "close": equal lists of numbers within a relative 1e-9
-#	(and absolute 1e-15); anything else must match as a string.
-proc spectest::Close {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {[string is double -strict $e] && [string is double -strict $a]} {
-	    if {abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-15} {
-		return 0
-	    }
-	} elseif {$e ne $a} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch close spectest::Close
+# customMatch "close": equal lists of numbers within a relative 1e-9 (and
+# absolute 1e-15); anything else must match as a string.
+customMatch close {zibeltest::within 1e-9 1e-15}
 
 # spectest::Corners --
 #	The corner table of section 1.2 as dicts with zibel::spec's keys.
@@ -218,10 +200,8 @@ test spec-2.4 {typ corner values} -body {
 } -match close -result {mos_tt hbt_typ 1.2 25 sg13g2_stdcell_typ_1p20V_25C}
 
 test spec-2.5 {an unknown corner is an error ZIBEL CORNER naming it} -body {
-    list [catch {zibel::spec corner nocorner} msg opt] \
-	[lrange [dict get $opt -errorcode] 0 1] \
-	[string match {*"nocorner"*} $msg]
-} -result {1 {ZIBEL CORNER} 1}
+    zibel::spec corner nocorner
+} -returnCodes error -errorCode {ZIBEL CORNER *} -match glob -result {*"nocorner"*}
 
 # --- limits, section 4.1 --------------------------------------------------
 
@@ -232,7 +212,7 @@ test spec-3.1 {every limit of the specification is in the project, value for val
 	set want [spectest::Quantity $value]
 	if {![dict exists [zibel::spec limits] $name]} {
 	    lappend bad "$name missing"
-	} elseif {![spectest::Close $want [zibel::spec limit $name]]} {
+	} elseif {![zibeltest::within 1e-9 1e-15 $want [zibel::spec limit $name]]} {
 	    lappend bad "$name: [zibel::spec limit $name] != $want"
 	}
     }
@@ -266,10 +246,8 @@ test spec-3.4 {limits in the project's units} -body {
 } -match close -result {0.25 0.002 0.0002 2 60}
 
 test spec-3.5 {an unknown limit is an error ZIBEL LIMIT naming it} -body {
-    list [catch {zibel::spec limit nolimit} msg opt] \
-	[lrange [dict get $opt -errorcode] 0 1] \
-	[string match {*"nolimit"*} $msg]
-} -result {1 {ZIBEL LIMIT} 1}
+    zibel::spec limit nolimit
+} -returnCodes error -errorCode {ZIBEL LIMIT *} -match glob -result {*"nolimit"*}
 
 # --- planted faults, section 4.4 ------------------------------------------
 
@@ -320,7 +298,7 @@ test spec-5.5 {every figure of section 4.6 is in the project, value for value, b
     dict for {k v} $want {
 	if {![dict exists $have $k]} {
 	    lappend bad "$k missing"
-	} elseif {![spectest::Close [list $v] [list [dict get $have $k]]]} {
+	} elseif {![zibeltest::within 1e-9 1e-15 [list $v] [list [dict get $have $k]]]} {
 	    lappend bad "$k: [dict get $have $k] != $v"
 	}
     }

@@ -24,9 +24,7 @@
 #	               changed, a stage missing) is an error naming the log
 #	Tables: index_1 input transition (ns), index_2 load (pF).
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::liberty
 package require zibel
 package require zibel::sta
@@ -38,13 +36,10 @@ namespace eval statest {
     file delete -force $tmp
     file mkdir $tmp
     variable out [file join $tmp out]
-    # The Liberty files that char wrote (it writes effort.txt too).
-    variable written [lsearch -all -inline -glob \
-	[zibel::flow char $out typ {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}] *.lib]
-    variable plain [file join $out typ plain]
-    variable inv [file join $plain sg13g2_inv_1.lib]
-    variable buf [file join $plain sg13g2_buf_8.lib]
-    variable nand [file join $plain sg13g2_nand2_2.lib]
+    variable corner; variable written; variable plain
+    variable inv; variable buf; variable nand
+    # The Liberty files that write wrote of char's results.
+    zibeltest::threecells $out
     variable chain [file join [file dirname $here] sta chain4.v]
     variable sdc [file join $root sta chain.sdc]
     variable runs 0
@@ -58,15 +53,6 @@ proc statest::Run {} {
     file join $tmp run[incr runs]
 }
 
-# statest::Slurp --
-# Result: the text of a file.
-proc statest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # statest::Garble --
 #	Writes a copy of a file with one change.
 # Arguments: src; name, the copy's file name; from, to, the text
@@ -74,7 +60,7 @@ proc statest::Slurp {file} {
 # Result: {path line}: the copy and the line number of the change.
 proc statest::Garble {src name from to} {
     variable tmp
-    set text [Slurp $src]
+    set text [zibeltest::slurp $src]
     set i [string first $from $text]
     if {$i < 0} {
 	error "\"$from\" is not in $src"
@@ -88,42 +74,13 @@ proc statest::Garble {src name from to} {
     list $file $line
 }
 
-# statest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc statest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# statest::WithPath --
-#	Runs a script with PATH set to a value, then puts PATH back.
-#	auto_execok's cache is cleared before and after.
-proc statest::WithPath {path script} {
-    set old $::env(PATH)
-    set ::env(PATH) $path
-    array unset ::auto_execs
-    set rc [catch {uplevel 1 $script} res opt]
-    set ::env(PATH) $old
-    array unset ::auto_execs
-    return -options $opt $res
-}
-
 # statest::FakeSta --
 #	A folder holding a shell script named sta.
 # Arguments: name, the folder's name; body, the script's shell text.
 # Result: the folder.
 proc statest::FakeSta {name body} {
     variable tmp
-    set dir [file join $tmp $name]
-    file mkdir $dir
-    set f [open [file join $dir sta] w]
-    puts $f "#!/bin/sh\n$body"
-    close $f
-    file attributes [file join $dir sta] -permissions 0755
-    return $dir
+    zibeltest::fakeprogram [file join $tmp $name] sta $body
 }
 
 # statest::Table --
@@ -226,13 +183,13 @@ test sta-1.1 {every written Liberty file is read with every line understood} -bo
 test sta-1.2 {the log goes to sta.log in the run folder and starts with the banner} -body {
     set dir [statest::Run]
     set r [zibel::sta readcheck $statest::inv $dir]
-    set log [split [statest::Slurp [file join $dir sta.log]] \n]
+    set log [split [zibeltest::slurp [file join $dir sta.log]] \n]
     list [dict get $r library] [string match "OpenSTA *" [lindex $log 0]] \
 	[lsearch -inline $log "ZIBEL cell *"] [lindex $log end-1]
 } -result {zibel_sg13g2_inv_1_plain_typ 1 {ZIBEL cell sg13g2_inv_1} {ZIBEL done}}
 
 test sta-1.3 {a truncated copy: ok 0 and the reader's error naming the file} -body {
-    set text [statest::Slurp $statest::nand]
+    set text [zibeltest::slurp $statest::nand]
     set f [file join $statest::tmp truncated.lib]
     set fd [open $f w]
     puts -nonewline $fd [string range $text 0 [expr {[string length $text] / 2}]]
@@ -258,7 +215,7 @@ test sta-1.5 {a time unit of unknown scale: ok 0 and the warning on its line} -b
 } -result {0 1 1}
 
 test sta-1.6 {an unknown timing_sense: ok 0, one warning per timing group} -body {
-    set text [statest::Slurp $statest::nand]
+    set text [zibeltest::slurp $statest::nand]
     set f [file join $statest::tmp sense.lib]
     set fd [open $f w]
     puts -nonewline $fd [string map {negative_unate negativ_unate} $text]
@@ -291,38 +248,38 @@ test sta-1.9 {recorded fact: OpenSTA reads a valid but wrong time unit (1ps) wit
 
 test sta-1.10 {a missing Liberty file is an error naming it} -body {
     set f [file join $statest::tmp nofile.lib]
-    lassign [statest::Failure {zibel::sta readcheck $f}] code msg
+    lassign [zibeltest::failure {zibel::sta readcheck $f}] code msg
     list $code [string first $f $msg]
 } -match glob -result {{ZIBEL STA /tmp/zibel-sta-test-*/nofile.lib} [0-9]*}
 
 test sta-1.11 {sta not on PATH is an error ZIBEL TOOL sta} -body {
     set empty [file join $statest::tmp emptybin]
     file mkdir $empty
-    statest::WithPath $empty {
-	lindex [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] 0
+    zibeltest::withpath $empty {
+	lindex [zibeltest::failure {zibel::sta readcheck $statest::inv [statest::Run]}] 0
     }
 } -result {ZIBEL TOOL sta}
 
 test sta-1.12 {sta that exits non-zero is an error naming the Liberty file} -body {
     set bin [statest::FakeSta exit3 {exit 3}]
-    statest::WithPath $bin:$::env(PATH) {
-	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
     }
     list $code [string match "*exited with status 3*" $msg]
 } -result [list [list ZIBEL STA $statest::inv] 1]
 
 test sta-1.13 {sta that crashes is an error naming the Liberty file} -body {
     set bin [statest::FakeSta crash {kill -SEGV $$}]
-    statest::WithPath $bin:$::env(PATH) {
-	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
     }
     list $code [string match "*was killed by SIGSEGV*" $msg]
 } -result [list [list ZIBEL STA $statest::inv] 1]
 
 test sta-1.14 {a log without OpenSTA's banner is an error} -body {
     set bin [statest::FakeSta quiet {echo "ZIBEL done"}]
-    statest::WithPath $bin:$::env(PATH) {
-	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
     }
     list [lrange $code 0 1] [string match "*banner*" $msg]
 } -result {{ZIBEL STA} 1}
@@ -330,10 +287,10 @@ test sta-1.14 {a log without OpenSTA's banner is an error} -body {
 test sta-1.15 {a log that ends before the script's end is an error} -body {
     set dir [statest::Run]
     zibel::sta readcheck $statest::inv $dir
-    set banner [lrange [split [statest::Slurp [file join $dir sta.log]] \n] 0 5]
+    set banner [lrange [split [zibeltest::slurp [file join $dir sta.log]] \n] 0 5]
     set bin [statest::FakeSta cut "cat <<'EOF'\n[join $banner \n]\nEOF"]
-    statest::WithPath $bin:$::env(PATH) {
-	lassign [statest::Failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::sta readcheck $statest::inv [statest::Run]}] code msg
     }
     list $code [string match "*ended before the end of its script*" $msg]
 } -result [list [list ZIBEL STA $statest::inv] 1]
@@ -344,7 +301,7 @@ test sta-1.16 {without a run folder, readcheck runs in a fresh folder /tmp/zibel
     set mine {}
     foreach d [glob -nocomplain -types d /tmp/zibel-sta-*] {
 	if {$d ni $before && [file exists [file join $d command.txt]]
-	    && [string first $statest::inv [statest::Slurp [file join $d command.txt]]] >= 0} {
+	    && [string first $statest::inv [zibeltest::slurp [file join $d command.txt]]] >= 0} {
 	    lappend mine $d
 	}
     }
@@ -416,24 +373,25 @@ test sta-2.7 {several Liberty files: the cell is found in its own} -body {
 test sta-2.8 {the run folder holds the netlist, the points and the log} -body {
     set dir [statest::Run]
     zibel::sta lookup [list $statest::nand] sg13g2_nand2_2 B Y {{0.1 0.05} {0.2 0.1}} $dir
-    list [lsort [glob -tails -directory $dir *]] [statest::Slurp [file join $dir points.txt]] \
-	[regexp {sg13g2_nand2_2 u1 \(\.A\(A\), \.B\(B\), \.Y\(Y\)\);} [statest::Slurp [file join $dir lookup.v]]]
+    list [lsort [glob -tails -directory $dir *]] [zibeltest::slurp [file join $dir points.txt]] \
+	[regexp {sg13g2_nand2_2 u1 \(\.A\(A\), \.B\(B\), \.Y\(Y\)\);} [zibeltest::slurp [file join $dir lookup.v]]]
 } -result {{command.txt lookup.v points.txt sta.log} {0.1 0.05
 0.2 0.1
 } 1}
 
 test sta-2.9 {an arc that the cell lacks is an error} -body {
-    lrange [lindex [statest::Failure {
+    lrange [lindex [zibeltest::failure {
 	zibel::sta lookup [list $statest::inv] sg13g2_inv_1 B Y {{0.1 0.05}}
     }] 0] 0 1
 } -result {ZIBEL STA}
 
 test sta-2.10 {a cell in none of the files is an error naming it} -body {
-    statest::Failure {zibel::sta lookup [list $statest::inv] sg13g2_nor3_1 A Y {{0.1 0.05}}}
-} -match glob -result {{ZIBEL STA sg13g2_nor3_1} {cell sg13g2_nor3_1 is in none of the Liberty files *}}
+    zibel::sta lookup [list $statest::inv] sg13g2_nor3_1 A Y {{0.1 0.05}}
+} -returnCodes error -errorCode {ZIBEL STA sg13g2_nor3_1} \
+    -match glob -result {cell sg13g2_nor3_1 is in none of the Liberty files *}
 
 test sta-2.11 {a point that is not {slew load} is an error} -body {
-    lindex [statest::Failure {
+    lindex [zibeltest::failure {
 	zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y {{0.1 0.05} {0.1}}
     }] 0
 } -result {ZIBEL STA sg13g2_inv_1}
@@ -442,13 +400,13 @@ test sta-2.12 {a value missing from the log is an error naming the log and the p
     set dir [statest::Run]
     set pts {{0.1 0.05} {0.2 0.1}}
     zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
-    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
+    set lines [split [zibeltest::slurp [file join $dir sta.log]] \n]
     # Drop the last "Slew =" line: the falling or rising transition of
     # the second point.
     set i [lindex [lsearch -all -regexp $lines {^Slew = }] end]
     set lines [lreplace $lines $i $i]
     set log [file join $dir sta.log]
-    lassign [statest::Failure {zibel::sta::ParseDcalc $lines $log A Y $pts}] code msg
+    lassign [zibeltest::failure {zibel::sta::ParseDcalc $lines $log A Y $pts}] code msg
     list $code [string match "*no *_transition at point 1*" $msg]
 } -match glob -result {{ZIBEL STA /tmp/zibel-sta-test-*/sta.log} 1}
 
@@ -456,18 +414,18 @@ test sta-2.13 {a value that is not a number is an error} -body {
     set dir [statest::Run]
     set pts {{0.1 0.05}}
     zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
-    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
+    set lines [split [zibeltest::slurp [file join $dir sta.log]] \n]
     set i [lsearch -regexp $lines {^Delay = }]
     set lines [lreplace $lines $i $i "Delay = nan"]
-    lindex [statest::Failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y $pts}] 1
+    lindex [zibeltest::failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y $pts}] 1
 } -match glob -result {*is "nan", not a number}
 
 test sta-2.14 {an echoed index value that is not the point's is an error} -body {
     set dir [statest::Run]
     set pts {{0.1 0.05}}
     zibel::sta lookup [list $statest::inv] sg13g2_inv_1 A Y $pts $dir
-    set lines [split [statest::Slurp [file join $dir sta.log]] \n]
-    lindex [statest::Failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y {{0.1 0.06}}}] 1
+    set lines [split [zibeltest::slurp [file join $dir sta.log]] \n]
+    lindex [zibeltest::failure {zibel::sta::ParseDcalc $lines [file join $dir sta.log] A Y {{0.1 0.06}}}] 1
 } -match glob -result {*total_output_net_capacitance is 0.05, the point's is 0.06}
 
 # path --------------------------------------------------------------------
@@ -528,7 +486,7 @@ test sta-3.5 {the SDC file given is the one applied} -body {
 } -result {1 1}
 
 test sta-3.6 {the run folder holds the log; the reports were made with -digits 6} -body {
-    set text [statest::Slurp [file join $statest::tmp path sta.log]]
+    set text [zibeltest::slurp [file join $statest::tmp path sta.log]]
     list [regexp -all {ZIBEL path (rise|fall)} $text] \
 	[regexp {\m0\.\d{6} +0\.\d{6} [\^v] u4/Y \(sg13g2_inv_1\)} $text]
 } -result {2 1}
@@ -536,33 +494,33 @@ test sta-3.6 {the run folder holds the log; the reports were made with -digits 6
 test sta-3.7 {a netlist cell that no file holds is an error (OpenSTA's warning)} -body {
     set f [file join $statest::tmp unknown4.v]
     set fd [open $f w]
-    puts -nonewline $fd [string map {"sg13g2_buf_8   u3" "sg13g2_buf_9   u3"} [statest::Slurp $statest::chain]]
+    puts -nonewline $fd [string map {"sg13g2_buf_8   u3" "sg13g2_buf_9   u3"} [zibeltest::slurp $statest::chain]]
     close $fd
-    lassign [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] code msg
+    lassign [zibeltest::failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] code msg
     list [lrange $code 0 1] [string match "*sg13g2_buf_9 not found*" $msg]
 } -result {{ZIBEL STA} 1}
 
 test sta-3.8 {a netlist that does not parse: OpenSTA exits non-zero, an error naming the log} -body {
     set f [file join $statest::tmp broken4.v]
     set fd [open $f w]
-    puts -nonewline $fd [string map {endmodule {}} [statest::Slurp $statest::chain]]
+    puts -nonewline $fd [string map {endmodule {}} [zibeltest::slurp $statest::chain]]
     close $fd
     set dir [statest::Run]
-    lassign [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc $dir}] code msg
+    lassign [zibeltest::failure {zibel::sta path $statest::libs $f chain4 $statest::sdc $dir}] code msg
     list [expr {$code eq [list ZIBEL STA [file join $dir sta.log]]}] [string match "*exited with status*" $msg]
 } -result {1 1}
 
 test sta-3.9 {a missing SDC file is an error naming it} -body {
     set f [file join $statest::tmp nofile.sdc]
-    lindex [statest::Failure {zibel::sta path $statest::libs $statest::chain chain4 $f}] 0
+    lindex [zibeltest::failure {zibel::sta path $statest::libs $statest::chain chain4 $f}] 0
 } -match glob -result {ZIBEL STA /tmp/zibel-sta-test-*/nofile.sdc}
 
 test sta-3.10 {a path whose netlist lacks the port "out" is an error} -body {
     set f [file join $statest::tmp noout.v]
     set fd [open $f w]
-    puts -nonewline $fd [string map {out y} [statest::Slurp $statest::chain]]
+    puts -nonewline $fd [string map {out y} [zibeltest::slurp $statest::chain]]
     close $fd
-    lrange [lindex [statest::Failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] 0] 0 1
+    lrange [lindex [zibeltest::failure {zibel::sta path $statest::libs $f chain4 $statest::sdc [statest::Run]}] 0] 0 1
 } -result {ZIBEL STA}
 
 # statest::PathLines --
@@ -570,7 +528,7 @@ test sta-3.10 {a path whose netlist lacks the port "out" is an error} -body {
 proc statest::PathLines {} {
     variable tmp
     set log [file join $tmp path sta.log]
-    zibel::sta::Banner [split [Slurp $log] \n] $log
+    zibel::sta::Banner [split [zibeltest::slurp $log] \n] $log
 }
 
 # statest::DelayLine --
@@ -648,7 +606,7 @@ test sta-3.13 {the arc read is the one of the stage's input edge: the other arc'
     set i [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A ^ -> Y v"]
     set other [statest::PathLog [lreplace $lines $i $i "Delay = 9.999999"]]
     set j [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A v -> Y ^"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "Delay = 9.999999"]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $j $j "Delay = 9.999999"]}] code msg
     list [expr {$other eq $statest::chainRes}] [lrange $code 0 1] \
 	[string match "*stage u2 (sg13g2_nand2_2 A fall -> Y rise) of the rise path:*9.999999*" $msg]
 } -result {1 {ZIBEL STA} 1}
@@ -659,7 +617,7 @@ test sta-3.14 {a report_dcalc delay off report_checks by 2e-5 ns is an error nam
     set i [statest::DelayLine $lines "ZIBEL dcalc fall u3 A X" "A v -> X v"]
     set d [format %.6f [expr {[dict get $st fall] + 2e-5}]]
     set log [file join $statest::tmp path sta.log]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i "Delay = $d"]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i "Delay = $d"]}] code msg
     list [expr {$code eq [list ZIBEL STA $log]}] [string first $log $msg] \
 	[string match "*stage u3 (sg13g2_buf_8 A fall -> X fall) of the fall path*" $msg]
 } -match glob -result {1 [0-9]* 1}
@@ -667,7 +625,7 @@ test sta-3.14 {a report_dcalc delay off report_checks by 2e-5 ns is an error nam
 test sta-3.15 {a log with the delay line of the arc taken removed is an error} -body {
     set lines [statest::PathLines]
     set i [statest::DelayLine $lines "ZIBEL dcalc rise u1 A Y" "A ^ -> Y v"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i]}] code msg
     list [expr {$code eq [list ZIBEL STA [file join $statest::tmp path sta.log]]}] \
 	[string match "*report_dcalc of u1 A->Y in the rise path has no Delay for the arc A rise -> Y fall" $msg]
 } -result {1 1}
@@ -675,7 +633,7 @@ test sta-3.15 {a log with the delay line of the arc taken removed is an error} -
 test sta-3.16 {a log with the delay line of the other arc removed is an error too} -body {
     set lines [statest::PathLines]
     set i [statest::DelayLine $lines "ZIBEL dcalc fall u4 A Y" "A ^ -> Y v"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i]}] code msg
     list [lrange $code 0 1] [string match "*report_dcalc of u4 A->Y in the fall path has no Delay*" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -684,7 +642,7 @@ test sta-3.17 {a garbled delay is an error, not a default} -body {
     set res {}
     foreach bad {"Delay = 0.05x057" "Delay = nan" "Delay = " "Delay = 0.05 ns"} {
 	set i [statest::DelayLine $lines "ZIBEL dcalc rise u3 A X" "A ^ -> X ^"]
-	lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
+	lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
 	lappend res [lrange $code 0 1] [string match "*the delay of report_dcalc of u3 A->X in the rise path is *not a number" $msg]
     }
     set res
@@ -694,7 +652,7 @@ test sta-3.18 {a stage without its report_dcalc is an error} -body {
     set lines [statest::PathLines]
     set i [lsearch -exact $lines "ZIBEL dcalc fall u2 A Y"]
     set j [lsearch -exact $lines "ZIBEL dcalc fall u3 A X"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
     list [lrange $code 0 1] [string match "*3 report_dcalc reports for the 4 stages of the fall path" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -702,7 +660,7 @@ test sta-3.19 {a log without any report_dcalc (the script's dcalc part missing) 
     set lines [statest::PathLines]
     set i [lsearch -glob $lines "ZIBEL dcalc *"]
     set j [lsearch -exact $lines "ZIBEL done"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i [expr {$j - 1}]]}] code msg
     list [lrange $code 0 1] [string match "*0 report_dcalc reports for the 4 stages of the rise path" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -713,7 +671,7 @@ test sta-3.20 {report_dcalc reports out of the path's order are an error} -body 
     set k [lsearch -exact $lines "ZIBEL dcalc rise u3 A X"]
     set swapped [concat [lrange $lines 0 [expr {$i - 1}]] [lrange $lines $j [expr {$k - 1}]] \
 	[lrange $lines $i [expr {$j - 1}]] [lrange $lines $k end]]
-    lassign [statest::Failure {statest::PathLog $swapped}] code msg
+    lassign [zibeltest::failure {statest::PathLog $swapped}] code msg
     list [lrange $code 0 1] [string match "*report_dcalc 0 of the rise path is of u2 A Y, the path's stage 0 is u1 A Y" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -721,7 +679,7 @@ test sta-3.21 {a report_dcalc of another cell than the path's stage is an error}
     set lines [statest::PathLines]
     set i [lsearch -exact $lines "ZIBEL dcalc fall u3 A X"]
     set j [lsearch -start $i -exact $lines "Cell: sg13g2_buf_8"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "Cell: sg13g2_buf_9"]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $j $j "Cell: sg13g2_buf_9"]}] code msg
     list [lrange $code 0 1] [string match "*report_dcalc of u3 A->X in the fall path is of cell \"sg13g2_buf_9\"*" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -729,7 +687,7 @@ test sta-3.22 {an arc line of other pins in a stage's report_dcalc is an error} 
     set lines [statest::PathLines]
     set i [lsearch -exact $lines "ZIBEL dcalc rise u4 A Y"]
     set j [lsearch -start $i -exact $lines "A v -> Y ^"]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $j $j "B v -> Y ^"]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $j $j "B v -> Y ^"]}] code msg
     list [lrange $code 0 1] [string match "*report_dcalc of u4 A->Y in the rise path prints the arc B->Y" $msg]
 } -result {{ZIBEL STA} 1}
 
@@ -818,7 +776,7 @@ test sta-3.27 {the slew is the log's: an edited Slew of the arc taken comes back
 test sta-3.28 {a log with the Slew line of the arc taken removed is an error naming the log} -body {
     set lines [statest::PathLines]
     set i [statest::DelayLine $lines "ZIBEL dcalc rise u2 A Y" "A v -> Y ^" Slew]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i]}] code msg
     set log [file join $statest::tmp path sta.log]
     list [expr {$code eq [list ZIBEL STA $log]}] [expr {[string first $log $msg] >= 0}] \
 	[string match "*report_dcalc of u2 A->Y in the rise path has no Slew for the arc A fall -> Y rise" $msg]
@@ -827,7 +785,7 @@ test sta-3.28 {a log with the Slew line of the arc taken removed is an error nam
 test sta-3.29 {a log with the Slew line of the other arc removed is an error too} -body {
     set lines [statest::PathLines]
     set i [statest::DelayLine $lines "ZIBEL dcalc fall u4 A Y" "A v -> Y ^" Slew]
-    lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i]}] code msg
     list [expr {$code eq [list ZIBEL STA [file join $statest::tmp path sta.log]]}] \
 	[string match "*report_dcalc of u4 A->Y in the fall path has no Slew for the arc A fall -> Y rise" $msg]
 } -result {1 1}
@@ -837,7 +795,7 @@ test sta-3.30 {a garbled slew is an error, not a default} -body {
     set res {}
     foreach bad {"Slew = 0.02x3" "Slew = nan" "Slew = " "Slew = 0.02 ns"} {
 	set i [statest::DelayLine $lines "ZIBEL dcalc rise u1 A Y" "A ^ -> Y v" Slew]
-	lassign [statest::Failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
+	lassign [zibeltest::failure {statest::PathLog [lreplace $lines $i $i $bad]}] code msg
 	lappend res [lrange $code 0 1] [string match "*the slew of report_dcalc of u1 A->Y in the rise path is *not a number" $msg]
     }
     set res
@@ -846,14 +804,14 @@ test sta-3.30 {a garbled slew is an error, not a default} -body {
 test sta-3.31 {a second Slew line of one arc is an error} -body {
     set lines [statest::PathLines]
     set i [statest::DelayLine $lines "ZIBEL dcalc fall u2 A Y" "A ^ -> Y v" Slew]
-    lassign [statest::Failure {statest::PathLog [linsert $lines $i [lindex $lines $i]]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [linsert $lines $i [lindex $lines $i]]}] code msg
     list [lrange $code 0 1] [string match "*report_dcalc of u2 A->Y in the fall path: \"Slew = *\" where no arc waits for its slew" $msg]
 } -result {{ZIBEL STA} 1}
 
 test sta-3.32 {a Slew line before any arc line is an error} -body {
     set lines [statest::PathLines]
     set i [lsearch -exact $lines "ZIBEL dcalc rise u3 A X"]
-    lassign [statest::Failure {statest::PathLog [linsert $lines [expr {$i + 1}] "Slew = 0.010000"]}] code msg
+    lassign [zibeltest::failure {statest::PathLog [linsert $lines [expr {$i + 1}] "Slew = 0.010000"]}] code msg
     list [lrange $code 0 1] [string match "*where no arc waits for its slew" $msg]
 } -result {{ZIBEL STA} 1}
 

@@ -12,13 +12,10 @@
 #	the second cell's run folder appears); each must leave the results
 #	in place byte for byte as they were, and say so.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel
 package require zibel::stage
 package require zibel::main
-source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval stagetest {
     variable root $zibeltest::root
@@ -34,23 +31,7 @@ proc stagetest::Dir {name} {
     return $d
 }
 
-# stagetest::Put --
-#	Writes a file (its folder made).
-proc stagetest::Put {file text} {
-    file mkdir [file dirname $file]
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
-}
 
-# stagetest::Get --
-# Result: a file's text.
-proc stagetest::Get {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # stagetest::Tree --
 #	Every file under a folder with its SHA-256, sorted: to compare a
@@ -68,17 +49,17 @@ proc stagetest::Tree {dir} {
 #	a file of each part and a stamp line of each.
 proc stagetest::Old {out corner} {
     set d [file join $out $corner]
-    Put [file join $d report.md] "old cells report\n"
-    Put [file join $d plain sg13g2_inv_1.lib] "old lib\n"
-    Put [file join $d runs sg13g2_inv_1_plain w1 a.sp] "old deck\n"
-    Put [file join $d runs signoff_hbt x deck.sp] "old hbt deck\n"
-    Put [file join $d hbt npn13G2.tsv] "old table\n"
-    Put [file join $d bicmos figures.dict] "old figures\n"
+    zibeltest::put [file join $d report.md] "old cells report\n"
+    zibeltest::put [file join $d plain sg13g2_inv_1.lib] "old lib\n"
+    zibeltest::put [file join $d runs sg13g2_inv_1_plain w1 a.sp] "old deck\n"
+    zibeltest::put [file join $d runs signoff_hbt x deck.sp] "old hbt deck\n"
+    zibeltest::put [file join $d hbt npn13G2.tsv] "old table\n"
+    zibeltest::put [file join $d bicmos figures.dict] "old figures\n"
     set lines {}
     foreach part {cells hbt bicmos} {
 	lappend lines [list part $part tool Zibel revision old date 2026-01-01T00:00:00Z command "old $part"]
     }
-    Put [file join $d stamp.txt] [join $lines \n]\n
+    zibeltest::put [file join $d stamp.txt] [join $lines \n]\n
 }
 
 # stagetest::Zibel --
@@ -111,14 +92,14 @@ test stage-1.2 {a job that builds the hbt part replaces it alone: cells and bicm
     set out [stagetest::Dir out]
     stagetest::Old $out slow
     set st [zibel::stage begin $out {{slow hbt}}]
-    stagetest::Put [file join [zibel::stage dir $st] slow hbt npn13G2.tsv] "new table\n"
-    stagetest::Put [file join [zibel::stage dir $st] slow runs signoff_hbt y deck.sp] "new hbt deck\n"
+    zibeltest::put [file join [zibel::stage dir $st] slow hbt npn13G2.tsv] "new table\n"
+    zibeltest::put [file join [zibel::stage dir $st] slow runs signoff_hbt y deck.sp] "new hbt deck\n"
     zibel::stage commit $st
     set d [file join $out slow]
     set stamps [zibel::stage stamps $d]
-    list [stagetest::Get [file join $d hbt npn13G2.tsv]] \
+    list [zibeltest::slurp [file join $d hbt npn13G2.tsv]] \
 	[file exists [file join $d runs signoff_hbt x]] [file exists [file join $d runs signoff_hbt y]] \
-	[stagetest::Get [file join $d report.md]] [stagetest::Get [file join $d bicmos figures.dict]] \
+	[zibeltest::slurp [file join $d report.md]] [zibeltest::slurp [file join $d bicmos figures.dict]] \
 	[file exists [file join $d runs sg13g2_inv_1_plain w1 a.sp]] \
 	[dict get $stamps cells revision] [dict get $stamps bicmos revision] \
 	[expr {[dict get $stamps hbt revision] ne "old"}] \
@@ -129,12 +110,12 @@ test stage-1.3 {a job that builds the cells part replaces all of it: a file the 
     set out [stagetest::Dir out]
     stagetest::Old $out typ
     set st [zibel::stage begin $out {{typ cells}}]
-    stagetest::Put [file join [zibel::stage dir $st] typ report.md] "new report\n"
+    zibeltest::put [file join [zibel::stage dir $st] typ report.md] "new report\n"
     zibel::stage commit $st
     set d [file join $out typ]
-    list [stagetest::Get [file join $d report.md]] [file exists [file join $d plain sg13g2_inv_1.lib]] \
+    list [zibeltest::slurp [file join $d report.md]] [file exists [file join $d plain sg13g2_inv_1.lib]] \
 	[file exists [file join $d runs sg13g2_inv_1_plain]] [file exists [file join $d runs signoff_hbt x deck.sp]] \
-	[stagetest::Get [file join $d hbt npn13G2.tsv]]
+	[zibeltest::slurp [file join $d hbt npn13G2.tsv]]
 } -result [list "new report\n" 0 0 1 "old table\n"]
 
 test stage-1.4 {a job that reads the cells part (seed) and builds bench keeps the cells part as it was in place, not as the job left its copy} -body {
@@ -142,11 +123,11 @@ test stage-1.4 {a job that reads the cells part (seed) and builds bench keeps th
     stagetest::Old $out typ
     set st [zibel::stage begin $out {{typ bench}} {{typ cells}}]
     set s [zibel::stage dir $st]
-    set seeded [stagetest::Get [file join $s typ report.md]]
-    stagetest::Put [file join $s typ report.md] "changed by the job\n"
-    stagetest::Put [file join $s typ bench.md] "bench\n"
+    set seeded [zibeltest::slurp [file join $s typ report.md]]
+    zibeltest::put [file join $s typ report.md] "changed by the job\n"
+    zibeltest::put [file join $s typ bench.md] "bench\n"
     zibel::stage commit $st
-    list $seeded [stagetest::Get [file join $out typ report.md]] [stagetest::Get [file join $out typ bench.md]]
+    list $seeded [zibeltest::slurp [file join $out typ report.md]] [zibeltest::slurp [file join $out typ bench.md]]
 } -result [list "old cells report\n" "old cells report\n" "bench\n"]
 
 test stage-1.5 {a failed job leaves the results in place byte for byte and its files in OUT/failed, and says so naming both} -body {
@@ -154,10 +135,10 @@ test stage-1.5 {a failed job leaves the results in place byte for byte and its f
     stagetest::Old $out typ
     set before [stagetest::Tree [file join $out typ]]
     set st [zibel::stage begin $out {{typ cells}}]
-    stagetest::Put [file join [zibel::stage dir $st] typ report.md] "half a report\n"
+    zibeltest::put [file join [zibel::stage dir $st] typ report.md] "half a report\n"
     set msg [zibel::stage fail $st]
     list [expr {[stagetest::Tree [file join $out typ]] eq $before}] \
-	[stagetest::Get [file join $out failed typ report.md]] \
+	[zibeltest::slurp [file join $out failed typ report.md]] \
 	[string match "*[file join $out typ]*as they were*[file join $out failed]*" $msg] \
 	[file exists [file join $out .lock]]
 } -result [list 1 "half a report\n" 1 0]
@@ -165,7 +146,7 @@ test stage-1.5 {a failed job leaves the results in place byte for byte and its f
 test stage-1.6 {a second job on a folder that a live job holds is refused, naming the folder and the process} -body {
     set out [stagetest::Dir out]
     # The lock of a process that runs: process 1.
-    stagetest::Put [file join $out .lock] "1\n"
+    zibeltest::put [file join $out .lock] "1\n"
     set code [catch {zibel::stage begin $out {{typ cells}}} msg opt]
     list $code [lrange [dict get $opt -errorcode] 0 1] [string match "*process*$out*" $msg]
 } -result {1 {ZIBEL STAGE} 1}
@@ -174,18 +155,18 @@ test stage-1.7 {a stale lock and the stage of a job that did not end are found, 
     set out [stagetest::Dir out]
     stagetest::Old $out typ
     set dead 999999999
-    stagetest::Put [file join $out .lock] "$dead\n"
-    stagetest::Put [file join $out .stage-$dead typ report.md] "half\n"
+    zibeltest::put [file join $out .lock] "$dead\n"
+    zibeltest::put [file join $out .stage-$dead typ report.md] "half\n"
     set msgs [zibel::stage leftovers $out]
     set st [zibel::stage begin $out {{typ cells}}]
     zibel::stage fail $st
     list [llength $msgs] [string match "*.stage-$dead*did not end*$dead*" [lindex $msgs 0]] \
-	[file exists [file join $out .stage-$dead]] [stagetest::Get [file join $out typ report.md]]
+	[file exists [file join $out .stage-$dead]] [zibeltest::slurp [file join $out typ report.md]]
 } -result [list 1 1 0 "old cells report\n"]
 
 test stage-1.8 {a garbled stamp file is an error that names it} -body {
     set out [stagetest::Dir out]
-    stagetest::Put [file join $out typ stamp.txt] "part cells tool\n"
+    zibeltest::put [file join $out typ stamp.txt] "part cells tool\n"
     set code [catch {zibel::stage stamps [file join $out typ]} msg]
     list $code [string match "*[file join $out typ stamp.txt]*" $msg]
 } -result {1 1}
@@ -193,15 +174,15 @@ test stage-1.8 {a garbled stamp file is an error that names it} -body {
 test stage-1.9 {on commit the text files of the parts built name the place they move to, not the stage; decks under runs/ and parts not built keep their text} -body {
     set out [stagetest::Dir out]
     stagetest::Old $out typ
-    stagetest::Put [file join $out typ bicmos report.md] "old [file join $out .stage-1 typ]\n"
+    zibeltest::put [file join $out typ bicmos report.md] "old [file join $out .stage-1 typ]\n"
     set st [zibel::stage begin $out {{typ cells}}]
     set s [zibel::stage dir $st]
-    stagetest::Put [file join $s typ checks.txt] "row [file join $s typ plain x.lib]\n"
-    stagetest::Put [file join $s typ data x.dict] "netlist [file join $s typ netlists x.spice]\n"
-    stagetest::Put [file join $s typ runs x w1 a.sp] "* [file join $s typ runs x]\n"
+    zibeltest::put [file join $s typ checks.txt] "row [file join $s typ plain x.lib]\n"
+    zibeltest::put [file join $s typ data x.dict] "netlist [file join $s typ netlists x.spice]\n"
+    zibeltest::put [file join $s typ runs x w1 a.sp] "* [file join $s typ runs x]\n"
     zibel::stage commit $st
-    list [stagetest::Get [file join $out typ checks.txt]] [stagetest::Get [file join $out typ data x.dict]] \
-	[stagetest::Get [file join $out typ runs x w1 a.sp]] [stagetest::Get [file join $out typ bicmos report.md]]
+    list [zibeltest::slurp [file join $out typ checks.txt]] [zibeltest::slurp [file join $out typ data x.dict]] \
+	[zibeltest::slurp [file join $out typ runs x w1 a.sp]] [zibeltest::slurp [file join $out typ bicmos report.md]]
 } -match glob -result [list "row */out/typ/plain/x.lib\n" "netlist */out/typ/netlists/x.spice\n" \
 			    "* */out/.stage-*/typ/runs/x\n" "old */out/.stage-1/typ\n"]
 
@@ -231,7 +212,7 @@ test stage-2.2 {a subset without sg13g2_inv_1 (bin/zibel cells -cells sg13g2_nan
 	[llength [lsearch -all -regexp [lmap r [zibel::unmet rows $o] {lindex $r 0}] {^(path|power|yosys) at typ$}]]
 } -result {0 1 {sg13g2_inv_1.lib sg13g2_nand2_2.lib zibel_plain_typ.lib} {path power yosys} 3}
 
-test stage-2.3 {a job that fails part-way (ngspice refuses sg13g2_nand2_2's arc decks): exit 1, the results in place byte for byte as they were, the failed job's files in OUT/failed with the deck its error names, and it says so} -body {
+test stage-2.3 {a job that fails part-way (ngspice refuses sg13g2_nand2_2's arc decks): exit 1, the results in place byte for byte as they were, the failed job's files in OUT/failed (the first cell's char result, the deck its error names), and it says so} -body {
     set before [stagetest::Tree [file join $out1 typ]]
     set ng [exec sh -c {command -v ngspice}]
     lassign [stagetest::Zibel [list char -cells {sg13g2_inv_1 sg13g2_nand2_2} -out $out1] \
@@ -240,7 +221,7 @@ test stage-2.3 {a job that fails part-way (ngspice refuses sg13g2_nand2_2's arc 
     regexp {deck (\S+\.sp)} $output -> deck
     list $status [expr {[stagetest::Tree [file join $out1 typ]] eq $before}] \
 	[string match [file join $out1 failed]* $deck] [file exists $deck] \
-	[file exists [file join $out1 failed typ plain sg13g2_inv_1.lib]] \
+	[file exists [file join $out1 failed typ data sg13g2_inv_1_plain.dict]] \
 	[regexp "results in [file join $out1 typ] are as they were" $output] \
 	[llength [glob -nocomplain -directory $out1 .stage-* .lock]]
 } -result {1 1 1 1 1 1 0}

@@ -7,9 +7,7 @@
 #	adapt, whose indices keep bilinear look-up of a smooth function
 #	within its allowance at dense off-grid points.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel::table
 
 namespace eval tabletest {
@@ -18,47 +16,9 @@ namespace eval tabletest {
     variable i2 {0.01 0.02 0.05 0.1}
 }
 
-# tabletest::Close --
-#	customMatch "close": lists of numbers equal within a relative 1e-9
-#	plus an absolute 1e-12.
-proc tabletest::Close {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {![string is double -strict $a]
-	    || abs($e - $a) > 1e-9 * max(abs($e), abs($a)) + 1e-12} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch close tabletest::Close
-
-# tabletest::Near4 --
-#	customMatch "near4": lists of numbers equal within a relative 1e-4
-#	(an index written with five significant digits).
-proc tabletest::Near4 {expected actual} {
-    if {[llength $expected] != [llength $actual]} {
-	return 0
-    }
-    foreach e $expected a $actual {
-	if {![string is double -strict $a] || abs($e - $a) > 1e-4 * abs($e)} {
-	    return 0
-	}
-    }
-    return 1
-}
-customMatch near4 tabletest::Near4
-
-# tabletest::Errorcode --
-#	The error code of a script that should fail, or "no error: result".
-proc tabletest::Errorcode {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [dict get $opt -errorcode]
-    }
-    return "no error: $msg"
-}
+# customMatch "close": lists of numbers equal within a relative 1e-9 plus
+# an absolute 1e-12.
+customMatch close {zibeltest::within 1e-9 1e-12}
 
 # tabletest::Bilinear --
 #	v = 1 + 2 x1 + 3 x2 + 5 x1 x2: bilinear everywhere, so a bilinear
@@ -198,7 +158,7 @@ test table-3.7 {below in index_1, above in index_2: cell (0, 2)} -body {
 test table-3.8 {rows follow index_1: a transposed reading would differ} -body {
     set t [tabletest::Table tabletest::Curved]
     set v [zibel::table lookup $t 0.5 0.03]
-    list [tabletest::Close [tabletest::Cell $t 1 1 0.5 0.03] $v]
+    list [zibeltest::within 1e-9 1e-12 [tabletest::Cell $t 1 1 0.5 0.03] $v]
 } -result 1
 
 # --- interval ---------------------------------------------------------------
@@ -210,26 +170,26 @@ test table-4.1 {interval of a point inside, on a value, and outside} -body {
 } -match close -result {1 0.5 0 1.0 1 1.5 0 -1.0}
 
 test table-4.2 {a decreasing index is an error} -body {
-    tabletest::Errorcode {zibel::table interval {3 2 1} 2.5}
-} -result {ZIBEL TABLE INDEX}
+    zibel::table interval {3 2 1} 2.5
+} -returnCodes error -errorCode {ZIBEL TABLE INDEX} -match glob -result *
 
 test table-4.3 {an index with two equal values is an error} -body {
-    tabletest::Errorcode {zibel::table interval {1 1 2} 0.5}
-} -result {ZIBEL TABLE INDEX}
+    zibel::table interval {1 1 2} 0.5
+} -returnCodes error -errorCode {ZIBEL TABLE INDEX} -match glob -result *
 
 test table-4.4 {an index that falls away from the point looked up is an error} -body {
-    tabletest::Errorcode {zibel::table interval {1 3 2 4} 0.5}
-} -result {ZIBEL TABLE INDEX}
+    zibel::table interval {1 3 2 4} 0.5
+} -returnCodes error -errorCode {ZIBEL TABLE INDEX} -match glob -result *
 
 test table-4.5 {an index of one value is an error} -body {
-    tabletest::Errorcode {zibel::table interval {1} 1}
-} -result {ZIBEL TABLE INDEX}
+    zibel::table interval {1} 1
+} -returnCodes error -errorCode {ZIBEL TABLE INDEX} -match glob -result *
 
 test table-4.6 {a table look-up on an index that does not increase is an error} -body {
     set t [dict create index_1 {0.1 0.1 0.7} index_2 {0.01 0.02} \
 	       values {{1 2} {3 4} {5 6}}]
-    tabletest::Errorcode {zibel::table lookup $t 0.5 0.015}
-} -result {ZIBEL TABLE INDEX}
+    zibel::table lookup $t 0.5 0.015
+} -returnCodes error -errorCode {ZIBEL TABLE INDEX} -match glob -result *
 
 test table-4.7 {interval on an index and a point written as integers} -body {
     # An index written with integers ("1 2 4"): the fraction must still be
@@ -381,10 +341,10 @@ test table-6.6 {a bilinear function adds no point} -body {
 test table-6.7 {a function that needs more than maxn values is ZIBEL TABLE ADAPT} -body {
     # The same call with the default maxn (64) ends with more than 8
     # values on index_1.
-    list [tabletest::Errorcode {
+    list [lindex [zibeltest::failure {
 	zibel::table adapt $tabletest::start1 $tabletest::start2 tabletest::Smooth \
 	    $tabletest::budget $tabletest::rel $tabletest::abs 8
-    }] [expr {[llength [lindex [zibel::table adapt $tabletest::start1 $tabletest::start2 \
+    }] 0] [expr {[llength [lindex [zibel::table adapt $tabletest::start1 $tabletest::start2 \
 	tabletest::Smooth $tabletest::budget $tabletest::rel $tabletest::abs] 0]] > 8}]
 } -result {{ZIBEL TABLE ADAPT} 1}
 

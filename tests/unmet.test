@@ -8,41 +8,21 @@
 #	one built item removed makes its row appear, one added makes its row
 #	go; a garbled results file is an error that names it.
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require zibel
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require zibel
 
 namespace eval unmettest {
     variable root $zibeltest::root
     variable spec [file join $root docs SPECIFICATION.md]
 }
 
-# unmettest::Get --
-# Result: a file's text.
-proc unmettest::Get {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-# unmettest::Put --
-#	Writes a file, making its folder.
-proc unmettest::Put {file text} {
-    file mkdir [file dirname $file]
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # unmettest::Section --
 #	The text of a numbered paragraph of the specification (from "N "
 #	at a line's start to the next numbered paragraph or heading).
 proc unmettest::Section {n} {
     variable spec
-    set text [Get $spec]
+    set text [zibeltest::slurp $spec]
     set at [string first "\n$n " $text]
     if {$at < 0} {
 	error "the specification has no paragraph $n"
@@ -226,13 +206,13 @@ test unmet-3.1 {a built item removed (sg13g2_nand2_2's Liberty file): its row ap
 
 test unmet-3.2 {a built item added (sg13g2_inv_4 written, its char result kept and judged at typ): its row goes; what the new file lacks stands under its name, and the count of kit cells written rises by one} -body {
     set c [unmettest::Copy $out]
-    set lib [unmettest::Get [file join $c typ plain sg13g2_inv_1.lib]]
-    unmettest::Put [file join $c typ plain sg13g2_inv_4.lib] [string map {sg13g2_inv_1 sg13g2_inv_4} $lib]
-    set r [unmettest::Get [file join $c typ data sg13g2_inv_1_plain.dict]]
-    unmettest::Put [file join $c typ data sg13g2_inv_4_plain.dict] [string map {sg13g2_inv_1 sg13g2_inv_4} $r]
-    set rows [split [string trim [unmettest::Get [file join $c typ checks.txt]]] \n]
+    set lib [zibeltest::slurp [file join $c typ plain sg13g2_inv_1.lib]]
+    zibeltest::put [file join $c typ plain sg13g2_inv_4.lib] [string map {sg13g2_inv_1 sg13g2_inv_4} $lib]
+    set r [zibeltest::slurp [file join $c typ data sg13g2_inv_1_plain.dict]]
+    zibeltest::put [file join $c typ data sg13g2_inv_4_plain.dict] [string map {sg13g2_inv_1 sg13g2_inv_4} $r]
+    set rows [split [string trim [zibeltest::slurp [file join $c typ checks.txt]]] \n]
     set row [dict create check unseen cell sg13g2_inv_4 view plain arc A->Y item cell_rise value 0.5 limit 1 pass 1 detail planted]
-    unmettest::Put [file join $c typ checks.txt] "[join [linsert $rows end-1 $row] \n]\n"
+    zibeltest::put [file join $c typ checks.txt] "[join [linsert $rows end-1 $row] \n]\n"
     lassign [unmettest::Diff $base [string map [list $c $copy] [zibel::unmet rows $c]]] plus minus
     file delete -force [file dirname $c]
     list [lsort -unique [lmap r $plus {
@@ -245,7 +225,7 @@ test unmet-3.3 {a part removed (the npn13G2 table at slow) makes its row appear;
     set c [unmettest::Copy $out]
     file delete -force [file join $c slow hbt]
     set stamp [file join $c typ stamp.txt]
-    unmettest::Put $stamp "[unmettest::Get $stamp][list part predictor tool Zibel revision test date 2026-12-18T00:00:00Z command planted]\n"
+    zibeltest::put $stamp "[zibeltest::slurp $stamp][list part predictor tool Zibel revision test date 2026-12-18T00:00:00Z command planted]\n"
     set d [unmettest::Diff $base [string map [list $c $copy] [zibel::unmet rows $c]]]
     file delete -force [file dirname $c]
     list [lmap r [lindex $d 0] {lindex $r 0}] [lmap r [lindex $d 1] {lindex $r 1}]
@@ -254,9 +234,9 @@ test unmet-3.3 {a part removed (the npn13G2 table at slow) makes its row appear;
 test unmet-3.4 {leakage removed from one written file: that cell alone gets a leakage row} -body {
     set c [unmettest::Copy $out]
     set f [file join $c typ plain sg13g2_buf_8.lib]
-    set t [unmettest::Get $f]
+    set t [zibeltest::slurp $f]
     regsub -all {\n\s*cell_leakage_power[^\n]*} $t {} t
-    unmettest::Put $f $t
+    zibeltest::put $f $t
     set d [unmettest::Diff $base [string map [list $c $copy] [zibel::unmet rows $c]]]
     file delete -force [file dirname $c]
     set d
@@ -264,7 +244,7 @@ test unmet-3.4 {leakage removed from one written file: that cell alone gets a le
 
 test unmet-3.5 {an arc left out (omitted.txt) stands on the list with its measured error} -body {
     set c [unmettest::Copy $out]
-    unmettest::Put [file join $c typ omitted.txt] \
+    zibeltest::put [file join $c typ omitted.txt] \
 	"[list sg13g2_buf_8 plain A_X {cell_rise worst 1.20 of the allowance: worst at 0.5 ns, 0.1 pF}]\n"
     set d [unmettest::Diff $base [string map [list $c $copy] [zibel::unmet rows $c]]]
     file delete -force [file dirname $c]
@@ -274,8 +254,8 @@ test unmet-3.5 {an arc left out (omitted.txt) stands on the list with its measur
 test unmet-3.6 {check rows that did not end (no "end" line) are an error that names the file} -body {
     set c [unmettest::Copy $out]
     set f [file join $c typ checks.txt]
-    set t [unmettest::Get $f]
-    unmettest::Put $f [string range $t 0 [string last "end" $t]-1]
+    set t [zibeltest::slurp $f]
+    zibeltest::put $f [string range $t 0 [string last "end" $t]-1]
     set code [catch {zibel::unmet rows $c} msg opt]
     file delete -force [file dirname $c]
     list $code [lrange [dict get $opt -errorcode] 0 1] [string match "*$f*" $msg]
@@ -284,7 +264,7 @@ test unmet-3.6 {check rows that did not end (no "end" line) are an error that na
 test unmet-3.7 {a garbled written Liberty file is an error that names it} -body {
     set c [unmettest::Copy $out]
     set f [file join $c typ plain sg13g2_inv_1.lib]
-    unmettest::Put $f "library (x) \{\n  cell (sg13g2_inv_1) \{\n"
+    zibeltest::put $f "library (x) \{\n  cell (sg13g2_inv_1) \{\n"
     set code [catch {zibel::unmet rows $c} msg opt]
     file delete -force [file dirname $c]
     list $code [string match "*$f*" $msg]

@@ -12,9 +12,7 @@
 #	mapping without a run folder runs in a fresh /tmp/zibel-yosys-*
 #	(zibel::sim rundir).
 
-package require tcltest
-namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require zibel
 package require zibel::liberty
 package require zibel::yosys
@@ -25,11 +23,10 @@ namespace eval yosystest {
     file delete -force $tmp
     file mkdir $tmp
     variable out [file join $tmp out]
-    variable written [zibel::flow char $out typ {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2}]
-    variable plain [file join $out typ plain]
-    variable inv [file join $plain sg13g2_inv_1.lib]
-    variable buf [file join $plain sg13g2_buf_8.lib]
-    variable nand [file join $plain sg13g2_nand2_2.lib]
+    variable corner; variable written; variable plain
+    variable inv; variable buf; variable nand
+    # The Liberty files that write wrote of char's results.
+    zibeltest::threecells $out
     variable libs [list [zibel::flow libraryfile $out typ plain]]
     variable small [file join [file dirname $here] synth small.v]
     variable runs 0
@@ -41,15 +38,6 @@ proc yosystest::Run {} {
     variable tmp
     variable runs
     file join $tmp run[incr runs]
-}
-
-# yosystest::Slurp --
-# Result: the text of a file.
-proc yosystest::Slurp {file} {
-    set f [open $file r]
-    set t [read $f]
-    close $f
-    return $t
 }
 
 # yosystest::Write --
@@ -64,41 +52,12 @@ proc yosystest::Write {name text} {
     return $file
 }
 
-# yosystest::Failure --
-#	Runs a script that should fail.
-# Result: {errorcode message}, or {{} "no error: result"}.
-proc yosystest::Failure {script} {
-    if {[catch {uplevel 1 $script} msg opt]} {
-	return [list [dict get $opt -errorcode] $msg]
-    }
-    return [list {} "no error: $msg"]
-}
-
-# yosystest::WithPath --
-#	Runs a script with PATH set to a value, then puts PATH back.
-#	auto_execok's cache is cleared before and after.
-proc yosystest::WithPath {path script} {
-    set old $::env(PATH)
-    set ::env(PATH) $path
-    array unset ::auto_execs
-    set rc [catch {uplevel 1 $script} res opt]
-    set ::env(PATH) $old
-    array unset ::auto_execs
-    return -options $opt $res
-}
-
 # yosystest::FakeYosys --
 #	A folder holding a shell script named yosys.
 # Result: the folder.
 proc yosystest::FakeYosys {name body} {
     variable tmp
-    set dir [file join $tmp $name]
-    file mkdir $dir
-    set f [open [file join $dir yosys] w]
-    puts $f "#!/bin/sh\n$body"
-    close $f
-    file attributes [file join $dir yosys] -permissions 0755
-    return $dir
+    zibeltest::fakeprogram [file join $tmp $name] yosys $body
 }
 
 # yosystest::Functions --
@@ -133,7 +92,7 @@ proc yosystest::Functions {libfiles} {
 #	0 or 1; outputs, the ports to return.
 # Result: list of the outputs' values.
 proc yosystest::Simulate {file top functions inputs outputs} {
-    set text [Slurp $file]
+    set text [zibeltest::slurp $file]
     if {![regexp "module \\\\?$top \\(\[^;\]*\\);(.*?)\nendmodule" $text -> body]} {
 	error "no module $top in $file"
     }
@@ -237,8 +196,8 @@ test yosys-1.4 {the run folder holds the log and the netlist; ABC runs with TMPD
     set dir $yosystest::mapDir
     list [lsort [glob -tails -directory $dir *]] \
 	[expr {[dict get $yosystest::mapped netlist] eq [file join $dir mapped.v]}] \
-	[string match "*TMPDIR=/tmp*" [yosystest::Slurp [file join $dir command.txt]]] \
-	[regexp {End of script} [yosystest::Slurp [file join $dir yosys.log]]]
+	[string match "*TMPDIR=/tmp*" [zibeltest::slurp [file join $dir command.txt]]] \
+	[regexp {End of script} [zibeltest::slurp [file join $dir yosys.log]]]
 } -result {{command.txt mapped.v yosys.log} 1 1 1}
 
 # yosystest::Library --
@@ -257,17 +216,17 @@ proc yosystest::Library {name cells} {
 test yosys-1.5 {a library without the NAND: ABC refuses it, an error naming the log} -body {
     set lib [yosystest::Library no_nand {sg13g2_inv_1 sg13g2_buf_8}]
     set dir [yosystest::Run]
-    lassign [yosystest::Failure {zibel::yosys map [list $lib] $yosystest::small small $dir}] code msg
+    lassign [zibeltest::failure {zibel::yosys map [list $lib] $yosystest::small small $dir}] code msg
     list [lrange $code 0 1] [regexp {yosys\.log} $msg] \
-	[regexp {Library with only 2 cell classes cannot be used} [yosystest::Slurp [file join $dir yosys.log]]]
+	[regexp {Library with only 2 cell classes cannot be used} [zibeltest::slurp [file join $dir yosys.log]]]
 } -result {{ZIBEL YOSYS} 1 1}
 
 test yosys-1.6 {a library without the inverter: ABC refuses it, an error naming the log} -body {
     set lib [yosystest::Library no_inv {sg13g2_buf_8 sg13g2_nand2_2}]
     set dir [yosystest::Run]
-    lassign [yosystest::Failure {zibel::yosys map [list $lib] $yosystest::small small $dir}] code msg
+    lassign [zibeltest::failure {zibel::yosys map [list $lib] $yosystest::small small $dir}] code msg
     list [lrange $code 0 1] [regexp {yosys\.log} $msg] \
-	[regexp {Library with only 2 cell classes cannot be used} [yosystest::Slurp [file join $dir yosys.log]]]
+	[regexp {Library with only 2 cell classes cannot be used} [zibeltest::slurp [file join $dir yosys.log]]]
 } -result {{ZIBEL YOSYS} 1 1}
 
 test yosys-1.7 {a design that maps to no cell is not ok} -body {
@@ -278,20 +237,20 @@ test yosys-1.7 {a design that maps to no cell is not ok} -body {
 
 test yosys-1.8 {a top module that is not in the design: an error naming the log, with Yosys's ERROR} -body {
     set dir [yosystest::Run]
-    lassign [yosystest::Failure {zibel::yosys map $yosystest::libs $yosystest::small nosuch $dir}] code msg
+    lassign [zibeltest::failure {zibel::yosys map $yosystest::libs $yosystest::small nosuch $dir}] code msg
     list [expr {$code eq [list ZIBEL YOSYS [file join $dir yosys.log]]}] \
 	[string match "*exited with status 1*ERROR: Module `nosuch' not found!*" $msg]
 } -result {1 1}
 
 test yosys-1.9 {a design that does not parse is an error} -body {
-    set v [yosystest::Write broken.v [string map {endmodule {}} [yosystest::Slurp $yosystest::small]]]
-    lrange [lindex [yosystest::Failure {zibel::yosys map $yosystest::libs $v small [yosystest::Run]}] 0] 0 1
+    set v [yosystest::Write broken.v [string map {endmodule {}} [zibeltest::slurp $yosystest::small]]]
+    lrange [lindex [zibeltest::failure {zibel::yosys map $yosystest::libs $v small [yosystest::Run]}] 0] 0 1
 } -result {ZIBEL YOSYS}
 
 test yosys-1.10 {a truncated Liberty file is an error of Yosys's reader} -body {
-    set text [yosystest::Slurp $yosystest::nand]
+    set text [zibeltest::slurp $yosystest::nand]
     set f [yosystest::Write truncated.lib [string range $text 0 [expr {[string length $text] / 2}]]]
-    lassign [yosystest::Failure {
+    lassign [zibeltest::failure {
 	zibel::yosys map [list $yosystest::inv $yosystest::buf $f] $yosystest::small small [yosystest::Run]
     }] code msg
     list [lrange $code 0 1] [string match "*ERROR*" $msg]
@@ -299,35 +258,35 @@ test yosys-1.10 {a truncated Liberty file is an error of Yosys's reader} -body {
 
 test yosys-1.11 {a missing Liberty file is an error naming it} -body {
     set f [file join $yosystest::tmp nofile.lib]
-    lassign [yosystest::Failure {zibel::yosys map [list $yosystest::inv $f] $yosystest::small small}] code msg
+    lassign [zibeltest::failure {zibel::yosys map [list $yosystest::inv $f] $yosystest::small small}] code msg
     list [expr {$code eq [list ZIBEL YOSYS $f]}] [expr {[string first $f $msg] >= 0}]
 } -result {1 1}
 
 test yosys-1.12 {no Liberty file is an error} -body {
-    lrange [lindex [yosystest::Failure {zibel::yosys map {} $yosystest::small small}] 0] 0 1
-} -result {ZIBEL YOSYS}
+    zibel::yosys map {} $yosystest::small small
+} -returnCodes error -errorCode {ZIBEL YOSYS} -result {zibel::yosys map: no Liberty file}
 
 test yosys-1.13 {yosys not on PATH is an error ZIBEL TOOL yosys} -body {
     set empty [file join $yosystest::tmp emptybin]
     file mkdir $empty
-    yosystest::WithPath $empty {
-	lindex [yosystest::Failure {zibel::yosys map $yosystest::libs $yosystest::small small [yosystest::Run]}] 0
+    zibeltest::withpath $empty {
+	lindex [zibeltest::failure {zibel::yosys map $yosystest::libs $yosystest::small small [yosystest::Run]}] 0
     }
 } -result {ZIBEL TOOL yosys}
 
 test yosys-1.14 {yosys that crashes is an error naming the log} -body {
     set bin [yosystest::FakeYosys crash {kill -SEGV $$}]
     set dir [yosystest::Run]
-    yosystest::WithPath $bin:$::env(PATH) {
-	lassign [yosystest::Failure {zibel::yosys map $yosystest::libs $yosystest::small small $dir}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::yosys map $yosystest::libs $yosystest::small small $dir}] code msg
     }
     list [expr {$code eq [list ZIBEL YOSYS [file join $dir yosys.log]]}] [string match "*killed by SIGSEGV*" $msg]
 } -result {1 1}
 
 test yosys-1.15 {yosys that ends well but writes no netlist is an error} -body {
     set bin [yosystest::FakeYosys silent {exit 0}]
-    yosystest::WithPath $bin:$::env(PATH) {
-	lassign [yosystest::Failure {zibel::yosys map $yosystest::libs $yosystest::small small [yosystest::Run]}] code msg
+    zibeltest::withpath $bin:$::env(PATH) {
+	lassign [zibeltest::failure {zibel::yosys map $yosystest::libs $yosystest::small small [yosystest::Run]}] code msg
     }
     list [lrange $code 0 1] [string match "*wrote no netlist*" $msg]
 } -result {{ZIBEL YOSYS} 1}
@@ -361,8 +320,9 @@ test yosys-1.16 {instances are counted in the top module only, escaped names une
 
 test yosys-1.17 {a netlist without the top module is an error naming it} -body {
     set f [yosystest::Write other.v "module other (a);\n  input a;\nendmodule\n"]
-    yosystest::Failure {zibel::yosys::Instances $f top}
-} -match glob -result {{ZIBEL YOSYS /tmp/zibel-yosys-test-*/other.v} {mapped netlist * has no module top}}
+    zibel::yosys::Instances $f top
+} -returnCodes error -errorCode {ZIBEL YOSYS /tmp/zibel-yosys-test-*/other.v} \
+    -match glob -result {mapped netlist * has no module top}
 
 test yosys-1.18 {without a run folder, map runs in a fresh folder /tmp/zibel-yosys-*} -body {
     set r [zibel::yosys map $yosystest::libs $yosystest::small small]

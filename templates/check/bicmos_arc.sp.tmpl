@@ -1,5 +1,5 @@
 * Zibel sign-off: a BiCMOS buffer or kit driver, both output edges at one load (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/bicmoscheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/bicmos/decks.tcl), apart from the
 * characterisation's decks (templates/bicmos_*.sp.tmpl).  The cell's
 * netlist file is included as it lies; the instance's input is "in", its
 * output "out", loaded with <<CLOAD>> F.  The input starts low, rises as a
@@ -10,27 +10,22 @@
 * the ramp and 10 ps, the smaller), with trtol, reltol and chgtol tighter
 * than ngspice's defaults (as templates/check/points.sp.tmpl says why).
 * Printed (s and V):
-*   d1, d2    delay from the input's threshold (<<VIN>> V) to the output's
-*             (<<VOUT>> V): input rising (1), input falling (2)
+*   d1, d2    delay from the input's threshold (<<VTHIN>> V) to the output's
+*             (<<VTHOUT>> V): input rising (1), input falling (2)
 *   s1, s2    the output's time between the slew thresholds in each edge
 *   l0 l1 l2  the output before each input edge and at the end: the caller
 *             reads from them which output edge each input edge made, and
 *             that the output settled at a rail
-<<MODELS>>
-.include <<NETLIST>>
-vdd vdd 0 <<VDD>>
-vss vss 0 0
+<<include fragments/supply.sp.tmpl>>
 vin in 0 pwl(0 0 <<T1>> 0 <<T2>> <<VDD>> <<T3>> <<VDD>> <<T4>> 0)
-<<INST>>
-cload out 0 <<CLOAD>>
-.options trtol=1 reltol=1e-5 chgtol=1e-16
+<<include fragments/bicmos_load.sp.tmpl>>
 .control
 set num_threads=1
 tran 0.1p <<TSTOP>> 0 <<TMAX>>
-meas tran ti1 when v(in)=<<VIN>> rise=1
-meas tran ti2 when v(in)=<<VIN>> fall=1
-meas tran to1 when v(out)=<<VOUT>> cross=1
-meas tran to2 when v(out)=<<VOUT>> cross=1 td=<<T3>>
+meas tran ti1 when v(in)=<<VTHIN>> rise=1
+meas tran ti2 when v(in)=<<VTHIN>> fall=1
+meas tran to1 when v(out)=<<VTHOUT>> cross=1
+meas tran to2 when v(out)=<<VTHOUT>> cross=1 td=<<T3>>
 meas tran ta1 when v(out)=<<VLO>> cross=1
 meas tran tb1 when v(out)=<<VHI>> cross=1
 meas tran ta2 when v(out)=<<VLO>> cross=1 td=<<T3>>

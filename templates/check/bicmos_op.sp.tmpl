@@ -1,5 +1,5 @@
 * Zibel sign-off: a BiCMOS buffer at rest, its input held at <<VIN>> V (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/bicmoscheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/bicmos/decks.tcl), apart from the
 * characterisation's decks (templates/bicmos_*.sp.tmpl).  The cell's
 * netlist file is included as it lies; the instance's input is "in", its
 * output "out".  One operating point.  gmin and abstol at 1e-18: at their

@@ -7,10 +7,7 @@
 * settles, the input moves back.  The deck prints, for every node and both
 * events, its delay-threshold crossing, its slew-threshold crossings and
 * its level before the first event.
-<<MODELS>>
-.include <<NETLIST>>
-vdd vdd 0 <<VDD>>
-vss vss 0 0
+<<include fragments/supply.sp.tmpl>>
 vin <<INNET>> 0 pulse(<<V0>> <<V1>> 0.5n <<RAMP>>n <<RAMP2>>n <<WIDTH>>n 1)
 <<INSTANCES>>
 cload out 0 <<LOAD>>p

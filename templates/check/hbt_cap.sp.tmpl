@@ -1,5 +1,5 @@
 * Zibel sign-off: npn13G2 junction capacitances by AC (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/hbtcheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/hbt/decks.tcl), apart from the
 * characterisation's decks.  One device, self-heating off, substrate at
 * 0.  The base carries the small-signal drive (1 V AC at <<FREQ>> Hz); the
 * collector and the emitter are held by DC sources, AC ground.  C_BE at
@@ -10,8 +10,7 @@
 * The deck prints the imaginary parts (ibe_k, ibc_k, A) and each point's
 * DC base and collector voltages (dbe_k, cbe_k, dbc_k, cbc_k), which the
 * caller compares with what it asked for.
-<<MODELS>>
-.option gmin=1e-18 abstol=1e-18
+<<include fragments/hbt_models.sp.tmpl>>
 vb b 0 dc 0 ac 1
 vc c 0 dc 0
 ve e 0 0
@@ -51,10 +50,7 @@ while k < nbc
   op
   let const.dbc[k] = v(b)
   let const.cbc[k] = v(c)
-  ac lin 1 <<FREQ>> <<FREQ>>
-  let const.ibc[k] = imag(i(vc))
-  setplot const
-  destroy all
+  <<include fragments/hbt_cbc.sp.tmpl>>
   let k = k + 1
 end
 let k = 0

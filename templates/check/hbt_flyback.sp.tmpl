@@ -1,5 +1,5 @@
 * Zibel sign-off: npn13G2 open-emitter flyback (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/hbtcheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/hbt/decks.tcl), apart from the
 * characterisation's decks.  One device, self-heating off, substrate at 0.
 * The emitter is open (a 0 A source), the collector at 0 through a sense
 * source, and a current is forced into the base: k <<STEP>> A, k = 1 ..
@@ -10,8 +10,7 @@
 * current is the collector resistance.  The deck prints, per point k
 * (from 0), the collector current (ic_k, A, flowing out of the collector)
 * and the emitter voltage (ve_k, V).
-<<MODELS>>
-.option gmin=1e-18 abstol=1e-18
+<<include fragments/hbt_models.sp.tmpl>>
 ib 0 b dc 0
 vcs c 0 0
 ie e 0 dc 0

@@ -1,5 +1,5 @@
 * Zibel sign-off: npn13G2 Gummel sweep at Vcb = 0 (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/hbtcheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/hbt/decks.tcl), apart from the
 * characterisation's decks.  One device, self-heating off (selft=0), the
 * collector tied to the base through a 0 V sense source, emitter and
 * substrate at 0.  The base-emitter voltage takes the values <<START>> +
@@ -11,8 +11,7 @@
 * deck prints, per point k, the base voltage (v_k) and the collector and
 * base currents flowing into the device (ic_k, ib_k) and the emitter
 * current flowing out of it (ie_k), in A.
-<<MODELS>>
-.option gmin=1e-18 abstol=1e-18
+<<include fragments/hbt_models.sp.tmpl>>
 vb bb 0 dc 0
 vbs bb b 0
 vcs bb c 0

@@ -1,5 +1,5 @@
 * Zibel sign-off: npn13G2 stored charge per collector current (<<TITLE>>)
-* Written by the sign-off (lib/zibel/check/hbtcheck.tcl), apart from the
+* Written by the sign-off (lib/zibel/check/hbt/decks.tcl), apart from the
 * characterisation's decks.  One device, self-heating off, emitter and
 * substrate at 0, the collector at <<VCE>> V.  Per base-emitter voltage
 * vbe_k: the DC collector current (ic_k, A) and, with 1 V AC on the base
@@ -8,8 +8,7 @@
 * collector at <<VCE>> - vbe_k (the same V_BC), the imaginary part of the
 * collector current (ibc_k, A), which over 2 pi f is C_BC at that bias.
 * The deck prints the DC base voltage of each point too (db_k).
-<<MODELS>>
-.option gmin=1e-18 abstol=1e-18
+<<include fragments/hbt_models.sp.tmpl>>
 vb b 0 dc 0 ac 1
 vc c 0 dc <<VCE>>
 X1 c b 0 0 npn13G2 Nx=<<NX>> selft=0
@@ -39,10 +38,7 @@ while k < n
   destroy all
   alter vb dc = 0
   alter vc dc = $&vcol
-  ac lin 1 <<FREQ>> <<FREQ>>
-  let const.ibc[k] = imag(i(vc))
-  setplot const
-  destroy all
+  <<include fragments/hbt_cbc.sp.tmpl>>
   let k = k + 1
 end
 let k = 0

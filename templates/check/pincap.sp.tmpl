@@ -9,10 +9,7 @@
 * the pin crosses from one slew threshold to the other, over the voltage
 * between them, is the pin's capacitance of that edge.  The deck prints the
 * output's level after each edge.
-<<MODELS>>
-.include <<NETLIST>>
-vdd vdd 0 <<VDD>>
-vss vss 0 0
+<<include fragments/supply.sp.tmpl>>
 vdrive drive 0 pulse(0 <<VDD>> 0.2n <<RAMP>>n <<RAMP>>n <<WIDTH>>n 1)
 vsense drive <<IN>> 0
 <<SIDES>>

@@ -9,15 +9,10 @@
 * output edge each event made from those levels.
 * The time step: at most a tenth of the ramp and 10 ps, with trtol, reltol
 * and chgtol tighter than ngspice's defaults, so that the step follows a
-* fast output edge while the input ramp is slow.  Measured against a step
-* of 0.5 ps on sg13g2_inv_1 and sg13g2_buf_8 (input transitions 0.0186 to
-* 2.5 ns, loads 1 fF to 0.3 pF): 0.03 of the unseen-point allowance at
-* worst; with the defaults and a step of a tenth of the ramp, sg13g2_buf_8's
-* output transition under a 2 ns input came out 211 ps for 72 ps.
-<<MODELS>>
-.include <<NETLIST>>
-vdd vdd 0 <<VDD>>
-vss vss 0 0
+* fast output edge while the input ramp is slow: with the defaults and a
+* step of a tenth of the ramp, sg13g2_buf_8's output transition under a slow
+* input came out several times too long.
+<<include fragments/supply.sp.tmpl>>
 vin <<IN>> 0 pulse(0 <<VDD>> 0.1n 10p 10p 1n 10n)
 <<SIDES>>
 <<INST>>
@@ -43,10 +38,10 @@ while k < n
   alter cload = $&cl
   alter @vin[pulse] = [ 0 <<VDD>> 0.1e-9 $&tr $&tr $&pw 1 ]
   tran 0.1p $&tstop 0 $&tmax
-  meas tran ti1 when v(<<IN>>)=<<VIN>> rise=1
-  meas tran ti2 when v(<<IN>>)=<<VIN>> fall=1
-  meas tran to1 when v(<<OUT>>)=<<VOUT>> cross=1
-  meas tran to2 when v(<<OUT>>)=<<VOUT>> cross=2
+  meas tran ti1 when v(<<IN>>)=<<VTHIN>> rise=1
+  meas tran ti2 when v(<<IN>>)=<<VTHIN>> fall=1
+  meas tran to1 when v(<<OUT>>)=<<VTHOUT>> cross=1
+  meas tran to2 when v(<<OUT>>)=<<VTHOUT>> cross=2
   meas tran ta1 when v(<<OUT>>)=<<VLO>> cross=1
   meas tran tb1 when v(<<OUT>>)=<<VHI>> cross=1
   meas tran ta2 when v(<<OUT>>)=<<VLO>> cross=2

@@ -2,10 +2,7 @@
 * Written by the sign-off, apart from the characterisation's truth table:
 * one transient walks the inputs through every vector (ramps of 50 ps,
 * 2 ns a vector) and reads each output at the end of each vector.
-<<MODELS>>
-.include <<NETLIST>>
-vdd vdd 0 <<VDD>>
-vss vss 0 0
+<<include fragments/supply.sp.tmpl>>
 <<SOURCES>>
 <<INST>>
 <<LOADS>>

@@ -15,10 +15,15 @@
 #	limits are numbers in the project's units: fractions for percentages,
 #	ns for times, pF for capacitances, minutes and plain factors as they
 #	stand; thresholds are a dict in out lo hi of fractions of the supply.
+#	The facts of a corner that every check needs (facts) are resolved
+#	once at a check's boundary and passed down: a dict name (the
+#	corner's name), corner (the corner dict), th (the thresholds),
+#	models (the model lines of its decks) and sdc (the timed path's
+#	constraints, sdc).
 
 namespace eval zibel::ref {
-    namespace export specfile corner corners limit sdc kitroot kitfile \
-	thresholds models hbtmodels hbtrated hbtvbe
+    namespace export repo specfile corner corners limit sdc kitroot kitfile \
+	thresholds models facts cornername hbtmodels hbtrated hbtvbe
     namespace ensemble create
 
     variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
@@ -34,6 +39,14 @@ namespace eval zibel::ref {
     }
     # Units of the limit table of section 4.1 in the project's units.
     variable units {% 0.01 ps 0.001 fF 0.001 {} 1}
+}
+
+# zibel::ref::repo --
+# Result: the repository's folder (the sign-off's scripts sta/ and
+#	synth/, the chain sta/chain4.v, the project's cells cells/).
+proc zibel::ref::repo {} {
+    variable root
+    return $root
 }
 
 # zibel::ref::specfile --
@@ -282,6 +295,39 @@ proc zibel::ref::models {corner} {
 	append out ".lib $p [dict get $corner $key]\n"
     }
     append out ".temp [dict get $corner temp]"
+}
+
+# zibel::ref::facts --
+#	The facts of a corner that the sign-off's checks share, resolved
+#	once: its row of the corner table, the kit header's thresholds, the
+#	model lines of its decks and the timed path's constraints.
+# Arguments: corner, a corner's name, or facts resolved before (given
+#	back as they are), or another dict with the key name (a job's corner
+#	dict: only its name is taken, and the facts are the sign-off's own).
+# Result: dict name corner th models sdc.
+# Errors: those of corner, thresholds, models and sdc; ZIBEL CHECK
+#	CORNER for a list that is neither a name nor such a dict.
+proc zibel::ref::facts {corner} {
+    if {[llength $corner] > 1} {
+	if {[catch {dict size $corner}] || ![dict exists $corner name]} {
+	    return -code error -errorcode [list ZIBEL CHECK CORNER $corner] \
+		"\"$corner\" is neither a corner's name nor its facts"
+	}
+	if {[lsort [dict keys $corner]] eq {corner models name sdc th}} {
+	    return $corner
+	}
+	set corner [dict get $corner name]
+    }
+    set c [corner $corner]
+    dict create name $corner corner $c th [thresholds $c] models [models $c] sdc [sdc]
+}
+
+# zibel::ref::cornername --
+# Arguments: corner, a corner's name, its facts or a dict with the key
+#	name (facts).
+# Result: the corner's name.
+proc zibel::ref::cornername {corner} {
+    expr {[llength $corner] > 1 ? [dict get $corner name] : $corner}
 }
 
 # zibel::ref::hbtmodels --

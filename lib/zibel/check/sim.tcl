@@ -1,8 +1,12 @@
 # sim.tcl --
 #
 #	The sign-off's own ngspice decks and runner, apart from the
-#	characterisation's (lib/zibel/deck.tcl, lib/zibel/run.tcl): deck
-#	templates under templates/check/ with placeholders <<NAME>>, and a
+#	characterisation's (lib/zibel/sim/deck.tcl, lib/zibel/sim/run.tcl):
+#	deck templates under templates/check/ with placeholders <<NAME>> and
+#	lines "<<include NAME>>" that take in a shared block of
+#	templates/check/fragments/; the one stimulus of every deck (edge,
+#	levels: the ramp and the threshold voltages, as the placeholders
+#	<<VDD>> <<VLO>> <<VHI>> <<VTHIN>> <<VTHOUT>> <<RAMP>>); and a
 #	thin runner that hands the decks to xargs -P, one folder per deck
 #	with the kit's .spiceinit beside it, one thread per ngspice run (the
 #	decks say "set num_threads=1"), no time limit.  A deck prints each
@@ -15,31 +19,32 @@
 #	deck must print); the result of a batch is a dict name -> dict key
 #	-> number.
 
+package require zibel::ref
+
 namespace eval zibel::sim {
-    namespace export render run number rundir ended slurp worst
+    namespace export render levels edge run number rundir ended slurp worst
     namespace ensemble create
 
-    variable dir [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] templates check]
+    variable dir [file join [zibel::ref repo] templates check]
     # Deck text -> results of decks run in this process.
     variable memo [dict create]
 }
 
 # zibel::sim::render --
-#	Fills the placeholders <<NAME>> of a sign-off deck template.
+#	Fills a sign-off deck template: first each line "<<include NAME>>"
+#	is replaced by the text of the template NAME under templates/check/
+#	(e.g. fragments/x.sp.tmpl; included templates may include others,
+#	at most four deep), then the placeholders <<NAME>> get their values.
 # Arguments: name, the template (templates/check/NAME.sp.tmpl); values,
 #	dict NAME -> text.
 # Result: the deck text.
-# Errors: ZIBEL CHECK DECK naming the template for a placeholder left
-#	without a value or a value without a placeholder.
+# Errors: ZIBEL CHECK DECK naming the template for a template or
+#	fragment that cannot be read, inclusion deeper than four, a
+#	placeholder left without a value or a value without a placeholder.
 proc zibel::sim::render {name values} {
     variable dir
     set path [file join $dir $name.sp.tmpl]
-    if {[catch {open $path r} f]} {
-	return -code error -errorcode [list ZIBEL CHECK DECK $path] \
-	    "sign-off deck template $path cannot be read"
-    }
-    set text [read $f]
-    close $f
+    set text [Expand $path $path 0]
     set map {}
     dict for {k v} $values {
 	if {[string first <<$k>> $text] < 0} {
@@ -54,6 +59,78 @@ proc zibel::sim::render {name values} {
 	    "sign-off deck template $path: $left has no value"
     }
     return $text
+}
+
+# zibel::sim::Expand --
+#	The text of a template file with its include lines replaced by the
+#	text of the templates they name (recursively).
+# Arguments: top, the deck template being rendered (for messages); path,
+#	the file to read; depth, how many inclusions led to it.
+# Result: text.
+# Errors: ZIBEL CHECK DECK naming top and the file that cannot be read,
+#	or the inclusion that goes deeper than four.
+proc zibel::sim::Expand {top path depth} {
+    variable dir
+    if {[catch {open $path r} f]} {
+	if {$depth == 0} {
+	    return -code error -errorcode [list ZIBEL CHECK DECK $top] \
+		"sign-off deck template $top cannot be read"
+	}
+	return -code error -errorcode [list ZIBEL CHECK DECK $top $path] \
+	    "sign-off deck template $top: included template $path cannot be read"
+    }
+    set text [read $f]
+    close $f
+    if {[string first <<include $text] < 0} {
+	return $text
+    }
+    set out {}
+    foreach line [split $text \n] {
+	if {![regexp {^\s*<<include\s+(\S+)>>\s*$} $line -> inc]} {
+	    lappend out $line
+	    continue
+	}
+	if {$depth >= 4} {
+	    return -code error -errorcode [list ZIBEL CHECK DECK $top $path] \
+		"sign-off deck template $top: $path includes $inc deeper than\
+		four inclusions"
+	}
+	set part [Expand $top [file join $dir $inc] [expr {$depth + 1}]]
+	if {[string index $part end] eq "\n"} {
+	    set part [string range $part 0 end-1]
+	}
+	lappend out $part
+    }
+    join $out \n
+}
+
+# zibel::sim::levels --
+#	The voltages of a sign-off deck's input and output thresholds: the
+#	one place where the sign-off turns the kit header's fractions into
+#	volts.
+# Arguments: vdd, the supply (V); th, dict in out lo hi (fractions of
+#	the supply, as zibel::ref thresholds gives them).
+# Result: dict VDD VLO VHI VTHIN VTHOUT (V), named as the decks'
+#	placeholders.
+proc zibel::sim::levels {vdd th} {
+    dict create VDD $vdd VLO [expr {$vdd * [dict get $th lo]}] \
+	VHI [expr {$vdd * [dict get $th hi]}] \
+	VTHIN [expr {$vdd * [dict get $th in]}] \
+	VTHOUT [expr {$vdd * [dict get $th out]}]
+}
+
+# zibel::sim::edge --
+#	The stimulus of a sign-off deck: the threshold voltages and the time
+#	of a linear input ramp from rail to rail whose time between the
+#	slew thresholds is slew.
+# Arguments: vdd (V); th, dict in out lo hi (fractions of the supply);
+#	slew, the time between the slew thresholds (ns).
+# Result: dict VDD VLO VHI VTHIN VTHOUT (V) and RAMP (ns, slew / (hi -
+#	lo), unformatted).
+proc zibel::sim::edge {vdd th slew} {
+    set out [levels $vdd $th]
+    dict set out RAMP [expr {$slew / ([dict get $th hi] - [dict get $th lo])}]
+    return $out
 }
 
 # zibel::sim::Cores --

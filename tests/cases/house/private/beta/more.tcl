@@ -1,0 +1,6 @@
+
+# zibel::beta::trimmed --
+#	Reaches alpha's private command.
+proc zibel::beta::trimmed {t} {
+    zibel::alpha::Hidden $t
+}

@@ -1,0 +1,2 @@
+# stray.tcl --
+#	A file that no row of pkgIndex.tcl lists.

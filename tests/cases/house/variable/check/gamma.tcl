@@ -1,0 +1,6 @@
+
+# zibel::gamma::count --
+#	Reads a variable of beta.
+proc zibel::gamma::count {} {
+    set ::zibel::beta::count
+}

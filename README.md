@@ -28,7 +28,7 @@ so the commands set it:
 
 `.ci/setup` (also run by `.ci/run`) installs Debian packages with `apt-get`:
 it needs root, or `sudo` for a user who has it; nothing else needs root.
-It installs tcl, tcllib, gnuplot-nox, patch, git, coreutils, diffutils and
+It installs tcl, gnuplot-nox, patch, git, coreutils, diffutils and
 findutils. ngspice, OpenSTA (`sta`), Yosys, Magic and the kit under
 `$PDK_ROOT/ihp-sg13g2` come with the machine image; `.ci/run` checks that
 they are there and prints their versions. The times are of revision
@@ -165,7 +165,7 @@ to 10, one npn13G2 per deck, self-heating off (`selft=0`) for the fits. One
 tab-separated file per corner, `out/CORNER/hbt/npn13G2.tsv`, header
 `Nx Is_A n Ik_A beta0 C2 Ne Re_ohm Rc_ohm Cje0_F Vje_V Mje Cjc0_F Vjc_V Mjc
 tauf_s`, one row per Nx; `zibel::hbt lookup CORNER NX NAME ?OUT?` reads one
-figure back. Decks: `templates/hbt_*.sp.tmpl`; fits: `lib/zibel/hbt.tcl`,
+figure back. Decks: `templates/hbt_*.sp.tmpl`; fits: `lib/zibel/hbt/fits.tcl`,
 plain Tcl on the project's least squares (`zibel::fit`).
 
 - **Sweeps.** Gummel at Vcb = 0 (selft 0 for the fits, selft 1 drawn beside
@@ -233,7 +233,7 @@ to 0.2 V. (Below 0.65 V at 125 °C about 0.085 nA leaks from collector to
 substrate at Nx = 1, which no column holds: the law misses Ic by 6.5 % at
 1 nA there.)
 
-The sign-off of the tables (`lib/zibel/check/hbtcheck.tcl`, package
+The sign-off of the tables (`lib/zibel/check/hbt/`, package
 `zibel::hbtcheck`, decks `templates/check/hbt_*.sp.tmpl`) shares no code
 with the extraction (see below). Its proofs, one row per corner, Nx and
 proof, each failing the job when missed:
@@ -252,7 +252,7 @@ and fast for Nx = 1, 4 and 10 before the proofs gated anything (tauf's was
 tightened from 30 % to 10 % once the extraction fitted its fT line in
 relative error); each catches a figure off by a factor of 2 either way
 (their reasons and the measured spread are in the header of
-`hbtcheck.tcl`). Halving C2 at slow is
+`lib/zibel/check/hbt/judge.tcl`). Halving C2 at slow is
 caught only just (1.03 of the tolerance): at 125 °C the non-ideal base
 current is a small part of Ib above 0.25 V. Planted fault F6 (log10 in the
 knee fit) is caught by the Ic re-prediction at every corner and Nx.
@@ -314,7 +314,7 @@ than x1 on the falling output at every load and on the rising output below
 Two paths that share no code, deck or result: the characterisation makes the
 models, the sign-off judges the files it wrote.
 
-- **Characterisation** (`lib/zibel/*.tcl`, templates `templates/*.tmpl`;
+- **Characterisation** (`lib/zibel/` but `check/`, templates `templates/`;
   the npn13G2 tables in `zibel::hbt`, see above):
   corners from `zibel::spec`, kit files from `zibel::kit`, decks rendered by
   `zibel::deck` and run by `zibel::run`, the kit's netlist read by
@@ -342,14 +342,14 @@ models, the sign-off judges the files it wrote.
   V(VDD)·I(VDD), at the operating point of the cell alone at the corner's
   supply and temperature, inputs held at the state's rails, outputs
   unloaded (`templates/leakage.sp.tmpl`; `gmin` 1e-18 and `abstol` 1e-15,
-  as its header says why: ngspice's default `gmin` adds 2 to 3 % to the
-  BiCMOS buffers' leakage); `cell_leakage_power` is the mean over the
+  as its header says why: at ngspice's default `gmin` the solver's own
+  conductances add to the BiCMOS buffers' leakage); `cell_leakage_power` is the mean over the
   states, as the kit's own. A comment at the top of each file names Zibel,
   its revision, the date, the corner and the command that wrote it. Its
   results are the Liberty files, `out/CORNER/effort.txt` (g, p and tau of
   every arc and edge), `out/CORNER/cells.txt` (the cells characterised) and
   the extracted netlists in `out/CORNER/netlists/`.
-- **Sign-off** (`lib/zibel/check/*.tcl`, templates `templates/check/*.tmpl`):
+- **Sign-off** (`lib/zibel/check/`, templates `templates/check/`):
   reads only those files and the kit's netlists. Its corner rows and limits
   come from the text of `docs/SPECIFICATION.md` (`zibel::ref`), its thresholds
   from the kit Liberty's header read line by line (`zibel::ref`), its Liberty
@@ -384,10 +384,10 @@ models, the sign-off judges the files it wrote.
   the effort numbers against the sign-off's own runs. The entries beyond the
   tables (`zibel::rulecheck`, its own operating-point deck
   `templates/check/leakage.sp.tmpl`): each state's leakage against the
-  sign-off's own operating point (1 % of the value: two independent
-  operating points agree within 2.5e-4, a swap of the largest and the
-  smallest state of sg13g2_inv_1 is an error of 25 % and more, a factor of 2
-  one of 50 %), `cell_leakage_power` against the mean of its own states;
+  sign-off's own operating point (1 % of the value: a swap of the largest
+  and the smallest state of sg13g2_inv_1 at typ is an error of 25 %, a
+  factor of 2 one of 50 %; its states in `out/typ/checks.txt` of
+  `bin/zibel run`), `cell_leakage_power` against the mean of its own states;
   each limit against the least of its tables' greatest index, and a direct
   run of each arc at its limits against the tables' corner entries
   (unseen-point limits); the stamp; and OpenSTA's `report_power` on the
@@ -395,35 +395,77 @@ models, the sign-off judges the files it wrote.
   (`set_case_analysis`), against the written leakage of the state of each
   instance and against the sum of the sign-off's own operating points,
   within 1 %. A check that judged nothing fails with a row that says so.
-- An arc that misses the unseen-point or grid limits is left out of the
-  written file and stands on the list of unmet figures with its error; a cell
-  and view whose arcs were all left out fails the run.
+- The sign-off judges and the writer writes: the cells' Liberty files are
+  first written as drafts (`OUT/CORNER/draft/`), the unseen-point and grid
+  checks judge the drafts, and only then are the files written, once. An
+  arc that misses the unseen-point or grid limits is left out of the
+  written file and stands on the list of unmet figures with its error (its
+  rows kept as evidence, the files as written judged again); a cell and
+  view whose arcs were all left out fails the run. `tests/jobs.test` checks
+  that order with stand-ins for the runs.
 
 ## Layout
 
+The map of the repository: where a library engineer finds each part.
+`lib/zibel/pkgIndex.tcl` lists each package with its files.
+
 ```
-bin/zibel          command line: one subcommand per job
-lib/zibel/         the characterisation, one namespace per file (zibel::kit,
-                   zibel::spec, zibel::deck, zibel::run, zibel::cell,
-                   zibel::fit, zibel::table, zibel::liberty, zibel::hbt, ...),
-                   the command line (zibel::cli), whole results (zibel::stage,
-                   zibel::stamp) and the list of unmet figures (zibel::unmet)
-lib/zibel/check/   the sign-off, apart from it (zibel::ref, zibel::libread,
-                   zibel::sim, zibel::check, zibel::sta, zibel::yosys,
-                   zibel::hbtcheck, zibel::bicmoscheck, zibel::rulecheck)
-cells/             the project's own cells (the BiCMOS buffers), one .subckt
-                   a file
-templates/         SPICE deck templates of the characterisation (*.sp.tmpl)
-templates/check/   the sign-off's deck templates
-sta/               Tcl scripts for OpenSTA
-synth/             Yosys scripts
-tests/             *.test (tcltest) and all.tcl
-tests/cases/       test inputs that the project writes itself
-tests/fixtures/    test inputs taken from elsewhere
-tests/faults/      planted faults, as patches (Zibel specification, section 4.4)
-docs/              the copy of the Zibel specification, short reports,
-                   small Liberty samples
-.ci/               setup (Debian packages) and run (what CI runs)
+bin/zibel              command line: one subcommand per job
+lib/zibel/kit/         the kit and its corners: the specification's tables
+                       (spec.tcl: corners, limits, SDC, derates, faults),
+                       the kit's files (kit.tcl), the kit Liberty header's
+                       thresholds and each cell's index, read once per job
+                       (header.tcl), the kit's netlists (netlist.tcl), Magic's
+                       extraction (extract.tcl)
+lib/zibel/sim/         simulation: deck templates rendered (deck.tcl), run in
+                       parallel workers (run.tcl), the one stimulus of the
+                       characterisation's decks (stim.tcl)
+lib/zibel/cells/       the cell characterisation: logic (cell.tcl), pin
+                       capacitance, arc sweeps and leakage (char.tcl), effort
+                       fits and table models (effort.tcl, fit.tcl, table.tcl),
+                       the cells of a corner, their drafts and files
+                       (flow.tcl), the cells' report (report.tcl)
+lib/zibel/hbt/         the npn13G2 extraction: corners, sweep decks, checks of
+                       a sweep, fits, the table files
+lib/zibel/bicmos/      the BiCMOS buffers: the cells, the sizing, the decks,
+                       the measurements, the report; waveform arithmetic
+                       (wave.tcl, zibel::wave)
+lib/zibel/write/       the writers: Liberty (libparse.tcl reads, liberty.tcl
+                       writes), every file whole or not at all (file.tcl),
+                       gnuplot pictures (plot.tcl)
+lib/zibel/jobs/        the jobs: the one job table (table.tcl, zibel::jobs), the
+                       command line (cli.tcl), the dispatcher and each job's
+                       steps (main.tcl, cells.tcl, hbt.tcl, bicmos.tcl, rows.tcl:
+                       zibel::main), whole results (stage.tcl, stamp.tcl), the
+                       benchmark (bench.tcl), the list of unmet figures
+                       (unmet.tcl)
+lib/zibel/check/       the sign-off, apart from all of the above: its own
+                       specification reader (ref.tcl) and decks and runner
+                       (sim.tcl), and one folder per part it judges:
+  cells/               the cells' files: unseen points and every entry, kit
+                       median, effort, function, sense and pin capacitance
+  path/                the timed path of sta/chain4.v against ngspice
+  readers/             OpenSTA's and Yosys's reading, its Liberty reader
+  rules/               leakage, limits, the stamp, report_power
+  hbt/                 the npn13G2 tables' proofs
+  bicmos/              the BiCMOS buffers' figures
+cells/                 the project's own cells (the BiCMOS buffers), one
+                       .subckt a file
+templates/             the characterisation's templates: SPICE decks
+                       (*.sp.tmpl), gnuplot scripts (*.gp.tmpl), Magic's
+                       script; fragments/ (blocks that several decks include);
+                       report/ (the reports' prose)
+templates/check/       the sign-off's deck templates and their fragments/
+sta/                   Tcl scripts for OpenSTA
+synth/                 Yosys scripts
+tests/                 *.test (tcltest), all.tcl, common.tcl (the helpers every
+                       test file shares)
+tests/cases/           test inputs that the project writes itself
+tests/fixtures/        test inputs taken from elsewhere
+tests/faults/          planted faults, as patches (Zibel specification, section 4.4)
+docs/                  the copy of the Zibel specification, short reports,
+                       small Liberty samples
+.ci/                   setup (Debian packages) and run (what CI runs)
 ```
 
 Results of runs go to `out/` (or `-out`), whole or not at all (see "Whole
@@ -431,7 +473,7 @@ results or none"), and are never committed.
 
 ## The list of unmet figures
 
-`bin/zibel unmet ?-out DIR?` computes the list (`lib/zibel/unmet.tcl`) from
+`bin/zibel unmet ?-out DIR?` computes the list (`lib/zibel/jobs/unmet.tcl`) from
 the specification's deliverables against what the results in `DIR` and the
 repository hold: each cell of section 3.4 in each view (plain, extracted)
 at each corner of section 1.2 that has no written Liberty file with its

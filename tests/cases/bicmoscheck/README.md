@@ -1,7 +1,7 @@
 # Inputs of tests/bicmoscheck.test
 
 Written by the project for the tests of the BiCMOS sign-off
-(lib/zibel/check/bicmoscheck.tcl); nothing here comes from elsewhere.
+(lib/zibel/check/bicmos/); nothing here comes from elsewhere.
 
 - `not_a_dict.dict`: a figures file whose text is not a Tcl dict (an open
   brace never closed, as a write cut short would leave it).
