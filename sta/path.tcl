@@ -5,8 +5,10 @@
 #	a falling edge at the input, with the constraints of an SDC file
 #	(Zibel specification, section 4.6: sta/chain.sdc), then prints the
 #	delay calculation of every stage of each path: report_checks for the
-#	path, report_dcalc per stage.  No parasitics are read and no derate is
-#	set.  Run as
+#	path, report_dcalc per stage.  No derate is set; parasitics are read
+#	only from a SPEF file that ZIBEL_SPEF names, delays only from an SDF
+#	file that ZIBEL_SDF_IN names (Zibel specification, section 4.2).
+#	Run as
 #	    sta -no_init -exit path.tcl
 #	with these environment variables:
 #	    ZIBEL_LIBS     Tcl list of Liberty files
@@ -15,6 +17,13 @@
 #	    ZIBEL_SDC      the constraints
 #	    ZIBEL_IN       the path's input port
 #	    ZIBEL_OUT      the path's output port
+#	and optionally (unset or empty: not done)
+#	    ZIBEL_SPEF     a SPEF file read (read_spef) before timing
+#	    ZIBEL_SDF_IN   an SDF file read (read_sdf) before timing; then
+#	                   "ZIBEL annotated" and report_annotated_delay's
+#	                   table are printed before the paths
+#	    ZIBEL_SDF_OUT  the SDF file written (write_sdf, six digits) after
+#	                   the reports
 #	It prints "ZIBEL path rise" and "ZIBEL path fall", each followed by
 #	the full path report (input pins shown); then, for each edge at the
 #	input and each stage of that path in order (an input pin of an
@@ -28,6 +37,19 @@ foreach lib $::env(ZIBEL_LIBS) {
 read_verilog $::env(ZIBEL_VERILOG)
 link_design $::env(ZIBEL_TOP)
 read_sdc $::env(ZIBEL_SDC)
+
+# The optional inputs and output (see above).
+proc ZibelFile {name} {
+    expr {[info exists ::env($name)] ? $::env($name) : {}}
+}
+if {[ZibelFile ZIBEL_SPEF] ne {}} {
+    read_spef [ZibelFile ZIBEL_SPEF]
+}
+if {[ZibelFile ZIBEL_SDF_IN] ne {}} {
+    read_sdf [ZibelFile ZIBEL_SDF_IN]
+    puts "ZIBEL annotated"
+    report_annotated_delay -cell
+}
 
 set in [get_ports $::env(ZIBEL_IN)]
 set out [get_ports $::env(ZIBEL_OUT)]
@@ -69,5 +91,8 @@ foreach edge {rise fall} {
 	puts "ZIBEL dcalc $edge $inst $from $to"
 	report_dcalc -from $fromPin -to $toPin -digits 6
     }
+}
+if {[ZibelFile ZIBEL_SDF_OUT] ne {}} {
+    write_sdf -digits 6 -no_timestamp -no_version [ZibelFile ZIBEL_SDF_OUT]
 }
 puts "ZIBEL done"

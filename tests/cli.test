@@ -233,13 +233,13 @@ test cli-1.2 {the help names every subcommand with its usage line, and every opt
 	    lappend miss $job
 	}
     }
-    foreach o {-corner -out -cells -ci-seconds -ci-cores} {
+    foreach o {-corner -out -cells -set -ci-seconds -ci-cores} {
 	if {![regexp -line "^  [clitest::Q $o] \\S" $t]} {
 	    lappend miss $o
 	}
     }
     set flat [regsub -all {\s+} $t " "]
-    list $miss [string match {*Default: typ for run, cells, char, check, bicmos, bench; every corner it has built (typ, slow, fast) for hbt.*} $flat] \
+    list $miss [string match {*Default: typ for run, cells, char, check, bicmos, predict, bench; every corner it has built (typ, slow, fast) for hbt.*} $flat] \
 	[regexp -line "^  hbt +typ, slow, fast$" $t] [string match {*-key=value is not taken*} $flat]
 } -result {{} 1 1 1}
 
@@ -328,7 +328,7 @@ test cli-2.6 {help of an unknown subcommand, and help with two words, are usage 
 # ---- Usage errors: status 2 ------------------------------------------------
 
 test cli-3.1 {an unknown subcommand: status 2, one line naming it and the subcommands} -body {
-    clitest::Refused {} 2 {^zibel: unknown subcommand "nosuch": the subcommands are run, cells, char, check, bicmos, hbt, unmet, bench, spec and help} nosuch
+    clitest::Refused {} 2 {^zibel: unknown subcommand "nosuch": the subcommands are run, cells, char, check, bicmos, hbt, predict, unmet, bench, spec and help} nosuch
 } -result ok
 
 test cli-3.2 {an unknown option: status 2, one line naming it and the job's options} -body {
@@ -405,9 +405,17 @@ test cli-4.3 {hbt: a corner without an npn13G2 table of its own, naming the thre
 } -result {ok ok ok}
 
 test cli-4.4 {the built-corner table: typ for the cells' jobs and bench, the npn13G2 corners for hbt} -body {
-    list [lmap job {run cells char check bicmos bench} {zibel::cli built $job}] \
+    list [lmap job {run cells char check bicmos predict bench} {zibel::cli built $job}] \
 	[expr {[zibel::cli built hbt] eq [zibel::hbt corners]}]
-} -result {{typ typ typ typ typ typ} 1}
+} -result {{typ typ typ typ typ typ typ} 1}
+
+test cli-4.6 {predict: -set takes sample or all; any other word is one line naming it, and nothing is run or made} -body {
+    set out [clitest::Fresh]
+    list [clitest::Refused {} 1 {^zibel: -set "some" is not a set of cases: give sample or all$} \
+	      predict -set some -out $out] \
+	[clitest::Refused {} 1 {^zibel: -set "" is not a set of cases} predict -set {} -out $out] \
+	[file exists $out] [dict get [zibel::jobs job predict] options]
+} -result {ok ok 0 {-corner typ -out out -set sample}}
 
 test cli-4.5 {an empty -corner given is an unknown corner, for hbt too (whose default is its three corners)} -body {
     list [clitest::Refused {} 1 {unknown corner "": it is not a row of the corner table} hbt -corner {} -out [clitest::Fresh]] \

@@ -103,20 +103,22 @@ test jobs-1.4 {the help of a job is the table's text: its summary in the overvie
 	[expr {[string first "-corner CORNER" $own] >= 0}] [expr {[string first "-cells" $own] >= 0}]
 } -result {1 1 0}
 
-test jobs-2.1 {the parts of run: the cells and the buffers at its corner, an npn13G2 table at each corner that has one} -body {
+test jobs-2.1 {the parts of run: the cells and the buffers at its corner, an npn13G2 table at each corner that has one, the predictor's and the supply sweep's samples at its corner} -body {
     set row [zibel::jobs job run]
     zibel::main::Parts [dict get $row builds] {typ} [zibel::hbt corners]
-} -result {{typ cells} {typ bicmos} {typ hbt} {slow hbt} {fast hbt}}
+} -result {{typ cells} {typ bicmos} {typ hbt} {slow hbt} {fast hbt} {typ predictor} {typ supply}}
 
 test jobs-2.2 {the corners of hbt: every corner it has built without -corner, the one named with it} -body {
     list [zibel::main::Corners hbt {-corner {}}] [zibel::main::Corners hbt {-corner slow}] \
 	[zibel::main::Corners cells {-corner typ}]
 } -result {{typ slow fast} slow typ}
 
-test jobs-2.3 {the seeds of check and bench are the cells in place; what they build is their own} -body {
+test jobs-2.3 {the seeds of check and bench are the cells in place, predict's the buffers and the npn13G2 tables; what they build is their own} -body {
     list [zibel::main::Parts [dict get [zibel::jobs job check] seeds] typ {}] \
-	[zibel::main::Parts [dict get [zibel::jobs job bench] builds] typ {}]
-} -result {{{typ cells}} {{typ bench}}}
+	[zibel::main::Parts [dict get [zibel::jobs job bench] builds] typ {}] \
+	[zibel::main::Parts [dict get [zibel::jobs job predict] seeds] typ {typ slow fast}] \
+	[zibel::main::Parts [dict get [zibel::jobs job predict] builds] typ {}]
+} -result {{{typ cells}} {{typ bench}} {{typ bicmos} {typ hbt} {slow hbt} {fast hbt}} {{typ predictor} {typ supply}}}
 
 test jobs-3.1 {the corner dict: the row of the table, the output folders and the kit header's thresholds} -body {
     set c [zibel::main::Corner /some/out typ 1]

@@ -209,9 +209,9 @@ test ref-2.3 {a limit that the table lacks is an error naming the file} -body {
     reftest::Named $reftest::spec0 {zibel::ref limit no_such_limit}
 } -result {{ZIBEL CHECK SPEC} 1}
 
-test ref-2.4 {sdc: the set_input_transition and set_load of section 4.6} -body {
+test ref-2.4 {sdc: the set_input_transition and set_load of section 4.6, and its signal-wire figures (ohm/um, pF/um)} -body {
     zibel::ref sdc
-} -result {input_transition 0.05 load 0.02}
+} -result {input_transition 0.05 load 0.02 wire_res 2.07259 wire_cap 0.000173072}
 
 test ref-2.5 {limits are read from the file, not held elsewhere: a changed value shows} -body {
     set f [reftest::Spec changed.md "| cap_abs | 0.2 fF |" "| cap_abs | 0.3 fF |" \

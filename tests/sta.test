@@ -753,7 +753,7 @@ test sta-3.25 {the first stage's slew is the inverter's transition table at 0.05
 	[expr {abs([dict get $u1 slew_fall] - $wantFall) < 1e-6}]
 } -result {1 1}
 
-test sta-3.26 {ParseStageDcalc gives the delay and the slew of the arc taken} -body {
+test sta-3.26 {ParseStageDcalc gives the delay and the slew of the arc taken, and no annotated delay when no SDF file was read} -body {
     set lines [statest::PathLines]
     set i [lsearch -exact $lines "ZIBEL dcalc rise u1 A Y"]
     set j [lsearch -exact $lines "ZIBEL dcalc rise u2 A Y"]
@@ -761,8 +761,8 @@ test sta-3.26 {ParseStageDcalc gives the delay and the slew of the arc taken} -b
     set st [dict create inst u1 cell sg13g2_inv_1 from A to Y delay [dict get $u1 rise] in rise out fall]
     set got [zibel::sta::ParseStageDcalc [lrange $lines [expr {$i + 1}] [expr {$j - 1}]] \
 	[file join $statest::tmp path sta.log] rise $st]
-    list [llength $got] [expr {$got eq [list [dict get $u1 dcalc_rise] [dict get $u1 slew_rise]]}]
-} -result {2 1}
+    list [llength $got] [expr {$got eq [list [dict get $u1 dcalc_rise] [dict get $u1 slew_rise] {}]}]
+} -result {3 1}
 
 test sta-3.27 {the slew is the log's: an edited Slew of the arc taken comes back as it stands} -body {
     set lines [statest::PathLines]

@@ -100,6 +100,7 @@ test unmet-1.2 {each bullet of sections 3.6 and 3.7 and each item of 3.3 and 4.2
 	3.7 "Current-source (CCS)" "cells at typ: not built"
 	3.7 "Layouts of both BiCMOS buffers" "layouts of both BiCMOS buffers"
 	3.6 "Vdd and temperature sweeps" "Vdd and temperature sweeps"
+	3.6 "the supply at which Q2 never turns on" "from a sweep of the supply at the typ row"
 	3.6 "thick-oxide drivers" "thick-oxide drivers"
 	3.6 "pull-down arcs" "pull-down arcs"
 	3.6 "the fanout at" "the fanout at which a BiCMOS buffer beats sg13g2_buf_16"
@@ -115,7 +116,7 @@ test unmet-1.2 {each bullet of sections 3.6 and 3.7 and each item of 3.3 and 4.2
     # Section 3.7 has five bullets; a new one must be added above.
     set bullets [regexp -all -line {^- } [unmettest::Section 3.7]]
     list $res $bullets
-} -result {{{3.7 1 1} {3.7 1 1} {3.7 1 1} {3.7 1 1} {3.7 1 1} {3.6 1 1} {3.6 1 1} {3.6 1 1} {3.6 1 1} {3.3 1 1} {4.2 1 1} {4.3 1 1} {4.6 1 1}} 5}
+} -result {{{3.7 1 1} {3.7 1 1} {3.7 1 1} {3.7 1 1} {3.7 1 1} {3.6 1 1} {3.6 1 1} {3.6 1 1} {3.6 1 1} {3.6 1 1} {3.3 1 1} {4.2 1 1} {4.3 1 1} {4.6 1 1}} 5}
 
 test unmet-1.3 {an empty results folder: every corner's cells, every corner's buffers, every npn13G2 table, no fault (every one has its patch)} -body {
     set empty [file join [zibeltest::tmp] zibel-unmet-empty-[pid]]

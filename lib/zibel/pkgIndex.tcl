@@ -30,9 +30,12 @@ foreach {zibel_pkg zibel_files} {
     stage       jobs/stage.tcl
     jobs        jobs/table.tcl
     cli         jobs/cli.tcl
-    main        {jobs/main.tcl jobs/rows.tcl jobs/cells.tcl jobs/hbt.tcl jobs/bicmos.tcl}
+    main        {jobs/main.tcl jobs/rows.tcl jobs/cells.tcl jobs/hbt.tcl jobs/bicmos.tcl
+                 jobs/predict.tcl}
     bench       jobs/bench.tcl
+    predict     {predict/predict.tcl predict/model.tcl predict/inputs.tcl predict/report.tcl}
     unmet       jobs/unmet.tcl
+    supply      predict/supply.tcl
     ref         check/ref.tcl
     libread     check/readers/libread.tcl
     sim         check/sim.tcl
@@ -43,6 +46,7 @@ foreach {zibel_pkg zibel_files} {
                  check/cells/pincap.tcl check/cells/points.tcl check/cells/unseen.tcl
                  check/cells/kitmedian.tcl check/cells/entries.tcl check/cells/effort.tcl
                  check/path/chain.tcl check/path/spice.tcl check/path/path.tcl
+                 check/path/spef.tcl check/path/sdf.tcl check/path/chain8.tcl
                  check/readers/readers.tcl}
     hbtcheck    {check/hbt/table.tcl check/hbt/laws.tcl check/hbt/decks.tcl
                  check/hbt/methods.tcl check/hbt/judge.tcl}

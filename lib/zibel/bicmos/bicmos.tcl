@@ -73,7 +73,7 @@ package require zibel::hbt
 package require zibel::file
 
 namespace eval zibel::bicmos {
-    namespace export run cells drivers cell reference loads sizes resize charge vd f0
+    namespace export run cells drivers cell reference loads sizes resize charge vd f0 devices
     namespace ensemble create
 
     # The kit's drivers whose crossings with each buffer are reported.
@@ -164,7 +164,7 @@ proc zibel::bicmos::CellFigures {fig cells} {
 	dict set fig cells $name [dict remove $cc sub]
 	dict set fig cells $name netlist [dict get $cc sub file]
 	if {[dict get $cc kind] eq "buffer"} {
-	    set nx [dict get [Devices [dict get $cc sub] [dict get $cc out]] nx1]
+	    set nx [dict get [devices [dict get $cc sub] [dict get $cc out]] nx1]
 	    dict set fig cells $name nx $nx
 	    dict set fig cells $name rated_A [zibel::hbt rated $nx]
 	}

@@ -101,7 +101,7 @@ proc zibel::bicmos::loads {min max n} {
     return $out
 }
 
-# zibel::bicmos::Devices --
+# zibel::bicmos::devices --
 #	The devices of a buffer as ngspice names them in an instance x1 of
 #	it, and its two npn13G2 told apart by their connections: Q1 with its
 #	collector on VDD and its emitter on the output, Q2 with its
@@ -111,7 +111,7 @@ proc zibel::bicmos::loads {min max n} {
 #	q2 (ngspice names), b1, b2 (deck nodes of their bases), nx1, nx2
 #	(their emitter multipliers).
 # Errors: ZIBEL BICMOS CELL when Q1 or Q2 is not there.
-proc zibel::bicmos::Devices {sub out} {
+proc zibel::bicmos::devices {sub out} {
     set mos {}
     foreach m [dict get $sub mos] {
 	lassign $m inst d g s b model

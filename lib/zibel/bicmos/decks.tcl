@@ -76,7 +76,7 @@ proc zibel::bicmos::Transient {sub in out corner stim slew cl w} {
 # Result: a job dict (zibel::run) with the keys cl (pF) and window.
 proc zibel::bicmos::EdgeJob {name sub in out corner stim slew cl cin} {
     variable reject
-    set dev [Devices $sub $out]
+    set dev [devices $sub $out]
     set w [Window $stim $cl $cin]
     set v [Transient $sub $in $out $corner $stim $slew $cl $w]
     dict set v Q1 [dict get $dev q1]
@@ -113,7 +113,7 @@ proc zibel::bicmos::DriveJob {name sub in out corner stim slew cl cin} {
 # Result: a job dict (zibel::run) with the key devices (of Devices).
 proc zibel::bicmos::StaticJob {name sub in out corner stim state cl} {
     variable reject
-    set dev [Devices $sub $out]
+    set dev [devices $sub $out]
     set vdd [dict get $stim VDD]
     set v [Common $sub $in $out $corner "[dict get $sub name] at [dict get $corner name],\
 	input [expr {$state eq "hi" ? "high" : "low"}]"]

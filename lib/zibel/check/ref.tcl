@@ -186,8 +186,10 @@ proc zibel::ref::limit {name} {
 }
 
 # zibel::ref::sdc --
-#	The timed-path constraints of section 4.6, read from its text.
-# Result: dict input_transition (ns) load (pF).
+#	The timed-path constraints of section 4.6, read from its text, with
+#	the signal-wire figures that a SPEF file of a path uses.
+# Result: dict input_transition (ns) load (pF) wire_res (ohm/um)
+#	wire_cap (pF/um).
 proc zibel::ref::sdc {} {
     variable specFile
     set t [Section 4.6]
@@ -196,7 +198,12 @@ proc zibel::ref::sdc {} {
 	return -code error -errorcode [list ZIBEL CHECK SPEC $specFile] \
 	    "specification $specFile, section 4.6: no set_input_transition or set_load"
     }
-    dict create input_transition $tr load $load
+    if {![regexp {resistance\s+of\s+([0-9.]+)\s+\u03a9/\u00b5m\s+and\s+a\s+capacitance\s+of\s+([0-9.]+)\s+fF/\u00b5m} \
+	      $t -> wr wc]} {
+	return -code error -errorcode [list ZIBEL CHECK SPEC $specFile] \
+	    "specification $specFile, section 4.6: no wire resistance (ohm/um) and capacitance (fF/um)"
+    }
+    dict create input_transition $tr load $load wire_res $wr wire_cap [expr {$wc * 1e-3}]
 }
 
 # zibel::ref::kitroot --

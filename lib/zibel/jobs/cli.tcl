@@ -159,6 +159,10 @@ proc zibel::cli::validate {job opts} {
     if {[dict exists $opts -cells]} {
 	Cells [dict get $opts -cells]
     }
+    if {[dict exists $opts -set] && [dict get $opts -set] ni {sample all}} {
+	return -code error -errorcode [list ZIBEL CLI SET [dict get $opts -set]] \
+	    "-set \"[dict get $opts -set]\" is not a set of cases: give sample or all"
+    }
     if {[dict exists $opts -ci-seconds]} {
 	CiRun [dict get $opts -ci-seconds] [dict get $opts -ci-cores]
     }

@@ -25,7 +25,7 @@ package require zibel::kit
 package require zibel::stage
 
 namespace eval zibel::main {
-    namespace export signoff figures hbt bicmos
+    namespace export signoff figures hbt bicmos predict
     # The stage folder of the running job and the output folder it
     # stands for: paths printed while the job runs name the place they
     # will have.
@@ -66,7 +66,7 @@ proc zibel::main {job opts} {
     set zibel::main::shown [list $dir $out]
     if {[catch {
 	set header [expr {[lsearch -index 0 -not [dict get $row builds] hbt] >= 0}]
-	set j [dict create out $dir cells $cells \
+	set j [dict create out $dir cells $cells set [expr {[dict exists $opts -set] ? [dict get $opts -set] : {sample}}] \
 	    corners [lmap c $names {zibel::main::Corner $dir $c $header}] \
 	    hbt $hbtNames]
 	zibel::main::[dict get $row steps] $j
@@ -154,7 +154,17 @@ proc zibel::main::Run {j} {
     set failed [Judge $c {}]
     set hbt [hbt [dict get $j out] [dict get $j hbt]]
     set bicmos [bicmos $c]
+    predict $c sample
     expr {$failed || $hbt || $bicmos}
+}
+
+# zibel::main::Predict --
+#	The predict job: the pull-up predictor and the supply sweep at its
+#	corner, on the buffers' figures in place.
+# Arguments: j, the job's dict; its opts' -set rides in j's key set.
+proc zibel::main::Predict {j} {
+    predict [lindex [dict get $j corners] 0] [dict get $j set]
+    return 0
 }
 
 # zibel::main::Bicmos --

@@ -35,6 +35,8 @@ namespace eval zibel::stage {
 	hbt    {hbt runs/signoff_hbt}
 	bicmos {bicmos runs/signoff_bicmos}
 	bench  {bench.md runs/bench_brute}
+	predictor {predictor runs/predictor}
+	supply {supply runs/supply}
     }
 }
 

@@ -61,6 +61,12 @@ namespace eval zibel::jobs {
 		sta/chain4.v, Yosys's mapping, report_power) are rows "not
 		run" on the list of unmet figures of these results.}
 	}
+	-set {
+	    arg SET
+	    text {which cases: sample, a fixed sample that CI runs, or all,
+		the whole set of cases (the command that makes the figures
+		of the closing notes and the report).}
+	}
 	-ci-seconds {
 	    arg S
 	    text {the wall time in seconds of the CI run that made the
@@ -84,16 +90,18 @@ namespace eval zibel::jobs {
 		them off (checks.txt, report.md, plots/); makes the npn13G2
 		look-up tables and their proofs at %HBT% (OUT/C/hbt/, whatever
 		-corner names); measures the BiCMOS buffers' figures at the
-		corner and signs them off (OUT/CORNER/bicmos/). Prints every
-		figure of the sign-off with its limit and verdict; exits 1
-		when a gate fails.}
+		corner and signs them off (OUT/CORNER/bicmos/); runs the
+		pull-up predictor's sample of cases and the supply sweep's
+		(OUT/CORNER/predictor/, supply/; the predict job runs all of
+		them). Prints every figure of the sign-off with its limit and
+		verdict; exits 1 when a gate fails.}
 	    options {-corner typ -out out}
 	    kit 1
 	    tools {ngspice magic xargs sta yosys}
 	    drawn {gnuplot}
 	    out write
 	    built {list typ}
-	    builds {{cells job} {bicmos job} {hbt hbt}}
+	    builds {{cells job} {bicmos job} {hbt hbt} {predictor job} {supply job}}
 	    seeds {}
 	    steps Run
 	}
@@ -179,6 +187,27 @@ namespace eval zibel::jobs {
 	    builds {{hbt job}}
 	    seeds {}
 	    steps Hbt
+	}
+	predict {
+	    summary {the pull-up predictor against ngspice, and the supply where T3 vanishes}
+	    text {After the bicmos and hbt jobs (the buffers' V_D and f0 and the
+		npn13G2 tables are inputs): the pull-up
+		predictor of "Analytical Delay-Time Modeling of BiCMOS Buffers"
+		(T1, T2, T3, high injection) against ngspice over cases that
+		are not the characterisation's, with histograms of the error
+		(OUT/CORNER/predictor/), and the supply below which Q2 never
+		turns on in a pull-up, from ngspice and from the predictor
+		(OUT/CORNER/supply/). Not a pass mark: the figures are shown.
+		run makes the sample of -set.}
+	    options {-corner typ -out out -set sample}
+	    kit 1
+	    tools {ngspice xargs}
+	    drawn {gnuplot}
+	    out write
+	    built {list typ}
+	    builds {{predictor job} {supply job}}
+	    seeds {{bicmos job} {hbt hbt}}
+	    steps Predict
 	}
 	unmet {
 	    summary {print the list of unmet figures}

@@ -59,7 +59,9 @@ namespace eval zibel::unmet {
     variable deliverables {
 	{3.3 "pull-up predictor (T1, T2, T3, high-injection beta_eff) with its error histograms against ngspice"
 	    {part typ predictor}}
-	{3.6 "Vdd and temperature sweeps over the cornerHBT and cornerMOSlv corners (the section pairs of the corner table and the skewed MOS sections with hbt_typ, 0.9 V to 1.65 V, -40, 25 and 125 degrees C), finding the supply at which Q2 never turns on and T3 vanishes"
+	{3.6 "the supply at which Q2 never turns on and T3 vanishes, from a sweep of the supply at the typ row of the corner table (hbt_typ, mos_tt), from ngspice and from the predictor"
+	    {part typ supply}}
+	{3.6 "Vdd and temperature sweeps over the other section pairs of the corner table and the skewed MOS sections with hbt_typ (0.9 V to 1.65 V, -40, 25 and 125 degrees C), finding at each the supply at which Q2 never turns on and T3 vanishes"
 	    {part typ sweeps}}
 	{3.6 "thick-oxide drivers from cornerMOShv"
 	    {part typ hv}}
@@ -436,7 +438,10 @@ proc zibel::unmet::Chain {out} {
     if {!$chain} {
 	lappend rows [list "Zibel specification, section 4.3" "not built: the\
 	    eight-stage chain that mixes both BiCMOS buffers, report_dcalc against\
-	    ngspice for the whole path and each stage"]
+	    ngspice for the whole path and each stage (its check, the sign-off's\
+	    chain8 on sta/chain8.v, is written and tested but is in no job's\
+	    gate: at typ the chain misses path_worst_rel, where a stage drives a\
+	    buffer's input; the README says by how much and why)"]
     }
     return $rows
 }
@@ -460,7 +465,8 @@ proc zibel::unmet::Spef {out} {
 	    timed path with the signal-wire RC of the ihp-sg13g2 platform of\
 	    OpenROAD-flow-scripts ([format %g [dict get $w spef_wire_res]] ohm/um,\
 	    [format %g [expr {1000.0 * [dict get $w spef_wire_cap]}]] fF/um), read by\
-	    OpenSTA"]
+	    OpenSTA (written by the sign-off's chain8 for the eight-stage chain, which\
+	    is in no job's gate yet: see section 4.3's row)"]
     }
     return $rows
 }

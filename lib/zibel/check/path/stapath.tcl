@@ -14,6 +14,11 @@
 #	                        equal to rise and fall within dcalcTolerance
 #	    slew_rise           the stage's output slew (ns) that
 #	    slew_fall           report_dcalc prints there
+#	    annotated_rise      the delay (ns) that report_dcalc prints as
+#	    annotated_fall      "Annotated value" there (when an SDF file
+#	                        was read; else empty)
+#	and, when an SDF file was read, annotated: dict total annotated
+#	missing, the cell arcs of report_annotated_delay.
 
 package require zibel::sim
 
@@ -32,19 +37,29 @@ namespace eval zibel::sta {
 #	Zibel specification, section 4.6, sta/chain.sdc.  report_checks
 #	gives the path and its stage delays, report_dcalc the delay of each
 #	stage again; the two must agree (they come from one delay
-#	calculation with the same slews and loads).
+#	calculation with the same slews and loads).  A SPEF file may give
+#	the parasitics of wires, an SDF file the delays (both read with no
+#	warning), and the SDF file of the timing may be written.
 # Arguments: libfiles; verilog, the netlist; top, its module; sdc, the
-#	constraints file; dir, the run folder (default: a fresh one).
+#	constraints file; dir, the run folder (default: a fresh one);
+#	files, a dict with any of the keys spef and sdf_in (files read) and
+#	sdf_out (the file written).
 # Result: dict rise D fall D stages {..} (see the file's header).
 # Errors: ZIBEL STA naming the log when OpenSTA warns or fails, or a
 #	report cannot be read, or the two paths go through different
 #	stages, or report_dcalc of a stage is missing, cannot be read or
 #	differs from report_checks by more than dcalcTolerance; ZIBEL TOOL
 #	sta.
-proc zibel::sta::path {libfiles verilog top sdc {dir {}}} {
+proc zibel::sta::path {libfiles verilog top sdc {dir {}} {files {}}} {
     variable pathIn
     variable pathOut
-    foreach file [concat $libfiles [list $verilog $sdc]] {
+    set read [list $verilog $sdc]
+    foreach key {spef sdf_in} {
+	if {[dict exists $files $key]} {
+	    lappend read [dict get $files $key]
+	}
+    }
+    foreach file [concat $libfiles $read] {
 	if {![file isfile $file] || ![file readable $file]} {
 	    return -code error -errorcode [list ZIBEL STA $file] \
 		"input file $file of the timed path cannot be read"
@@ -54,6 +69,11 @@ proc zibel::sta::path {libfiles verilog top sdc {dir {}}} {
     set vars [dict create ZIBEL_LIBS [lmap l $libfiles {file normalize $l}] \
 	ZIBEL_VERILOG [file normalize $verilog] ZIBEL_TOP $top \
 	ZIBEL_SDC [file normalize $sdc] ZIBEL_IN $pathIn ZIBEL_OUT $pathOut]
+    foreach {key var} {spef ZIBEL_SPEF sdf_in ZIBEL_SDF_IN sdf_out ZIBEL_SDF_OUT} {
+	if {[dict exists $files $key]} {
+	    dict set vars $var [file normalize [dict get $files $key]]
+	}
+    }
     set log [file join $dir sta.log]
     set text [Run [Script path.tcl] $dir $vars $log]
     ParsePathLog [Banner [split $text \n] $log] $log
@@ -61,6 +81,8 @@ proc zibel::sta::path {libfiles verilog top sdc {dir {}}} {
 
 # zibel::sta::ParsePathLog --
 #	Reads the log of sta/path.tcl:
+#	    ZIBEL annotated                  report_annotated_delay's table
+#	                                     (when an SDF file was read)
 #	    ZIBEL path rise                  the report_checks report
 #	    ZIBEL path fall                  of each edge at the input
 #	    ZIBEL dcalc EDGE INST FROM TO    the report_dcalc report of
@@ -83,8 +105,17 @@ proc zibel::sta::ParsePathLog {lines log} {
     set dlines {}
     set section {}
     set done 0
+    set annotated {}
     foreach line $lines {
-	if {[regexp {^ZIBEL path (rise|fall)$} $line -> edge]} {
+	if {$line eq "ZIBEL annotated"} {
+	    set section annotated
+	    set annotated {}
+	} elseif {$section eq "annotated"
+	    && [regexp {^cell arcs\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> t a m]} {
+	    set annotated [dict create total [Number $t $log "the cell arcs"] \
+		annotated [Number $a $log "the annotated cell arcs"] \
+		missing [Number $m $log "the cell arcs not annotated"]]
+	} elseif {[regexp {^ZIBEL path (rise|fall)$} $line -> edge]} {
 	    dict set reports $edge {}
 	    set section [list path $edge]
 	} elseif {[regexp {^ZIBEL dcalc (rise|fall) (\S+) (\S+) (\S+)$} $line -> edge inst from to]} {
@@ -95,6 +126,8 @@ proc zibel::sta::ParsePathLog {lines log} {
 	} elseif {$line eq "ZIBEL done"} {
 	    set done 1
 	    set section {}
+	} elseif {$section eq "annotated"} {
+	    continue
 	} elseif {[lindex $section 0] eq "path"} {
 	    dict lappend reports [lindex $section 1] $line
 	} elseif {$section ne {}} {
@@ -106,6 +139,13 @@ proc zibel::sta::ParsePathLog {lines log} {
 	    "OpenSTA log $log ends before the end of its script"
     }
     set res {}
+    if {[lsearch -exact $lines "ZIBEL annotated"] >= 0} {
+	if {$annotated eq {}} {
+	    return -code error -errorcode [list ZIBEL STA $log] \
+		"OpenSTA log $log: report_annotated_delay gives no line of cell arcs"
+	}
+	dict set res annotated $annotated
+    }
     set paths {}
     foreach edge {rise fall} {
 	lassign [ParsePath [dict get $reports $edge] $log $edge $pathIn $pathOut] d st
@@ -127,9 +167,10 @@ proc zibel::sta::ParsePathLog {lines log} {
 		    [join $dc { }], the path's stage $k is [join $want { }]"
 	    }
 	    lassign [ParseStageDcalc [dict get $dlines "$edge $k"] \
-		$log $edge $s] dd ds
+		$log $edge $s] dd ds da
 	    dict set s dcalc $dd
 	    dict set s dslew $ds
+	    dict set s dannot $da
 	    lappend withDcalc $s
 	    incr k
 	}
@@ -155,7 +196,8 @@ proc zibel::sta::ParsePathLog {lines log} {
 	    rise [dict get $r delay] fall [dict get $f delay] \
 	    rise_out [dict get $r out] fall_out [dict get $f out] \
 	    dcalc_rise [dict get $r dcalc] dcalc_fall [dict get $f dcalc] \
-	    slew_rise [dict get $r dslew] slew_fall [dict get $f dslew]]
+	    slew_rise [dict get $r dslew] slew_fall [dict get $f dslew] \
+	    annotated_rise [dict get $r dannot] annotated_fall [dict get $f dannot]]
     }
     dict set res stages $stages
     return $res
@@ -175,10 +217,13 @@ proc zibel::sta::ParsePathLog {lines log} {
 #	    ...
 #	    Delay = 0.035791
 #	Every arc printed must have one Delay; the arc taken is the one
-#	whose input and output edges are the stage's in the path.
+#	whose input and output edges are the stage's in the path.  When an
+#	SDF file was read, an arc's delay annotated from it follows as
+#	"Annotated value = 0.035791" (at most one per arc).
 # Arguments: lines, the report; log; edge, rise or fall at the path's
 #	input; st, the stage (ParsePath).
-# Result: {delay slew} (ns) of the arc taken.
+# Result: {delay slew annotated} (ns) of the arc taken, annotated empty
+#	when the arc has none.
 # Errors: ZIBEL STA log when the report is not of the stage's cell and
 #	pins, an arc has no delay or two, or no slew, no arc or more than one has the
 #	stage's edges, or the delay differs from the stage's delay by more
@@ -204,7 +249,7 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 		    "OpenSTA log $log: $what prints the arc $a->$y"
 	    }
 	    lappend arcs [dict create in [expr {$ea eq "^" ? "rise" : "fall"}] \
-		out [expr {$ey eq "^" ? "rise" : "fall"}] delay {} slew {}]
+		out [expr {$ey eq "^" ? "rise" : "fall"}] delay {} slew {} annotated {}]
 	} elseif {[regexp {^Delay = (.*)$} $line -> v]} {
 	    if {![llength $arcs]} {
 		return -code error -errorcode [list ZIBEL STA $log] \
@@ -216,6 +261,13 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 	    }
 	    lset arcs end [dict replace [lindex $arcs end] delay \
 		[Number [string trim $v] $log "the delay of $what"]]
+	} elseif {[regexp {^Annotated value = (.*)$} $line -> v]} {
+	    if {![llength $arcs] || [dict get [lindex $arcs end] annotated] ne {}} {
+		return -code error -errorcode [list ZIBEL STA $log] \
+		    "OpenSTA log $log: $what: \"$line\" where no arc waits for its annotated delay"
+	    }
+	    lset arcs end [dict replace [lindex $arcs end] annotated \
+		[Number [string trim $v] $log "the annotated delay of $what"]]
 	} elseif {[regexp {^Slew = (.*)$} $line -> v]} {
 	    if {![llength $arcs] || [dict get [lindex $arcs end] slew] ne {}} {
 		return -code error -errorcode [list ZIBEL STA $log] \
@@ -247,7 +299,7 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 		$from [dict get $a in] -> $to [dict get $a out]"
 	}
 	if {[dict get $a in] eq [dict get $st in] && [dict get $a out] eq [dict get $st out]} {
-	    lappend taken [list [dict get $a delay] [dict get $a slew]]
+	    lappend taken [list [dict get $a delay] [dict get $a slew] [dict get $a annotated]]
 	}
     }
     set arc "$from [dict get $st in] -> $to [dict get $st out]"
@@ -255,13 +307,13 @@ proc zibel::sta::ParseStageDcalc {lines log edge st} {
 	return -code error -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: $what prints [llength $taken] arcs $arc, not one"
     }
-    lassign [lindex $taken 0] d slew
+    lassign [lindex $taken 0] d slew annotated
     if {abs($d - [dict get $st delay]) > $dcalcTolerance} {
 	return -code error -errorcode [list ZIBEL STA $log] \
 	    "OpenSTA log $log: stage $inst ([dict get $st cell] $arc) of the\
 	    $edge path: report_dcalc gives $d ns, report_checks [dict get $st delay] ns"
     }
-    list $d $slew
+    list $d $slew $annotated
 }
 
 # zibel::sta::ParsePath --

@@ -47,7 +47,14 @@ one subcommand (help runs nothing and writes nothing). In short:
   makes the npn13G2 look-up tables at typ, slow and fast
   (`out/CORNER/hbt/npn13G2.tsv`, with `report.md` and pictures beside it),
   and measures the buffers' own figures beside the kit's drivers
-  (`out/typ/bicmos/report.md`, `figures.dict`, pictures).
+  (`out/typ/bicmos/report.md`, `figures.dict`, pictures), then runs the
+  sample of the pull-up predictor's cases and of the supply sweep
+  (`out/typ/predictor/`, `out/typ/supply/`; see below).
+- `bin/zibel predict ?-set sample|all?` runs the pull-up predictor against
+  ngspice and the supply sweep alone, on the buffers' figures and the
+  npn13G2 tables in place: `-set all` runs every case (the figures of the
+  section below come from it), `sample` (the default) the fixed sample
+  that `bin/zibel run` and CI run.
 - `bin/zibel cells ?-cells {...}?` does the cells alone: all of them, or any
   subset (sg13g2_inv_1, whose effort lines give tau, is added when the list
   lacks it, and the job says so). The checks that need cells outside the
@@ -309,6 +316,73 @@ than x1 on the falling output at every load and on the rising output below
 161 fF. The sign-off confirms each reported crossing by runs at
 1/(1 + crossover_rel) and 1 + crossover_rel times its load.
 
+## The pull-up predictor and the supply where T3 vanishes
+
+`bin/zibel predict ?-set sample|all?` (after `bin/zibel run`, whose
+buffers' V_D and f0 and npn13G2 tables it reads; `bin/zibel run` runs the
+sample) codes the pull-up decomposition of "Analytical Delay-Time Modeling
+of BiCMOS Buffers" (sections II to IV) as a predictor (`zibel::predict`,
+`lib/zibel/predict/`): the Q1 dead time T1 (equation 1), T2 and T3 (the
+node equations 2 with Q2 off, then on; equations 4 to 8), and for high
+injection beta_eff = sqrt(beta0·Ik/IB) whenever IB > Ik/beta0 (equation 9,
+averaged as section IV does). Every input comes from the project's own
+runs: beta0, Ik, tauf and the junction laws from the npn13G2 table at the
+buffer's Nx (each capacitance averaged over its junction's swing), the DC
+curve of the buffer's own PMOS, V_D and f0 as measured on the buffer; the
+paper's figures are never used. A variant adds the current of the PMOS
+that the project's buffers add for a full swing (MP2). Against ngspice it
+runs cases that are not the characterisation's (both buffers, typ, slow
+and fast, loads 1 fF to 1 pF, input transitions across the kit's index,
+sizes around the chosen ones): per case the predicted and simulated
+pull-up delay and each phase's own check where ngspice measures it (T1
+until Q1's collector current reaches 10 % of its peak), written to
+`out/typ/predictor/` (cases.tsv, report.md, histograms of the error
+overall and per phase). It is not a pass mark, and it misses far: in
+`bin/zibel predict -set all` (504 cases, after `bin/zibel run` of this
+revision) the median |error| of the total is 74.5 % for the paper's
+predictor (worst +547 %; 48 cases where it never reaches the threshold)
+and 88.7 % with MP2 (worst +1447 %), of T1 84.4 % and of T2 80.0 %; T3 has
+no case, because Q2 never turns on before the output's threshold. The report says
+where and why (Q1 alone cannot bring the output to 50 % quickly at 1.2 V,
+where VDD - V_D is about 0.38 V; the input is a ramp, not the paper's
+step; capacitances the paper does not count).
+
+The same job sweeps the supply at the typ row (mos_tt, hbt_typ, 25 °C)
+from 0.9 V to 1.65 V (the kit's models rate the lv MOS to 1.5 V, the
+npn13G2 to 1.6 V) over the loads of each buffer's index and finds the
+greatest swept supply at which Q2 does not turn on (Zibel specification,
+section 3.6: its Vbe never reaches V_D, measured again at each supply),
+from ngspice and from the predictor (`zibel::supply`, `out/typ/supply/`).
+Neither buffer turns Q2 on anywhere in the sweep: its peak Vbe2 is 0.41 V
+(x1) and 0.43 V (x4) at 1.65 V and 1 fF, against a V_D of 0.73 to 0.87 V
+(`bin/zibel predict -set all`: 16 supplies, 7 loads of each buffer's
+index); T3 vanishes at every supply swept.
+
+## The eight-stage chain, SPEF and SDF (in no gate yet)
+
+`zibel::check chain8 OUT FACTS` (`lib/zibel/check/path/chain8.tcl`, with
+`spef.tcl` and `sdf.tcl`) is the sign-off of section 4.3's eight-stage
+chain, `sta/chain8.v`: sg13g2_inv_1, zibel_bicmos_x1, sg13g2_nand2_2,
+zibel_bicmos_x4, a 300 µm wire of section 4.6's figures (written as a SPEF
+file and put into ngspice as the same ten R and eleven C), sg13g2_buf_8,
+zibel_bicmos_x1, sg13g2_inv_1, sg13g2_buf_8; OpenSTA's path and
+report_dcalc per stage against ngspice of the transistor netlists, rise
+and fall, with and without the wire, and the SDF that OpenSTA writes read
+back with every cell arc's annotated delay equal to report_dcalc's.
+`tests/path8.test` runs it on the main job's results and plants its
+gates, readers and missing inputs. It is in no job's gate, because the
+chain misses path_worst_rel at typ (after `bin/zibel run`, `tclsh` with
+`lib/` on `auto_path`: `package require zibel; zibel::check chain8 out
+[zibel::ref facts typ]`): the whole path is -10.9 % on a rising input
+(-9.5 % falling) and 11 of its 32 stage rows miss, in the stages that
+drive a buffer's input and those they drive. The buffers' input pin
+capacitance, measured with the fastest input ramp while the output hardly
+moves, leaves out the coupling of the output's swing back onto the input
+through the full-swing devices, which a real driving stage sees; a single
+NLDM pin capacitance cannot give both the driver's delay and its output
+transition there. The chain and its SPEF stand on the list of unmet
+figures until the buffers' input model is fixed.
+
 ## How the models are made and judged
 
 Two paths that share no code, deck or result: the characterisation makes the
@@ -430,13 +504,17 @@ lib/zibel/hbt/         the npn13G2 extraction: corners, sweep decks, checks of
 lib/zibel/bicmos/      the BiCMOS buffers: the cells, the sizing, the decks,
                        the measurements, the report; waveform arithmetic
                        (wave.tcl, zibel::wave)
+lib/zibel/predict/     the pull-up predictor against ngspice (zibel::predict:
+                       the model, its inputs, the cases, the report) and the
+                       supply sweep where T3 vanishes (supply.tcl,
+                       zibel::supply)
 lib/zibel/write/       the writers: Liberty (libparse.tcl reads, liberty.tcl
                        writes), every file whole or not at all (file.tcl),
                        gnuplot pictures (plot.tcl)
 lib/zibel/jobs/        the jobs: the one job table (table.tcl, zibel::jobs), the
                        command line (cli.tcl), the dispatcher and each job's
-                       steps (main.tcl, cells.tcl, hbt.tcl, bicmos.tcl, rows.tcl:
-                       zibel::main), whole results (stage.tcl, stamp.tcl), the
+                       steps (main.tcl, cells.tcl, hbt.tcl, bicmos.tcl,
+                       predict.tcl, rows.tcl: zibel::main), whole results (stage.tcl, stamp.tcl), the
                        benchmark (bench.tcl), the list of unmet figures
                        (unmet.tcl)
 lib/zibel/check/       the sign-off, apart from all of the above: its own
@@ -444,7 +522,9 @@ lib/zibel/check/       the sign-off, apart from all of the above: its own
                        (sim.tcl), and one folder per part it judges:
   cells/               the cells' files: unseen points and every entry, kit
                        median, effort, function, sense and pin capacitance
-  path/                the timed path of sta/chain4.v against ngspice
+  path/                the timed paths against ngspice: sta/chain4.v, and
+                       sta/chain8.v with its SPEF and SDF (chain8, in no
+                       gate yet)
   readers/             OpenSTA's and Yosys's reading, its Liberty reader
   rules/               leakage, limits, the stamp, report_power
   hbt/                 the npn13G2 tables' proofs
