@@ -1,6 +1,7 @@
 # house.test --
 #
-#	The house rules of lib/ (issue 17, item 6, and the guide's layout):
+#	The house rules of lib/ (the layout the README's "Layout" section
+#	maps):
 #	    1  every .tcl file under lib/zibel/ (but pkgIndex.tcl and
 #	       zibel.tcl) is listed in exactly one package row of
 #	       pkgIndex.tcl, and every file listed is there;
@@ -463,14 +464,14 @@ proc housetest::Opens {root f} {
 
 # housetest::Writes --
 #	Rule 6: no file opened to write outside the writers.
-# Arguments: root; skip, files and folders ("dir/") that may.
+# Arguments: root; writers, files and folders ("dir/") that may.
 # Result: findings.
-proc housetest::Writes {root skip} {
+proc housetest::Writes {root writers} {
     set out {}
     foreach path [Walk $root *.tcl] {
 	set f [Rel $root $path]
 	set mine 0
-	foreach s $skip {
+	foreach s $writers {
 	    if {$f eq $s || ([string index $s end] eq "/" && [string first $s $f] == 0)} {
 		set mine 1
 	    }

@@ -1,6 +1,6 @@
 # The supply where T3 vanishes: @CORNER@
 
-Zibel specification, section 3.6 (its first item), and issue 9, item 3: the
+Zibel specification, section 3.6 (its first item): the
 supply below which Q2 of the project's BiCMOS buffers never turns on during a
 pull-up, so that the third phase T3 of "Analytical Delay-Time Modeling of
 BiCMOS Buffers" (sections II and III) vanishes; that paper's section IV.4

@@ -159,8 +159,11 @@ Copies from one run, with the command that made them, are in
 `docs/reports/` (`spine_typ.md`, `bench_typ.md`, three pictures;
 `hbt_typ.md`, the npn13G2 report at typ cut to Nx = 1 and 4, with two
 pictures; `bicmos_typ.md`, the BiCMOS buffers beside the kit's drivers, with
-three pictures) and written Liberty files in `docs/liberty/`. They are samples of a run, not
-figures that a later run must repeat.
+three pictures; `predictor_typ.md` and `supply_typ.md`, the pull-up
+predictor's error and the supply sweep made by `bin/zibel predict -set
+all` after `bin/zibel run`, with their four pictures) and written Liberty files in
+`docs/liberty/`. They are samples of a run, not figures that a later run
+must repeat.
 
 ## The npn13G2 look-up tables
 
