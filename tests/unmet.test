@@ -222,15 +222,15 @@ test unmet-3.2 {a built item added (sg13g2_inv_4 written, its char result kept a
 } -result [list [lsort [list "inv_4's own rows" [unmettest::Count 4]]] \
 	       [list {{sg13g2_inv_4 plain at typ} {not built}} [unmettest::Count 3]]]
 
-test unmet-3.3 {a part removed (the npn13G2 table at slow) makes its row appear; a part added (the stamp of a predictor job) makes the predictor's row go} -body {
+test unmet-3.3 {a part removed (the npn13G2 table at slow) makes its row appear; a part added (the stamp of a job that made the temperature sweeps) makes that row go} -body {
     set c [unmettest::Copy $out]
     file delete -force [file join $c slow hbt]
     set stamp [file join $c typ stamp.txt]
-    zibeltest::put $stamp "[zibeltest::slurp $stamp][list part predictor tool Zibel revision test date 2026-12-18T00:00:00Z command planted]\n"
+    zibeltest::put $stamp "[zibeltest::slurp $stamp][list part sweeps tool Zibel revision test date 2026-12-18T00:00:00Z command planted]\n"
     set d [unmettest::Diff $base [string map [list $c $copy] [zibel::unmet rows $c]]]
     file delete -force [file dirname $c]
     list [lmap r [lindex $d 0] {lindex $r 0}] [lmap r [lindex $d 1] {lindex $r 1}]
-} -result [list {{npn13G2 table at slow}} [list "not built: [lindex [lsearch -inline -index 0 [zibel::unmet deliverables] 3.3] 1]"]]
+} -result [list {{npn13G2 table at slow}} [list "not built: [lindex [lsearch -inline -index 2 [zibel::unmet deliverables] {part typ sweeps}] 1]"]]
 
 test unmet-3.4 {leakage removed from one written file: that cell alone gets a leakage row} -body {
     set c [unmettest::Copy $out]
